@@ -1,0 +1,54 @@
+import argparse
+import importlib
+import pkgutil
+import sys
+from pathlib import Path
+
+import levsab.primitives
+
+BUILD = Path("build")
+
+
+def test_cells():
+    """Every primitive module lists its signoff test cells in TEST_CELLS,
+    a mapping of cell name to a function that writes that cell's views."""
+    cells = {}
+    for module in pkgutil.iter_modules(levsab.primitives.__path__):
+        loaded = importlib.import_module(f"levsab.primitives.{module.name}")
+        for name, builder in getattr(loaded, "TEST_CELLS", {}).items():
+            if name in cells:
+                raise RuntimeError(f"test cell {name} is defined twice")
+            cells[name] = builder
+    return cells
+
+
+def build_cell(name, builder, build=BUILD):
+    (build / "gds").mkdir(parents=True, exist_ok=True)
+    (build / "spice").mkdir(parents=True, exist_ok=True)
+    builder(build)
+    for view in (build / "gds" / f"{name}.gds", build / "spice" / f"{name}.spice"):
+        if not view.is_file():
+            raise RuntimeError(f"{name}: the builder wrote no {view}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m levsab.build")
+    parser.add_argument("cells", nargs="*", help="test cells to build (default: all)")
+    parser.add_argument("--list", action="store_true")
+    args = parser.parse_args(argv)
+
+    cells = test_cells()
+    if args.list:
+        print("\n".join(sorted(cells)))
+        return 0
+    unknown = [name for name in args.cells if name not in cells]
+    if unknown:
+        parser.error(f"unknown cell: {' '.join(unknown)}")
+    for name in args.cells or sorted(cells):
+        build_cell(name, cells[name])
+        print(f"built {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
