@@ -1,0 +1,22 @@
+PYTHON ?= python3
+
+.PHONY: all record cells test lock clean
+
+all: record cells
+
+record:
+	$(PYTHON) -m levsab.synthesis --record doc/design_record.md
+
+cells:
+	$(PYTHON) -m levsab.build
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/biquad.toml
+
+# Copies the locked specification; run by hand after the lock changes, never in CI.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

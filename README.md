@@ -1,0 +1,43 @@
+# LEVSAB
+
+LEVSAB is a low-noise switched-capacitor shaper kit for SKY130 at 1.5 V. A detector channel reads charge with a CSA, and the shaper that follows it is a parasitic-insensitive single-amplifier biquad: one op-amp per pole pair, with parasitic-compensated toggle (PCT) inputs, after the BSTJ paper "Parasitic Insensitive, Biphase Switched Capacitor Filters Realized With One Operational Amplifier Per Pole Pair". The kit is a Python library of layout primitives and the blocks built from them.
+
+## Set-up and use
+
+On a fresh machine two commands do all the set-up:
+
+    make          # design record, every netlist and layout, from source
+    make test     # pytest, then signoff run signoff/biquad.toml
+
+`make lock` copies the locked specification table and corners into signoff/. It is run by hand when the lock changes and never in CI. `.ci/run` installs what the tests use and then runs `make test` and prints signoff/pending.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction and the specification table on the extracted netlists |
+| Magic 8.3 | layout, driven by Tcl that the Python generators write |
+| netgen | LVS, called by signoff |
+| ngspice 45 | benches, on the kit's combined models |
+| KLayout | the kit's DRC deck, called by signoff |
+| sky130A under $PDK_ROOT | devices, models and rules |
+
+`signoff run signoff/biquad.toml` ends with one line. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every figure, cell and fault not met yet, and CI prints it. SIGNOFF FAIL and SIGNOFF ERROR fail CI.
+
+## Python packages
+
+The statement of work names Python 3.11 with jinja2, numpy, scipy, sympy and pytest. All five are served by PyPI and are installed from there by `.ci/run` (requirements.txt), so none stands in for another.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| levsab/synthesis.py | capacitor ratios from (7a), symbolic checks, Table I, unit counts, design record |
+| levsab/magic.py | Magic Tcl helpers |
+| levsab/primitives/ | layout primitives, each a generator with a Jinja2 SPICE template |
+| levsab/build.py | builds the test cells into build/ |
+| signoff/ | biquad.toml, the locked limits copy, pending |
+| doc/ | design record (generated), design review table |
+| tests/ | pytest, with cases/, fixtures/ and the planted faults in faults/ |
+
+Build output goes to build/ and is never committed.
