@@ -224,6 +224,21 @@ def numerator_of_eleven(solution):
     return -((k + i) - (2 * k + i + j - g) * w ** 2 + (k + j) * w ** 4)
 
 
+# SCALING
+
+def actual_from_scaled(scaled, f_ratio):
+    """Eq. (14): a Table I value x-hat is (1 + F) x."""
+    return {key: value / (1 + f_ratio) for key, value in scaled.items()}
+
+
+def scale_level(counts, mu):
+    """Eqs. (15) and (16): (A, D) -> (A/mu, D/mu) scales the o-phase output by mu
+    and leaves the e-phase output alone."""
+    if mu <= 0:
+        raise SpecError(f"level scale must be positive, got {mu}")
+    return {**counts, "A": counts["A"] / mu, "D": counts["D"] / mu}
+
+
 # UNIT COUNTS
 
 def poles_of(a, b, c, d, f, fs):
@@ -440,6 +455,11 @@ def record(result):
         f"| Q error | {result.q_error_pct:+.3f}% |",
         f"| peak gain of V2 | {result.peak_gain:.3f} at {result.peak_frequency / 1e3:.1f} kHz |",
         f"| peak gain of V1 | {result.v1_peak_gain:.3f} |",
+        "",
+        f"V1 swings {result.peak_gain / result.v1_peak_gain:.1f} times less than V2. Raising it with"
+        f" eqs. (15) and (16), (A, D) -> (A/mu, D/mu), at mu = {result.peak_gain / result.v1_peak_gain:.1f}"
+        f" would need D = {result.counts['D'] * result.v1_peak_gain / result.peak_gain:.2f} units, which"
+        " does not round to a whole unit without moving f0, so the level is left as the search gives it.",
         "",
         "Other unit counts that the search found, fewest units first:",
         "",

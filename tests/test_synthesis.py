@@ -215,3 +215,26 @@ def test_record_names_its_generator(result):
     text = synthesis.record(result)
     assert "python3 -m levsab.synthesis" in text
     assert "| D | 17 |" in text
+
+
+def test_committed_record_is_current(result):
+    committed = Path(__file__).parent.parent / "doc" / "design_record.md"
+    assert committed.read_text() == synthesis.record(result)
+
+
+def test_level_scaling_moves_v1_only(result):
+    scaled = synthesis.scale_level(result.counts, 2.0)
+    frequency = np.array([20e3, 80e3, 200e3])
+    v2, v1 = synthesis.bandpass_response(result.counts, frequency, 2e6)
+    v2_scaled, v1_scaled = synthesis.bandpass_response(scaled, frequency, 2e6)
+    assert np.allclose(v2_scaled, v2)
+    assert np.allclose(v1_scaled, 2 * v1)
+
+
+def test_level_scaling_rejects_zero():
+    with pytest.raises(SpecError):
+        synthesis.scale_level({"A": 9, "D": 17}, 0)
+
+
+def test_scaled_values_of_table_one():
+    assert synthesis.actual_from_scaled({"G": 2.0}, 1.0) == {"G": 1.0}

@@ -1,0 +1,128 @@
+Design review of the biquad plan
+================================
+
+The plan was reviewed once before design work, by reviewers who saw only the
+statement of work and the plan. A second reading of the plan raised one more
+case (R11). Each row gives the failing case, its severity, the fix now in the
+plan or the design, and the test or run that covers it. Where the part is not
+built yet, the row of signoff/pending that stands for it is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - kT/C sources drawn once per clock period cancel in the PCTs (sample and
+       dump see the same draw) and give a first difference in A, so the kT/C
+       part reads 24 to 62 uVrms against about 170 uVrms.
+     - blocks the noise row
+     - A fresh draw every phase, stepped inside the dead zone, inserted into a
+       copy of the extracted netlist by a command bench that fails on a
+       missing net.
+     - Pending: ``levsab:check:noise_sizing`` and ``biquad:spec:noise``. The
+       design record's hand sum (2kTC per branch per period) is compared with
+       a time-domain run of the charge equations in
+       ``test_ktc_estimate_against_time_domain_run``.
+   * - R2
+     - Switched returns at 0 V add 2 vcm of charge through A each period, so
+       V1 goes to -0.5 V and the output rails.
+     - blocks every row
+     - Every switched terminal that the paper grounds returns to vcm; only
+       fixed plates sit on 0 V.
+     - Pending: ``levsab:biquad`` (DC test of V1 and V2 within 50 mV of vcm at
+       tt, ss_cold and ff_hot).
+   * - R3
+     - The parasitic bench loads a PCT node by a name that ngspice does not
+       know, reads a shift of exactly 0.000%, and the pct_unequal fault is
+       never caught.
+     - blocks the pct_parasitic row
+     - PCT nodes labelled on metal under flat names that are top-level nets;
+       the post script fails on a net missing from the netlist; a node-1-only
+       run at tt must move f0 by about -2.9%. The switch pair labels n1 and n2
+       on metal so that the top cell can label them.
+     - Pending: ``biquad:spec:pct_parasitic`` and
+       ``levsab:fault:pct_unequal``.
+   * - R4
+     - Magic's device generators draw a tap ring around every device, so
+       deleting a guard ring leaves DRC clean; one ring around a 77 um op-amp
+       leaves its centre 38 um from a tap.
+     - breaks CI
+     - Every gencell call passes guard 0 (``levsab.magic.Script.gencell``
+       forces it), the guard_ring primitive is the only source of taps, every
+       primitive test cell carries its own ring, and the op-amp is drawn in
+       strips at most 28 um wide.
+     - The guard_ring_deleted fault on the switch pair's test cell in
+       ``signoff run`` (faults check). The op-amp's part is pending as
+       ``levsab:fault:guard_ring_deleted``.
+   * - R5
+     - A charge model gives Q errors of 0.54 to 0.84% at 60 dB of DC gain and
+       1.7 to 2.6% at 50 dB, not the 0.2% the plan claimed.
+     - minor
+     - DC gain of at least 60 dB at every corner (66 dB at tt) as the
+       op-amp's design floor, carried in the finite-gain model.
+     - Pending: ``levsab:opamp`` and ``levsab:check:finite_gb``. The budget
+       line is in the design record.
+   * - R6
+     - At the plan's own rates CI costs 109 to 121 core-minutes, 68 to 80
+       minutes on two cores, and a trrandom step on a clock edge aborted two
+       decks.
+     - breaks CI
+     - Benches sized by period count, op-amp noise sampled once per phase,
+       source delays in the dead zone, fault builds that regenerate only the
+       cell they touch, and the cost per period measured by the first full
+       run.
+     - The faults of this stage rebuild one test cell each
+       (``python3 -m levsab.build CELL``). The timed run of the full block is
+       pending with ``levsab:biquad``.
+   * - R7
+     - 2 pi x 15 MHz x 0.35 x 200 ns is 6.6 time constants, an error of
+       0.14%, not 0.1%.
+     - minor
+     - Gain-bandwidth budget derived from the settling error in the design
+       record (6.21 time constants for 0.2% in 229 ns, 12.3 MHz, 16 MHz with
+       margin).
+     - ``test_opamp_budget_hand_figures``; the measured gain-bandwidth is
+       pending with ``levsab:opamp``.
+   * - R8
+     - 60 dB of dynamic range at 0.4 Vpp allows 141 uVrms, and the hand sum
+       gives 155 to 190 uVrms.
+     - degrades a stretch row
+     - Op-amp white noise of at most 10 nV/rtHz. The 200 fF unit is kept, and
+       the row stands as measured and unmet.
+     - The design record's kT/C table (105 to 148 uVrms). The measured row
+       is pending with ``biquad:spec:noise``.
+   * - R9
+     - With a fixed 5 uA reference the hot corners are 24 to 28% slower than
+       ss_cold, and a settling error e moves f0 by about -2.2e and Q by about
+       -2.9e.
+     - minor
+     - Gain-bandwidth of at least 16 MHz at ss_hot and ff_hot, settling error
+       of at most 0.2% in 229 ns, DC gain never below 55 dB.
+     - Pending: ``levsab:opamp`` (opamp_ac at all seven corners and the loop
+       step bench).
+   * - R10
+     - 46 units at the 11.33 um pitch that capm.11 and capm.3 need make a
+       10,400 um2 array, more than the plan's 10,000 um2, and the
+       compensation capacitor was not counted.
+     - minor
+     - Array line of 14,400 um2, compensation capacitor in the op-amp's
+       8,000 um2. The band-pass input of R11 adds 8 units (54 in all).
+     - The mim_array test cell built from the design record's counts, clean
+       in drc and lvs. The area row is pending as ``biquad:spec:area``.
+   * - R11
+     - The e-phase output of (7a) is a low-pass response, T(1) = -G/C. A CSA
+       step of 100 mV moves Vout by -100 mV until the CSA is reset, charges
+       pile up, and the CSA's offset passes at unity gain. The f0 and Q rows
+       see only the poles, so the circuit would pass sign-off.
+     - blocks the purpose of the shaper
+     - PCT G samples the input in o and dumps into B in e, which gives
+       -G D z^-1/2 (1 - z^-1) over the same denominator. G moves to the
+       e-phase group and is set to 3 units for a peak gain of 1.01.
+     - ``test_bandpass_has_zero_at_dc_and_same_poles`` and
+       ``test_peak_gain_near_one``. Goals on the gain at DC and at f0 come
+       with the sweep bench, pending as ``levsab:biquad``.

@@ -48,6 +48,8 @@ The array holds 54 active units.
 | peak gain of V2 | 1.008 at 80.3 kHz |
 | peak gain of V1 | 0.333 |
 
+V1 swings 3.0 times less than V2. Raising it with eqs. (15) and (16), (A, D) -> (A/mu, D/mu), at mu = 3.0 would need D = 5.62 units, which does not round to a whole unit without moving f0, so the level is left as the search gives it.
+
 Other unit counts that the search found, fewest units first:
 
 | A | B | C | D | F | A+B+D+F+4C | f0 error | Q error |
