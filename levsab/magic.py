@@ -69,6 +69,16 @@ class Script:
         self.add(f"move to {iu(x)} {iu(y)}")
         self.add("select clear")
 
+    def center(self, instance, x, y):
+        """Moves a placed instance so that its bounding box is centred on (x, y).
+        Script.gencell leaves the lower left corner at its (x, y), and a kit
+        device's bounding box is symmetric about the device's origin."""
+        self.add(f"select cell {instance}")
+        self.add("set bbox [box values]")
+        self.add(f"move to [expr {{{iu(x)} - ([lindex $bbox 2] - [lindex $bbox 0]) / 2}}]"
+                 f" [expr {{{iu(y)} - ([lindex $bbox 3] - [lindex $bbox 1]) / 2}}]")
+        self.add("select clear")
+
     def use(self, cell, instance, x, y, orientation="0"):
         """Places a saved cell with its lower left corner at (x, y)."""
         self.box(x, y, x, y)
