@@ -60,7 +60,8 @@ class Script:
             self.add("port make")
 
     def gencell(self, device, instance, x, y, **params):
-        """A kit device with its centre at (x, y); guard rings always off."""
+        """A kit device with its bounding box's lower left corner at (x, y).
+        Guard rings are always off, since the guard_ring primitive draws every tap."""
         params["guard"] = 0
         args = " ".join(f"{key} {value}" for key, value in params.items())
         self.box(0, 0, 0, 0)
