@@ -279,6 +279,18 @@ class Design:
     candidates: list
 
 
+def input_units(counts, target):
+    """G in whole units for the target peak gain of the band-pass output."""
+    frequency = np.linspace(target.f0 / 4, min(4 * target.f0, target.fs / 2), 2001)
+    unit_gain, _ = bandpass_response({**counts, "G": 1}, frequency, target.fs)
+    return max(1, round(target.peak_gain / np.abs(unit_gain).max()))
+
+
+def array_units(counts):
+    """Active MiM units: A, B, F, D, both PCTs (2 + 2 units per unit of C or G), X and Y."""
+    return counts["A"] + counts["B"] + counts["F"] + counts["D"] + 4 * counts["C"] + 4 * counts["G"] + 2
+
+
 def search_units(target, max_units=40, f0_tolerance_pct=0.25, q_tolerance_pct=0.5):
     """Whole unit counts near the ratios, fewest array units first."""
     ratios = normalized_ratios(target)
@@ -300,10 +312,25 @@ def search_units(target, max_units=40, f0_tolerance_pct=0.25, q_tolerance_pct=0.
         raise SpecError("no unit counts of at most "
                         f"{max_units} meet f0 within {f0_tolerance_pct}% and Q within {q_tolerance_pct}%")
     for entry in found:
-        entry["array"] = entry["A"] + entry["B"] + entry["F"] + entry["D"] + 4 * entry["C"]
+        entry["G"] = input_units(entry, target)
+        entry["array"] = array_units(entry)
         entry["error"] = math.hypot(entry["f0_error_pct"], entry["q_error_pct"])
     found.sort(key=lambda entry: (entry["array"], entry["error"]))
     return found
+
+
+def feedback_factors(counts, summing_node_units=0.0):
+    """Feedback factor of each phase, from the capacitors on the summing node.
+
+    In e, B and F close the loop while A, node 2 of PCT G (2G to the fixed
+    plate) and X load the node. In o, D closes it while node 2 of PCT C and X
+    load it. summing_node_units adds the op-amp input and wiring capacitance.
+    """
+    feedback_e = counts["B"] + counts["F"]
+    feedback_o = counts["D"]
+    load_e = counts["A"] + 2 * counts["G"] + 1 + summing_node_units
+    load_o = 2 * counts["C"] + 1 + summing_node_units
+    return {"e": feedback_e / (feedback_e + load_e), "o": feedback_o / (feedback_o + load_o)}
 
 
 def design(target=None):
@@ -311,12 +338,9 @@ def design(target=None):
     alpha_value, beta_value = pole_coefficients(target)
     candidates = search_units(target)
     best = candidates[0]
-    counts = {key: best[key] for key in "ABCDF"}
+    counts = {key: best[key] for key in "ABCDFG"}
 
-    # G sets the peak gain of the band-pass output
     frequency = np.linspace(target.f0 / 20, target.fs / 2, 20001)
-    unit_gain, _ = bandpass_response({**counts, "G": 1}, frequency, target.fs)
-    counts["G"] = max(1, round(target.peak_gain / np.abs(unit_gain).max()))
     v2, v1 = bandpass_response(counts, frequency, target.fs)
     peak = int(np.argmax(np.abs(v2)))
 
@@ -393,6 +417,9 @@ def record(result):
     check_symbolic(target)
     counts, units = result.counts, result.units
     budget = opamp_budget()
+    factors = feedback_factors(counts)
+    spare_units = (counts["B"] + counts["F"]) / FEEDBACK_FACTOR - (counts["B"] + counts["F"]) \
+        - (counts["A"] + 2 * counts["G"] + 1)
     lines = [
         "# Design record of the single-amplifier biquad",
         "",
@@ -460,14 +487,18 @@ def record(result):
         f" eqs. (15) and (16), (A, D) -> (A/mu, D/mu), at mu = {result.peak_gain / result.v1_peak_gain:.1f}"
         f" would need D = {result.counts['D'] * result.v1_peak_gain / result.peak_gain:.2f} units, which"
         " does not round to a whole unit without moving f0, so the level is left as the search gives it.",
+        f" Because V1 holds {counts['G'] / counts['A']:.2f} of any input step until the CSA is reset,"
+        f" a step of dV at the input leaves V1 at vcm + {counts['G'] / counts['A']:.2f} dV. A falling step,"
+        " which pulses V2 upward, therefore takes V1 below vcm, and falling steps that pile up use"
+        " that room.",
         "",
         "Other unit counts that the search found, fewest units first:",
         "",
-        "| A | B | C | D | F | A+B+D+F+4C | f0 error | Q error |",
-        "|---|---|---|---|---|---|---|---|",
+        "| A | B | C | D | F | G | array units | f0 error | Q error |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for entry in result.candidates:
-        lines.append(f"| {entry['A']} | {entry['B']} | {entry['C']} | {entry['D']} | {entry['F']} |"
+        lines.append(f"| {entry['A']} | {entry['B']} | {entry['C']} | {entry['D']} | {entry['F']} | {entry['G']} |"
                      f" {entry['array']} | {entry['f0_error_pct']:+.3f}% | {entry['q_error_pct']:+.3f}% |")
     lines += [
         "",
@@ -493,6 +524,11 @@ def record(result):
         f" {budget['tau_ns']:.1f} ns, and {budget['gbw_needed_mhz']:.1f} MHz of gain-bandwidth at a"
         f" feedback factor of {FEEDBACK_FACTOR}. With 30% margin the budget is"
         f" {budget['gbw_budget_mhz']} MHz at ss_hot and ff_hot.",
+        "",
+        f"The feedback factor from the unit counts is {factors['e']:.3f} in e (B and F against A,"
+        f" node 2 of PCT G and X) and {factors['o']:.3f} in o, before the op-amp input and wiring"
+        f" capacitance. The budget's {FEEDBACK_FACTOR} holds in e while that capacitance stays below"
+        f" {spare_units:.1f} units.",
         "",
         "| item | budget |",
         "|---|---|",

@@ -238,3 +238,19 @@ def test_level_scaling_rejects_zero():
 
 def test_scaled_values_of_table_one():
     assert synthesis.actual_from_scaled({"G": 2.0}, 1.0) == {"G": 1.0}
+
+
+def test_feedback_factors_by_hand(result):
+    factors = synthesis.feedback_factors(result.counts)
+    assert factors["e"] == pytest.approx(10 / 26)
+    assert factors["o"] == pytest.approx(17 / 20)
+    assert synthesis.feedback_factors(result.counts, 2.6)["e"] == pytest.approx(0.35, abs=1e-3)
+
+
+def test_array_units_count_every_branch(result):
+    assert synthesis.array_units(result.counts) == sum(result.units.values()) == 54
+
+
+def test_v1_follows_a_step_with_gain_g_over_a(result):
+    _, v1 = synthesis.bandpass_response(result.counts, np.array([1e-3]), 2e6)
+    assert v1[0].real == pytest.approx(result.counts["G"] / result.counts["A"], rel=1e-6)

@@ -49,17 +49,18 @@ The array holds 54 active units.
 | peak gain of V1 | 0.333 |
 
 V1 swings 3.0 times less than V2. Raising it with eqs. (15) and (16), (A, D) -> (A/mu, D/mu), at mu = 3.0 would need D = 5.62 units, which does not round to a whole unit without moving f0, so the level is left as the search gives it.
+ Because V1 holds 0.33 of any input step until the CSA is reset, a step of dV at the input leaves V1 at vcm + 0.33 dV. A falling step, which pulses V2 upward, therefore takes V1 below vcm, and falling steps that pile up use that room.
 
 Other unit counts that the search found, fewest units first:
 
-| A | B | C | D | F | A+B+D+F+4C | f0 error | Q error |
-|---|---|---|---|---|---|---|---|
-| 9 | 7 | 1 | 17 | 3 | 40 | +0.087% | -0.262% |
-| 9 | 14 | 2 | 17 | 6 | 54 | +0.087% | -0.262% |
-| 18 | 14 | 1 | 17 | 6 | 59 | +0.087% | -0.262% |
-| 9 | 7 | 2 | 34 | 3 | 61 | +0.087% | -0.262% |
-| 19 | 14 | 1 | 18 | 6 | 61 | -0.069% | -0.416% |
-| 19 | 21 | 1 | 12 | 9 | 65 | -0.069% | -0.416% |
+| A | B | C | D | F | G | array units | f0 error | Q error |
+|---|---|---|---|---|---|---|---|---|
+| 9 | 7 | 1 | 17 | 3 | 3 | 54 | +0.087% | -0.262% |
+| 9 | 7 | 2 | 34 | 3 | 3 | 75 | +0.087% | -0.262% |
+| 18 | 7 | 1 | 34 | 3 | 3 | 80 | +0.087% | -0.262% |
+| 9 | 14 | 2 | 17 | 6 | 6 | 80 | +0.087% | -0.262% |
+| 19 | 7 | 1 | 36 | 3 | 3 | 83 | -0.069% | -0.416% |
+| 18 | 14 | 1 | 17 | 6 | 6 | 85 | +0.087% | -0.262% |
 
 ## kT/C noise estimate
 
@@ -74,6 +75,8 @@ Each switched branch moves 2kTC of noise charge per period into its integrator, 
 ## Op-amp budget
 
 Settling to 0.2% in 229 ns needs 6.21 time constants, a closed-loop time constant of 36.8 ns, and 12.3 MHz of gain-bandwidth at a feedback factor of 0.35. With 30% margin the budget is 16 MHz at ss_hot and ff_hot.
+
+The feedback factor from the unit counts is 0.385 in e (B and F against A, node 2 of PCT G and X) and 0.850 in o, before the op-amp input and wiring capacitance. The budget's 0.35 holds in e while that capacitance stays below 2.6 units.
 
 | item | budget |
 |---|---|
