@@ -3,7 +3,8 @@ Design review of the biquad plan
 
 The plan was reviewed once before design work, by reviewers who saw only the
 statement of work and the plan. A second reading of the plan raised one more
-case (R11). Each row gives the failing case, its severity, the fix now in the
+case (R11), and its fix changed the architecture, so the band-pass input was
+reviewed again in the same way (R12 to R18). Each row gives the failing case, its severity, the fix now in the
 plan or the design, and the test or run that covers it. Where the part is not
 built yet, the row of signoff/pending that stands for it is named instead.
 
@@ -126,3 +127,67 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - ``test_bandpass_has_zero_at_dc_and_same_poles`` and
        ``test_peak_gain_near_one``. Goals on the gain at DC and at f0 come
        with the sweep bench, pending as ``levsab:biquad``.
+   * - R12
+     - After R11 the circuit uses the input at the end of o. The plan's fit of
+       the difference equation on e-phase input samples then returns, for the
+       ideal circuit, f0 = 80.89 kHz (+1.0%) and Q = 0.563 (-20%) on the six
+       sweep tones, and Q 12 to 15% low on three-tone sets.
+     - blocks the Q row
+     - The decks record the input at the falling edge of o, and the fit uses
+       xo(n-1/2) and xo(n-3/2). Its synthetic check uses a band-pass sequence
+       with the input sampled in o, and keeps the e-sampled fit as a case that
+       must fail.
+     - Pending: ``levsab:biquad`` (sweep bench) and
+       ``levsab:check:hand_figures``.
+   * - R13
+     - V1 holds G/A = 1/3 of every input step until the CSA is reset. A
+       falling 0.59 V step leaves V1 at 0.303 V, a second unreset hit at about
+       0.09 V, and a third would need -0.11 V.
+     - major for CSA-driven operation
+     - The CSA output steps down so that V2 pulses upward, its DC level sits
+       at vcm within 50 mV, and the largest unreset swing is an interface
+       limit of the datasheet. The design record carries the V1 line.
+     - The design record's V1 line and
+       ``test_v1_follows_a_step_with_gain_g_over_a``. Pending: ``levsab:csa``.
+   * - R14
+     - PCT G's nodes sit at vcm + (Vin - vcm)/2 in o. An NMOS join switch
+       between nodes 1 and 2 has 16 kOhm at 0.75 V and 1.5 MOhm at 0.9 V at
+       ss and -40 C, so the charge is 3.9% short at an input of 1.2 V.
+     - major for CSA-driven inputs
+     - The join switch of PCT G is a transmission gate (the switch_pair's
+       tgate form), about 10 ns on 0.6 pF at its worst 17.5 kOhm.
+     - Pending: ``levsab:biquad`` (the PCT cell and its headroom table).
+   * - R15
+     - The band-pass gain at 20 kHz is 0.355, so the thd bench's 0.4 Vpp at
+       Vout needs 1.13 Vpp at the input, below ground.
+     - degrades a stretch row
+     - The THD tone moves to 80 kHz (25 periods a cycle, 0.397 Vpp at the
+       input).
+     - Pending: ``levsab:biquad`` (thd bench).
+   * - R16
+     - 54 active units do not fit the 9 by 9 grid (49 sites inside the dummy
+       ring), and the search ranked candidates without 4G, X and Y.
+     - minor
+     - The search counts every array unit, and the array's grid follows from
+       the counts.
+     - ``test_array_units_count_every_branch`` and the mim_array test cell,
+       built from the design record's counts. The area row is pending as
+       ``biquad:spec:area``.
+   * - R17
+     - In e the summing node carries A, node 2 of PCT G and X against B + F,
+       a feedback factor of 0.385 before the op-amp input capacitance, and
+       the largest op-amp step is 0.48 V with a CSA step.
+     - minor
+     - The design record derives the feedback factor of each phase from the
+       unit counts and states the input capacitance that the 0.35 budget
+       allows (2.6 units). The op-amp's step bench uses 0.5 V.
+     - ``test_feedback_factors_by_hand``. Pending: ``levsab:opamp`` (step
+       bench).
+   * - R18
+     - The input is taken in o and the output is valid in e, so a second
+       stage on the same clocks would sample V1, the low-pass output.
+     - minor
+     - The datasheet, symbol notes and Verilog-A model give the input phase
+       as o and the output phase as e. A cascaded stage runs with e and o
+       swapped.
+     - Pending: ``levsab:view:datasheet`` and ``levsab:view:verilog_a``.
