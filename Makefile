@@ -14,7 +14,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/biquad.toml
 
-# Copies the locked specification; run by hand after the lock changes, never in CI.
+# Copies the locked specification after the lock changes. CI never runs it.
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 

@@ -4,7 +4,8 @@ Design review of the biquad plan
 The plan was reviewed once before design work, by reviewers who saw only the
 statement of work and the plan. A second reading of the plan raised one more
 case (R11), and its fix changed the architecture, so the band-pass input was
-reviewed again in the same way (R12 to R18). Each row gives the failing case, its severity, the fix now in the
+reviewed again with only the statement of work, the plan, the paper and the
+change in hand (R12 to R18). Each row gives the failing case, its severity, the fix now in the
 plan or the design, and the test or run that covers it. Where the part is not
 built yet, the row of signoff/pending that stands for it is named instead.
 

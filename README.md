@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up:
     make          # design record, every netlist and layout, from source
     make test     # pytest, then signoff run signoff/biquad.toml
 
-`make lock` copies the locked specification table and corners into signoff/. It is run by hand when the lock changes and never in CI. `.ci/run` installs what the tests use and then runs `make test` and prints signoff/pending.
+`make lock` copies the locked specification table and corners into signoff/ after the lock changes. CI never runs it. `.ci/run` installs what the tests use and then runs `make test` and prints signoff/pending.
 
 ## Tools
 
