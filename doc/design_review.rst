@@ -5,7 +5,10 @@ The plan was reviewed once before design work, by reviewers who saw only the
 statement of work and the plan. A second reading of the plan raised one more
 case (R11), and its fix changed the architecture, so the band-pass input was
 reviewed again with only the statement of work, the plan, the paper and the
-change in hand (R12 to R18). Each row gives the failing case, its severity, the fix now in the
+change in hand (R12 to R18). The figures of R12 to R18 come from Python charge
+models of the phase equations and from ngspice runs of a single nfet_01v8_lvt
+switch at ss and -40 C, made during that review and not kept in the
+repository. Each row gives the failing case, its severity, the fix now in the
 plan or the design, and the test or run that covers it. Where the part is not
 built yet, the row of signoff/pending that stands for it is named instead.
 
@@ -170,7 +173,10 @@ built yet, the row of signoff/pending that stands for it is named instead.
        ring), and the search ranked candidates without 4G, X and Y.
      - minor
      - The search counts every array unit, and the array's grid follows from
-       the counts.
+       the counts: 10 by 9 sites for 54 units. The array is 134.7 by 113.3 um
+       (15,265 um2), 6% over its 14,400 um2 line, and the test cell with its
+       buses and ring is 18,081 um2 (mim_array_test.area_um2 in
+       ``signoff run``).
      - ``test_array_units_count_every_branch`` and the mim_array test cell,
        built from the design record's counts. The area row is pending as
        ``biquad:spec:area``.
