@@ -10,7 +10,8 @@ record:
 cells:
 	$(PYTHON) -m levsab.build
 
-test: all
+# The committed design record is compared with a fresh synthesis, so test does not rewrite it.
+test: cells
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/biquad.toml
 

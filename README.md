@@ -7,7 +7,7 @@ LEVSAB is a low-noise switched-capacitor shaper kit for SKY130 at 1.5 V. A detec
 On a fresh machine two commands do all the set-up:
 
     make          # design record, every netlist and layout, from source
-    make test     # pytest, then signoff run signoff/biquad.toml
+    make test     # cells, pytest, then signoff run signoff/biquad.toml
 
 `make lock` copies the locked specification table and corners into signoff/ after the lock changes. CI never runs it. `.ci/run` installs what the tests use and then runs `make test` and prints signoff/pending.
 
