@@ -412,9 +412,12 @@ def sampled_opamp_noise_uvrms(density_nv, gbw_mhz, feedback=FEEDBACK_FACTOR):
 
 # DESIGN RECORD
 
-def record(result):
+def record(result, headroom_lines=None):
     target = result.target
     check_symbolic(target)
+    if headroom_lines is None:
+        from levsab.analysis import headroom
+        headroom_lines = headroom.table({"C": result.counts["C"], "G": result.counts["G"]}, target.unit_ff)
     counts, units = result.counts, result.units
     budget = opamp_budget()
     factors = feedback_factors(counts)
@@ -539,6 +542,19 @@ def record(result):
         "| white input noise | at most 10 nV/rtHz, 1/f corner below 20 kHz |",
         f"| sampled op-amp noise | {sampled_opamp_noise_uvrms(10, budget['gbw_budget_mhz']):.0f} uVrms"
         f" at 10 nV/rtHz and {budget['gbw_budget_mhz']} MHz |",
+        "",
+        "## Switch headroom",
+        "",
+        "On-resistance of each PCT switch, fully on with a 1.5 V gate drive, at its worst point over the"
+        " signal range it sees, from ngspice DC sweeps of the combined models"
+        " (levsab/analysis/headroom.py). The input range is 0.1 to 1.0 V, and the join switch sees"
+        " vcm plus half the input swing. vcm is 0.5 V.",
+        "",
+        *headroom_lines,
+        "",
+        "Time constants come from the worst on-resistances and the PCT capacitors at the MiM corner."
+        " The dump column leaves out the op-amp, whose settling is budgeted above. The slowest case,"
+        " the input PCT sampling at ss_cold, still settles well inside the 229 ns phase.",
         "",
     ]
     return "\n".join(lines)

@@ -86,3 +86,24 @@ The feedback factor from the unit counts is 0.385 in e (B and F against A, node 
 | current | at most 110 uA |
 | white input noise | at most 10 nV/rtHz, 1/f corner below 20 kHz |
 | sampled op-amp noise | 85 uVrms at 10 nV/rtHz and 16 MHz |
+
+## Switch headroom
+
+On-resistance of each PCT switch, fully on with a 1.5 V gate drive, at its worst point over the signal range it sees, from ngspice DC sweeps of the combined models (levsab/analysis/headroom.py). The input range is 0.1 to 1.0 V, and the join switch sees vcm plus half the input swing. vcm is 0.5 V.
+
+| switch | form | W/L (um) | signal range | Ron ss_cold | at | Ron ff_hot | at |
+|---|---|---|---|---|---|---|---|
+| input | tgate | 2/0.35 | 0.10 to 1.00 V | 17.43 kOhm | 0.81 V | 5.09 kOhm | 0.92 V |
+| join | tgate | 2/0.35 | 0.30 to 0.75 V | 12.39 kOhm | 0.75 V | 3.41 kOhm | 0.75 V |
+| plate return | nmos | 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
+| node1 return | nmos | 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
+| node2 dump | nmos | 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
+
+| PCT | corner | unit | sample | plate return | dump | settling error of the slowest |
+|---|---|---|---|---|---|---|
+| C (1 unit) | ss_cold | 227 fF | 6.8 ns | 1.6 ns | 0.8 ns | 2.1e-15 |
+| C (1 unit) | ff_hot | 175 fF | 1.5 ns | 1.4 ns | 0.7 ns | 1.1e-67 |
+| G (3 units) | ss_cold | 227 fF | 20.3 ns | 4.8 ns | 2.4 ns | 1.3e-05 |
+| G (3 units) | ff_hot | 175 fF | 4.5 ns | 4.2 ns | 2.1 ns | 4.8e-23 |
+
+Time constants come from the worst on-resistances and the PCT capacitors at the MiM corner. The dump column leaves out the op-amp, whose settling is budgeted above. The slowest case, the input PCT sampling at ss_cold, still settles well inside the 229 ns phase.
