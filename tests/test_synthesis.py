@@ -212,7 +212,7 @@ def test_opamp_budget_hand_figures():
 
 
 def test_record_names_its_generator(result):
-    text = synthesis.record(result)
+    text = synthesis.record(result, headroom_lines=[])
     assert "python3 -m levsab.synthesis" in text
     assert "| D | 17 |" in text
 
