@@ -4,21 +4,24 @@ import pkgutil
 import sys
 from pathlib import Path
 
+import levsab.blocks
 import levsab.primitives
 
 BUILD = Path("build")
+PACKAGES = (levsab.primitives, levsab.blocks)
 
 
 def test_cells():
-    """Every primitive module lists its signoff test cells in TEST_CELLS,
+    """Every primitive and block module lists its signoff cells in TEST_CELLS,
     a mapping of cell name to a function that writes that cell's views."""
     cells = {}
-    for module in pkgutil.iter_modules(levsab.primitives.__path__):
-        loaded = importlib.import_module(f"levsab.primitives.{module.name}")
-        for name, builder in getattr(loaded, "TEST_CELLS", {}).items():
-            if name in cells:
-                raise RuntimeError(f"test cell {name} is defined twice")
-            cells[name] = builder
+    for package in PACKAGES:
+        for module in pkgutil.iter_modules(package.__path__):
+            loaded = importlib.import_module(f"{package.__name__}.{module.name}")
+            for name, builder in getattr(loaded, "TEST_CELLS", {}).items():
+                if name in cells:
+                    raise RuntimeError(f"test cell {name} is defined twice")
+                cells[name] = builder
     return cells
 
 

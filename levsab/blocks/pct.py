@@ -1,0 +1,428 @@
+import numbers
+from dataclasses import dataclass
+
+from levsab import magic
+from levsab.blocks import render
+from levsab.primitives import guard_ring, mim_array, switch_pair, write_test_cell
+from levsab.primitives.guard_ring import GuardRing
+from levsab.primitives.kit import DEVICE_OVERHANG, DEVICES, PAD_HALF, PAD_OFFSET
+from levsab.primitives.switch_pair import STRAP_END, TRUNK_HALF, TRUNK_OFFSET, VIA_HALF, SwitchPair
+
+CELL = "pct"
+TEMPLATE = "pct.spice.j2"
+PORTS = ("vin", "plate", "n1", "n2", "sum", "vcm", "fixed", "sample", "sample_b", "dump", "vdd", "vss")
+
+# Nets that trade places when the cell is mirrored about its axis
+MIRROR = {"n1": "n2", "n2": "n1", "vcm": "sum", "sum": "vcm", "plate": "fixed", "fixed": "plate"}
+
+# FLOORPLAN, um
+ARRAY_OFFSET = 0.1              # each array off the axis, so that the two spines' vias keep apart
+ARRAY_SPACE = 0.8               # array's top vss line to the dump row's gate bar
+ROW_SPACE = 0.6                 # between the dump row and the join row
+COLUMN_GAP = 4.5                # between the plate column and the axis switches
+CROSSING_HEIGHTS = (1.6, 2.6)   # n1 and n2 crossings above the join's NMOS row
+PLATE_SPACE = 1.5               # plate run outside the array
+BOTTOM_SPACE = 0.8              # array's vss bus to the bottom runs
+FIXED_RUN = 1.0
+RING_CLEARANCE = 0.3
+RING_SPACE = 0.5
+
+# WIRES
+WIRE = 0.4
+VIA1 = 0.26
+VIA2 = 0.28
+VIA1_PAD = 0.32
+PIN_VIA_INSET = 0.07            # a via on a bus end needs the bus on both sides of it
+PIN_WIRE = 0.35
+PLATE_STRAP = 0.2
+
+
+def _snap_rect(x1, y1, x2, y2):
+    return tuple(magic.snap(value) for value in (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def mirror_rect(rect):
+    x1, y1, x2, y2 = rect
+    return (-x2, y1, -x1, y2)
+
+
+def _square(x, y, size):
+    return _snap_rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# PARAMETERS
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    units: int
+    top: str
+    bottom: str
+
+
+@dataclass(frozen=True)
+class Switch:
+    """One switch_pair.  halves holds (node net, terminal net) of its left
+    switch, then of its right one; halves on the same nets are in parallel."""
+
+    name: str
+    form: str
+    gate: str
+    gate_b: str
+    halves: tuple
+    column: str  # "axis" or "plate"
+
+
+@dataclass(frozen=True)
+class Pct:
+    """One PCT of C units: Ca = Cb = 2C MiM units; w and l are per switch device."""
+
+    c: int = 1
+    w: float = 2.0
+    l: float = 0.35
+    side: float = 9.85
+
+    def __post_init__(self):
+        if isinstance(self.c, bool) or not isinstance(self.c, numbers.Integral):
+            raise ValueError(f"pct: C must be a whole number of MiM units, got {self.c!r}")
+        if self.c < 1:
+            raise ValueError(f"pct: C = {self.c} units, but a PCT needs at least 1 unit")
+        try:
+            for form in switch_pair.FORMS:
+                SwitchPair(form, self.w, self.l)
+            mim_array.MimArray({"C": self.units}, side=self.side)
+        except ValueError as error:
+            raise ValueError(f"pct: {error}") from error
+
+    @classmethod
+    def from_design(cls, **overrides):
+        """The loop PCT of the design record."""
+        from levsab import synthesis
+
+        design = synthesis.design()
+        values = {"c": design.counts["C"], "side": synthesis.mim_side_um(design.target.unit_ff)}
+        values.update(overrides)
+        return cls(**values)
+
+    @property
+    def units(self):
+        return 2 * self.c
+
+    @property
+    def ports(self):
+        return PORTS
+
+    def pair(self, form):
+        return SwitchPair(form, self.w, self.l)
+
+    @property
+    def capacitors(self):
+        return (Capacitor("CA", self.units, "n1", "plate"),
+                Capacitor("CB", self.units, "n2", "fixed"))
+
+    @property
+    def switches(self):
+        return (
+            Switch("INPUT", "tgate", "sample", "sample_b", (("plate", "vin"), ("plate", "vin")), "plate"),
+            Switch("JOIN", "tgate", "sample", "sample_b", (("n1", "n2"), ("n2", "n1")), "axis"),
+            Switch("RETURN", "nmos", "dump", None, (("plate", "vcm"), ("plate", "vcm")), "plate"),
+            Switch("DUMP", "nmos", "dump", None, (("n1", "vcm"), ("n2", "sum")), "axis"),
+        )
+
+
+def netlist(pct, cell=CELL):
+    return render(TEMPLATE, cell=cell, pct=pct, devices=DEVICES, mim=mim_array.DEVICE)
+
+
+# FLOORPLAN
+
+class _Recorder:
+    """Stands in for a Script and keeps what mim_array.draw paints."""
+
+    def __init__(self):
+        self.shapes = []
+
+    def paint(self, layer, x1, y1, x2, y2):
+        self.shapes.append((layer, _snap_rect(x1, y1, x2, y2)))
+
+
+class Floorplan:
+    """Ca's array is the mirror image of Cb's about x = 0, the join and dump
+    pairs sit on that axis above the arrays, and the plate switches stand in
+    a column to the left of them.  Routing is kept as (net, layer, rect)."""
+
+    def __init__(self, pct):
+        self.pct = pct
+        self.tgate = pct.pair("tgate")
+        self.nmos = pct.pair("nmos")
+        self.shapes = []
+        self.crossings = []
+        self.labels = {}
+
+        self._place_arrays()
+        self._place_switches()
+        self._route_nodes()
+        self._route_plate_column()
+        self._route_bottom()
+        self._place_rings()
+        self._place_labels()
+
+    # ARRAYS
+
+    def _place_arrays(self):
+        # mim_array routes a unit through a frame that is turned, not mirrored,
+        # for a left-hand channel, so one array holding Ca and Cb cannot be
+        # mirror-symmetric.  Each capacitor gets its own array, and Ca's is
+        # painted as the mirror image of Cb's.
+        self.plan = mim_array.plan_array(mim_array.MimArray({"C": self.pct.units}, side=self.pct.side))
+        left, bottom, right, top = mim_array.extent(self.plan)
+        self.array_dx = magic.snap(ARRAY_OFFSET - left)
+        recorder = _Recorder()
+        pins = mim_array.draw(recorder, self.plan, self.array_dx, 0.0)
+        self.array_shapes = recorder.shapes
+        self.array_top, self.array_bottom = magic.snap(top), magic.snap(bottom)
+        self.array_outer = magic.snap(right + self.array_dx)
+        self.top_pin = _snap_rect(*pins["c_top"][1:])
+        self.bottom_pin = _snap_rect(*pins["c_bottom"][1:])
+        self.vss_pin = _snap_rect(*pins["vss"][1:])
+
+    def array_halves(self):
+        """(node, shapes) of Cb's array on the right and Ca's, mirrored, on the left."""
+        return [("n2", self.array_shapes),
+                ("n1", [(layer, mirror_rect(rect)) for layer, rect in self.array_shapes])]
+
+    # SWITCHES
+
+    def _place_switches(self):
+        w = self.pct.w
+        depth = w / 2 + DEVICE_OVERHANG["nmos"]
+        self.dump_y = magic.snap(self.array_top + ARRAY_SPACE + depth)
+        self.join_y = magic.snap(self.dump_y + 2 * depth + ROW_SPACE)
+        self.pmos_y = magic.snap(self.join_y + self.tgate.rows[1][1])
+        self.plate_x = -magic.snap(2 * self.tgate.outer_x() + COLUMN_GAP)
+        self.positions = {switch.name: (0.0 if switch.column == "axis" else self.plate_x,
+                                        self.join_y if switch.form == "tgate" else self.dump_y)
+                          for switch in self.pct.switches}
+
+        # strip and trunk x on the right-hand switch of a pair, fingers = 1
+        pair = self.tgate
+        self.inner_x = abs(pair.strip_x(1, 1))
+        self.outer_x = abs(pair.strip_x(1, 0))
+        self.node_trunk = self.inner_x - TRUNK_OFFSET
+        self.terminal_trunk = self.outer_x + TRUNK_OFFSET
+        self.strap = pair.strap_offset
+        self.reach = pair.gate_bars()[0][1][2]
+
+    def pair_of(self, switch):
+        return self.tgate if switch.form == "tgate" else self.nmos
+
+    def gate_level(self, row_y, kind, toward):
+        return row_y + toward * (self.pct.w / 2 + PAD_OFFSET[kind])
+
+    def add(self, net, layer, rect):
+        self.shapes.append((net, layer, _snap_rect(*rect)))
+
+    def add_mirrored(self, net, layer, rect):
+        """rect on the right for net, and its mirror image for net's mirror."""
+        self.add(net, layer, rect)
+        self.add(MIRROR.get(net, net), layer, mirror_rect(rect))
+
+    # NODE 1 AND NODE 2
+
+    def _route_nodes(self):
+        # risers from the top-plate buses through the dump strap to the join strap
+        x1, y1, _, y2 = self.top_pin
+        x2 = x1 + PIN_WIRE
+        top = self.join_y + self.strap + VIA_HALF
+        self.add_mirrored("n2", "metal2", (x1, y1 - 0.05, x2, top))
+        self.add_mirrored("n2", "via1", (x1 + PIN_VIA_INSET, y1 + 0.02, x1 + PIN_VIA_INSET + VIA1, y2 - 0.02))
+        dump_strap = (self.inner_x - VIA_HALF - STRAP_END, self.inner_x + VIA_HALF + STRAP_END)
+        if not (x1 < dump_strap[1] and x2 > dump_strap[0]) or x2 > self.outer_x - VIA_HALF - STRAP_END - 0.14:
+            raise RuntimeError("pct: the top-plate riser misses the dump strap")
+
+        # The crossed join halves meet their far nodes on metal3.  The two
+        # crossings cannot be mirror images, so they share length and layer
+        # and differ only in height.
+        for net, height, side in (("n1", CROSSING_HEIGHTS[0], 1), ("n2", CROSSING_HEIGHTS[1], -1)):
+            y = self.join_y + height
+            near, far = -side * self.node_trunk, side * self.terminal_trunk
+            wire = _snap_rect(min(near, far) - WIRE / 2, y - WIRE / 2, max(near, far) + WIRE / 2, y + WIRE / 2)
+            self.crossings.append((net, "metal3", wire))
+            for x in (near, far):
+                self.crossings.append((net, "via2", _square(x, y, VIA2)))
+
+    # PLATE COLUMN
+
+    def _route_plate_column(self):
+        x = self.plate_x
+        so = self.strap
+        tie = self.inner_x + VIA_HALF + STRAP_END
+
+        # vcm from the dump pair's left terminal to the return pair, sum mirrored
+        low, high = self.dump_y - so - VIA_HALF, self.dump_y - so + VIA_HALF
+        self.add_mirrored("sum", "metal2", (self.outer_x - VIA_HALF - STRAP_END, low,
+                                            -x + self.outer_x + VIA_HALF + STRAP_END, high))
+
+        # gate bars out to the plate column, with mirrored stubs on the right
+        for net, y in (("dump", self.gate_level(self.dump_y, "nmos", -1)),
+                       ("sample", self.gate_level(self.join_y, "nmos", -1))):
+            self.add_mirrored(net, "metal1", (self.reach, y - PAD_HALF, -x - self.reach, y + PAD_HALF))
+
+        # plate: return pair's node straps, input pair's node straps and trunks
+        self.add("plate", "metal2", (x - tie, self.dump_y + so - VIA_HALF, x + tie, self.dump_y + so + VIA_HALF))
+        self.add("plate", "metal2", (x - self.node_trunk, self.join_y + so - VIA_HALF,
+                                     x + self.node_trunk, self.join_y + so + VIA_HALF))
+        self.add("plate", "metal2", (x - PLATE_STRAP / 2, self.dump_y + so - VIA_HALF,
+                                     x + PLATE_STRAP / 2, self.join_y + so + VIA_HALF))
+        self.plate_run_y = magic.snap((self.dump_y + self.join_y) / 2)
+        self.add("plate", "metal2", _square(x, self.plate_run_y, WIRE))
+        self.add("plate", "via2", _square(x, self.plate_run_y, VIA2))
+
+        # vin: the input pair's PMOS terminal straps
+        reach = self.terminal_trunk + TRUNK_HALF
+        y = self.pmos_y + so
+        self.add("vin", "metal2", (x - reach, y - VIA_HALF, x + reach, y + VIA_HALF))
+
+    # BOTTOM PLATES
+
+    def _route_bottom(self):
+        x1, y1, _, y2 = self.bottom_pin
+        x2 = x1 + PIN_WIRE
+        self.bottom_run_y = magic.snap(self.array_bottom - BOTTOM_SPACE - WIRE / 2)
+        low = self.bottom_run_y - WIRE / 2
+        self.plate_left_x = magic.snap(-self.array_outer - PLATE_SPACE - WIRE / 2)
+
+        # drops from both bottom-plate buses, fixed mirroring plate
+        self.add_mirrored("fixed", "metal1", (x1, low, x2, y2 + 0.05))
+        self.add_mirrored("fixed", "via1", (x1 + PIN_VIA_INSET, y1 + 0.02, x1 + PIN_VIA_INSET + VIA1, y2 - 0.02))
+        self.add_mirrored("fixed", "via1", (x1 + PIN_VIA_INSET, self.bottom_run_y - VIA1 / 2,
+                                            x1 + PIN_VIA_INSET + VIA1, self.bottom_run_y + VIA1 / 2))
+        self.add_mirrored("fixed", "metal2", (x1, low, x2 + FIXED_RUN, low + WIRE))
+
+        # plate round the outside of Ca's array to the plate column
+        self.add("plate", "metal2", (self.plate_left_x - WIRE / 2, low, -x1, low + WIRE))
+        self.add("plate", "via2", _square(self.plate_left_x, self.bottom_run_y, VIA2))
+        self.add("plate", "metal3", (self.plate_left_x - WIRE / 2, low,
+                                     self.plate_left_x + WIRE / 2, self.plate_run_y + WIRE / 2))
+        self.add("plate", "metal3", (self.plate_left_x - WIRE / 2, self.plate_run_y - WIRE / 2,
+                                     self.plate_x + WIRE / 2, self.plate_run_y + WIRE / 2))
+
+    # RINGS
+
+    def _place_rings(self):
+        # One well per PMOS row.  A single well across both columns would keep
+        # the p-tap reach, which Magic grows round every nwell, from the join's
+        # NMOS row (LU.2).
+        x1, y1, x2, y2 = self.tgate.pmos_extent()
+        self.wells = [GuardRing("ntap", "vdd", *_snap_rect(x + x1 - RING_CLEARANCE, self.join_y + y1 - RING_CLEARANCE,
+                                                          x + x2 + RING_CLEARANCE, self.join_y + y2 + RING_CLEARANCE))
+                      for x in (0.0, self.plate_x)]
+        join_well, input_well = self.wells
+
+        # vdd bridge between the wells' top bands, with a mirrored stub
+        inset = magic.snap((join_well.width - guard_ring.METAL_WIDTH) / 2)
+        _, low, _, high = join_well.band(inset, guard_ring.METAL_WIDTH)[1]
+        self.add_mirrored("vdd", "metal1", (join_well.x2 + inset, low, -input_well.x1 - inset, high))
+
+        # sample_b crosses the well bands on metal2
+        level = self.gate_level(self.pmos_y, "pmos", 1)
+        pad = (self.reach, level - VIA1_PAD / 2, self.reach + VIA1_PAD, level + VIA1_PAD / 2)
+        for x in (0.0, -self.plate_x - 2 * self.reach - VIA1_PAD):
+            self.add_mirrored("sample_b", "metal1", (x + pad[0], pad[1], x + pad[2], pad[3]))
+            self.add_mirrored("sample_b", "via1", _square(x + (pad[0] + pad[2]) / 2, level, VIA1))
+        self.add_mirrored("sample_b", "metal2", (pad[0], level - VIA_HALF, -self.plate_x - self.reach, level + VIA_HALF))
+
+        side = magic.snap(-self.plate_left_x + WIRE / 2 + RING_SPACE)
+        bottom = magic.snap(self.bottom_run_y - WIRE / 2 - RING_SPACE)
+        top = magic.snap(max(well.extent[3] for well in self.wells) + RING_CLEARANCE)
+        self.substrate = GuardRing("ptap", "vss", -side, bottom, side, top)
+
+        # The arrays' vss buses end on their spine vias, so they are joined
+        # across the axis to give the vias their metal2 overlap.
+        x1, y1, _, y2 = self.vss_pin
+        self.add("vss", "metal2", (-x1, y1, x1, y2))
+        spine = ARRAY_OFFSET + mim_array.SPINE_WIDTH
+        self.add("vss", "metal1", (-spine, self.substrate.outer[1] + 0.1, spine, self.array_bottom + 0.1))
+
+    # LABELS
+
+    def _place_labels(self):
+        def box(x, y):
+            return _square(x, y, 0.2)
+
+        riser_x = self.top_pin[0] + PIN_WIRE / 2
+        riser_y = self.array_top + ARRAY_SPACE / 2
+        so = self.strap
+        gate_x = self.plate_x / 2
+        bottom_x = self.bottom_pin[0] + PIN_WIRE / 2
+        end = -self.plate_x + self.outer_x + VIA_HALF + STRAP_END - 0.2
+        self.labels = {
+            "vin": ("metal2", box(self.plate_x, self.pmos_y + so)),
+            "plate": ("metal2", box(self.plate_x, (self.dump_y + so + self.plate_run_y) / 2)),
+            "n1": ("metal2", box(-riser_x, riser_y)),
+            "n2": ("metal2", box(riser_x, riser_y)),
+            "sum": ("metal2", box(end, self.dump_y - so)),
+            "vcm": ("metal2", box(-end, self.dump_y - so)),
+            "fixed": ("metal2", box(bottom_x + FIXED_RUN, self.bottom_run_y)),
+            "sample": ("metal1", box(gate_x, self.gate_level(self.join_y, "nmos", -1))),
+            "sample_b": ("metal2", box(gate_x, self.gate_level(self.pmos_y, "pmos", 1))),
+            "dump": ("metal1", box(gate_x, self.gate_level(self.dump_y, "nmos", -1))),
+            "vdd": ("metal1", self.wells[0].label_box()),
+            "vss": ("metal1", self.substrate.label_box()),
+        }
+
+    # QUERIES
+
+    def node_shapes(self, net):
+        return sorted((layer, rect) for owner, layer, rect in self.shapes if owner == net)
+
+    @property
+    def extent(self):
+        return self.substrate.outer
+
+    @property
+    def area_um2(self):
+        x1, y1, x2, y2 = self.extent
+        return (x2 - x1) * (y2 - y1)
+
+
+# DRAWING
+
+def _paint_order(layer):
+    return 1 if layer.startswith("via") else 0
+
+
+def draw(script, plan):
+    shapes = [(layer, rect) for _, shapes in plan.array_halves() for layer, rect in shapes]
+    shapes += [(layer, rect) for _, layer, rect in plan.shapes + plan.crossings]
+    for layer, rect in sorted(shapes, key=lambda shape: _paint_order(shape[0])):
+        script.paint(layer, *rect)
+
+    unlabelled = dict.fromkeys(("n1", "n2", "t1", "t2", "clk", "clkb"))
+    for switch in plan.pct.switches:
+        x, y = plan.positions[switch.name]
+        switch_pair.draw(script, plan.pair_of(switch), x, y, prefix=f"{switch.name.lower()}_",
+                         nets=unlabelled)
+
+    for ring in (*plan.wells, plan.substrate):
+        guard_ring.draw(script, ring, label=False)
+
+    for net in PORTS:
+        layer, rect = plan.labels[net]
+        script.label(net, layer, *rect)
+
+
+def cell_script(pct, cell=CELL):
+    script = magic.Script(cell)
+    draw(script, Floorplan(pct))
+    script.save()
+    return script
+
+
+def build(build_dir, pct=None, cell=CELL):
+    pct = pct or Pct.from_design()
+    write_test_cell(build_dir, cell, [cell_script(pct, cell)], netlist(pct, cell))
+    return pct
+
+
+TEST_CELLS = {CELL: build}

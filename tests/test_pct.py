@@ -1,0 +1,137 @@
+import shutil
+from collections import Counter
+
+import pytest
+
+from levsab.blocks import pct
+from levsab.blocks.pct import MIRROR, PORTS, Floorplan, Pct, mirror_rect
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def swapped(nets):
+    return tuple(MIRROR.get(net, net) for net in nets)
+
+
+@pytest.fixture(scope="module")
+def floorplan():
+    return Floorplan(Pct())
+
+
+# TEMPLATE
+
+def test_template_ports():
+    text = pct.netlist(Pct(), "pct_cell")
+    assert ".subckt pct_cell vin plate n1 n2 sum vcm fixed sample sample_b dump vdd vss\n" in text
+    assert text.rstrip().endswith(".ends pct_cell")
+
+
+@pytest.mark.parametrize("c", [1, 3])
+def test_template_devices(c):
+    lines = devices(pct.netlist(Pct(c=c)))
+    per_switch = Counter(line[0][1:].split("_")[0] for line in lines if "fet" in line[5])
+    assert per_switch == {"INPUT": 4, "JOIN": 4, "RETURN": 2, "DUMP": 2}
+
+    mims = [line for line in lines if line[3] == "sky130_fd_pr__cap_mim_m3_1"]
+    assert [line[1:3] for line in mims] == [["n1", "plate"]] * 2 * c + [["n2", "fixed"]] * 2 * c
+    assert all(line[4:] == ["w=9.85", "l=9.85"] for line in mims)
+
+
+def test_template_switch_nets():
+    lines = {line[0]: line[1:] for line in devices(pct.netlist(Pct(w=3.0, l=0.5)))}
+    assert lines["XJOIN_N1"][:3] == ["n1", "sample", "n2"]
+    assert lines["XJOIN_P2"][:4] == ["n2", "sample_b", "n1", "vdd"]
+    assert lines["XINPUT_P1"][:4] == ["plate", "sample_b", "vin", "vdd"]
+    assert lines["XRETURN_N2"][:4] == ["plate", "dump", "vcm", "vss"]
+    assert lines["XDUMP_N1"][:3] == ["n1", "dump", "vcm"]
+    assert lines["XDUMP_N2"][:3] == ["n2", "dump", "sum"]
+    assert all(line[-2:] == ["w=3", "l=0.5"] for name, line in lines.items() if "fet" in line[4])
+
+
+def test_no_switch_returns_to_ground():
+    for switch in Pct().switches:
+        for node, terminal in switch.halves:
+            assert "vss" not in (node, terminal) and "fixed" not in (node, terminal)
+
+
+# MIRROR SYMMETRY
+
+def test_parameter_sides_mirror():
+    ca, cb = Pct(c=2).capacitors
+    assert (cb.units, cb.top, cb.bottom) == (ca.units, *swapped((ca.top, ca.bottom)))
+    for switch in Pct().switches:
+        left, right = switch.halves
+        if switch.column == "axis":
+            assert right == swapped(left), switch.name
+        else:
+            assert right == left and not set(left) & {"n1", "n2"}, switch.name
+
+
+def test_node_routing_mirrors(floorplan):
+    n1 = floorplan.node_shapes("n1")
+    n2 = floorplan.node_shapes("n2")
+    assert n1 and sorted((layer, mirror_rect(rect)) for layer, rect in n1) == n2
+    for net in ("vcm", "plate"):
+        mirrored = sorted((layer, mirror_rect(rect)) for layer, rect in floorplan.node_shapes(net))
+        own = floorplan.node_shapes(MIRROR[net])
+        assert all(shape in mirrored for shape in own), net
+
+
+def test_crossings_match(floorplan):
+    wires = {net: rect for net, layer, rect in floorplan.crossings if layer == "metal3"}
+    (x1, y1, x2, y2), (u1, v1, u2, v2) = wires["n1"], wires["n2"]
+    assert (u1, u2) == (-x2, -x1) and y2 - y1 == v2 - v1
+    assert Counter(net for net, layer, _ in floorplan.crossings if layer == "via2") == {"n1": 2, "n2": 2}
+
+
+def test_arrays_and_axis_switches_mirror(floorplan):
+    (node2, right), (node1, left) = floorplan.array_halves()
+    assert (node1, node2) == ("n1", "n2")
+    assert sorted(left) == sorted((layer, mirror_rect(rect)) for layer, rect in right)
+    assert min(rect[0] for _, rect in right) > 0
+    for name in ("JOIN", "DUMP"):
+        assert floorplan.positions[name][0] == 0.0
+
+
+def test_labels_in_port_order(floorplan):
+    assert tuple(floorplan.labels) == PORTS
+    layer1, box1 = floorplan.labels["n1"]
+    layer2, box2 = floorplan.labels["n2"]
+    assert layer1 == layer2 == "metal2" and mirror_rect(box1) == box2
+
+
+# PARAMETERS
+
+@pytest.mark.parametrize("values, message", [
+    (dict(c=0), r"pct: C = 0 units, but a PCT needs at least 1 unit"),
+    (dict(c=1.5), r"pct: C must be a whole number of MiM units, got 1.5"),
+    (dict(c="1"), r"pct: C must be a whole number"),
+    (dict(l=0.3), r"pct: switch_pair: l = 0.3 um is outside 0.35"),
+    (dict(w=0.5), r"pct: switch_pair: w = 0.5 um is outside 0.8"),
+    (dict(side=5.0), r"pct: mim_array: a 5.0 um unit gives .* below the 200 fF unit"),
+])
+def test_bad_parameters(values, message):
+    with pytest.raises(ValueError, match=message):
+        Pct(**values)
+
+
+def test_default_follows_design_record():
+    params = Pct.from_design()
+    assert (params.c, params.units, params.side) == (1, 2, 9.85)
+
+
+def test_registered_for_build():
+    from levsab.build import test_cells
+    assert test_cells()["pct"] is pct.build
+
+
+@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
+def test_build_writes_views(tmp_path):
+    pct.build(tmp_path, Pct())
+    assert (tmp_path / "gds" / "pct.gds").stat().st_size > 0
+    spice = (tmp_path / "spice" / "pct.spice").read_text()
+    assert f".subckt pct {' '.join(PORTS)}\n" in spice
+    script = (tmp_path / "magic" / "pct" / "pct.tcl").read_text()
+    assert all(f"label {net} " in script for net in PORTS)
