@@ -35,7 +35,9 @@ The statement of work names Python 3.11 with jinja2, numpy, scipy, sympy and pyt
 | levsab/synthesis.py | capacitor ratios from (7a), symbolic checks, Table I, unit counts, design record |
 | levsab/magic.py | Magic Tcl helpers |
 | levsab/primitives/ | layout primitives, each a generator with a Jinja2 SPICE template |
-| levsab/build.py | builds the test cells into build/ |
+| levsab/blocks/ | blocks built from the primitives (the PCT cell so far) |
+| levsab/analysis/ | the project's own measurements: PCT charge transfer, switch headroom |
+| levsab/build.py | builds the primitive test cells and the blocks into build/ |
 | signoff/ | biquad.toml, the locked limits copy, pending |
 | doc/ | design record (generated), design review table |
 | tests/ | pytest, with cases/, fixtures/ and the planted faults in faults/ |
