@@ -24,7 +24,7 @@ def floorplan():
 
 def test_template_ports():
     text = pct.netlist(Pct(), "pct_cell")
-    assert ".subckt pct_cell vin plate n1 n2 sum vcm fixed sample sample_b dump vdd vss\n" in text
+    assert ".subckt pct_cell vin plate n1 n2 sum vcm fixed sample sample_b join join_b dump vdd vss\n" in text
     assert text.rstrip().endswith(".ends pct_cell")
 
 
@@ -40,14 +40,27 @@ def test_template_devices(c):
 
 
 def test_template_switch_nets():
-    lines = {line[0]: line[1:] for line in devices(pct.netlist(Pct(w=3.0, l=0.5)))}
-    assert lines["XJOIN_N1"][:3] == ["n1", "sample", "n2"]
-    assert lines["XJOIN_P2"][:4] == ["n2", "sample_b", "n1", "vdd"]
+    lines = {line[0]: line[1:] for line in devices(pct.netlist(Pct(w=3.0, l=0.5, join_w=1.5)))}
+    assert lines["XJOIN_N1"][:3] == ["n1", "join", "n2"]
+    assert lines["XJOIN_N2"][:3] == ["n2", "join", "n1"]
+    assert lines["XJOIN_P1"][:4] == ["n1", "join_b", "n2", "vdd"]
+    assert lines["XJOIN_P2"][:4] == ["n2", "join_b", "n1", "vdd"]
+    assert lines["XINPUT_N1"][:3] == ["plate", "sample", "vin"]
     assert lines["XINPUT_P1"][:4] == ["plate", "sample_b", "vin", "vdd"]
     assert lines["XRETURN_N2"][:4] == ["plate", "dump", "vcm", "vss"]
     assert lines["XDUMP_N1"][:3] == ["n1", "dump", "vcm"]
     assert lines["XDUMP_N2"][:3] == ["n2", "dump", "sum"]
-    assert all(line[-2:] == ["w=3", "l=0.5"] for name, line in lines.items() if "fet" in line[4])
+    for name, line in lines.items():
+        if "fet" in line[4]:
+            assert line[-2:] == (["w=1.5", "l=0.5"] if name.startswith("XJOIN") else ["w=3", "l=0.5"]), name
+
+
+def test_join_devices_half_width():
+    lines = devices(pct.netlist(Pct()))
+    widths = {line[0]: line[-2] for line in lines if "fet" in line[5]}
+    assert {name: width for name, width in widths.items() if name.startswith("XJOIN")} == {
+        "XJOIN_N1": "w=1", "XJOIN_N2": "w=1", "XJOIN_P1": "w=1", "XJOIN_P2": "w=1"}
+    assert {width for name, width in widths.items() if not name.startswith("XJOIN")} == {"w=2"}
 
 
 def test_no_switch_returns_to_ground():
@@ -82,7 +95,7 @@ def test_node_routing_mirrors(floorplan):
 def test_crossings_match(floorplan):
     wires = {net: rect for net, layer, rect in floorplan.crossings if layer == "metal3"}
     (x1, y1, x2, y2), (u1, v1, u2, v2) = wires["n1"], wires["n2"]
-    assert (u1, u2) == (-x2, -x1) and y2 - y1 == v2 - v1
+    assert (u1, u2) == (-x2, -x1) and y2 - y1 == pytest.approx(v2 - v1)
     assert Counter(net for net, layer, _ in floorplan.crossings if layer == "via2") == {"n1": 2, "n2": 2}
 
 
@@ -102,6 +115,27 @@ def test_labels_in_port_order(floorplan):
     assert layer1 == layer2 == "metal2" and mirror_rect(box1) == box2
 
 
+def test_join_gates_on_the_axis(floorplan):
+    for net in ("join", "join_b"):
+        layer, box = floorplan.labels[net]
+        assert layer == "metal1" and mirror_rect(box) == box, net
+        assert sorted((layer, mirror_rect(rect)) for layer, rect in floorplan.node_shapes(net)) == \
+            floorplan.node_shapes(net), net
+    assert not floorplan.node_shapes("sample") and not floorplan.node_shapes("sample_b")
+    assert floorplan.labels["sample"][1][0] < -floorplan.reach
+
+
+@pytest.mark.parametrize("join_w", [0.8, 1.0, 2.0, 3.0])
+def test_join_width_keeps_the_crossings(join_w):
+    plan = Floorplan(Pct(join_w=join_w))
+    assert plan.join.w == join_w and plan.input.w == 2.0
+    middle = plan.join_y + plan.join.rows[1][1] / 2
+    heights = {net: (rect[1] + rect[3]) / 2 for net, layer, rect in plan.crossings if layer == "metal3"}
+    assert heights["n1"] < middle < heights["n2"]
+    assert heights["n2"] - middle == pytest.approx(middle - heights["n1"])
+    assert len({well.y2 for well in plan.wells}) == 1
+
+
 # PARAMETERS
 
 @pytest.mark.parametrize("values, message", [
@@ -110,6 +144,9 @@ def test_labels_in_port_order(floorplan):
     (dict(c="1"), r"pct: C must be a whole number"),
     (dict(l=0.3), r"pct: switch_pair: l = 0.3 um is outside 0.35"),
     (dict(w=0.5), r"pct: switch_pair: w = 0.5 um is outside 0.8"),
+    (dict(join_w=0.5), r"pct: join_w = 0.5 um is outside 0.8 to 20.0 um"),
+    (dict(join_w=1.005), r"pct: join_w = 1.005 um is off the 0.01 um grid"),
+    (dict(join_w="1"), r"pct: join_w must be a number in um"),
     (dict(side=5.0), r"pct: mim_array: a 5.0 um unit gives .* below the 200 fF unit"),
 ])
 def test_bad_parameters(values, message):

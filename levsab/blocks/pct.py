@@ -3,14 +3,15 @@ from dataclasses import dataclass
 
 from levsab import magic
 from levsab.blocks import render
-from levsab.primitives import guard_ring, mim_array, switch_pair, write_test_cell
+from levsab.primitives import guard_ring, length, mim_array, switch_pair, write_test_cell
 from levsab.primitives.guard_ring import GuardRing
 from levsab.primitives.kit import DEVICE_OVERHANG, DEVICES, PAD_HALF, PAD_OFFSET
 from levsab.primitives.switch_pair import STRAP_END, TRUNK_HALF, TRUNK_OFFSET, VIA_HALF, SwitchPair
 
 CELL = "pct"
 TEMPLATE = "pct.spice.j2"
-PORTS = ("vin", "plate", "n1", "n2", "sum", "vcm", "fixed", "sample", "sample_b", "dump", "vdd", "vss")
+PORTS = ("vin", "plate", "n1", "n2", "sum", "vcm", "fixed", "sample", "sample_b", "join", "join_b", "dump",
+         "vdd", "vss")
 
 # Nets that trade places when the cell is mirrored about its axis
 MIRROR = {"n1": "n2", "n2": "n1", "vcm": "sum", "sum": "vcm", "plate": "fixed", "fixed": "plate"}
@@ -20,7 +21,7 @@ ARRAY_OFFSET = 0.1              # each array off the axis, so that the two spine
 ARRAY_SPACE = 0.8               # array's top vss line to the dump row's gate bar
 ROW_SPACE = 0.6                 # between the dump row and the join row
 COLUMN_GAP = 4.5                # between the plate column and the axis switches
-CROSSING_HEIGHTS = (1.6, 2.6)   # n1 and n2 crossings above the join's NMOS row
+CROSSING_OFFSET = 0.5           # n1 and n2 crossings below and above the join's mid-row
 PLATE_SPACE = 1.5               # plate run outside the array
 BOTTOM_SPACE = 0.8              # array's vss bus to the bottom runs
 FIXED_RUN = 1.0
@@ -31,7 +32,6 @@ RING_SPACE = 0.5
 WIRE = 0.4
 VIA1 = 0.26
 VIA2 = 0.28
-VIA1_PAD = 0.32
 PIN_VIA_INSET = 0.07            # a via on a bus end needs the bus on both sides of it
 PIN_WIRE = 0.35
 PLATE_STRAP = 0.2
@@ -71,25 +71,30 @@ class Switch:
     gate_b: str
     halves: tuple
     column: str  # "axis" or "plate"
+    w: float
 
 
 @dataclass(frozen=True)
 class Pct:
-    """One PCT of C units: Ca = Cb = 2C MiM units; w and l are per switch device."""
+    """One PCT of C units: Ca = Cb = 2C MiM units.  Every switch device is
+    w by l, but the join's, which are join_w by l."""
 
     c: int = 1
     w: float = 2.0
     l: float = 0.35
     side: float = 9.85
+    join_w: float = 1.0
 
     def __post_init__(self):
         if isinstance(self.c, bool) or not isinstance(self.c, numbers.Integral):
             raise ValueError(f"pct: C must be a whole number of MiM units, got {self.c!r}")
         if self.c < 1:
             raise ValueError(f"pct: C = {self.c} units, but a PCT needs at least 1 unit")
+        length("pct", "join_w", self.join_w, *switch_pair.W_RANGE, grid=switch_pair.DIMENSION_GRID)
         try:
             for form in switch_pair.FORMS:
                 SwitchPair(form, self.w, self.l)
+            SwitchPair("tgate", self.join_w, self.l)
             mim_array.MimArray({"C": self.units}, side=self.side)
         except ValueError as error:
             raise ValueError(f"pct: {error}") from error
@@ -112,8 +117,8 @@ class Pct:
     def ports(self):
         return PORTS
 
-    def pair(self, form):
-        return SwitchPair(form, self.w, self.l)
+    def pair(self, switch):
+        return SwitchPair(switch.form, switch.w, self.l)
 
     @property
     def capacitors(self):
@@ -122,11 +127,12 @@ class Pct:
 
     @property
     def switches(self):
+        w = self.w
         return (
-            Switch("INPUT", "tgate", "sample", "sample_b", (("plate", "vin"), ("plate", "vin")), "plate"),
-            Switch("JOIN", "tgate", "sample", "sample_b", (("n1", "n2"), ("n2", "n1")), "axis"),
-            Switch("RETURN", "nmos", "dump", None, (("plate", "vcm"), ("plate", "vcm")), "plate"),
-            Switch("DUMP", "nmos", "dump", None, (("n1", "vcm"), ("n2", "sum")), "axis"),
+            Switch("INPUT", "tgate", "sample", "sample_b", (("plate", "vin"), ("plate", "vin")), "plate", w),
+            Switch("JOIN", "tgate", "join", "join_b", (("n1", "n2"), ("n2", "n1")), "axis", self.join_w),
+            Switch("RETURN", "nmos", "dump", None, (("plate", "vcm"), ("plate", "vcm")), "plate", w),
+            Switch("DUMP", "nmos", "dump", None, (("n1", "vcm"), ("n2", "sum")), "axis", w),
         )
 
 
@@ -153,8 +159,8 @@ class Floorplan:
 
     def __init__(self, pct):
         self.pct = pct
-        self.tgate = pct.pair("tgate")
-        self.nmos = pct.pair("nmos")
+        self.pairs = {switch.name: pct.pair(switch) for switch in pct.switches}
+        self.input, self.join = self.pairs["INPUT"], self.pairs["JOIN"]
         self.shapes = []
         self.crossings = []
         self.labels = {}
@@ -194,18 +200,22 @@ class Floorplan:
     # SWITCHES
 
     def _place_switches(self):
+        def depth(w):
+            return w / 2 + DEVICE_OVERHANG["nmos"]
+
         w = self.pct.w
-        depth = w / 2 + DEVICE_OVERHANG["nmos"]
-        self.dump_y = magic.snap(self.array_top + ARRAY_SPACE + depth)
-        self.join_y = magic.snap(self.dump_y + 2 * depth + ROW_SPACE)
-        self.pmos_y = magic.snap(self.join_y + self.tgate.rows[1][1])
-        self.plate_x = -magic.snap(2 * self.tgate.outer_x() + COLUMN_GAP)
+        self.dump_y = magic.snap(self.array_top + ARRAY_SPACE + depth(w))
+        self.join_y = magic.snap(self.dump_y + depth(w) + ROW_SPACE + depth(max(w, self.pct.join_w)))
+        self.pmos_y = magic.snap(self.join_y + self.input.rows[1][1])
+        self.join_pmos_y = magic.snap(self.join_y + self.join.rows[1][1])
+        self.plate_x = -magic.snap(2 * self.input.outer_x() + COLUMN_GAP)
         self.positions = {switch.name: (0.0 if switch.column == "axis" else self.plate_x,
                                         self.join_y if switch.form == "tgate" else self.dump_y)
                           for switch in self.pct.switches}
 
-        # strip and trunk x on the right-hand switch of a pair, fingers = 1
-        pair = self.tgate
+        # strip and trunk x on the right-hand switch of a pair, fingers = 1;
+        # they follow l alone, so every pair shares them
+        pair = self.input
         self.inner_x = abs(pair.strip_x(1, 1))
         self.outer_x = abs(pair.strip_x(1, 0))
         self.node_trunk = self.inner_x - TRUNK_OFFSET
@@ -214,10 +224,11 @@ class Floorplan:
         self.reach = pair.gate_bars()[0][1][2]
 
     def pair_of(self, switch):
-        return self.tgate if switch.form == "tgate" else self.nmos
+        return self.pairs[switch.name]
 
-    def gate_level(self, row_y, kind, toward):
-        return row_y + toward * (self.pct.w / 2 + PAD_OFFSET[kind])
+    @staticmethod
+    def gate_level(pair, row_y, kind, toward):
+        return row_y + toward * (pair.w / 2 + PAD_OFFSET[kind])
 
     def add(self, net, layer, rect):
         self.shapes.append((net, layer, _snap_rect(*rect)))
@@ -233,7 +244,7 @@ class Floorplan:
         # risers from the top-plate buses through the dump strap to the join strap
         x1, y1, _, y2 = self.top_pin
         x2 = x1 + PIN_WIRE
-        top = self.join_y + self.strap + VIA_HALF
+        top = self.join_y + self.join.strap_offset + VIA_HALF
         self.add_mirrored("n2", "metal2", (x1, y1 - 0.05, x2, top))
         self.add_mirrored("n2", "via1", (x1 + PIN_VIA_INSET, y1 + 0.02, x1 + PIN_VIA_INSET + VIA1, y2 - 0.02))
         dump_strap = (self.inner_x - VIA_HALF - STRAP_END, self.inner_x + VIA_HALF + STRAP_END)
@@ -242,9 +253,10 @@ class Floorplan:
 
         # The crossed join halves meet their far nodes on metal3.  The two
         # crossings cannot be mirror images, so they share length and layer
-        # and differ only in height.
-        for net, height, side in (("n1", CROSSING_HEIGHTS[0], 1), ("n2", CROSSING_HEIGHTS[1], -1)):
-            y = self.join_y + height
+        # and sit as far below the join's mid-row as above it, where its two
+        # rows mirror each other.
+        middle = self.join_y + self.join.rows[1][1] / 2
+        for net, y, side in (("n1", middle - CROSSING_OFFSET, 1), ("n2", middle + CROSSING_OFFSET, -1)):
             near, far = -side * self.node_trunk, side * self.terminal_trunk
             wire = _snap_rect(min(near, far) - WIRE / 2, y - WIRE / 2, max(near, far) + WIRE / 2, y + WIRE / 2)
             self.crossings.append((net, "metal3", wire))
@@ -263,10 +275,9 @@ class Floorplan:
         self.add_mirrored("sum", "metal2", (self.outer_x - VIA_HALF - STRAP_END, low,
                                             -x + self.outer_x + VIA_HALF + STRAP_END, high))
 
-        # gate bars out to the plate column, with mirrored stubs on the right
-        for net, y in (("dump", self.gate_level(self.dump_y, "nmos", -1)),
-                       ("sample", self.gate_level(self.join_y, "nmos", -1))):
-            self.add_mirrored(net, "metal1", (self.reach, y - PAD_HALF, -x - self.reach, y + PAD_HALF))
+        # dump's gate bar out to the plate column, with a mirrored stub on the right
+        y = self.gate_level(self.pairs["DUMP"], self.dump_y, "nmos", -1)
+        self.add_mirrored("dump", "metal1", (self.reach, y - PAD_HALF, -x - self.reach, y + PAD_HALF))
 
         # plate: return pair's node straps, input pair's node straps and trunks
         self.add("plate", "metal2", (x - tie, self.dump_y + so - VIA_HALF, x + tie, self.dump_y + so + VIA_HALF))
@@ -312,25 +323,21 @@ class Floorplan:
     def _place_rings(self):
         # One well per PMOS row.  A single well across both columns would keep
         # the p-tap reach, which Magic grows round every nwell, from the join's
-        # NMOS row (LU.2).
-        x1, y1, x2, y2 = self.tgate.pmos_extent()
-        self.wells = [GuardRing("ntap", "vdd", *_snap_rect(x + x1 - RING_CLEARANCE, self.join_y + y1 - RING_CLEARANCE,
-                                                          x + x2 + RING_CLEARANCE, self.join_y + y2 + RING_CLEARANCE))
-                      for x in (0.0, self.plate_x)]
+        # NMOS row (LU.2).  Both wells rise to the taller one's top, so that
+        # one bridge meets both top bands.
+        boxes = []
+        for pair, x in ((self.join, 0.0), (self.input, self.plate_x)):
+            x1, y1, x2, y2 = pair.pmos_extent()
+            boxes.append((x + x1 - RING_CLEARANCE, self.join_y + y1 - RING_CLEARANCE,
+                          x + x2 + RING_CLEARANCE, self.join_y + y2 + RING_CLEARANCE))
+        top = max(box[3] for box in boxes)
+        self.wells = [GuardRing("ntap", "vdd", *_snap_rect(x1, y1, x2, top)) for x1, y1, x2, _ in boxes]
         join_well, input_well = self.wells
 
         # vdd bridge between the wells' top bands, with a mirrored stub
         inset = magic.snap((join_well.width - guard_ring.METAL_WIDTH) / 2)
         _, low, _, high = join_well.band(inset, guard_ring.METAL_WIDTH)[1]
         self.add_mirrored("vdd", "metal1", (join_well.x2 + inset, low, -input_well.x1 - inset, high))
-
-        # sample_b crosses the well bands on metal2
-        level = self.gate_level(self.pmos_y, "pmos", 1)
-        pad = (self.reach, level - VIA1_PAD / 2, self.reach + VIA1_PAD, level + VIA1_PAD / 2)
-        for x in (0.0, -self.plate_x - 2 * self.reach - VIA1_PAD):
-            self.add_mirrored("sample_b", "metal1", (x + pad[0], pad[1], x + pad[2], pad[3]))
-            self.add_mirrored("sample_b", "via1", _square(x + (pad[0] + pad[2]) / 2, level, VIA1))
-        self.add_mirrored("sample_b", "metal2", (pad[0], level - VIA_HALF, -self.plate_x - self.reach, level + VIA_HALF))
 
         side = magic.snap(-self.plate_left_x + WIRE / 2 + RING_SPACE)
         bottom = magic.snap(self.bottom_run_y - WIRE / 2 - RING_SPACE)
@@ -356,6 +363,13 @@ class Floorplan:
         gate_x = self.plate_x / 2
         bottom_x = self.bottom_pin[0] + PIN_WIRE / 2
         end = -self.plate_x + self.outer_x + VIA_HALF + STRAP_END - 0.2
+        input_gate = (self.gate_level(self.input, self.join_y, "nmos", -1),
+                      self.gate_level(self.input, self.pmos_y, "pmos", 1))
+
+        # The join's gates are labelled on its own bars at the axis and get no
+        # wire of their own, so that they pass n1 and n2 alike.
+        join_gate = (self.gate_level(self.join, self.join_y, "nmos", -1),
+                     self.gate_level(self.join, self.join_pmos_y, "pmos", 1))
         self.labels = {
             "vin": ("metal2", box(self.plate_x, self.pmos_y + so)),
             "plate": ("metal2", box(self.plate_x, (self.dump_y + so + self.plate_run_y) / 2)),
@@ -364,9 +378,11 @@ class Floorplan:
             "sum": ("metal2", box(end, self.dump_y - so)),
             "vcm": ("metal2", box(-end, self.dump_y - so)),
             "fixed": ("metal2", box(bottom_x + FIXED_RUN, self.bottom_run_y)),
-            "sample": ("metal1", box(gate_x, self.gate_level(self.join_y, "nmos", -1))),
-            "sample_b": ("metal2", box(gate_x, self.gate_level(self.pmos_y, "pmos", 1))),
-            "dump": ("metal1", box(gate_x, self.gate_level(self.dump_y, "nmos", -1))),
+            "sample": ("metal1", box(self.plate_x, input_gate[0])),
+            "sample_b": ("metal1", box(self.plate_x, input_gate[1])),
+            "join": ("metal1", box(0.0, join_gate[0])),
+            "join_b": ("metal1", box(0.0, join_gate[1])),
+            "dump": ("metal1", box(gate_x, self.gate_level(self.pairs["DUMP"], self.dump_y, "nmos", -1))),
             "vdd": ("metal1", self.wells[0].label_box()),
             "vss": ("metal1", self.substrate.label_box()),
         }

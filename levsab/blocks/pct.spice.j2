@@ -1,7 +1,6 @@
-{% set w = "%g" | format(pct.w) %}
 {% set l = "%g" | format(pct.l) %}
 {% set side = "%.2f" | format(pct.side) %}
-* {{ cell }}: parasitic-compensated toggle, Ca = Cb = {{ pct.units }} MiM units of {{ side }} um, switch devices W/L {{ w }}/{{ l }} um
+* {{ cell }}: parasitic-compensated toggle, Ca = Cb = {{ pct.units }} MiM units of {{ side }} um, switch devices W/L {{ "%g" | format(pct.w) }}/{{ l }} um, join devices {{ "%g" | format(pct.join_w) }}/{{ l }} um
 .subckt {{ cell }} {{ pct.ports | join(" ") }}
 {% for capacitor in pct.capacitors %}
 {% for index in range(1, capacitor.units + 1) %}
@@ -9,6 +8,7 @@ X{{ capacitor.name }}_{{ index }} {{ capacitor.top }} {{ capacitor.bottom }} {{ 
 {% endfor %}
 {% endfor %}
 {% for switch in pct.switches %}
+{% set w = "%g" | format(switch.w) %}
 {% for node, terminal in switch.halves %}
 X{{ switch.name }}_N{{ loop.index }} {{ node }} {{ switch.gate }} {{ terminal }} vss {{ devices.nmos }} w={{ w }} l={{ l }}
 {% endfor %}
