@@ -548,7 +548,8 @@ def record(result, headroom_lines=None):
         "On-resistance of each PCT switch, fully on with a 1.5 V gate drive, at its worst point over the"
         " signal range it sees, from ngspice DC sweeps of the combined models"
         " (levsab/analysis/headroom.py). The input range is 0.1 to 1.0 V, and the join switch sees"
-        " vcm plus half the input swing. vcm is 0.5 V.",
+        " vcm plus half the input swing. vcm is 0.5 V. The join switch runs on its own phase, which opens"
+        " 5 ns before the input switch, so that the input switch's charge never reaches node 2.",
         "",
         *headroom_lines,
         "",

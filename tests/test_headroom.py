@@ -36,7 +36,8 @@ def test_garbled_sweep_line_fails():
 # SWITCH LIMITS
 
 @pytest.mark.parametrize("fields", [
-    {"form": "pmos_only"}, {"low": 0.8, "high": 0.2}, {"high": 1.51}, {"l": 0.34}])
+    {"form": "pmos_only"}, {"low": 0.8, "high": 0.2}, {"high": 1.51}, {"l": 0.34}, {"parallel": 0},
+    {"parallel": 1.5}])
 def test_bad_switch_fails(fields):
     values = {"name": "s", "form": "nmos", "low": 0.2, "high": 0.8, **fields}
     with pytest.raises(ValueError):
@@ -51,9 +52,16 @@ def test_missing_models_fail(monkeypatch):
 
 # AGAINST A SECOND SIMULATION
 
+SWITCHES = (
+    Switch("input", "tgate", 0.1, 1.0),
+    Switch("node2_dump", "nmos", 0.5, 0.5),
+    Switch("doubled", "nmos", 0.5, 0.5, parallel=2),
+)
+
+
 @pytest.fixture(scope="module")
 def tt_resistance(tmp_path_factory):
-    return headroom.on_resistance(headroom.PCT_SWITCHES, "tt", tmp_path_factory.mktemp("tt"))
+    return headroom.on_resistance(SWITCHES, "tt", tmp_path_factory.mktemp("tt"))
 
 
 def test_nmos_return_near_known_value(tt_resistance):
@@ -64,7 +72,7 @@ def test_nmos_return_near_known_value(tt_resistance):
 
 def test_time_constant_matches_resistance(tt_resistance, tmp_path):
     # a step through the switch into 400 fF settles with tau = Ron C, device capacitance aside
-    switch = headroom.PCT_SWITCHES[-1]
+    switch = SWITCHES[1]
     tau = headroom.time_constant_ns(switch, 0.5, 400e-15, "tt", tmp_path)
     expected = tt_resistance["node2_dump"][0] * 400e-15 * 1e9
     assert tau == pytest.approx(expected, rel=0.05)
@@ -83,3 +91,7 @@ def test_pct_time_constants_by_hand():
     assert taus["sample"] == pytest.approx(15e3 * 200e-15 * 1e9)
     assert taus["plate"] == pytest.approx(4e3 * 400e-15 * 1e9)
     assert taus["dump"] == pytest.approx(2e3 * 400e-15 * 1e9)
+
+
+def test_parallel_devices_halve_the_resistance(tt_resistance):
+    assert tt_resistance["doubled"][0] == pytest.approx(tt_resistance["node2_dump"][0] / 2, rel=0.01)

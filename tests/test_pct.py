@@ -55,11 +55,11 @@ def test_template_switch_nets():
             assert line[-2:] == (["w=1.5", "l=0.5"] if name.startswith("XJOIN") else ["w=3", "l=0.5"]), name
 
 
-def test_join_devices_half_width():
+def test_join_devices_narrow():
     lines = devices(pct.netlist(Pct()))
     widths = {line[0]: line[-2] for line in lines if "fet" in line[5]}
     assert {name: width for name, width in widths.items() if name.startswith("XJOIN")} == {
-        "XJOIN_N1": "w=1", "XJOIN_N2": "w=1", "XJOIN_P1": "w=1", "XJOIN_P2": "w=1"}
+        "XJOIN_N1": "w=0.8", "XJOIN_N2": "w=0.8", "XJOIN_P1": "w=0.8", "XJOIN_P2": "w=0.8"}
     assert {width for name, width in widths.items() if not name.startswith("XJOIN")} == {"w=2"}
 
 

@@ -147,3 +147,15 @@ def test_instance_by_port_name():
 def test_ports_with_continuation():
     text = ".subckt pct a b\n+ c d\n.ends\n"
     assert spice.subckt_ports(text, "pct") == ["a", "b", "c", "d"]
+
+
+def test_join_opens_before_the_input_switch():
+    sources = {line.split()[0]: line for line in pct_cancel.clock_sources(1.5)}
+
+    def falls_at(name):
+        words = sources[name].replace("PULSE(", "").replace(")", "").split()
+        delay, rise, width = (float(words[index].rstrip("n")) for index in (5, 6, 8))
+        return delay + rise + width
+
+    assert falls_at("Vjoin") + pct_cancel.ADVANCE_NS == pytest.approx(falls_at("Vsample"))
+    assert falls_at("Vjoin") < falls_at("Vsample")

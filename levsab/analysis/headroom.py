@@ -22,6 +22,7 @@ class Switch:
     high: float
     w: float = 2.0
     l: float = 0.35
+    parallel: int = 1     # devices of each kind side by side
 
     def __post_init__(self):
         if self.form not in ("nmos", "tgate"):
@@ -30,18 +31,26 @@ class Switch:
             raise ValueError(f"{self.name}: signal range {self.low} to {self.high} V is not inside the supply")
         if self.l < 0.35:
             raise ValueError(f"{self.name}: L = {self.l} um is under 0.35 um")
+        if isinstance(self.parallel, bool) or not isinstance(self.parallel, int) or self.parallel < 1:
+            raise ValueError(f"{self.name}: parallel must be a whole number of devices, got {self.parallel!r}")
 
 
 # PCT switches and the input range they see
 INPUT_RANGE = (0.1, 1.0)
 VCM = 0.5
-PCT_SWITCHES = (
-    Switch("input", "tgate", *INPUT_RANGE),
-    Switch("join", "tgate", VCM + (INPUT_RANGE[0] - VCM) / 2, VCM + (INPUT_RANGE[1] - VCM) / 2),
-    Switch("plate_return", "nmos", VCM, VCM),
-    Switch("node1_return", "nmos", VCM, VCM),
-    Switch("node2_dump", "nmos", VCM, VCM),
-)
+JOIN_RANGE = (VCM + (INPUT_RANGE[0] - VCM) / 2, VCM + (INPUT_RANGE[1] - VCM) / 2)
+
+
+def pct_switches(pct):
+    """The switches of a PCT cell, sized as it draws them: the input, join and
+    plate-return switches are two halves of a switch pair in parallel."""
+    return (
+        Switch("input", "tgate", *INPUT_RANGE, w=pct.w, l=pct.l, parallel=2),
+        Switch("join", "tgate", *JOIN_RANGE, w=pct.join_w, l=pct.l, parallel=2),
+        Switch("plate_return", "nmos", VCM, VCM, w=pct.w, l=pct.l, parallel=2),
+        Switch("node1_return", "nmos", VCM, VCM, w=pct.w, l=pct.l),
+        Switch("node2_dump", "nmos", VCM, VCM, w=pct.w, l=pct.l),
+    )
 
 
 def library(process):
@@ -56,9 +65,11 @@ def library(process):
 
 def switch_lines(switch, a, b):
     """A switch between nodes a and b, fully on."""
-    lines = [f"XN_{switch.name} {a} von {b} 0 {DEVICES['nmos']} w={switch.w} l={switch.l}"]
-    if switch.form == "tgate":
-        lines.append(f"XP_{switch.name} {a} 0 {b} vdd {DEVICES['pmos']} w={switch.w} l={switch.l}")
+    lines = []
+    for index in range(switch.parallel):
+        lines.append(f"XN_{switch.name}_{index} {a} von {b} 0 {DEVICES['nmos']} w={switch.w} l={switch.l}")
+        if switch.form == "tgate":
+            lines.append(f"XP_{switch.name}_{index} {a} 0 {b} vdd {DEVICES['pmos']} w={switch.w} l={switch.l}")
     return lines
 
 
@@ -162,17 +173,19 @@ def pct_time_constants(resistance, unit_f, units):
 
 def table(pct_units, unit_ff, workdir="build/headroom"):
     """Markdown lines of the headroom table for the design record."""
+    from levsab.blocks.pct import Pct
     from levsab.synthesis import mim_side_um, mim_unit_ff
 
+    switches = pct_switches(Pct.from_design())
     lines = [
-        "| switch | form | W/L (um) | signal range | Ron ss_cold | at | Ron ff_hot | at |",
+        "| switch | form | devices, W/L (um) | signal range | Ron ss_cold | at | Ron ff_hot | at |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    resistance = {corner: on_resistance(PCT_SWITCHES, corner, workdir) for corner in ("ss_cold", "ff_hot")}
-    for switch in PCT_SWITCHES:
+    resistance = {corner: on_resistance(switches, corner, workdir) for corner in ("ss_cold", "ff_hot")}
+    for switch in switches:
         slow, slow_at = resistance["ss_cold"][switch.name]
         fast, fast_at = resistance["ff_hot"][switch.name]
-        lines.append(f"| {switch.name.replace('_', ' ')} | {switch.form} | {switch.w:g}/{switch.l:g} |"
+        lines.append(f"| {switch.name.replace('_', ' ')} | {switch.form} | {switch.parallel} x {switch.w:g}/{switch.l:g} |"
                      f" {switch.low:.2f} to {switch.high:.2f} V | {slow / 1e3:.2f} kOhm | {slow_at:.2f} V |"
                      f" {fast / 1e3:.2f} kOhm | {fast_at:.2f} V |")
     lines += ["", "| PCT | corner | unit | sample | plate return | dump | settling error of the slowest |",

@@ -9,10 +9,12 @@ from levsab.analysis import spice
 from levsab.analysis.spice import SimulationError
 
 CELL = "pct"
-REQUIRED = ("vin", "plate", "n1", "n2", "sum", "vcm", "fixed", "sample", "sample_b", "dump", "vdd", "vss")
+REQUIRED = ("vin", "plate", "n1", "n2", "sum", "vcm", "fixed", "sample", "sample_b", "join", "join_b", "dump",
+            "vdd", "vss")
 
 PERIOD_NS = 500.0
 PHASE_NS = 229.0
+ADVANCE_NS = 5.0                # the join switch opens this much before the input switch
 EDGE_NS = 1.0
 SAMPLE_AT_NS = 10.0
 DUMP_AT_NS = 260.0
@@ -52,10 +54,13 @@ def sample_times_ns():
 
 def clock_sources(vdd):
     width = f"{PHASE_NS}n"
+    early = f"{PHASE_NS - ADVANCE_NS}n"
     edge = f"{EDGE_NS}n"
     return [
         f"Vsample sample 0 PULSE(0 {vdd} {SAMPLE_AT_NS}n {edge} {edge} {width} {PERIOD_NS}n)",
         f"Vsample_b sample_b 0 PULSE({vdd} 0 {SAMPLE_AT_NS}n {edge} {edge} {width} {PERIOD_NS}n)",
+        f"Vjoin join 0 PULSE(0 {vdd} {SAMPLE_AT_NS}n {edge} {edge} {early} {PERIOD_NS}n)",
+        f"Vjoin_b join_b 0 PULSE({vdd} 0 {SAMPLE_AT_NS}n {edge} {edge} {early} {PERIOD_NS}n)",
         f"Vdump dump 0 PULSE(0 {vdd} {DUMP_AT_NS}n {edge} {edge} {width} {PERIOD_NS}n)",
     ]
 
@@ -66,7 +71,7 @@ def transient_deck(header, netlist, ports, vdd):
              f"Vcm vcm 0 {VCM}"]
     lines += clock_sources(vdd)
     for name, step, load1, load2 in CASES:
-        nets = {port: port for port in ("vcm", "fixed", "sample", "sample_b", "dump", "vdd", "vss")}
+        nets = {port: port for port in ("vcm", "fixed", "sample", "sample_b", "join", "join_b", "dump", "vdd", "vss")}
         nets.update({port: f"{port}_{name}" for port in ("vin", "plate", "n1", "n2", "sum")})
         lines.append(f"Vin_{name} vin_{name} 0 {VCM + step}")
         lines.append(spice.instance(name, CELL, ports, nets))
@@ -78,7 +83,7 @@ def transient_deck(header, netlist, ports, vdd):
         if load2:
             lines.append(f"Cload2_{name} n2_{name} 0 {load2:g}")
     lines += [
-        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-19 method=gear",
+        ".options reltol=1e-5 abstol=1e-15 vntol=1e-9 chgtol=1e-19 method=gear",
         ".control",
         "set num_threads=1",
         f"tran 0.2n {PERIOD_NS * PERIODS + 20}n 0 1n",
@@ -95,7 +100,7 @@ def ac_deck(header, netlist, ports, vdd):
     """All switches off and every port held, so the current that one driven
     port pushes into a held port is the capacitance between the two."""
     held = {"vin": VCM, "plate": VCM, "n1": VCM, "n2": VCM, "sum": VCM, "vcm": VCM, "fixed": 0.0,
-            "sample": 0.0, "sample_b": vdd, "dump": 0.0, "vdd": vdd, "vss": 0.0}
+            "sample": 0.0, "sample_b": vdd, "join": 0.0, "join_b": vdd, "dump": 0.0, "vdd": vdd, "vss": 0.0}
     lines = ["* capacitances of the PCT with its switches off", f".include {header}", f".include {netlist}"]
     for name, driven, read in AC_CASES:
         nets = {port: f"{port}_{name}" for port in ports}

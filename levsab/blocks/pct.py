@@ -83,7 +83,7 @@ class Pct:
     w: float = 2.0
     l: float = 0.35
     side: float = 9.85
-    join_w: float = 1.0
+    join_w: float = 0.8     # the join injects into n2, so it is kept at the narrowest the pair allows
 
     def __post_init__(self):
         if isinstance(self.c, bool) or not isinstance(self.c, numbers.Integral):

@@ -89,21 +89,21 @@ The feedback factor from the unit counts is 0.385 in e (B and F against A, node 
 
 ## Switch headroom
 
-On-resistance of each PCT switch, fully on with a 1.5 V gate drive, at its worst point over the signal range it sees, from ngspice DC sweeps of the combined models (levsab/analysis/headroom.py). The input range is 0.1 to 1.0 V, and the join switch sees vcm plus half the input swing. vcm is 0.5 V.
+On-resistance of each PCT switch, fully on with a 1.5 V gate drive, at its worst point over the signal range it sees, from ngspice DC sweeps of the combined models (levsab/analysis/headroom.py). The input range is 0.1 to 1.0 V, and the join switch sees vcm plus half the input swing. vcm is 0.5 V. The join switch runs on its own phase, which opens 5 ns before the input switch, so that the input switch's charge never reaches node 2.
 
-| switch | form | W/L (um) | signal range | Ron ss_cold | at | Ron ff_hot | at |
+| switch | form | devices, W/L (um) | signal range | Ron ss_cold | at | Ron ff_hot | at |
 |---|---|---|---|---|---|---|---|
-| input | tgate | 2/0.35 | 0.10 to 1.00 V | 17.43 kOhm | 0.81 V | 5.09 kOhm | 0.92 V |
-| join | tgate | 2/0.35 | 0.30 to 0.75 V | 12.39 kOhm | 0.75 V | 3.41 kOhm | 0.75 V |
-| plate return | nmos | 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
-| node1 return | nmos | 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
-| node2 dump | nmos | 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
+| input | tgate | 2 x 2/0.35 | 0.10 to 1.00 V | 8.71 kOhm | 0.81 V | 2.55 kOhm | 0.92 V |
+| join | tgate | 2 x 0.8/0.35 | 0.30 to 0.75 V | 18.47 kOhm | 0.75 V | 4.22 kOhm | 0.75 V |
+| plate return | nmos | 2 x 2/0.35 | 0.50 to 0.50 V | 0.89 kOhm | 0.50 V | 0.99 kOhm | 0.50 V |
+| node1 return | nmos | 1 x 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
+| node2 dump | nmos | 1 x 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
 
 | PCT | corner | unit | sample | plate return | dump | settling error of the slowest |
 |---|---|---|---|---|---|---|
-| C (1 unit) | ss_cold | 227 fF | 6.8 ns | 1.6 ns | 0.8 ns | 2.1e-15 |
-| C (1 unit) | ff_hot | 175 fF | 1.5 ns | 1.4 ns | 0.7 ns | 1.1e-67 |
-| G (3 units) | ss_cold | 227 fF | 20.3 ns | 4.8 ns | 2.4 ns | 1.3e-05 |
-| G (3 units) | ff_hot | 175 fF | 4.5 ns | 4.2 ns | 2.1 ns | 4.8e-23 |
+| C (1 unit) | ss_cold | 227 fF | 6.2 ns | 1.2 ns | 0.8 ns | 7.9e-17 |
+| C (1 unit) | ff_hot | 175 fF | 1.2 ns | 1.0 ns | 0.7 ns | 6.7e-85 |
+| G (3 units) | ss_cold | 227 fF | 18.5 ns | 3.6 ns | 2.4 ns | 4.3e-06 |
+| G (3 units) | ff_hot | 175 fF | 3.5 ns | 3.1 ns | 2.1 ns | 8.8e-29 |
 
 Time constants come from the worst on-resistances and the PCT capacitors at the MiM corner. The dump column leaves out the op-amp, whose settling is budgeted above. The slowest case, the input PCT sampling at ss_cold, still settles well inside the 229 ns phase.
