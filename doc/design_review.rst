@@ -39,8 +39,12 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - blocks every row
      - Every switched terminal that the paper grounds returns to vcm; only
        fixed plates sit on 0 V.
-     - Pending: ``levsab:biquad`` (DC test of V1 and V2 within 50 mV of vcm at
-       tt, ss_cold and ff_hot).
+     - The pct cell returns its plate and node 1 to vcm
+       (``test_no_switch_returns_to_ground``), and the pct_cancel bench in
+       ``signoff run`` moves C (Vin - vcm) per period within 0.1% at tt,
+       ss_cold and ff_hot (rows pct_charge and pct_charge_schematic). The DC
+       test of V1 and V2 within 50 mV of vcm is pending with
+       ``levsab:biquad``.
    * - R3
      - The parasitic bench loads a PCT node by a name that ngspice does not
        know, reads a shift of exactly 0.000%, and the pct_unequal fault is
@@ -50,8 +54,13 @@ built yet, the row of signoff/pending that stands for it is named instead.
        the post script fails on a net missing from the netlist; a node-1-only
        run at tt must move f0 by about -2.9%. The switch pair labels n1 and n2
        on metal so that the top cell can label them.
-     - Pending: ``biquad:spec:pct_parasitic`` and
-       ``levsab:fault:pct_unequal``.
+     - The pct cell labels n1 and n2 on metal in its top cell. The
+       pct_cancel bench fails on a net missing from the netlist
+       (``test_missing_net_fails``), and its node-1-only run with 100 fF
+       moves the charge by 1.0005, 1.0008 and 0.9987 times the shift of
+       eq. (3) at tt, ss_cold and ff_hot (row pct_node1 in ``signoff run``).
+       The biquad's parasitic bench is pending as
+       ``biquad:spec:pct_parasitic`` and ``levsab:fault:pct_unequal``.
    * - R4
      - Magic's device generators draw a tap ring around every device, so
        deleting a guard ring leaves DRC clean; one ring around a 77 um op-amp
@@ -198,3 +207,20 @@ built yet, the row of signoff/pending that stands for it is named instead.
        as o and the output phase as e. A cascaded stage runs with e and o
        swapped.
      - Pending: ``levsab:view:datasheet`` and ``levsab:view:verilog_a``.
+   * - R19
+     - In the PCT the input switch (vin to plate) and the join switch (n1 to
+       n2) opened on the same edge, so the input switch's signal-dependent
+       channel charge reached node 2 through Ca before node 2 was isolated.
+       The pct_cancel bench measured 0.55% too much charge per period on the
+       schematic and 1.0% on the extracted cell at tt, 1.4 to 1.8% at
+       ff_hot, and a shift of 0.32% with 50 fF on both nodes, against 0.2%
+       and 0.05%.
+     - breaks the PCT's parasitic cancellation
+     - The join switch runs on its own advanced phase, which opens 5 ns
+       before the input switch, and its devices are 0.8/0.35 um, the
+       narrowest the switch pair allows, because half of its own channel
+       charge lands on node 2. The biquad's clocks need the advanced e and o
+       phases.
+     - Rows pct_charge, pct_both_nodes and their schematic twins in
+       ``signoff run``: at worst 0.11% and -0.035%, both at ff_hot. The
+       clock generator is pending with ``levsab:biquad``.
