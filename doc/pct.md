@@ -1,0 +1,59 @@
+# PCT cell
+
+The PCT cell (`pct`, levsab/blocks/pct.py) is one parasitic-compensated toggle of the BSTJ paper, section II. Ca (2C) runs from the switched input node `plate` to node 1, and Cb (2C) from node 2 to the fixed plate. In the sample phase the input drives Ca while nodes 1 and 2 are joined. In the dump phase node 2 goes to the summing node, and node 1 and the plate return to vcm. The charge delivered per period is
+
+    Q = Ca (Cb + Cp2) / (Ca + Cb + Cp1 + Cp2) (Vin - vcm)
+
+which is C (Vin - vcm) for Ca = Cb = 2C and Cp1 = Cp2, whatever the node parasitics are (eqs. (1) to (4)). C is one MiM unit for the loop PCT.
+
+## Ports
+
+| port | use |
+|---|---|
+| vin | input, sampled in the sample phase |
+| plate | bottom plate of Ca |
+| n1, n2 | nodes 1 and 2, top plates of Ca and Cb, labelled on metal |
+| sum | summing node of the op-amp |
+| vcm | common-mode return, 0.5 V |
+| fixed | bottom plate of Cb, 0 V at the level above |
+| sample, sample_b | sample phase and its complement (input switch) |
+| join, join_b | advanced sample phase and its complement (join switch) |
+| dump | dump phase (plate return, node-1 return, node-2 dump) |
+| vdd, vss | supply and substrate |
+
+## Switches
+
+| switch | form | devices (W/L, um) | phase |
+|---|---|---|---|
+| input, vin to plate | transmission gate | 2 x 2/0.35 | sample |
+| join, n1 to n2 | transmission gate | 2 x 0.8/0.35, crossed halves | join |
+| plate return, plate to vcm | NMOS | 2 x 2/0.35 | dump |
+| node 1 to vcm and node 2 to sum | matched NMOS pair | 2/0.35 each | dump |
+
+The join switch opens 5 ns before the input switch. With both on one edge, the input switch's signal-dependent channel charge reached node 2 through Ca before node 2 was isolated, and the cell moved 0.55% (schematic) to 1.0% (extracted) too much charge at tt. The join devices are the narrowest that the switch pair allows, because half of the join's own channel charge stays on node 2. The on-resistances and time constants at ss_cold and ff_hot are in the design record.
+
+## Cancellation study
+
+The pct_cancel bench (levsab/analysis/pct_cancel.py) runs in `signoff run signoff/biquad.toml` on the extracted cell and on its schematic at tt, ss_cold and ff_hot. It holds six copies of the cell, each dumping into an ideal integrator (2 pF) for eight clock periods, at vcm + 0.2 V and vcm - 0.2 V. The charge per volt is the difference of the two, so the constant charge injection (the offset) drops out. The runs are plain, with 50 fF on both nodes, and with 100 fF on node 1 only. A second, AC run with every switch off measures Ca and Cb (the capacitance between their plates, wiring included) and the node capacitances Cp1 and Cp2 (everything else on each node, junctions included). C is the series value of the measured Ca and Cb, so the fringe capacitance that extraction adds between a unit's plates (17.4 fF on each two-unit capacitor here) counts as part of C. The bench fails when the netlist lacks a net that it drives or loads.
+
+Results of the pct_cancel bench in the sign-off of `.ci/run`, on a clean clone at commit e937b8c:
+
+| figure | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| C (extracted) | | | 208.7 fF | 236.0 fF | 183.3 fF |
+| charge error, extracted | pct_charge | 0.2% | 0.072% | 0.049% | 0.100% |
+| charge error, schematic | pct_charge_schematic | 0.2% | 0.057% | 0.010% | 0.110% |
+| shift with 50 fF on both nodes, extracted | pct_both_nodes | 0.05% | -0.019% | -0.010% | -0.033% |
+| shift with 50 fF on both nodes, schematic | pct_both_nodes_schematic | 0.05% | -0.005% | 0.025% | -0.035% |
+| shift with 100 fF on node 1, extracted | | | -10.345% | -9.296% | -11.543% |
+| the same, predicted by eq. (3) | | | -10.340% | -9.289% | -11.558% |
+| measured over predicted, extracted | pct_node1 | 0.9 to 1.1 | 1.0005 | 1.0008 | 0.9987 |
+| measured over predicted, schematic | pct_node1_schematic | 0.9 to 1.1 | 0.9959 | 0.9942 | 0.9949 |
+| Cp1, AC | | | 16.16 fF | 16.34 fF | 15.98 fF |
+| Cp2, AC | | | 16.17 fF | 16.37 fF | 15.91 fF |
+| Cp1 - Cp2, AC | pct_node_match | 2 fF | -0.009 fF | -0.023 fF | 0.066 fF |
+| wiring on node 1 and node 2 | | | 30.354 and 30.356 fF | | |
+| wiring mismatch | pct_wiring_match | 2 fF | -0.002 fF | -0.002 fF | -0.002 fF |
+| offset charge, extracted | | | 0.26 fC | 0.21 fC | 0.33 fC |
+
+The wiring figures are the sums of the extracted capacitors on each node, including the 17.4 fF between node 1 and the plate and between node 2 and the fixed plate. The same bench on an ideal PCT (tests/cases/pct_ideal.spice, capacitors and switches with 6 fF of node imbalance) gives the hand values of eq. (3) within 0.005% (tests/test_pct_cancel.py).
