@@ -2,8 +2,7 @@ import numbers
 from dataclasses import dataclass
 
 from levsab import magic
-from levsab.blocks import render
-from levsab.primitives import guard_ring, length, mim_array, switch_pair, write_test_cell
+from levsab.primitives import guard_ring, length, mim_array, render, switch_pair, write_test_cell
 from levsab.primitives.guard_ring import GuardRing
 from levsab.primitives.kit import DEVICE_OVERHANG, DEVICES, PAD_HALF, PAD_OFFSET
 from levsab.primitives.switch_pair import STRAP_END, TRUNK_HALF, TRUNK_OFFSET, VIA_HALF, SwitchPair

@@ -4,9 +4,10 @@ from pathlib import Path
 import jinja2
 
 TEMPLATES = Path(__file__).parent
+BLOCK_TEMPLATES = TEMPLATES.parent / "blocks"
 
 environment = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+    loader=jinja2.FileSystemLoader([str(TEMPLATES), str(BLOCK_TEMPLATES)]),
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
     trim_blocks=True,

@@ -2,7 +2,7 @@ import numbers
 from dataclasses import dataclass
 
 from levsab import magic
-from levsab.primitives import length
+from levsab.primitives import guard_ring, length, write_test_cell
 from levsab.primitives.kit import (CONTACT_OFFSET, DEVICE_OVERHANG, DEVICES, NWELL_SIDE, PAD_HALF,
                                    PAD_OFFSET, STRIP_HALF, pad_width)
 
@@ -222,3 +222,44 @@ def place(script, row, x, y, name):
 def paint(script, shapes, x=0.0, y=0.0):
     for layer, (x1, y1, x2, y2) in shapes:
         script.paint(layer, magic.snap(x + x1), magic.snap(y + y1), magic.snap(x + x2), magic.snap(y + y2))
+
+
+# DRAWING AND TEST CELLS
+
+RING_CLEARANCE = 0.3
+
+
+def draw(script, primitive, x, y, instance, nets=None, port=True):
+    """Paints a primitive built on one row, centred on (x, y).  nets renames
+    ports on the labels; a port mapped to None is left unlabelled."""
+    nets = nets or {}
+    place(script, primitive.row, x, y, instance)
+    paint(script, primitive.shapes(), x, y)
+    for name, layer, (x1, y1, x2, y2) in primitive.labels():
+        net = nets.get(name, name)
+        if net:
+            script.label(net, layer, x + x1, y + y1, x + x2, y + y2, port=port)
+
+
+def rings_of_test_cell(primitive):
+    """A p-tap ring on bulk around an NMOS row; around a PMOS row an n-tap
+    ring on bulk in its nwell, then a p-tap ring on vss."""
+    c = RING_CLEARANCE
+    x1, y1, x2, y2 = primitive.extent()
+    if primitive.form == "nmos":
+        return [guard_ring.GuardRing("ptap", "bulk", x1 - c, y1 - c, x2 + c, y2 + c)]
+    well = guard_ring.GuardRing("ntap", "bulk", x1 - c, y1 - c, x2 + c, y2 + c)
+    x1, y1, x2, y2 = well.extent
+    return [well, guard_ring.GuardRing("ptap", "vss", x1 - c, y1 - c, x2 + c, y2 + c)]
+
+
+def ports_of_test_cell(primitive):
+    return tuple(dict.fromkeys(primitive.ports + tuple(ring.net for ring in rings_of_test_cell(primitive))))
+
+
+def build_test(build, cell, primitive, draw_primitive, netlist):
+    script = magic.Script(cell)
+    draw_primitive(script, primitive)
+    for ring in rings_of_test_cell(primitive):
+        guard_ring.draw(script, ring)
+    write_test_cell(build, cell, [script], netlist(primitive, cell, ports_of_test_cell(primitive)))

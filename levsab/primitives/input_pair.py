@@ -1,14 +1,12 @@
 from dataclasses import dataclass
 from functools import partial
 
-from levsab import magic
-from levsab.primitives import finger_row, from_mapping, guard_ring, render, write_test_cell
+from levsab.primitives import finger_row, from_mapping, render
 from levsab.primitives.finger_row import COMMON, DUMMY, Row
 
 FORMS = ("pmos", "nmos")
 SIDES = {"a": ("outp", "inp"), "b": ("outn", "inn")}
 
-RING_CLEARANCE = 0.3
 
 
 @dataclass(frozen=True)
@@ -89,15 +87,7 @@ class InputPair:
 
 
 def draw(script, pair, x=0.0, y=0.0, prefix="", nets=None, port=True):
-    """Paints the pair centred on (x, y).  nets renames ports on the labels; a
-    port mapped to None is left unlabelled."""
-    nets = nets or {}
-    finger_row.place(script, pair.row, x, y, prefix + "pair")
-    finger_row.paint(script, pair.shapes(), x, y)
-    for name, layer, (x1, y1, x2, y2) in pair.labels():
-        net = nets.get(name, name)
-        if net:
-            script.label(net, layer, x + x1, y + y1, x + x2, y + y2, port=port)
+    finger_row.draw(script, pair, x, y, prefix + "pair", nets, port)
 
 
 def netlist(pair, cell, ports=None):
@@ -107,30 +97,11 @@ def netlist(pair, cell, ports=None):
 
 # TEST CELL
 
-def rings_of_test_cell(pair):
-    """A p-tap ring on bulk around an NMOS pair; around a PMOS pair an n-tap
-    ring on bulk in its nwell, then a p-tap ring on vss."""
-    c = RING_CLEARANCE
-    x1, y1, x2, y2 = pair.extent()
-    if pair.form == "nmos":
-        return [guard_ring.GuardRing("ptap", "bulk", x1 - c, y1 - c, x2 + c, y2 + c)]
-    well = guard_ring.GuardRing("ntap", "bulk", x1 - c, y1 - c, x2 + c, y2 + c)
-    x1, y1, x2, y2 = well.extent
-    return [well, guard_ring.GuardRing("ptap", "vss", x1 - c, y1 - c, x2 + c, y2 + c)]
-
-
-def ports_of_test_cell(pair):
-    return tuple(dict.fromkeys(pair.ports + tuple(ring.net for ring in rings_of_test_cell(pair))))
-
-
-def build_test(build, cell, pair):
-    script = magic.Script(cell)
-    draw(script, pair)
-    for ring in rings_of_test_cell(pair):
-        guard_ring.draw(script, ring)
-    write_test_cell(build, cell, [script], netlist(pair, cell, ports_of_test_cell(pair)))
+rings_of_test_cell = finger_row.rings_of_test_cell
+ports_of_test_cell = finger_row.ports_of_test_cell
+build_test = partial(finger_row.build_test, draw_primitive=draw, netlist=netlist)
 
 
 TEST_CELLS = {
-    "input_pair_test": partial(build_test, cell="input_pair_test", pair=InputPair()),
+    "input_pair_test": partial(build_test, cell="input_pair_test", primitive=InputPair()),
 }

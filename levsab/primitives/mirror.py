@@ -2,14 +2,12 @@ from dataclasses import dataclass
 from fractions import Fraction
 from functools import partial
 
-from levsab import magic
-from levsab.primitives import finger_row, from_mapping, guard_ring, render, write_test_cell
+from levsab.primitives import finger_row, from_mapping, render
 from levsab.primitives.finger_row import COMMON, DUMMY, Row
 from levsab.primitives.kit import STRIP_HALF
 
 FORMS = ("nmos", "pmos")
 
-RING_CLEARANCE = 0.3
 
 
 @dataclass(frozen=True)
@@ -103,15 +101,7 @@ class Mirror:
 
 
 def draw(script, mirror, x=0.0, y=0.0, prefix="", nets=None, port=True):
-    """Paints the mirror centred on (x, y).  nets renames ports on the labels;
-    a port mapped to None is left unlabelled."""
-    nets = nets or {}
-    finger_row.place(script, mirror.row, x, y, prefix + "mirror")
-    finger_row.paint(script, mirror.shapes(), x, y)
-    for name, layer, (x1, y1, x2, y2) in mirror.labels():
-        net = nets.get(name, name)
-        if net:
-            script.label(net, layer, x + x1, y + y1, x + x2, y + y2, port=port)
+    finger_row.draw(script, mirror, x, y, prefix + "mirror", nets, port)
 
 
 def netlist(mirror, cell, ports=None):
@@ -121,31 +111,12 @@ def netlist(mirror, cell, ports=None):
 
 # TEST CELLS
 
-def rings_of_test_cell(mirror):
-    """A p-tap ring on bulk around an NMOS mirror; around a PMOS mirror an n-tap
-    ring on bulk in its nwell, then a p-tap ring on vss."""
-    c = RING_CLEARANCE
-    x1, y1, x2, y2 = mirror.extent()
-    if mirror.form == "nmos":
-        return [guard_ring.GuardRing("ptap", "bulk", x1 - c, y1 - c, x2 + c, y2 + c)]
-    well = guard_ring.GuardRing("ntap", "bulk", x1 - c, y1 - c, x2 + c, y2 + c)
-    x1, y1, x2, y2 = well.extent
-    return [well, guard_ring.GuardRing("ptap", "vss", x1 - c, y1 - c, x2 + c, y2 + c)]
-
-
-def ports_of_test_cell(mirror):
-    return tuple(dict.fromkeys(mirror.ports + tuple(ring.net for ring in rings_of_test_cell(mirror))))
-
-
-def build_test(build, cell, mirror):
-    script = magic.Script(cell)
-    draw(script, mirror)
-    for ring in rings_of_test_cell(mirror):
-        guard_ring.draw(script, ring)
-    write_test_cell(build, cell, [script], netlist(mirror, cell, ports_of_test_cell(mirror)))
+rings_of_test_cell = finger_row.rings_of_test_cell
+ports_of_test_cell = finger_row.ports_of_test_cell
+build_test = partial(finger_row.build_test, draw_primitive=draw, netlist=netlist)
 
 
 TEST_CELLS = {
-    "mirror_nmos_test": partial(build_test, cell="mirror_nmos_test", mirror=Mirror("nmos")),
-    "mirror_pmos_test": partial(build_test, cell="mirror_pmos_test", mirror=Mirror("pmos")),
+    "mirror_nmos_test": partial(build_test, cell="mirror_nmos_test", primitive=Mirror("nmos")),
+    "mirror_pmos_test": partial(build_test, cell="mirror_pmos_test", primitive=Mirror("pmos")),
 }
