@@ -5,10 +5,10 @@ The plan was reviewed once before design work, by reviewers who saw only the
 statement of work and the plan. A second reading of the plan raised one more
 case (R11), and its fix changed the architecture, so the band-pass input was
 reviewed again with only the statement of work, the plan, the paper and the
-change in hand (R12 to R18). The figures of R12 to R18 come from Python charge
-models of the phase equations and from ngspice runs of a single nfet_01v8_lvt
-switch at ss and -40 C, made during that review and not kept in the
-repository. Each row gives the failing case, its severity, the fix now in the
+change in hand (R12 to R18). The advanced join phase of R19 was reviewed in the
+same way (R20 and R21). The figures of R12 to R18 and R20 to R21 come from Python charge models of the
+phase equations and from ngspice runs of single switches and of the schematic
+PCT cell, made during those reviews and not kept in the repository. Each row gives the failing case, its severity, the fix now in the
 plan or the design, and the test or run that covers it. Where the part is not
 built yet, the row of signoff/pending that stands for it is named instead.
 
@@ -224,3 +224,28 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - Rows pct_charge, pct_both_nodes and their schematic twins in
        ``signoff run``: at worst 0.11% and -0.035%, both at ff_hot. The
        clock generator is pending with ``levsab:biquad``.
+   * - R20
+     - PCT G captures the input when its join switch opens, 5 ns before o
+       ends. A fit that takes the input at the falling edge of o reads, on
+       the ideal band-pass sequence, Q 0.52% high on the six sweep tones and
+       0.49% high on the three-tone set, a bias towards passing of about 0.1%
+       of Q per ns.
+     - minor
+     - The sweep, parasitic and mismatch decks record the input at the
+       falling edge of the advanced o phase, and the fit's synthetic check
+       keeps a case with the input taken 5 ns late that must fail. The
+       datasheet and Verilog-A model give that edge as the input instant.
+     - Pending: ``levsab:biquad`` (sweep bench) and
+       ``levsab:check:hand_figures``.
+   * - R21
+     - The loop PCT stores V2 when its join switch opens, at 224 ns, while
+       the op-amp budget counted 229 ns. At 12.3 MHz the op-amp would settle
+       to 0.23%, not 0.2%.
+     - minor
+     - The design record derives the budget from 224 ns (12.6 MHz needed,
+       16 MHz budgeted) and gives the PCT settling errors in 224 ns. The
+       clock generator switches join and join_b fully at least 2 ns before
+       sample and sample_b start to move, since the schematic PCT at ff_hot
+       misses its rows with no advance (0.76% and -0.21%).
+     - ``test_opamp_budget_hand_figures``. The clock generator is pending with
+       ``levsab:biquad``.

@@ -392,10 +392,14 @@ def ktc_noise_uvrms(result, temperature_c, mim_corner="typical", band=(1e3, 1e6)
 
 # OP-AMP BUDGET
 
+PHASE_TIME = 229e-9
+JOIN_ADVANCE = 5e-9
 SETTLING_ERROR = 0.002
-SETTLING_TIME = 229e-9
 FEEDBACK_FACTOR = 0.35
-GBW_MARGIN = 1.3
+GBW_BUDGET_MHZ = 16
+
+# The loop PCT stores V2 when its join switch opens, so the op-amp has the phase less the advance.
+SETTLING_TIME = PHASE_TIME - JOIN_ADVANCE
 
 
 def opamp_budget():
@@ -403,7 +407,7 @@ def opamp_budget():
     tau = SETTLING_TIME / constants
     gbw = 1 / (2 * math.pi * tau * FEEDBACK_FACTOR)
     return {"time_constants": constants, "tau_ns": tau * 1e9, "gbw_needed_mhz": gbw / 1e6,
-            "gbw_budget_mhz": round(gbw * GBW_MARGIN / 1e6)}
+            "gbw_budget_mhz": GBW_BUDGET_MHZ, "margin_pct": 100 * (GBW_BUDGET_MHZ * 1e6 / gbw - 1)}
 
 
 def sampled_opamp_noise_uvrms(density_nv, gbw_mhz, feedback=FEEDBACK_FACTOR):
@@ -522,11 +526,12 @@ def record(result, headroom_lines=None):
         "",
         "## Op-amp budget",
         "",
-        f"Settling to {SETTLING_ERROR * 100:g}% in {SETTLING_TIME * 1e9:.0f} ns needs"
-        f" {budget['time_constants']:.2f} time constants, a closed-loop time constant of"
-        f" {budget['tau_ns']:.1f} ns, and {budget['gbw_needed_mhz']:.1f} MHz of gain-bandwidth at a"
-        f" feedback factor of {FEEDBACK_FACTOR}. With 30% margin the budget is"
-        f" {budget['gbw_budget_mhz']} MHz at ss_hot and ff_hot.",
+        f"The loop PCT stores V2 when its join switch opens, {JOIN_ADVANCE * 1e9:.0f} ns before the end of"
+        f" the {PHASE_TIME * 1e9:.0f} ns phase. Settling to {SETTLING_ERROR * 100:g}% in"
+        f" {SETTLING_TIME * 1e9:.0f} ns needs {budget['time_constants']:.2f} time constants, a closed-loop"
+        f" time constant of {budget['tau_ns']:.1f} ns, and {budget['gbw_needed_mhz']:.1f} MHz of"
+        f" gain-bandwidth at a feedback factor of {FEEDBACK_FACTOR}. The budget of"
+        f" {budget['gbw_budget_mhz']} MHz at ss_hot and ff_hot is {budget['margin_pct']:.0f}% above that.",
         "",
         f"The feedback factor from the unit counts is {factors['e']:.3f} in e (B and F against A,"
         f" node 2 of PCT G and X) and {factors['o']:.3f} in o, before the op-amp input and wiring"
@@ -555,7 +560,7 @@ def record(result, headroom_lines=None):
         "",
         "Time constants come from the worst on-resistances and the PCT capacitors at the MiM corner."
         " The dump column leaves out the op-amp, whose settling is budgeted above. The slowest case,"
-        " the input PCT sampling at ss_cold, still settles well inside the 229 ns phase.",
+        " the input PCT sampling at ss_cold, still settles well before its join switch opens.",
         "",
     ]
     return "\n".join(lines)

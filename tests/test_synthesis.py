@@ -205,7 +205,9 @@ def test_ktc_estimate_grows_with_temperature(result):
 def test_opamp_budget_hand_figures():
     budget = synthesis.opamp_budget()
     assert budget["time_constants"] == pytest.approx(math.log(500), rel=1e-9)
-    assert budget["gbw_needed_mhz"] == pytest.approx(12.3, abs=0.05)
+    # 224 ns: the 229 ns phase less the 5 ns join advance
+    assert budget["tau_ns"] == pytest.approx(224 / math.log(500), rel=1e-9)
+    assert budget["gbw_needed_mhz"] == pytest.approx(12.6, abs=0.05)
     assert budget["gbw_budget_mhz"] == 16
     # sqrt(S pi GBW / 2 beta) at 15 nV/rtHz, 16 MHz and 0.35
     assert synthesis.sampled_opamp_noise_uvrms(15, 16) == pytest.approx(127.1, abs=0.2)

@@ -11,7 +11,6 @@ CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}
 VDD = 1.5
 PROBE_V = 0.01
 STEP_V = 0.01
-PHASE_NS = 229.0
 
 
 @dataclass(frozen=True)
@@ -174,7 +173,7 @@ def pct_time_constants(resistance, unit_f, units):
 def table(pct_units, unit_ff, workdir="build/headroom"):
     """Markdown lines of the headroom table for the design record."""
     from levsab.blocks.pct import Pct
-    from levsab.synthesis import mim_side_um, mim_unit_ff
+    from levsab.synthesis import SETTLING_TIME, mim_side_um, mim_unit_ff
 
     switches = pct_switches(Pct.from_design())
     lines = [
@@ -188,7 +187,8 @@ def table(pct_units, unit_ff, workdir="build/headroom"):
         lines.append(f"| {switch.name.replace('_', ' ')} | {switch.form} | {switch.parallel} x {switch.w:g}/{switch.l:g} |"
                      f" {switch.low:.2f} to {switch.high:.2f} V | {slow / 1e3:.2f} kOhm | {slow_at:.2f} V |"
                      f" {fast / 1e3:.2f} kOhm | {fast_at:.2f} V |")
-    lines += ["", "| PCT | corner | unit | sample | plate return | dump | settling error of the slowest |",
+    lines += ["", f"| PCT | corner | unit | sample | plate return | dump | settling error of the slowest in"
+              f" {SETTLING_TIME * 1e9:.0f} ns |",
               "|---|---|---|---|---|---|---|"]
     side = mim_side_um(unit_ff)
     for name, units in pct_units.items():
@@ -198,5 +198,5 @@ def table(pct_units, unit_ff, workdir="build/headroom"):
             slowest = max(taus.values())
             lines.append(f"| {name} ({units} unit{'s' if units > 1 else ''}) | {corner} | {unit * 1e15:.0f} fF |"
                          f" {taus['sample']:.1f} ns | {taus['plate']:.1f} ns | {taus['dump']:.1f} ns |"
-                         f" {math.exp(-PHASE_NS / slowest):.1e} |")
+                         f" {math.exp(-SETTLING_TIME * 1e9 / slowest):.1e} |")
     return lines

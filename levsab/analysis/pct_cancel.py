@@ -5,6 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from levsab import synthesis
 from levsab.analysis import spice
 from levsab.analysis.spice import SimulationError
 
@@ -13,8 +14,8 @@ REQUIRED = ("vin", "plate", "n1", "n2", "sum", "vcm", "fixed", "sample", "sample
             "vdd", "vss")
 
 PERIOD_NS = 500.0
-PHASE_NS = 229.0
-ADVANCE_NS = 5.0                # the join switch opens this much before the input switch
+PHASE_NS = synthesis.PHASE_TIME * 1e9
+ADVANCE_NS = synthesis.JOIN_ADVANCE * 1e9       # the join switch opens this much before the input switch
 EDGE_NS = 1.0
 SAMPLE_AT_NS = 10.0
 DUMP_AT_NS = 260.0

@@ -74,7 +74,7 @@ Each switched branch moves 2kTC of noise charge per period into its integrator, 
 
 ## Op-amp budget
 
-Settling to 0.2% in 229 ns needs 6.21 time constants, a closed-loop time constant of 36.8 ns, and 12.3 MHz of gain-bandwidth at a feedback factor of 0.35. With 30% margin the budget is 16 MHz at ss_hot and ff_hot.
+The loop PCT stores V2 when its join switch opens, 5 ns before the end of the 229 ns phase. Settling to 0.2% in 224 ns needs 6.21 time constants, a closed-loop time constant of 36.0 ns, and 12.6 MHz of gain-bandwidth at a feedback factor of 0.35. The budget of 16 MHz at ss_hot and ff_hot is 27% above that.
 
 The feedback factor from the unit counts is 0.385 in e (B and F against A, node 2 of PCT G and X) and 0.850 in o, before the op-amp input and wiring capacitance. The budget's 0.35 holds in e while that capacitance stays below 2.6 units.
 
@@ -99,11 +99,11 @@ On-resistance of each PCT switch, fully on with a 1.5 V gate drive, at its worst
 | node1 return | nmos | 1 x 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
 | node2 dump | nmos | 1 x 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
 
-| PCT | corner | unit | sample | plate return | dump | settling error of the slowest |
+| PCT | corner | unit | sample | plate return | dump | settling error of the slowest in 224 ns |
 |---|---|---|---|---|---|---|
-| C (1 unit) | ss_cold | 227 fF | 6.2 ns | 1.2 ns | 0.8 ns | 7.9e-17 |
-| C (1 unit) | ff_hot | 175 fF | 1.2 ns | 1.0 ns | 0.7 ns | 6.7e-85 |
-| G (3 units) | ss_cold | 227 fF | 18.5 ns | 3.6 ns | 2.4 ns | 4.3e-06 |
-| G (3 units) | ff_hot | 175 fF | 3.5 ns | 3.1 ns | 2.1 ns | 8.8e-29 |
+| C (1 unit) | ss_cold | 227 fF | 6.2 ns | 1.2 ns | 0.8 ns | 1.8e-16 |
+| C (1 unit) | ff_hot | 175 fF | 1.2 ns | 1.0 ns | 0.7 ns | 4.6e-83 |
+| G (3 units) | ss_cold | 227 fF | 18.5 ns | 3.6 ns | 2.4 ns | 5.6e-06 |
+| G (3 units) | ff_hot | 175 fF | 3.5 ns | 3.1 ns | 2.1 ns | 3.6e-28 |
 
-Time constants come from the worst on-resistances and the PCT capacitors at the MiM corner. The dump column leaves out the op-amp, whose settling is budgeted above. The slowest case, the input PCT sampling at ss_cold, still settles well inside the 229 ns phase.
+Time constants come from the worst on-resistances and the PCT capacitors at the MiM corner. The dump column leaves out the op-amp, whose settling is budgeted above. The slowest case, the input PCT sampling at ss_cold, still settles well before its join switch opens.
