@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all record cells test lock clean
+.PHONY: all record cells test lock clean crossings
 
 all: record cells
 
@@ -21,3 +21,8 @@ lock:
 
 clean:
 	rm -rf build
+
+# Shortest bench of each built block at the corner crossings, outside CI
+crossings: cells
+	signoff extract signoff/biquad.toml pct
+	$(PYTHON) -m levsab.analysis.crossings

@@ -94,6 +94,18 @@ def test_missing_netlist_fails(tmp_path, header):
         pct_cancel.measure(header, tmp_path / "absent.spice", tmp_path / "run")
 
 
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no model header"):
+        pct_cancel.measure(tmp_path / "absent.spice", IDEAL, tmp_path / "run")
+
+
+def test_relative_header_is_found(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* no models\n")
+    monkeypatch.chdir(tmp_path)
+    figures = pct_cancel.measure("header.spice", IDEAL, tmp_path / "run")
+    assert figures["ca_ff"] == pytest.approx(400, rel=1e-4)
+
+
 def test_command_without_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)

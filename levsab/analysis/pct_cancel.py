@@ -201,7 +201,9 @@ def charges_per_period(figures):
 
 
 def measure(header, netlist, workdir, vdd=1.5):
-    netlist = Path(netlist)
+    header, netlist = Path(header).resolve(), Path(netlist)
+    if not header.is_file():
+        raise SimulationError(f"no model header at {header}")
     if not netlist.is_file():
         raise SimulationError(f"no netlist at {netlist}")
     text = netlist.read_text()
