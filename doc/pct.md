@@ -57,3 +57,14 @@ Results of the pct_cancel bench in the sign-off of `.ci/run`, on a clean clone a
 | offset charge, extracted | | | 0.26 fC | 0.21 fC | 0.33 fC |
 
 The wiring figures are the sums of the extracted capacitors on each node, including the 17.4 fF between node 1 and the plate and between node 2 and the fixed plate. The same bench on an ideal PCT (tests/cases/pct_ideal.spice, capacitors and switches with 6 fF of node imbalance) gives the hand values of eq. (3) within 0.005% (tests/test_pct_cancel.py).
+
+## Corner crossings
+
+`make crossings` runs the same bench, outside CI, on the extracted cell and the schematic at six crossings of the corners: slow transistors at -40 C with low passives, fast transistors at 85 C with high passives, and the skewed processes sf and fs at -40 C and 85 C with typical passives. The specification gives no supply range, so every crossing is at 1.5 V. Every figure met its row at every crossing in the run at commit 9deb460:
+
+| figure | limit | worst, extracted | worst, schematic |
+|---|---|---|---|
+| charge error | 0.2% | 0.082% (ff_hot_passives_high) | 0.090% (ff_hot_passives_high) |
+| shift with 50 fF on both nodes | 0.05% | -0.024% (fs_hot) | -0.032% (fs_hot) |
+| measured over predicted node-1 shift | 0.9 to 1.1 | 0.9976 (fs_hot) | 0.9937 (sf_cold) |
+| Cp1 - Cp2 | 2 fF | 0.074 fF (sf_hot) | 0 |
