@@ -19,13 +19,13 @@ def includes(text):
 
 
 def test_header_matches_signoff_corner():
-    text = crossings.header(Crossing("ff_hot", "ff", 85, "low"))
+    text = Crossing("ff_hot", "ff", 85, "low").header()
     assert includes(text) == SIGNOFF_FF_HOT
     assert ".temp 85" in text
 
 
 def test_typical_passives_use_nominal_files():
-    names = includes(crossings.header(Crossing("sf_cold", "sf", -40, "typical")))
+    names = includes(Crossing("sf_cold", "sf", -40, "typical").header())
     assert "continuous/parameters_cap_nom.spice" in names
     assert "rescap/res_typical__cap_typical.spice" in names
     assert "continuous/parameters_fet_sf.spice" in names
@@ -41,13 +41,13 @@ def test_bad_crossing_fails(fields):
 
 def test_unknown_kit_fails():
     with pytest.raises(SimulationError, match="nokit"):
-        crossings.header(crossings.CROSSINGS[0], kit="nokit")
+        crossings.CROSSINGS[0].header(kit="nokit")
 
 
 def test_missing_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SimulationError, match="PDK_ROOT"):
-        crossings.header(crossings.CROSSINGS[0])
+        crossings.CROSSINGS[0].header()
 
 
 def test_crossings_pair_transistors_against_passives():

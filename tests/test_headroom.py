@@ -47,7 +47,7 @@ def test_bad_switch_fails(fields):
 def test_missing_models_fail(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SimulationError, match="PDK_ROOT"):
-        headroom.library("tt")
+        headroom.CORNERS["tt"].header()
 
 
 # AGAINST A SECOND SIMULATION

@@ -75,7 +75,7 @@ def test_template_ports():
     ({"A": 2.5}, 9.85, "whole number"),
     ({"A": "3"}, 9.85, "whole number"),
     ({"A": True}, 9.85, "whole number"),
-    ({"A": 2}, 9.70, "below the 200 fF"),
+    ({"A": 2}, 9.84, "below the 200 fF"),
     ({"2A": 2}, 9.85, "must be a letter"),
     ({"a": 1, "A": 1}, 9.85, "clashes"),
     ([("A", 2)], 9.85, "must map"),

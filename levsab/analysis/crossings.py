@@ -1,31 +1,13 @@
 import argparse
-import os
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 from levsab.analysis import pct_cancel
-from levsab.analysis.spice import SimulationError
+from levsab.analysis.spice import Corner, SimulationError
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-PASSIVES = ("typical", "low", "high")
 VDD = 1.5       # the specification gives no supply range
 
-
-@dataclass(frozen=True)
-class Crossing:
-    name: str
-    process: str
-    temperature: float
-    passives: str
-
-    def __post_init__(self):
-        if self.process not in PROCESSES:
-            raise ValueError(f"{self.name}: unknown process {self.process!r}")
-        if self.passives not in PASSIVES:
-            raise ValueError(f"{self.name}: passives must be one of {', '.join(PASSIVES)}")
-        if not -40 <= self.temperature <= 85:
-            raise ValueError(f"{self.name}: {self.temperature} C is outside -40 to 85 C")
+Crossing = Corner
 
 
 # Transistors against passives, and the two skewed processes at both ends
@@ -37,44 +19,6 @@ CROSSINGS = (
     Crossing("fs_cold", "fs", -40, "typical"),
     Crossing("fs_hot", "fs", 85, "typical"),
 )
-
-
-def header(crossing, kit="sky130A"):
-    """Model includes of the combined library, in the order of the kit's own corner files."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    combined = Path(root) / kit / "libs.tech" / "combined"
-    if not combined.is_dir():
-        raise SimulationError(f"no combined model library for {kit} under {root}")
-    level = {"typical": "nom", "low": "low", "high": "high"}[crossing.passives]
-    rescap = "res_typical__cap_typical" if crossing.passives == "typical" else f"res_{level}__cap_{level}"
-    files = [
-        f"continuous/parameters_fet_{crossing.process}.spice",
-        f"continuous/parameters_res_{level}.spice",
-        f"continuous/parameters_cap_{level}.spice",
-        "continuous/models_global.spice",
-        "continuous/models_fet.spice",
-        "continuous/models_bjt.spice",
-        "continuous/models_diodes.spice",
-        "continuous/models_resistors.spice",
-        "continuous/models_capacitors.spice",
-        f"corners/{crossing.process}.spice",
-        f"corners/{crossing.process}/specialized_cells.spice",
-        f"rescap/{rescap}.spice",
-        f"rescap/{rescap}__lin.spice",
-    ]
-    lines = [f"* {crossing.name}"]
-    lines += [f".param {name}={value}" for name, value in (
-        ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
-        ("mismatch_factor", 1))]
-    for name in files:
-        path = combined / name
-        if not path.is_file():
-            raise SimulationError(f"no model file {path}")
-        lines.append(f".include {path}")
-    lines += [f".temp {crossing.temperature:g}", f".param vdd={VDD}"]
-    return "\n".join(lines) + "\n"
 
 
 ROWS = (
@@ -94,7 +38,7 @@ def run_pct(extracted, schematic, workdir):
         folder = Path(workdir) / crossing.name
         folder.mkdir(parents=True, exist_ok=True)
         header_file = folder / "header.spice"
-        header_file.write_text(header(crossing))
+        header_file.write_text(crossing.header(VDD))
         for label, netlist in (("extracted", extracted), ("schematic", schematic)):
             figures = pct_cancel.measure(header_file, netlist, folder / label, VDD)
             for figure, (low, high) in ROWS:

@@ -1,13 +1,13 @@
 import math
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
 from levsab.analysis import spice
-from levsab.analysis.spice import SimulationError
+from levsab.analysis.spice import Corner, SimulationError
 
 DEVICES = {"nmos": "sky130_fd_pr__nfet_01v8_lvt", "pmos": "sky130_fd_pr__pfet_01v8_lvt"}
-CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}
+CORNERS = {corner.name: corner for corner in (
+    Corner("tt", "tt", 27), Corner("ss_cold", "ss", -40, "high"), Corner("ff_hot", "ff", 85, "low"))}
 VDD = 1.5
 PROBE_V = 0.01
 STEP_V = 0.01
@@ -52,16 +52,6 @@ def pct_switches(pct):
     )
 
 
-def library(process):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise SimulationError(f"no model library at {path}")
-    return f".lib {path} {process}"
-
-
 def switch_lines(switch, a, b):
     """A switch between nodes a and b, fully on."""
     lines = []
@@ -72,9 +62,9 @@ def switch_lines(switch, a, b):
     return lines
 
 
-def resistance_deck(switches, process, temperature):
+def resistance_deck(switches, corner):
     """Each switch between a swept level and the same level plus PROBE_V."""
-    lines = [f"* on-resistance at {process}, {temperature} C", library(process), f".temp {temperature}",
+    lines = [f"* on-resistance at {corner.name}", corner.header(VDD),
              f"Vdd vdd 0 {VDD}", f"Von von 0 {VDD}", "Vlevel level 0 0"]
     for switch in switches:
         lines.append(f"Vprobe_{switch.name} drain_{switch.name} level {PROBE_V}")
@@ -122,8 +112,7 @@ def parse_sweep(log, name):
 
 def on_resistance(switches, corner, workdir):
     """Worst on-resistance of each switch over its signal range, in ohms."""
-    process, temperature = CORNERS[corner]
-    deck = resistance_deck(switches, process, temperature)
+    deck = resistance_deck(switches, CORNERS[corner])
     spice.run(deck, workdir, f"resistance_{corner}")
     log = (Path(workdir) / f"resistance_{corner}.log").read_text()
     result = {}
@@ -132,9 +121,9 @@ def on_resistance(switches, corner, workdir):
     return result
 
 
-def settling_deck(switch, level, load_f, process, temperature):
+def settling_deck(switch, level, load_f, corner):
     """A step of STEP_V through the switch into load_f, for the time constant."""
-    lines = [f"* settling through {switch.name}", library(process), f".temp {temperature}",
+    lines = [f"* settling through {switch.name}", corner.header(VDD),
              f"Vdd vdd 0 {VDD}", f"Von von 0 {VDD}",
              f"Vstep source 0 PWL(0 {level} 1n {level} 1.01n {level + STEP_V})"]
     lines += switch_lines(switch, "source", "load")
@@ -148,8 +137,7 @@ def settling_deck(switch, level, load_f, process, temperature):
 
 
 def time_constant_ns(switch, level, load_f, corner, workdir):
-    process, temperature = CORNERS[corner]
-    figures = spice.run(settling_deck(switch, level, load_f, process, temperature), workdir,
+    figures = spice.run(settling_deck(switch, level, load_f, CORNERS[corner]), workdir,
                         f"settling_{switch.name}_{corner}")
     if "tau_ns" not in figures:
         raise SimulationError("the settling run printed no tau_ns")

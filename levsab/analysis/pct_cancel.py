@@ -118,8 +118,8 @@ def ac_deck(header, netlist, ports, vdd):
 
 
 def wiring(netlist_text, net):
-    """Sum of the netlist's plain capacitors on net, and the part to each other net."""
-    total, parts = 0.0, {}
+    """Sum of the netlist's plain capacitors on net."""
+    total = 0.0
     for line in netlist_text.splitlines():
         words = line.split()
         if len(words) < 4 or not words[0][0] in "cC":
@@ -128,13 +128,10 @@ def wiring(netlist_text, net):
         if net not in (a, b) or a == b:
             continue
         try:
-            value = spice_value(words[3])
+            total += spice_value(words[3])
         except ValueError as error:
             raise SimulationError(f"unreadable capacitor line: {line}") from error
-        other = b if a == net else a
-        parts[other] = parts.get(other, 0.0) + value
-        total += value
-    return total, parts
+    return total
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
@@ -158,9 +155,6 @@ class Result:
     cp1_f: float
     cp2_f: float
     charges: dict
-
-    def charge(self, case):
-        return self.charges[case]
 
     def gain(self, prefix):
         """Charge per volt of input, from the runs above and below vcm."""
@@ -227,8 +221,8 @@ def measure(header, netlist, workdir, vdd=1.5):
                     charges=charges_per_period(levels))
     figures = result.figures()
 
-    wiring1, _ = wiring(text, "n1")
-    wiring2, _ = wiring(text, "n2")
+    wiring1 = wiring(text, "n1")
+    wiring2 = wiring(text, "n2")
     figures.update({"cp1_wiring_ff": wiring1 * 1e15, "cp2_wiring_ff": wiring2 * 1e15,
                     "wiring_mismatch_ff": (wiring1 - wiring2) * 1e15})
     return figures

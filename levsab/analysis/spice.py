@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -10,6 +11,64 @@ PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
 
 class SimulationError(RuntimeError):
     pass
+
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typical", "low", "high")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temperature: float
+    passives: str = "typical"
+
+    def __post_init__(self):
+        if self.process not in PROCESSES:
+            raise ValueError(f"{self.name}: unknown process {self.process!r}")
+        if self.passives not in PASSIVES:
+            raise ValueError(f"{self.name}: passives must be one of {', '.join(PASSIVES)}")
+        if not -40 <= self.temperature <= 85:
+            raise ValueError(f"{self.name}: {self.temperature} C is outside -40 to 85 C")
+
+    def header(self, vdd=1.5, kit="sky130A"):
+        """Model includes of the combined library, in the order that signoff
+        writes them for its own corners."""
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise SimulationError("PDK_ROOT is not set")
+        combined = Path(root) / kit / "libs.tech" / "combined"
+        if not combined.is_dir():
+            raise SimulationError(f"no combined model library for {kit} under {root}")
+        level = {"typical": "nom", "low": "low", "high": "high"}[self.passives]
+        rescap = "res_typical__cap_typical" if self.passives == "typical" else f"res_{level}__cap_{level}"
+        files = [
+            f"continuous/parameters_fet_{self.process}.spice",
+            f"continuous/parameters_res_{level}.spice",
+            f"continuous/parameters_cap_{level}.spice",
+            "continuous/models_global.spice",
+            "continuous/models_fet.spice",
+            "continuous/models_bjt.spice",
+            "continuous/models_diodes.spice",
+            "continuous/models_resistors.spice",
+            "continuous/models_capacitors.spice",
+            f"corners/{self.process}.spice",
+            f"corners/{self.process}/specialized_cells.spice",
+            f"rescap/{rescap}.spice",
+            f"rescap/{rescap}__lin.spice",
+        ]
+        lines = [f"* {self.name}"]
+        lines += [f".param {name}={value}" for name, value in (
+            ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
+            ("mismatch_factor", 1))]
+        for name in files:
+            path = combined / name
+            if not path.is_file():
+                raise SimulationError(f"no model file {path}")
+            lines.append(f".include {path}")
+        lines += [f".temp {self.temperature:g}", f".param vdd={vdd}"]
+        return "\n".join(lines) + "\n"
 
 
 def subckt_ports(netlist_text, cell):

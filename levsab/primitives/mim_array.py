@@ -5,6 +5,7 @@ import re
 from collections.abc import Mapping
 from dataclasses import dataclass, field
 
+from levsab import synthesis
 from levsab.magic import Script, snap
 from levsab.primitives import guard_ring, render, write_test_cell
 from levsab.primitives.guard_ring import GuardRing
@@ -13,11 +14,7 @@ DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 TEMPLATE = "mim_array.spice.j2"
 GROUND = "vss"
 
-# MIM FIGURES
-AREA_FF_PER_UM2 = 2.00  # carea and cperi of Magic's cap_mim_m3_1 generator
-PERIMETER_FF_PER_UM = 0.19
-MIN_UNIT_FF = 200.0
-MAX_SIDE = 30.0  # lmax and wmax of the generator
+MAX_SIDE = 30.0  # lmax and wmax of Magic's cap_mim_m3_1 generator
 
 # DRAWING RULES, um
 BOTTOM_SURROUND = 0.14  # capm.3
@@ -58,10 +55,6 @@ EXAMPLE_UNITS = {"A": 9, "B": 7, "F": 3, "D": 17, "C1": 2, "C2": 2,
                  "G1": 2, "G2": 2, "X": 1, "Y": 1}
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9]*")
-
-
-def unit_capacitance_ff(side):
-    return AREA_FF_PER_UM2 * side * side + PERIMETER_FF_PER_UM * 4 * side
 
 
 def _on_grid(value, step):
@@ -107,9 +100,9 @@ class MimArray:
         if self.side > MAX_SIDE:
             raise ValueError(f"mim_array: unit side {self.side} um is above the {MAX_SIDE} um "
                              "that Magic's MIM generator allows")
-        if self.unit_ff < MIN_UNIT_FF:
+        if self.unit_ff < synthesis.MIN_UNIT_FF - 1e-9:
             raise ValueError(f"mim_array: a {self.side} um unit gives {self.unit_ff:.1f} fF, "
-                             f"below the {MIN_UNIT_FF:.0f} fF unit")
+                             f"below the {synthesis.MIN_UNIT_FF:.0f} fF unit")
         if self.row_gap < MIN_ROW_GAP - 1e-9 or not _on_grid(self.row_gap, 0.01):
             raise ValueError(f"mim_array: row gap {self.row_gap} um must be at least "
                              f"{MIN_ROW_GAP} um and a multiple of 0.01 um")
@@ -117,7 +110,7 @@ class MimArray:
 
     @property
     def unit_ff(self):
-        return unit_capacitance_ff(self.side)
+        return synthesis.mim_unit_ff(self.side)
 
     @property
     def active(self):
@@ -505,7 +498,6 @@ RING_MARGIN = 0.60
 
 
 def design_units():
-    from levsab import synthesis
     return dict(synthesis.design().units)
 
 
