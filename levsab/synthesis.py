@@ -416,9 +416,14 @@ def sampled_opamp_noise_uvrms(density_nv, gbw_mhz, feedback=FEEDBACK_FACTOR):
 
 # DESIGN RECORD
 
-def record(result, headroom_lines=None):
+def record(result, headroom_lines=None, opamp_lines=None):
     target = result.target
     check_symbolic(target)
+    if opamp_lines is None:
+        from levsab.analysis import gm_id
+        from levsab.blocks.opamp import OpAmp
+        opamp = OpAmp()
+        opamp_lines = gm_id.record_lines(opamp, gm_id.table(opamp))
     if headroom_lines is None:
         from levsab.analysis import headroom
         headroom_lines = headroom.table({"C": result.counts["C"], "G": result.counts["G"]}, target.unit_ff)
@@ -548,6 +553,7 @@ def record(result, headroom_lines=None):
         f"| sampled op-amp noise | {sampled_opamp_noise_uvrms(10, budget['gbw_budget_mhz']):.0f} uVrms"
         f" at 10 nV/rtHz and {budget['gbw_budget_mhz']} MHz |",
         "",
+        *opamp_lines,
         "## Switch headroom",
         "",
         "On-resistance of each PCT switch, fully on with a 1.5 V gate drive, at its worst point over the"
