@@ -35,7 +35,7 @@ class OpAmp:
     tail: Mirror = field(default_factory=lambda: Mirror("pmos", w=2.0, l=2.0, reference=2, output=28))
     source: Mirror = field(default_factory=lambda: Mirror("pmos", w=2.0, l=2.0, reference=2, output=20))
     driver: Transistor = field(default_factory=lambda: Transistor("nmos", w=8.0, l=1.0, fingers=8))
-    null: Transistor = field(default_factory=lambda: Transistor("nmos", w=1.2, l=0.8, fingers=2))
+    null: Transistor = field(default_factory=lambda: Transistor("nmos", w=1.2, l=1.0, fingers=2))
     cc_units: int = 4
     cc_side: float = 19.25
     ibias_ua: float = 5.0

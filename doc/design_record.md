@@ -99,7 +99,7 @@ The op-amp is a two-stage Miller amplifier (levsab/blocks/opamp.py). A PMOS pair
 | source mirror | 2/2 | 2:20 | 37.50 uA | second-stage current |
 | tail mirror | 2/2 | 2:28 | 52.50 uA | pair current |
 | bias mirror | 2/2 | 4:6 | 7.50 uA | 5 uA in, pbias out |
-| nulling device | 1.2/0.8 | 2 | none at DC | triode, gate on vdd |
+| nulling device | 1.2/1 | 2 | none at DC | triode, gate on vdd |
 
 The supply takes 102.5 uA with the reference, against the 110 uA budget.
 
@@ -107,13 +107,13 @@ gm/Id and gds/Id come from single-device DC sweeps of the combined models (W = 1
 
 | corner | pair gm/Id | load gm/Id | driver gm/Id | gm1 | DC gain | gm1/(2 pi Cc) | gm6/(2 pi CL) | Rz | cancelling Rz | white noise |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.4 /V | 10.2 /V | 19.4 /V | 0.403 mS | 70.8 dB | 21.3 MHz | 38.6 MHz | 2.44 kOhm | 2.75 kOhm | 9.5 nV/rtHz |
-| tt_cold | 18.3 /V | 12.3 /V | 22.3 /V | 0.481 mS | 70.6 dB | 25.4 MHz | 44.4 MHz | 1.79 kOhm | 2.38 kOhm | 7.7 nV/rtHz |
-| tt_hot | 14.0 /V | 9.0 /V | 17.3 /V | 0.367 mS | 70.9 dB | 19.4 MHz | 34.5 MHz | 3.02 kOhm | 3.07 kOhm | 10.9 nV/rtHz |
-| ss_cold | 18.6 /V | 12.3 /V | 22.3 /V | 0.487 mS | 70.6 dB | 25.8 MHz | 44.3 MHz | 1.92 kOhm | 2.39 kOhm | 7.6 nV/rtHz |
-| ss_hot | 14.2 /V | 8.9 /V | 17.3 /V | 0.372 mS | 71.0 dB | 19.7 MHz | 34.4 MHz | 3.21 kOhm | 3.08 kOhm | 10.7 nV/rtHz |
-| ff_cold | 18.0 /V | 12.3 /V | 22.4 /V | 0.472 mS | 70.6 dB | 25.0 MHz | 44.6 MHz | 1.68 kOhm | 2.38 kOhm | 7.8 nV/rtHz |
-| ff_hot | 13.8 /V | 9.0 /V | 17.4 /V | 0.361 mS | 70.8 dB | 19.1 MHz | 34.6 MHz | 2.84 kOhm | 3.06 kOhm | 11.0 nV/rtHz |
+| tt | 15.4 /V | 10.2 /V | 19.4 /V | 0.403 mS | 70.8 dB | 21.3 MHz | 38.6 MHz | 2.97 kOhm | 2.75 kOhm | 9.5 nV/rtHz |
+| tt_cold | 18.3 /V | 12.3 /V | 22.3 /V | 0.481 mS | 70.6 dB | 25.4 MHz | 44.4 MHz | 2.16 kOhm | 2.38 kOhm | 7.7 nV/rtHz |
+| tt_hot | 14.0 /V | 9.0 /V | 17.3 /V | 0.367 mS | 70.9 dB | 19.4 MHz | 34.5 MHz | 3.70 kOhm | 3.07 kOhm | 10.9 nV/rtHz |
+| ss_cold | 18.6 /V | 12.3 /V | 22.3 /V | 0.487 mS | 70.6 dB | 25.8 MHz | 44.3 MHz | 2.31 kOhm | 2.39 kOhm | 7.6 nV/rtHz |
+| ss_hot | 14.2 /V | 8.9 /V | 17.3 /V | 0.372 mS | 71.0 dB | 19.7 MHz | 34.4 MHz | 3.92 kOhm | 3.08 kOhm | 10.7 nV/rtHz |
+| ff_cold | 18.0 /V | 12.3 /V | 22.4 /V | 0.472 mS | 70.6 dB | 25.0 MHz | 44.6 MHz | 2.03 kOhm | 2.38 kOhm | 7.8 nV/rtHz |
+| ff_hot | 13.8 /V | 9.0 /V | 17.4 /V | 0.361 mS | 70.8 dB | 19.1 MHz | 34.6 MHz | 3.50 kOhm | 3.06 kOhm | 11.0 nV/rtHz |
 
 The pair runs in moderate inversion, so gm1 falls with temperature and the slowest corner is ff_hot at 19.1 MHz by hand, above the 16 MHz budget. The driver's pole sits at 1.72 times the gain-bandwidth or more. The nulling device (Rz, on-resistance at 1.0 V of gate drive) exceeds 1/gm6, which moves the zero of Cc into the left half plane, and it stays near the value that would put the zero on the driver's pole, (1 + CL/Cc)/gm6. The least DC gain by hand is 70.6 dB at ss_cold.
 
