@@ -569,6 +569,8 @@ def record(result, headroom_lines=None, opamp_lines=None):
         " the input PCT sampling at ss_cold, still settles well before its join switch opens.",
         "",
     ]
+    from levsab import finite_gain
+    lines += finite_gain.record_lines(result)
     return "\n".join(lines)
 
 

@@ -139,3 +139,37 @@ On-resistance of each PCT switch, fully on with a 1.5 V gate drive, at its worst
 | G (3 units) | ff_hot | 175 fF | 3.5 ns | 3.1 ns | 2.1 ns | 3.6e-28 |
 
 Time constants come from the worst on-resistances and the PCT capacitors at the MiM corner. The dump column leaves out the op-amp, whose settling is budgeted above. The slowest case, the input PCT sampling at ss_cold, still settles well before its join switch opens.
+
+## Finite gain and bandwidth
+
+We model the shared op-amp as one pole with DC gain A0 and gain-bandwidth GBW, whose output is a voltage source. Each phase starts from the output that the other phase left and settles for 224 ns with the time constant 1/(2 pi GBW (beta + 1/A0)), where beta is that phase's feedback factor from the unit counts and the op-amp input capacitance. The output is taken as held through the dead zones, as X and Y hold it. PCT C samples at its join edge, 5 ns before the phase ends, and the model takes that settling time for every sample, which overstates the error of the others a little.
+
+The summing node ends each phase at -Vout/A0 plus what is left of the step, so every capacitor on it holds some charge. B and D keep theirs as their state, X and the op-amp input carry theirs into the next phase, and node 2 of each PCT keeps half of its charge through the join. One clock period is then a linear map of six states (the charges on B, D and the node 2 of each PCT, the output and the summing node), and its complex eigenvalue pair gives f0 and Q (levsab/finite_gain.py). Errors below are against the same unit counts with an ideal op-amp (80.069 kHz, Q = 0.7052), which the model gives exactly. The tests compare it with a first-order hand calculation, with the exact quadratic of the static case and with an ngspice run of the same circuit with ideal switches around a one-pole op-amp.
+
+Shift of f0 and Q, relative, for a small settling error e or a finite gain A0 with no input capacitance:
+
+| error | f0 | Q |
+|---|---|---|
+| e in the e phase only | -0.17 e | -1.59 e |
+| e in the o phase only | -1.25 e | +1.38 e |
+| e in both phases | -1.41 e | -0.21 e |
+| finite DC gain | -1.71 / A0 | -5.32 / A0 |
+
+The o phase closes its loop with beta = 0.850 against 0.385 in e, so its settling error is far smaller (5e-09 against 1.7e-04 at 16 MHz) and the e-phase row is the one that counts. At the budget's 0.2% the e phase moves f0 by -0.034% and Q by -0.32%. The DC gain weighs more: 60 dB alone moves Q by -0.53%.
+
+At the budget's points below, with no input capacitance, 12.6 MHz is the gain-bandwidth that the budget needs for 0.2% at beta = 0.35. The unit counts give beta = 0.385 in e, which leaves 0.11% there.
+
+| DC gain | gain-bandwidth | settling error in e | f0 | f0 error | Q | Q error |
+|---|---|---|---|---|---|---|
+| 55 dB | 16.0 MHz | 1.7e-04 | 79.825 kHz | -0.305% | 0.6985 | -0.962% |
+| 60 dB | 16.0 MHz | 1.7e-04 | 79.931 kHz | -0.173% | 0.7013 | -0.555% |
+| 66 dB | 16.0 MHz | 1.7e-04 | 79.999 kHz | -0.088% | 0.7032 | -0.293% |
+| 60 dB | infinite | 0 | 79.933 kHz | -0.170% | 0.7015 | -0.529% |
+| infinite | 12.6 MHz | 1.1e-03 | 80.055 kHz | -0.018% | 0.7040 | -0.173% |
+| infinite | 16.0 MHz | 1.7e-04 | 80.067 kHz | -0.003% | 0.7051 | -0.027% |
+
+### Op-amp corners
+
+doc/opamp_corners.csv does not exist yet, so no per-corner figures are given.
+
+The sweep bench of the biquad is to print this prediction beside its measured f0 and Q at each corner, from the op-amp's figures at the same corner. That bench is not built yet, and the prediction gates nothing.
