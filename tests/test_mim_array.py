@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from levsab.primitives.mim_array import (EXAMPLE_UNITS, GROUND, TEST_CELL, MimArray,
-                                         build_test_cell, plan_array)
+                                         build_test_cell, draw, extent, plan_array)
 
 CASES = {
     "example": EXAMPLE_UNITS,
@@ -50,6 +50,60 @@ def test_grid_follows_counts():
 def test_pitch_meets_capm_spacing(plan):
     assert plan.pitch_y >= 11.33 - 1e-9
     assert plan.pitch_x >= 11.33 - 1e-9
+
+
+# BARE ARRAY
+
+class Painted:
+    def __init__(self):
+        self.shapes = []
+
+    def paint(self, layer, x1, y1, x2, y2):
+        self.shapes.append((layer, (x1, y1, x2, y2)))
+
+
+def test_ring_on_by_default():
+    assert MimArray(EXAMPLE_UNITS).ring is True
+    assert MimArray({"C": 4}, side=19.25).ring is True
+
+
+@pytest.mark.parametrize("units", [{"C": 4}, {"Z": 1}, {"P": 3, "Q": 2}, {"A": 4, "B": 4}])
+def test_bare_array_drops_the_ring(units):
+    bare = plan_array(MimArray(units, ring=False))
+    ringed = plan_array(MimArray(units))
+    assert (bare.rows, bare.columns) == (ringed.rows - 2, ringed.columns - 2)
+    dummies = [site for site in bare.sites.values() if site.name is None]
+    assert len(dummies) == bare.rows * bare.columns - sum(units.values())
+    assert not any(bare.is_ring(*key) for key in bare.sites)
+    for name, count in units.items():
+        assert len(bare.units_of(name)) == count
+
+
+def test_bare_array_draws_active_units_only():
+    plan = plan_array(MimArray({"C": 4}, side=19.25, ring=False))
+    painted = Painted()
+    pins = draw(painted, plan)
+    layers = [layer for layer, _ in painted.shapes]
+    assert layers.count("mimcap") == 4
+    assert layers.count("via3") == 4  # top-plate islands only, no dummy tab
+
+    left, bottom, right, top = extent(plan)
+    assert right - left == pytest.approx(45.25) and top - bottom == pytest.approx(44.46)
+    for _, (x1, y1, x2, y2) in painted.shapes:
+        assert left - 1e-9 <= x1 and x2 <= right + 1e-9 and bottom - 1e-9 <= y1 and y2 <= top + 1e-9
+    assert set(pins) == {"c_top", "c_bottom", GROUND}
+
+
+def test_bare_array_refuses_a_shared_channel():
+    with pytest.raises(RuntimeError, match="need a vss shield"):
+        plan_array(MimArray({"A": 2, "B": 2, "C": 2, "D": 2}, ring=False))
+    assert plan_array(MimArray({"A": 2, "B": 2, "C": 2, "D": 2})).rows == 5
+
+
+@pytest.mark.parametrize("ring", ["no", 0, 1, None, "False"])
+def test_garbled_ring_fails(ring):
+    with pytest.raises(ValueError, match="ring must be True or False"):
+        MimArray({"C": 4}, ring=ring)
 
 
 # NETLIST

@@ -72,6 +72,7 @@ class MimArray:
     units: Mapping
     side: float = 9.85
     row_gap: float = MIN_ROW_GAP
+    ring: bool = True  # a ring of dummy units around the active ones
 
     def __post_init__(self):
         if not isinstance(self.units, Mapping):
@@ -106,6 +107,8 @@ class MimArray:
         if self.row_gap < MIN_ROW_GAP - 1e-9 or not _on_grid(self.row_gap, 0.01):
             raise ValueError(f"mim_array: row gap {self.row_gap} um must be at least "
                              f"{MIN_ROW_GAP} um and a multiple of 0.01 um")
+        if not isinstance(self.ring, bool):
+            raise ValueError(f"mim_array: ring must be True or False, got {self.ring!r}")
         self.units = {name: int(count) for name, count in self.units.items()}
 
     @property
@@ -170,6 +173,8 @@ class Plan:
         return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
 
     def is_ring(self, row, column):
+        if not self.params.ring:
+            return False
         return row in (0, self.rows - 1) or column in (0, self.columns - 1)
 
     @property
@@ -283,7 +288,8 @@ def _choose_sides(sites, restarts=200):
 
 def plan_array(params):
     inner_rows, inner_columns = inner_grid(params.active)
-    rows, columns = inner_rows + 2, inner_columns + 2
+    border = 1 if params.ring else 0
+    rows, columns = inner_rows + 2 * border, inner_columns + 2 * border
     plan = Plan(params=params, rows=rows, columns=columns)
     plan.pitch_y = round(params.side + params.row_gap, 6)
 
@@ -292,7 +298,7 @@ def plan_array(params):
     placed = _place(params, inner_rows, inner_columns, estimate / plan.pitch_y)
     for row in range(rows):
         for column in range(columns):
-            name = placed.get((row - 1, column - 1))
+            name = placed.get((row - border, column - border))
             plan.sites[(row, column)] = Site(row, column, name)
     _choose_sides(plan.sites.values())
 
@@ -309,6 +315,14 @@ def plan_array(params):
                        for channel, names in sorted(plan.top_tracks.items())}
     plan.bottom_tracks = {column: sorted(names, key=nets.index)
                           for column, names in sorted(plan.bottom_tracks.items())}
+
+    # The vss shield between two top-plate tracks hangs from a bottom-row
+    # dummy, which a bare array does not have.
+    shared = [channel for channel, names in plan.top_tracks.items() if len(names) > 1]
+    if shared and not params.ring:
+        raise RuntimeError(f"mim_array: channel(s) {', '.join(map(str, shared))} of the bare array carry "
+                           "two top-plate nets and need a vss shield, which hangs from a dummy; "
+                           "draw the array with its ring")
     if max(len(names) for names in plan.bottom_tracks.values()) * BOTTOM_TRACK_PITCH > params.side - 1.0:
         raise RuntimeError("mim_array: too many bottom-plate nets under one column")
 

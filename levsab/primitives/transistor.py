@@ -1,7 +1,8 @@
 from dataclasses import dataclass
+from functools import partial
 
 from levsab.primitives import finger_row, from_mapping, render
-from levsab.primitives.finger_row import DUMMY, Row
+from levsab.primitives.finger_row import COMMON, DUMMY, Row
 
 FORMS = ("nmos", "pmos")
 
@@ -52,7 +53,45 @@ class Transistor:
             counts[owner] += 1
         return devices
 
+    # GEOMETRY
+
+    def shapes(self):
+        row = self.row
+        offset = row.strap_offset
+        shapes = row.strap("device", offset) + row.strap(COMMON, -offset)
+        return shapes + row.gate_bars() + row.dummy_gates()
+
+    def labels(self):
+        """(port, layer, box) of drain, gate and source."""
+        row = self.row
+        offset = row.strap_offset
+        x = row.finger_x(row.dummies)
+        return [
+            ("drain", "metal2", row.strap_label("device", offset)),
+            ("gate", "metal1", (x - 0.1, row.pad_y - 0.1, x + 0.1, row.pad_y + 0.1)),
+            ("source", "metal2", row.strap_label(COMMON, -offset)),
+        ]
+
+    def extent(self):
+        return finger_row.extent(self.row, self.shapes())
+
+
+def draw(script, transistor, x=0.0, y=0.0, prefix="", nets=None, port=True):
+    finger_row.draw(script, transistor, x, y, prefix + "transistor", nets, port)
+
 
 def netlist(transistor, cell, ports=None):
     return render("transistor.spice.j2", cell=cell, transistor=transistor,
                   ports=ports or transistor.ports, device=transistor.row.device)
+
+
+# TEST CELL
+
+rings_of_test_cell = finger_row.rings_of_test_cell
+ports_of_test_cell = finger_row.ports_of_test_cell
+build_test = partial(finger_row.build_test, draw_primitive=draw, netlist=netlist)
+
+
+TEST_CELLS = {
+    "transistor_nmos_test": partial(build_test, cell="transistor_nmos_test", primitive=Transistor("nmos")),
+}
