@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all record cells test lock clean crossings
+.PHONY: all record cells test lock clean crossings opamp
 
 all: record cells
 
@@ -26,3 +26,8 @@ clean:
 crossings: cells
 	signoff extract signoff/biquad.toml pct
 	$(PYTHON) -m levsab.analysis.crossings
+
+# Op-amp figures at the seven corners on the extracted netlist, for the finite-gain model and the design record
+opamp: cells
+	signoff extract signoff/biquad.toml opamp
+	$(PYTHON) -m levsab.analysis.opamp_ac --table doc/opamp_corners.csv --netlist build/extracted/opamp.spice
