@@ -423,7 +423,7 @@ def record(result, headroom_lines=None, opamp_lines=None):
         from levsab.analysis import gm_id
         from levsab.blocks.opamp import OpAmp
         opamp = OpAmp()
-        opamp_lines = gm_id.record_lines(opamp, gm_id.table(opamp))
+        opamp_lines = gm_id.record_lines(opamp, gm_id.table(opamp), gm_id.read_measured(gm_id.MEASURED_CSV))
     if headroom_lines is None:
         from levsab.analysis import headroom
         headroom_lines = headroom.table({"C": result.counts["C"], "G": result.counts["G"]}, target.unit_ff)

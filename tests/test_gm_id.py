@@ -60,9 +60,9 @@ def test_unknown_form_fails():
 def test_densities_follow_finger_counts():
     opamp = OpAmp()
     probes = {probe.name: probe for probe in gm_id.probes(opamp)}
-    assert probes["pair"].density == pytest.approx(26.25 / (16 * 12.4))
-    assert probes["load"].density == pytest.approx(26.25 / (4 * 8.0))
-    assert probes["driver"].density == pytest.approx(37.5 / (8 * 8.0))
+    assert probes["pair"].density == pytest.approx(22.5 / (16 * 12.4))
+    assert probes["load"].density == pytest.approx(22.5 / (4 * 8.0))
+    assert probes["driver"].density == pytest.approx(45.0 / (8 * 8.0))
     assert probes["source"].density == pytest.approx(1.875 / 2.0)
     assert probes["pair"].form == "pmos" and probes["load"].form == "nmos"
 
@@ -98,8 +98,8 @@ def points(pair=15.0, load=10.0, driver=20.0, gds=0.05):
 def test_predict_by_hand():
     opamp = OpAmp()
     figures = gm_id.predict(opamp, points(), 27)
-    gm1 = 15.0 * 26.25e-6
-    gm6 = 20.0 * 37.5e-6
+    gm1 = 15.0 * 22.5e-6
+    gm6 = 20.0 * 45.0e-6
     assert figures["gm1_ms"] == pytest.approx(gm1 * 1e3)
     # each stage: gm/(gds sum) = (gm/Id)/(2 x 0.05)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(150.0 * 200.0))
@@ -154,3 +154,45 @@ def test_sweep_agrees_with_operating_point(tmp_path):
         "print ratio", ".endc", ".end", ""])
     figures = spice.run(deck, tmp_path / "op", "op")
     assert swept["gm_id"] == pytest.approx(figures["ratio"], rel=0.05)
+
+
+# MEASURED TABLE
+
+HEADER = "corner,dc_gain_db,gbw_mhz,pm_deg,noise_white_nv,flicker_corner_khz,idd_ua,settle_error_pct\n"
+
+
+def test_measured_table_is_read(tmp_path):
+    path = tmp_path / "corners.csv"
+    path.write_text("# made by hand for the test\n" + HEADER
+                    + "tt,70.1,23.0,76.0,12.4,15.6,105.1,0.02\nff_hot,68.9,19.9,69.4,14.1,12.7,108.9,0.01\n")
+    table = gm_id.read_measured(path)
+    assert table["ff_hot"]["noise_white_nv"] == 14.1 and table["tt"]["idd_ua"] == 105.1
+    text = "\n".join(gm_id.record_lines(OpAmp(), rows(("tt", "ff_hot")), table))
+    assert "12.4 nV/rtHz at tt to 14.1 nV/rtHz at ff_hot" in text
+
+
+def test_measured_table_in_either_order(tmp_path):
+    path = tmp_path / "corners.csv"
+    path.write_text(HEADER + "ff_hot,68.9,19.9,69.4,14.1,12.7,108.9,0.01\ntt,70.1,23.0,76.0,12.4,15.6,105.1,0.02\n")
+    text = "\n".join(gm_id.record_lines(OpAmp(), rows(("tt", "ff_hot")), gm_id.read_measured(path)))
+    assert "12.4 nV/rtHz at tt to 14.1 nV/rtHz at ff_hot" in text
+
+
+def test_missing_measured_table_is_said_plainly(tmp_path):
+    assert gm_id.read_measured(tmp_path / "none.csv") is None
+    text = "\n".join(gm_id.record_lines(OpAmp(), rows(("tt",)), None))
+    assert "does not exist yet" in text
+
+
+@pytest.mark.parametrize("body, message", [
+    ("corner,dc_gain_db\ntt,70\n", "no column"),
+    (HEADER + "tt,70.1,23.0,oops,12.4,15.6,105.1,0.02\n", "pm_deg of tt"),
+    (HEADER + "tt,70.1,23.0,76.0,nan,15.6,105.1,0.02\n", "not finite"),
+    (HEADER + "tt,70.1,23.0\n", "does not match"),
+    (HEADER, "no corner rows"),
+])
+def test_garbled_measured_table_fails(tmp_path, body, message):
+    path = tmp_path / "corners.csv"
+    path.write_text(body)
+    with pytest.raises(ValueError, match=message):
+        gm_id.read_measured(path)

@@ -43,18 +43,18 @@ def test_currents_from_finger_counts():
     # the 2 + 2 diode fingers of tail and source: 1.875 uA a finger
     assert amp.pbias_ua == pytest.approx(7.5)
     assert amp.finger_ua == pytest.approx(1.875)
-    assert amp.tail_ua == pytest.approx(52.5)
-    assert amp.driver_ua == pytest.approx(37.5)
+    assert amp.tail_ua == pytest.approx(45.0)
+    assert amp.driver_ua == pytest.approx(45.0)
     assert amp.supply_ua == pytest.approx(102.5)
 
 
 def test_currents_follow_the_fingers():
     short_tail = OpAmp(tail=Mirror("pmos", w=2.0, l=2.0, reference=2, output=12))
     assert short_tail.tail_ua == pytest.approx(22.5)
-    assert short_tail.supply_ua == pytest.approx(102.5 - 30.0)
+    assert short_tail.supply_ua == pytest.approx(102.5 - 22.5)
     more_bias = OpAmp(bias=Mirror("nmos", w=2.0, l=2.0, reference=4, output=8))
     assert more_bias.pbias_ua == pytest.approx(10.0)
-    assert more_bias.driver_ua == pytest.approx(50.0)
+    assert more_bias.driver_ua == pytest.approx(60.0)
 
 
 # NETLIST
@@ -62,12 +62,12 @@ def test_currents_follow_the_fingers():
 def test_netlist_devices_and_sizes():
     amp = OpAmp()
     lines = devices(opamp.netlist(amp))
-    assert len(lines) == 130
+    assert len(lines) == 129
     assert not any("m=" in " ".join(line) for line in lines)
 
     per_part = Counter(line[0].split("_")[0] for line in lines)
-    assert per_part == {"XBIAS": 12, "XTAIL": 32, "XSOURCE": 24, "XPAIR": 34, "XLOAD": 10,
-                        "XDRIVER": 10, "XNULL": 4, "XCC": 4}
+    assert per_part == {"XBIAS": 12, "XTAIL": 28, "XSOURCE": 28, "XPAIR": 34, "XLOAD": 10,
+                        "XDRIVER": 10, "XNULL": 4, "XCC": 3}
     sizes = {f"X{prefix}": ({"nmos": NMOS, "pmos": PMOS}[part.form], f"w={part.w:g}", f"l={part.l:g}")
              for prefix, part, _ in amp.parts()}
     assert sizes["XPAIR"] == (PMOS, "w=12.4", "l=1") and sizes["XLOAD"] == (NMOS, "w=8", "l=5")
@@ -86,8 +86,8 @@ def test_netlist_connections():
     assert terminals[("first", "diode", "vss", "vss")] == 4
     assert terminals[("out", "first", "vss", "vss")] == 8
     assert terminals[("first", "vdd", "comp", "vss")] == 2
-    assert terminals[("tail", "pbias", "vdd", "vdd")] == 28
-    assert terminals[("out", "pbias", "vdd", "vdd")] == 20
+    assert terminals[("tail", "pbias", "vdd", "vdd")] == 24
+    assert terminals[("out", "pbias", "vdd", "vdd")] == 24
     assert terminals[("pbias", "ibias", "vss", "vss")] == 6
 
 
@@ -267,4 +267,4 @@ def test_build_writes_views(tmp_path):
     assert (tmp_path / "gds" / "opamp.gds").stat().st_size > 0
     spice = (tmp_path / "spice" / "opamp.spice").read_text()
     assert ".subckt opamp inp inn out ibias vdd vss\n" in spice
-    assert len(devices(spice)) == 130
+    assert len(devices(spice)) == 129

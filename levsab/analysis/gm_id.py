@@ -1,3 +1,4 @@
+import csv
 import math
 import tempfile
 from dataclasses import dataclass
@@ -205,8 +206,43 @@ def _size(part):
     return f"{part.w:g}/{part.l:g}", fingers
 
 
-def record_lines(opamp, rows):
-    """The op-amp's sizes and the gm/Id derivation, for the design record."""
+MEASURED_CSV = Path(__file__).resolve().parent.parent.parent / "doc" / "opamp_corners.csv"
+MEASURED = ("corner", "dc_gain_db", "gbw_mhz", "pm_deg", "noise_white_nv", "flicker_corner_khz", "idd_ua",
+            "settle_error_pct")
+
+
+def read_measured(path):
+    """corner -> figures of the opamp_ac corner table, or None where the
+    file does not exist.  Comment lines start with '#'."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    missing = [column for column in MEASURED if column not in (reader.fieldnames or ())]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    table = {}
+    for row in reader:
+        if None in row or None in row.values():
+            raise ValueError(f"{path}: row {row.get('corner')!r} does not match the header")
+        figures = {}
+        for column in MEASURED[1:]:
+            try:
+                figures[column] = float(row[column])
+            except ValueError:
+                raise ValueError(f"{path}: {column} of {row['corner']} is {row[column]!r}") from None
+            if not math.isfinite(figures[column]):
+                raise ValueError(f"{path}: {column} of {row['corner']} is not finite")
+        table[row["corner"]] = figures
+    if not table:
+        raise ValueError(f"{path}: no corner rows")
+    return table
+
+
+def record_lines(opamp, rows, measured=None, source="doc/opamp_corners.csv"):
+    """The op-amp's sizes and the gm/Id derivation, for the design record,
+    with the extracted op-amp's figures where measured is given."""
     currents = {"pair": opamp.tail_ua / 2, "load": opamp.tail_ua / 2, "driver": opamp.driver_ua,
                 "source": opamp.driver_ua, "tail": opamp.tail_ua, "bias": opamp.pbias_ua}
     lines = [
@@ -264,6 +300,30 @@ def record_lines(opamp, rows):
         f" {worst_noise['white_nv']:.1f} nV/rtHz at {worst_noise['corner']}, and the kit's noise models"
         " read higher than the hand figure. The pair's area is bounded by its input capacitance, which"
         " loads the summing node and lowers the feedback factor, and its current by the 110 uA budget.",
+        "",
+    ]
+    if measured is None:
+        lines += [f"{source} does not exist yet, so no extracted figures are given.", ""]
+        return lines
+    lines += [
+        f"The extracted op-amp, from {source} (`make opamp`, the opamp_ac and opamp_step benches on"
+        " the extracted netlist), against the budget:",
+        "",
+        "| corner | DC gain | gain-bandwidth | phase margin | white noise | 1/f corner | supply | settling error |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, figures in measured.items():
+        lines.append(
+            f"| {corner} | {figures['dc_gain_db']:.1f} dB | {figures['gbw_mhz']:.1f} MHz |"
+            f" {figures['pm_deg']:.1f} deg | {figures['noise_white_nv']:.1f} nV/rtHz |"
+            f" {figures['flicker_corner_khz']:.1f} kHz | {figures['idd_ua']:.1f} uA |"
+            f" {figures['settle_error_pct']:.3f}% |")
+    noisiest = max(measured, key=lambda corner: measured[corner]["noise_white_nv"])
+    quietest = min(measured, key=lambda corner: measured[corner]["noise_white_nv"])
+    lines += [
+        "",
+        f"White noise runs from {measured[quietest]['noise_white_nv']:.1f} nV/rtHz at {quietest} to"
+        f" {measured[noisiest]['noise_white_nv']:.1f} nV/rtHz at {noisiest}, against 10 nV/rtHz.",
         "",
     ]
     return lines

@@ -33,11 +33,11 @@ class OpAmp:
     pair: InputPair = field(default_factory=lambda: InputPair("pmos", w=12.4, l=1.0, fingers=16))
     load: Mirror = field(default_factory=lambda: Mirror("nmos", w=8.0, l=5.0, reference=4, output=4))
     bias: Mirror = field(default_factory=lambda: Mirror("nmos", w=2.0, l=2.0, reference=4, output=6))
-    tail: Mirror = field(default_factory=lambda: Mirror("pmos", w=2.0, l=2.0, reference=2, output=28))
-    source: Mirror = field(default_factory=lambda: Mirror("pmos", w=2.0, l=2.0, reference=2, output=20))
+    tail: Mirror = field(default_factory=lambda: Mirror("pmos", w=2.0, l=2.0, reference=2, output=24))
+    source: Mirror = field(default_factory=lambda: Mirror("pmos", w=2.0, l=2.0, reference=2, output=24))
     driver: Transistor = field(default_factory=lambda: Transistor("nmos", w=8.0, l=1.0, fingers=8))
     null: Transistor = field(default_factory=lambda: Transistor("nmos", w=1.2, l=1.0, fingers=2))
-    cc_units: int = 4
+    cc_units: int = 3
     cc_side: float = 19.25
     ibias_ua: float = 5.0
 
@@ -342,7 +342,7 @@ class Floorplan:
         bias = placed("BIAS", opamp.bias, left=pair.outer[2], top=pair.outer[3])
         tail = placed("TAIL", opamp.tail, left=0.0, bottom=pair.outer[3])
         self.right = max(strip.outer[2] for strip in (source, load, driver, pair, bias, tail))
-        null = placed("NULL", opamp.null, right=self.right, bottom=tail.outer[3], extra=null_extra)
+        null = placed("NULL", opamp.null, right=tail.outer[2], bottom=tail.outer[3], extra=null_extra)
         self.strips = {strip.name: strip for strip in (source, load, driver, pair, bias, tail, null)}
 
     def _place_cc(self):

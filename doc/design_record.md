@@ -89,15 +89,15 @@ The feedback factor from the unit counts is 0.385 in e (B and F against A, node 
 
 ## Op-amp sizing
 
-The op-amp is a two-stage Miller amplifier (levsab/blocks/opamp.py). A PMOS pair with its body on the tail drives an NMOS mirror, an NMOS driver with a PMOS current source makes the output, and Cc of 4 MiM units (3.01 pF) runs from the first-stage output through a triode NMOS to the output. Every current is a whole number of fingers of the 5 uA on ibias.
+The op-amp is a two-stage Miller amplifier (levsab/blocks/opamp.py). A PMOS pair with its body on the tail drives an NMOS mirror, an NMOS driver with a PMOS current source makes the output, and Cc of 3 MiM units (2.26 pF) runs from the first-stage output through a triode NMOS to the output. Every current is a whole number of fingers of the 5 uA on ibias.
 
 | part | W/L per finger (um) | fingers | current | role |
 |---|---|---|---|---|
-| input pair, per side | 12.4/1 | 16 | 26.25 uA | inp, inn; body on the tail |
-| load mirror, per side | 8/5 | 4:4 | 26.25 uA | first-stage load |
-| driver | 8/1 | 8 | 37.50 uA | second stage |
-| source mirror | 2/2 | 2:20 | 37.50 uA | second-stage current |
-| tail mirror | 2/2 | 2:28 | 52.50 uA | pair current |
+| input pair, per side | 12.4/1 | 16 | 22.50 uA | inp, inn; body on the tail |
+| load mirror, per side | 8/5 | 4:4 | 22.50 uA | first-stage load |
+| driver | 8/1 | 8 | 45.00 uA | second stage |
+| source mirror | 2/2 | 2:24 | 45.00 uA | second-stage current |
+| tail mirror | 2/2 | 2:24 | 45.00 uA | pair current |
 | bias mirror | 2/2 | 4:6 | 7.50 uA | 5 uA in, pbias out |
 | nulling device | 1.2/1 | 2 | none at DC | triode, gate on vdd |
 
@@ -107,17 +107,31 @@ gm/Id and gds/Id come from single-device DC sweeps of the combined models (W = 1
 
 | corner | pair gm/Id | load gm/Id | driver gm/Id | gm1 | DC gain | gm1/(2 pi Cc) | gm6/(2 pi CL) | Rz | cancelling Rz | white noise |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.4 /V | 10.2 /V | 19.4 /V | 0.403 mS | 70.8 dB | 21.3 MHz | 38.6 MHz | 2.97 kOhm | 2.75 kOhm | 9.5 nV/rtHz |
-| tt_cold | 18.3 /V | 12.3 /V | 22.3 /V | 0.481 mS | 70.6 dB | 25.4 MHz | 44.4 MHz | 2.16 kOhm | 2.38 kOhm | 7.7 nV/rtHz |
-| tt_hot | 14.0 /V | 9.0 /V | 17.3 /V | 0.367 mS | 70.9 dB | 19.4 MHz | 34.5 MHz | 3.70 kOhm | 3.07 kOhm | 10.9 nV/rtHz |
-| ss_cold | 18.6 /V | 12.3 /V | 22.3 /V | 0.487 mS | 70.6 dB | 25.8 MHz | 44.3 MHz | 2.31 kOhm | 2.39 kOhm | 7.6 nV/rtHz |
-| ss_hot | 14.2 /V | 8.9 /V | 17.3 /V | 0.372 mS | 71.0 dB | 19.7 MHz | 34.4 MHz | 3.92 kOhm | 3.08 kOhm | 10.7 nV/rtHz |
-| ff_cold | 18.0 /V | 12.3 /V | 22.4 /V | 0.472 mS | 70.6 dB | 25.0 MHz | 44.6 MHz | 2.03 kOhm | 2.38 kOhm | 7.8 nV/rtHz |
-| ff_hot | 13.8 /V | 9.0 /V | 17.4 /V | 0.361 mS | 70.8 dB | 19.1 MHz | 34.6 MHz | 3.50 kOhm | 3.06 kOhm | 11.0 nV/rtHz |
+| tt | 15.7 /V | 10.9 /V | 18.7 /V | 0.353 mS | 70.6 dB | 24.8 MHz | 44.6 MHz | 2.97 kOhm | 2.77 kOhm | 10.3 nV/rtHz |
+| tt_cold | 18.6 /V | 13.1 /V | 21.6 /V | 0.419 mS | 70.4 dB | 29.6 MHz | 51.5 MHz | 2.16 kOhm | 2.40 kOhm | 8.3 nV/rtHz |
+| tt_hot | 14.3 /V | 9.6 /V | 16.7 /V | 0.322 mS | 70.8 dB | 22.7 MHz | 40.0 MHz | 3.70 kOhm | 3.09 kOhm | 11.7 nV/rtHz |
+| ss_cold | 18.9 /V | 13.1 /V | 21.5 /V | 0.424 mS | 70.4 dB | 29.9 MHz | 51.4 MHz | 2.31 kOhm | 2.40 kOhm | 8.3 nV/rtHz |
+| ss_hot | 14.5 /V | 9.6 /V | 16.7 /V | 0.326 mS | 70.9 dB | 23.0 MHz | 39.8 MHz | 3.92 kOhm | 3.10 kOhm | 11.6 nV/rtHz |
+| ff_cold | 18.4 /V | 13.1 /V | 21.7 /V | 0.413 mS | 70.4 dB | 29.1 MHz | 51.7 MHz | 2.03 kOhm | 2.39 kOhm | 8.4 nV/rtHz |
+| ff_hot | 14.1 /V | 9.7 /V | 16.8 /V | 0.317 mS | 70.7 dB | 22.3 MHz | 40.1 MHz | 3.50 kOhm | 3.08 kOhm | 11.8 nV/rtHz |
 
-The pair runs in moderate inversion, so gm1 falls with temperature and the slowest corner is ff_hot at 19.1 MHz by hand, above the 16 MHz budget. The driver's pole sits at 1.72 times the gain-bandwidth or more. The nulling device (Rz, on-resistance at 1.0 V of gate drive) exceeds 1/gm6, which moves the zero of Cc into the left half plane, and it stays near the value that would put the zero on the driver's pole, (1 + CL/Cc)/gm6. The least DC gain by hand is 70.6 dB at ss_cold.
+The pair runs in moderate inversion, so gm1 falls with temperature and the slowest corner is ff_hot at 22.3 MHz by hand, above the 16 MHz budget. The driver's pole sits at 1.72 times the gain-bandwidth or more. The nulling device (Rz, on-resistance at 1.0 V of gate drive) exceeds 1/gm6, which moves the zero of Cc into the left half plane, and it stays near the value that would put the zero on the driver's pole, (1 + CL/Cc)/gm6. The least DC gain by hand is 70.4 dB at ss_cold.
 
-White noise is the line that the sizing does not hold. The hand figure peaks at 11.0 nV/rtHz at ff_hot, and the kit's noise models read higher than the hand figure. The pair's area is bounded by its input capacitance, which loads the summing node and lowers the feedback factor, and its current by the 110 uA budget.
+White noise is the line that the sizing does not hold. The hand figure peaks at 11.8 nV/rtHz at ff_hot, and the kit's noise models read higher than the hand figure. The pair's area is bounded by its input capacitance, which loads the summing node and lowers the feedback factor, and its current by the 110 uA budget.
+
+The extracted op-amp, from doc/opamp_corners.csv (`make opamp`, the opamp_ac and opamp_step benches on the extracted netlist), against the budget:
+
+| corner | DC gain | gain-bandwidth | phase margin | white noise | 1/f corner | supply | settling error |
+|---|---|---|---|---|---|---|---|
+| tt | 70.4 dB | 24.3 MHz | 72.5 deg | 13.3 nV/rtHz | 13.4 kHz | 105.4 uA | 0.024% |
+| tt_cold | 70.6 dB | 28.5 MHz | 72.8 deg | 10.9 nV/rtHz | 16.6 kHz | 103.0 uA | 0.018% |
+| tt_hot | 69.8 dB | 22.7 MHz | 71.9 deg | 15.2 nV/rtHz | 11.0 kHz | 107.0 uA | 0.024% |
+| ss_cold | 70.6 dB | 34.9 MHz | 74.0 deg | 11.0 nV/rtHz | 16.8 kHz | 100.2 uA | 0.196% |
+| ss_hot | 70.5 dB | 25.8 MHz | 74.8 deg | 15.2 nV/rtHz | 11.1 kHz | 105.1 uA | 0.136% |
+| ff_cold | 70.5 dB | 26.6 MHz | 64.2 deg | 10.9 nV/rtHz | 16.3 kHz | 105.4 uA | 0.000% |
+| ff_hot | 68.5 dB | 21.6 MHz | 65.3 deg | 15.2 nV/rtHz | 10.8 kHz | 109.0 uA | 0.001% |
+
+White noise runs from 10.9 nV/rtHz at ff_cold to 15.2 nV/rtHz at ss_hot, against 10 nV/rtHz.
 
 ## Switch headroom
 
@@ -170,6 +184,16 @@ At the budget's points below, with no input capacitance, 12.6 MHz is the gain-ba
 
 ### Op-amp corners
 
-doc/opamp_corners.csv does not exist yet, so no per-corner figures are given.
+From the op-amp's figures in doc/opamp_corners.csv, with its input capacitance on the summing node:
+
+| corner | DC gain | gain-bandwidth | input capacitance | settling error in e | f0 | f0 error | Q | Q error |
+|---|---|---|---|---|---|---|---|---|
+| tt | 70.4 dB | 24.3 MHz | 300 fF | 4.0e-06 | 80.016 kHz | -0.066% | 0.7039 | -0.196% |
+| tt_cold | 70.62 dB | 28.5 MHz | 280 fF | 4.4e-07 | 80.018 kHz | -0.063% | 0.7039 | -0.188% |
+| tt_hot | 69.79 dB | 22.7 MHz | 318 fF | 9.4e-06 | 80.012 kHz | -0.072% | 0.7037 | -0.213% |
+| ss_cold | 70.6 dB | 34.9 MHz | 276 fF | 1.6e-08 | 80.019 kHz | -0.063% | 0.7039 | -0.188% |
+| ss_hot | 70.45 dB | 25.8 MHz | 312 fF | 1.9e-06 | 80.016 kHz | -0.066% | 0.7039 | -0.196% |
+| ff_cold | 70.55 dB | 26.6 MHz | 285 fF | 1.1e-06 | 80.018 kHz | -0.064% | 0.7039 | -0.190% |
+| ff_hot | 68.5 dB | 21.6 MHz | 329 fF | 1.7e-05 | 80.002 kHz | -0.084% | 0.7035 | -0.250% |
 
 The sweep bench of the biquad is to print this prediction beside its measured f0 and Q at each corner, from the op-amp's figures at the same corner. That bench is not built yet, and the prediction gates nothing.
