@@ -70,17 +70,21 @@ built yet, the row of signoff/pending that stands for it is named instead.
        forces it), the guard_ring primitive is the only source of taps, every
        primitive test cell carries its own ring, and the op-amp is drawn in
        strips at most 28 um wide.
-     - The guard_ring_deleted fault on the switch pair's test cell in
-       ``signoff run`` (faults check). The op-amp's part is pending as
-       ``levsab:fault:guard_ring_deleted``.
+     - The guard_ring_deleted fault on the switch pair's test cell and the
+       guard_ring_deleted_opamp fault, which leaves the input pair's ring out
+       and fails drc on LU.3, both in ``signoff run`` (faults check). The
+       op-amp's widest ring is 14.1 um across inside.
    * - R5
      - A charge model gives Q errors of 0.54 to 0.84% at 60 dB of DC gain and
        1.7 to 2.6% at 50 dB, not the 0.2% the plan claimed.
      - minor
      - DC gain of at least 60 dB at every corner (66 dB at tt) as the
        op-amp's design floor, carried in the finite-gain model.
-     - Pending: ``levsab:opamp`` and ``levsab:check:finite_gb``. The budget
-       line is in the design record.
+     - Row opamp_gain in ``signoff run`` (at least 60 dB at every corner,
+       66 dB at tt) on the extracted op-amp: 68.5 to 70.6 dB. The design
+       record's finite-gain model gives the Q and f0 error at each corner
+       from these figures (-0.19 to -0.25% on Q). Printing it beside the
+       sweep is pending as ``levsab:check:finite_gb``.
    * - R6
      - At the plan's own rates CI costs 109 to 121 core-minutes, 68 to 80
        minutes on two cores, and a trrandom step on a clock edge aborted two
@@ -100,15 +104,18 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - Gain-bandwidth budget derived from the settling error in the design
        record (6.21 time constants for 0.2% in 229 ns, 12.3 MHz, 16 MHz with
        margin).
-     - ``test_opamp_budget_hand_figures``; the measured gain-bandwidth is
-       pending with ``levsab:opamp``.
+     - ``test_opamp_budget_hand_figures``, and rows opamp_gbw (21.6 MHz at
+       ff_hot, the least) and opamp_settling (0.196% at ss_cold, the worst)
+       in ``signoff run`` on the extracted op-amp.
    * - R8
      - 60 dB of dynamic range at 0.4 Vpp allows 141 uVrms, and the hand sum
        gives 155 to 190 uVrms.
      - degrades a stretch row
      - Op-amp white noise of at most 10 nV/rtHz. The 200 fF unit is kept, and
        the row stands as measured and unmet.
-     - The design record's kT/C table (105 to 148 uVrms). The measured row
+     - The design record's kT/C table (105 to 148 uVrms). The op-amp misses
+       its 10 nV/rtHz line (10.9 to 15.2 nV/rtHz extracted, stretch row
+       opamp_noise_white), listed under ``levsab:opamp``. The measured row
        is pending with ``biquad:spec:noise``.
    * - R9
      - With a fixed 5 uA reference the hot corners are 24 to 28% slower than
@@ -117,8 +124,11 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - minor
      - Gain-bandwidth of at least 16 MHz at ss_hot and ff_hot, settling error
        of at most 0.2% in 229 ns, DC gain never below 55 dB.
-     - Pending: ``levsab:opamp`` (opamp_ac at all seven corners and the loop
-       step bench).
+     - Rows opamp_gbw, opamp_pm, opamp_gain and opamp_settling in ``signoff
+       run``, from opamp_ac and opamp_step at all seven corners on the
+       extracted op-amp. The sensitivities do not hold: the finite-gain model
+       gives -1.41e on f0 and -0.21e on Q for an error e in both phases,
+       listed as a miss of ``test_settling_sensitivity_matches_architecture``.
    * - R10
      - 46 units at the 11.33 um pitch that capm.11 and capm.3 need make a
        10,400 um2 array, more than the plan's 10,000 um2, and the
@@ -127,7 +137,8 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - Array line of 14,400 um2, compensation capacitor in the op-amp's
        8,000 um2. The band-pass input of R11 adds 8 units (54 in all).
      - The mim_array test cell built from the design record's counts, clean
-       in drc and lvs. The area row is pending as ``biquad:spec:area``.
+       in drc and lvs, and opamp.area_um2 of 5,537 um2 with Cc in ``signoff
+       run``. The area row is pending as ``biquad:spec:area``.
    * - R11
      - The e-phase output of (7a) is a low-pass response, T(1) = -G/C. A CSA
        step of 100 mV moves Vout by -100 mV until the CSA is reset, charges
@@ -197,8 +208,10 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - The design record derives the feedback factor of each phase from the
        unit counts and states the input capacitance that the 0.35 budget
        allows (2.6 units). The op-amp's step bench uses 0.5 V.
-     - ``test_feedback_factors_by_hand``. Pending: ``levsab:opamp`` (step
-       bench).
+     - ``test_feedback_factors_by_hand``. The op-amp's step bench holds the
+       0.2% row at 0.4 V, the step of the op-amp budget, and prints a 0.5 V
+       step as the stretch row opamp_settling_large, which misses at ss_cold
+       (0.39%) and ss_hot (0.31%).
    * - R18
      - The input is taken in o and the output is valid in e, so a second
        stage on the same clocks would sample V1, the low-pass output.
