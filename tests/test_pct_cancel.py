@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from levsab.analysis import pct_cancel, spice
+from levsab.analysis import clocks, pct_cancel, spice
 from levsab.analysis.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -136,10 +136,10 @@ def test_charges_need_every_level():
 
 
 def test_sample_times_fall_in_the_dead_zone():
-    for time in pct_cancel.sample_times_ns():
-        phase = time % pct_cancel.PERIOD_NS
-        dump_end = (pct_cancel.DUMP_AT_NS + pct_cancel.PHASE_NS + 2 * pct_cancel.EDGE_NS) % pct_cancel.PERIOD_NS
-        assert phase < pct_cancel.SAMPLE_AT_NS or phase >= dump_end
+    for period, time in enumerate(pct_cancel.sample_times_ns()):
+        dump_end = clocks.fall_ns("o", period, start_ns=pct_cancel.SAMPLE_AT_NS) + clocks.EDGE_NS
+        next_sample = clocks.rise_ns("e", pct_cancel.SAMPLE_AT_NS) + (period + 1) * clocks.PERIOD_NS
+        assert dump_end <= time <= next_sample
 
 
 @pytest.mark.parametrize("text, value", [("1.5f", 1.5e-15), ("2e-15", 2e-15), ("0.3p", 3e-13), ("c=4f", 4e-15)])
@@ -169,5 +169,6 @@ def test_join_opens_before_the_input_switch():
         delay, rise, width = (float(words[index].rstrip("n")) for index in (5, 6, 8))
         return delay + rise + width
 
-    assert falls_at("Vjoin") + pct_cancel.ADVANCE_NS == pytest.approx(falls_at("Vsample"))
-    assert falls_at("Vjoin") < falls_at("Vsample")
+    assert falls_at("Vclk_join") + clocks.ADVANCE_NS == pytest.approx(falls_at("Vclk_sample"))
+    assert falls_at("Vclk_join_b") + clocks.ADVANCE_NS == pytest.approx(falls_at("Vclk_sample_b"))
+    assert falls_at("Vclk_join") < falls_at("Vclk_sample")

@@ -5,20 +5,16 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from levsab import synthesis
-from levsab.analysis import spice
+from levsab.analysis import clocks, spice
 from levsab.analysis.spice import SimulationError
 
 CELL = "pct"
 REQUIRED = ("vin", "plate", "n1", "n2", "sum", "vcm", "fixed", "sample", "sample_b", "join", "join_b", "dump",
             "vdd", "vss")
 
-PERIOD_NS = 500.0
-PHASE_NS = synthesis.PHASE_TIME * 1e9
-ADVANCE_NS = synthesis.JOIN_ADVANCE * 1e9       # the join switch opens this much before the input switch
-EDGE_NS = 1.0
-SAMPLE_AT_NS = 10.0
-DUMP_AT_NS = 260.0
+PERIOD_NS = clocks.PERIOD_NS
+SAMPLE_AT_NS = 10.0             # e starts here, o half a period later
+CLOCK_NETS = {"sample": "e", "sample_b": "e_b", "join": "ea", "join_b": "ea_b", "dump": "o"}
 PERIODS = 8
 SETTLED = 3                     # periods left out before charges are averaged
 STEP_V = 0.2                    # input above and below vcm
@@ -54,16 +50,7 @@ def sample_times_ns():
 
 
 def clock_sources(vdd):
-    width = f"{PHASE_NS}n"
-    early = f"{PHASE_NS - ADVANCE_NS}n"
-    edge = f"{EDGE_NS}n"
-    return [
-        f"Vsample sample 0 PULSE(0 {vdd} {SAMPLE_AT_NS}n {edge} {edge} {width} {PERIOD_NS}n)",
-        f"Vsample_b sample_b 0 PULSE({vdd} 0 {SAMPLE_AT_NS}n {edge} {edge} {width} {PERIOD_NS}n)",
-        f"Vjoin join 0 PULSE(0 {vdd} {SAMPLE_AT_NS}n {edge} {edge} {early} {PERIOD_NS}n)",
-        f"Vjoin_b join_b 0 PULSE({vdd} 0 {SAMPLE_AT_NS}n {edge} {edge} {early} {PERIOD_NS}n)",
-        f"Vdump dump 0 PULSE(0 {vdd} {DUMP_AT_NS}n {edge} {edge} {width} {PERIOD_NS}n)",
-    ]
+    return clocks.clock_sources(vdd, CLOCK_NETS, SAMPLE_AT_NS)
 
 
 def transient_deck(header, netlist, ports, vdd):
