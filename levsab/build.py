@@ -11,25 +11,34 @@ BUILD = Path("build")
 PACKAGES = (levsab.primitives, levsab.blocks)
 
 
-def test_cells():
-    """Every primitive and block module lists its signoff cells in TEST_CELLS,
-    a mapping of cell name to a function that writes that cell's views."""
+def test_cells(kinds=("TEST_CELLS", "SCHEMATIC_CELLS")):
+    """Every primitive and block module lists its signoff cells in TEST_CELLS
+    (layout and schematic) or SCHEMATIC_CELLS (schematic only), each a mapping
+    of cell name to a function that writes that cell's views."""
     cells = {}
     for package in PACKAGES:
         for module in pkgutil.iter_modules(package.__path__):
             loaded = importlib.import_module(f"{package.__name__}.{module.name}")
-            for name, builder in getattr(loaded, "TEST_CELLS", {}).items():
-                if name in cells:
-                    raise RuntimeError(f"test cell {name} is defined twice")
-                cells[name] = builder
+            for kind in kinds:
+                for name, builder in getattr(loaded, kind, {}).items():
+                    if name in cells:
+                        raise RuntimeError(f"test cell {name} is defined twice")
+                    cells[name] = builder
     return cells
+
+
+def views(name, build=BUILD):
+    found = [build / "spice" / f"{name}.spice"]
+    if name in test_cells(("TEST_CELLS",)):
+        found.append(build / "gds" / f"{name}.gds")
+    return found
 
 
 def build_cell(name, builder, build=BUILD):
     (build / "gds").mkdir(parents=True, exist_ok=True)
     (build / "spice").mkdir(parents=True, exist_ok=True)
     builder(build)
-    for view in (build / "gds" / f"{name}.gds", build / "spice" / f"{name}.spice"):
+    for view in views(name, build):
         if not view.is_file():
             raise RuntimeError(f"{name}: the builder wrote no {view}")
 

@@ -1,0 +1,204 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from levsab import finite_gain, synthesis
+from levsab.analysis import clocks, fit, model_7a, opamp_ac, spice
+from levsab.analysis.spice import SimulationError
+from levsab.blocks import biquad
+
+CELL = biquad.CELL
+VCM = 0.5
+IBIAS_A = 5e-6
+FS = 1e9 / clocks.PERIOD_NS
+
+# STIMULUS
+PLAN = (50, 32, 25, 20, 16, 12)         # clock periods per cycle of each tone
+CYCLES = 2
+AMPLITUDE_V = 0.05
+LEAD_PERIODS = 8                        # input at vcm after the reset
+SKIP_PERIODS = 3                        # left out of the fit, the reset's own transient
+START_NS = 50.0                         # first rising edge of e
+RESET_NS = 40.0                         # e and o held high together until here
+MAX_STEP_NS = 5.0
+
+
+def _whole(value, least, what):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise SimulationError(f"a tone needs a whole number of {least} or more {what}, got {value!r}")
+    return value
+
+
+def tones(plan=PLAN, cycles=CYCLES, lead=LEAD_PERIODS):
+    """(first period, periods per cycle, periods) of each tone, back to back.
+    cycles is one count for every tone or a count for each."""
+    counts = tuple(cycles) if isinstance(cycles, (tuple, list)) else (cycles,) * len(plan)
+    if len(counts) != len(plan):
+        raise SimulationError(f"{len(plan)} tones but {len(counts)} cycle counts")
+    found, first = [], lead
+    for periods, count in zip(plan, counts):
+        length = _whole(periods, 4, "periods per cycle") * _whole(count, 1, "cycles")
+        found.append((first, periods, length))
+        first += length
+    if not found:
+        raise SimulationError("no tones in the plan")
+    return found
+
+
+def period_count(plan=PLAN, cycles=CYCLES, lead=LEAD_PERIODS):
+    first, periods, length = tones(plan, cycles, lead)[-1]
+    return first + length + 1
+
+
+def input_source(plan=PLAN, cycles=CYCLES, amplitude=AMPLITUDE_V, lead=LEAD_PERIODS, start_ns=START_NS):
+    """Stepped sine on vin, each tone a whole number of cycles from a period
+    boundary, so the input is continuous across the steps."""
+    terms = []
+    for first, periods, length in tones(plan, cycles, lead):
+        begin = (start_ns + first * clocks.PERIOD_NS) * 1e-9
+        end = begin + length * clocks.PERIOD_NS * 1e-9
+        frequency = FS / periods
+        terms.append(f"(time >= {begin:.9e} && time < {end:.9e}) ? {amplitude:g} * sin({2 * np.pi * frequency:.12e}"
+                     f" * (time - {begin:.9e})) : 0")
+    return f"Bvin vin 0 V = {VCM} + " + " + ".join(f"({term})" for term in terms)
+
+
+def output_times_ns(count, start_ns=START_NS):
+    """End of e in each period, where the next stage samples Vout."""
+    return [clocks.fall_ns("e", period, start_ns=start_ns) for period in range(count)]
+
+
+def input_times_ns(count, start_ns=START_NS):
+    """Falling edge of the advanced o phase of the period before, where PCT G
+    stops sampling, for periods 1 to count - 1."""
+    return [clocks.fall_ns("o", period - 1, advanced=True, start_ns=start_ns) + clocks.EDGE_NS / 2
+            for period in range(1, count)]
+
+
+# DECK
+
+def deck(header, netlist, ports, vdd, count, source_line, start_ns=START_NS):
+    nets = {port: port for port in ports}
+    stop_ns = output_times_ns(count, start_ns)[-1] + 10
+    lines = [f"* {CELL} sweep, {count} clock periods", f".include {header}", f".include {netlist}",
+             f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vcm vcm 0 {VCM}", f"Ibias vdd ibias {IBIAS_A:g}", source_line,
+             spice.instance("dut", CELL, ports, nets)]
+    lines += clocks.clock_sources(vdd, start_ns=start_ns, reset_ns=RESET_NS)
+    settled = clocks.rise_ns("e", start_ns) + LEAD_PERIODS * clocks.PERIOD_NS
+    lines += [
+        ".options method=gear reltol=1e-4",
+        ".control",
+        "set num_threads=1",
+        f"tran 0.2n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
+    ]
+    for index, time in enumerate(output_times_ns(count, start_ns)):
+        lines.append(f"meas tran y_{index} find v(vout) at={time * 1e-9:.9e}")
+    for index, time in enumerate(input_times_ns(count, start_ns), start=1):
+        lines.append(f"meas tran x_{index} find v(vin) at={time * 1e-9:.9e}")
+    lines += [f"meas tran idd_avg avg i(vdd) from={settled * 1e-9:.9e} to={(settled + (count - LEAD_PERIODS - 1) * clocks.PERIOD_NS) * 1e-9:.9e}",
+              "let idd_a = -idd_avg", "print idd_a", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def samples(printed, count):
+    """inputs[n] = x(n - 1/2) and outputs[n] = y(n) for n = 1 .. count - 1, against vcm."""
+    try:
+        outputs = np.array([printed[f"y_{index}"] for index in range(1, count)]) - VCM
+        inputs = np.array([printed[f"x_{index}"] for index in range(1, count)]) - VCM
+    except KeyError as error:
+        raise SimulationError(f"the transient printed no {error.args[0]}") from error
+    return inputs, outputs
+
+
+def checked_ports(header, netlist):
+    header, netlist = Path(header), Path(netlist)
+    if not header.is_file():
+        raise SimulationError(f"no model header at {header}")
+    if not netlist.is_file():
+        raise SimulationError(f"no netlist at {netlist}")
+    ports = spice.subckt_ports(netlist.read_text(), CELL)
+    missing = [port for port in biquad.PORTS if port not in ports]
+    if missing:
+        raise SimulationError(f"{CELL} lacks the port(s) {', '.join(missing)} that the bench drives")
+    return ports
+
+
+# FIGURES
+
+def fitted_figures(inputs, outputs, skip=SKIP_PERIODS):
+    result = fit.fit_difference_equation(inputs[skip:], outputs[skip:])
+    f0, q = fit.pole_pair(result.a1, result.a2, FS)
+    return {
+        "f0_khz": f0 / 1e3,
+        "q": q,
+        "gain_dc": fit.dc_gain(result),
+        "gain_f0": fit.gain(result, f0, FS),
+        "fit_residual_uv": result.residual_rms * 1e6,
+        "v2_dc_mv": 1e3 * result.offset / (1 - result.a1 - result.a2),
+    }
+
+
+def model_figures(netlist_text, corner="typical"):
+    values = model_7a.biquad_values(netlist_text, CELL, biquad.MODEL_GROUPS, corner)
+    f0, q = model_7a.model(values, FS)
+    return {"f0_model_khz": f0 / 1e3, "q_model": q}
+
+
+def finite_gain_figures(corner, path=finite_gain.CORNERS_CSV):
+    """Prediction of the finite-gain model from the op-amp's figures at this corner."""
+    found = dict(finite_gain.read_corners(path, corners=(corner,)))
+    prediction = finite_gain.predict(synthesis.design(), found[corner])
+    return {"f0_finite_gain_khz": prediction.f0 / 1e3, "q_finite_gain": prediction.q}
+
+
+def mim_corner(corner):
+    for entry in opamp_ac.corners():
+        if entry.name == corner:
+            return entry.passives
+    raise SimulationError(f"no corner {corner} in {opamp_ac.LIMITS}")
+
+
+def measure(header, netlist, workdir, vdd=1.5, corner=None):
+    corner = corner or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise SimulationError("no corner named (SIGNOFF_CORNER or --corner)")
+    ports = checked_ports(header, netlist)
+    netlist_text = Path(netlist).read_text()
+    figures = model_figures(netlist_text, mim_corner(corner))
+
+    count = period_count()
+    text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, count, input_source())
+    opamp_ac.kit_init(workdir)
+    printed = spice.run(text, workdir, "sweep")
+    inputs, outputs = samples(printed, count)
+    figures.update(fitted_figures(inputs, outputs))
+    if "idd_a" not in printed:
+        raise SimulationError("the transient printed no idd_a")
+    figures["idd_ua"] = printed["idd_a"] * 1e6
+    figures.update(finite_gain_figures(corner))
+    return figures
+
+
+def main(argv=None):
+    parser, args = opamp_ac.arguments("python3 -m levsab.analysis.sweep", "build/sweep", argv)
+    try:
+        header = opamp_ac.corner_header(args.corner, args.workdir, args.vdd) if args.corner else args.header
+        if not header or not args.netlist:
+            print("sweep: no header or netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST, --corner)", file=sys.stderr)
+            return 2
+        figures = measure(header, args.netlist, args.workdir, args.vdd, args.corner)
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise SimulationError(f"{name} is not a number")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+    except (SimulationError, fit.FitError, model_7a.ModelError, finite_gain.ModelError, OSError, ValueError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,199 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from levsab import synthesis
+from levsab.blocks import opamp as opamp_block
+from levsab.blocks import pct as pct_block
+from levsab.primitives import finger_row, length, mim_array, render
+from levsab.primitives.kit import DEVICES
+
+CELL = "biquad"
+TEMPLATE = "biquad.spice.j2"
+CLOCKS = ("e", "e_b", "ea", "ea_b", "o", "o_b", "oa", "oa_b")
+PORTS = ("vin", "vout", "v1", "vcm", "ibias") + CLOCKS + ("vdd", "vss")
+LOOP_PCT = "pct_c"
+INPUT_PCT = "pct_g"
+
+# NETS OF THE CAPACITOR GROUPS: top plate first
+CAPACITOR_NETS = {
+    "A": ("a_sum", "a_out"),
+    "B": ("b_sum", "b_out"),
+    "D": ("d_sum", "v1"),
+    "F": ("f_sum", "f_out"),
+    "X": ("sum", "xy"),
+    "Y": ("xy", "vout"),
+}
+
+# PCT nodes, top-level nets of the block: (node 1, node 2, plate)
+PCT_NETS = {
+    LOOP_PCT: ("c_n1", "c_n2", "c_plate"),
+    INPUT_PCT: ("g_n1", "g_n2", "g_plate"),
+}
+
+# Nets between which the model of (7a) sums each capacitor group
+MODEL_GROUPS = {
+    "A": ("a_out", "a_sum"),
+    "B": ("b_sum", "b_out"),
+    "D": ("d_sum", "v1"),
+    "F": ("f_sum", "f_out"),
+    "Ca": ("c_plate", "c_n1"),
+    "Cb": ("c_n2", "vss"),
+    "Ga": ("g_plate", "g_n1"),
+    "Gb": ("g_n2", "vss"),
+}
+
+
+@dataclass(frozen=True)
+class Switch:
+    """fingers parallel devices between a and b; a tgate adds as many PMOS on gate_b."""
+
+    name: str
+    form: str
+    gate: str
+    gate_b: str
+    a: str
+    b: str
+    fingers: int = 1
+
+
+# SWITCHES: summing-node and vcm sides NMOS, output sides transmission gates
+def _switches(fingers):
+    # A storage capacitor lets go of the summing node on the advanced phase,
+    # before its output side opens, and that plate floats while it holds, so
+    # only the summing-node switch's charge, which the signal does not move,
+    # reaches it. The X-Y junction is let go on the same edge, which keeps a
+    # loop around the op-amp once D leaves it.
+    return (
+        Switch("SB_SUM", "nmos", "ea", None, "b_sum", "sum", fingers["B"]),
+        Switch("SB_OUT", "tgate", "e", "e_b", "b_out", "vout", fingers["B"]),
+        Switch("SF_SUM", "nmos", "e", None, "f_sum", "sum", fingers["F"]),
+        Switch("SF_OUT", "tgate", "e", "e_b", "f_out", "vout", fingers["F"]),
+        Switch("SF_SUM_VCM", "nmos", "o", None, "f_sum", "vcm", fingers["F"]),
+        Switch("SF_OUT_VCM", "nmos", "o", None, "f_out", "vcm", fingers["F"]),
+        Switch("SD_SUM", "nmos", "oa", None, "d_sum", "sum", fingers["D"]),
+        Switch("SD_OUT", "tgate", "o", "o_b", "v1", "vout", fingers["D"]),
+        Switch("SA_OUT", "tgate", "o", "o_b", "a_out", "vout", fingers["A"]),
+        Switch("SA_SUM_VCM", "nmos", "oa", None, "a_sum", "vcm", fingers["A"]),
+        Switch("SA_OUT_VCM", "nmos", "e", None, "a_out", "vcm", fingers["A"]),
+        Switch("SA_SUM", "nmos", "e", None, "a_sum", "sum", fingers["A"]),
+        Switch("SXY_E", "nmos", "ea", None, "xy", "vcm", fingers["XY"]),
+        Switch("SXY_O", "nmos", "oa", None, "xy", "vcm", fingers["XY"]),
+    )
+
+
+def _default_fingers():
+    return {"A": 2, "B": 2, "D": 4, "F": 1, "XY": 1}
+
+
+# PARAMETERS
+
+@dataclass(frozen=True)
+class Biquad:
+    """The single-amplifier biquad with PCT inputs and the X-Y holding network.
+    counts are MiM units of side um; switch devices are w by l, fingers of
+    them in parallel per switch group."""
+
+    counts: dict
+    side: float
+    w: float = 2.0
+    l: float = 0.35
+    fingers: dict = field(default_factory=_default_fingers)
+    opamp: opamp_block.OpAmp = field(default_factory=opamp_block.OpAmp)
+
+    def __post_init__(self):
+        for name in ("A", "B", "C", "D", "F", "G", "X", "Y"):
+            units = self.counts.get(name)
+            if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+                raise ValueError(f"biquad: {name} must be a whole number of units, 1 or more, got {units!r}")
+        extra = set(self.counts) - {"A", "B", "C", "D", "F", "G", "X", "Y"}
+        if extra:
+            raise ValueError(f"biquad: unknown capacitors {', '.join(sorted(extra))}")
+        length("biquad", "side", self.side, 1.0, mim_array.MAX_SIDE, grid=0.01)
+        finger_row.check_size("biquad", self.w, self.l)
+        if set(self.fingers) != set(_default_fingers()):
+            raise ValueError(f"biquad: fingers must name {', '.join(sorted(_default_fingers()))}")
+        for name, count in self.fingers.items():
+            if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= 16:
+                raise ValueError(f"biquad: {name} switches need 1 to 16 fingers, got {count!r}")
+
+    @classmethod
+    def from_design(cls, **overrides):
+        design = synthesis.design()
+        counts = dict(design.counts)
+        counts.setdefault("X", 1)
+        counts.setdefault("Y", 1)
+        values = {"counts": counts, "side": synthesis.mim_side_um(design.target.unit_ff)}
+        values.update(overrides)
+        return cls(**values)
+
+    @property
+    def ports(self):
+        return PORTS
+
+    @property
+    def loop_pct(self):
+        return pct_block.Pct(c=self.counts["C"], w=self.w, l=self.l, side=self.side)
+
+    @property
+    def input_pct(self):
+        return pct_block.Pct(c=self.counts["G"], w=self.w, l=self.l, side=self.side)
+
+    @property
+    def switches(self):
+        return _switches(self.fingers)
+
+    def capacitors(self):
+        """(instance, top, bottom) of every MiM unit of the array."""
+        units = []
+        for name, (top, bottom) in CAPACITOR_NETS.items():
+            for index in range(1, self.counts[name] + 1):
+                units.append((f"X{name}_{index}", top, bottom))
+        return units
+
+    def devices(self):
+        """(instance, drain, gate, source, bulk, device) of every switch device."""
+        found = []
+        for switch in self.switches:
+            for finger in range(switch.fingers):
+                found.append((f"X{switch.name}_N{finger}", switch.a, switch.gate, switch.b, "vss", DEVICES["nmos"]))
+            if switch.form == "tgate":
+                for finger in range(switch.fingers):
+                    found.append((f"X{switch.name}_P{finger}", switch.a, switch.gate_b, switch.b, "vdd",
+                                  DEVICES["pmos"]))
+        return found
+
+    def pct_instances(self):
+        """(instance, cell, nets by port) of the loop PCT (C) and the input PCT (G)."""
+        loop_n1, loop_n2, loop_plate = PCT_NETS[LOOP_PCT]
+        input_n1, input_n2, input_plate = PCT_NETS[INPUT_PCT]
+        shared = {"sum": "sum", "vcm": "vcm", "fixed": "vss", "vdd": "vdd", "vss": "vss"}
+        loop = dict(shared, vin="vout", plate=loop_plate, n1=loop_n1, n2=loop_n2, sample="e", sample_b="e_b",
+                    join="ea", join_b="ea_b", dump="o")
+        source = dict(shared, vin="vin", plate=input_plate, n1=input_n1, n2=input_n2, sample="o", sample_b="o_b",
+                      join="oa", join_b="oa_b", dump="e")
+        return (("XPCT_C", LOOP_PCT, loop), ("XPCT_G", INPUT_PCT, source))
+
+    def opamp_nets(self):
+        return {"inp": "vcm", "inn": "sum", "out": "vout", "ibias": "ibias", "vdd": "vdd", "vss": "vss"}
+
+
+def netlist(biquad, cell=CELL):
+    """The block and every subcircuit it uses."""
+    parts = [opamp_block.netlist(biquad.opamp),
+             pct_block.netlist(biquad.loop_pct, cell=LOOP_PCT),
+             pct_block.netlist(biquad.input_pct, cell=INPUT_PCT)]
+    instances = [(name, cell_name, " ".join(nets[port] for port in pct_block.PORTS))
+                 for name, cell_name, nets in biquad.pct_instances()]
+    opamp_nets = biquad.opamp_nets()
+    top = render(TEMPLATE, cell=cell, biquad=biquad, mim=mim_array.DEVICE, pcts=instances,
+                 opamp_cell=opamp_block.CELL, opamp_nets=" ".join(opamp_nets[port] for port in opamp_block.PORTS))
+    return "\n".join(part.rstrip("\n") for part in parts + [top]) + "\n"
+
+
+def write_schematic(build):
+    path = Path(build) / "spice" / f"{CELL}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist(Biquad.from_design()))
+
+
+SCHEMATIC_CELLS = {CELL: write_schematic}
