@@ -1,11 +1,11 @@
 PYTHON ?= python3
 
-.PHONY: all record cells test lock clean crossings opamp
+.PHONY: all record cells test lock clean crossings opamp cost
 
 all: record cells
 
 record:
-	$(PYTHON) -m levsab.synthesis --record doc/design_record.md
+	$(PYTHON) -m levsab.record --record doc/design_record.md
 
 cells:
 	$(PYTHON) -m levsab.build
@@ -31,3 +31,7 @@ crossings: cells
 opamp: cells
 	signoff extract signoff/biquad.toml opamp
 	$(PYTHON) -m levsab.analysis.opamp_ac --table doc/opamp_corners.csv --netlist build/extracted/opamp.spice
+
+# Cost of the sweep deck per clock period, for the CI budget of the design record
+cost: cells
+	$(PYTHON) -m levsab.analysis.cost --table doc/bench_cost.csv --netlist build/spice/biquad.spice

@@ -42,9 +42,10 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - The pct cell returns its plate and node 1 to vcm
        (``test_no_switch_returns_to_ground``), and the pct_cancel bench in
        ``signoff run`` moves C (Vin - vcm) per period within 0.1% at tt,
-       ss_cold and ff_hot (rows pct_charge and pct_charge_schematic). The DC
-       test of V1 and V2 within 50 mV of vcm is pending with
-       ``levsab:biquad``.
+       ss_cold and ff_hot (rows pct_charge and pct_charge_schematic). The
+       biquad returns every switched plate to vcm, and the dc_level bench
+       holds V1 and V2 within 50 mV of vcm at tt, ss_cold and ff_hot as goals
+       on the schematic.
    * - R3
      - The parasitic bench loads a PCT node by a name that ngspice does not
        know, reads a shift of exactly 0.000%, and the pct_unequal fault is
@@ -95,8 +96,11 @@ built yet, the row of signoff/pending that stands for it is named instead.
        cell they touch, and the cost per period measured by the first full
        run.
      - The faults of this stage rebuild one test cell each
-       (``python3 -m levsab.build CELL``). The timed run of the full block is
-       pending with ``levsab:biquad``.
+       (``python3 -m levsab.build CELL``). The sweep deck of the schematic
+       biquad costs 287 ms a period, and the design record's CI budget,
+       redone from it, shows that the planned benches need about 138
+       core-minutes, more than two cores give in 60 minutes. The noise bench
+       is the one to shorten.
    * - R7
      - 2 pi x 15 MHz x 0.35 x 200 ns is 6.6 time constants, an error of
        0.14%, not 0.1%.
@@ -149,8 +153,9 @@ built yet, the row of signoff/pending that stands for it is named instead.
        -G D z^-1/2 (1 - z^-1) over the same denominator. G moves to the
        e-phase group and is set to 3 units for a peak gain of 1.01.
      - ``test_bandpass_has_zero_at_dc_and_same_poles`` and
-       ``test_peak_gain_near_one``. Goals on the gain at DC and at f0 come
-       with the sweep bench, pending as ``levsab:biquad``.
+       ``test_peak_gain_near_one``, and goals in ``signoff run`` on the
+       sweep's fitted gain at DC (at most 0.05) and at f0 (within 10% of
+       1.008) at all seven corners on the schematic.
    * - R12
      - After R11 the circuit uses the input at the end of o. The plan's fit of
        the difference equation on e-phase input samples then returns, for the
@@ -161,8 +166,13 @@ built yet, the row of signoff/pending that stands for it is named instead.
        xo(n-1/2) and xo(n-3/2). Its synthetic check uses a band-pass sequence
        with the input sampled in o, and keeps the e-sampled fit as a case that
        must fail.
-     - Pending: ``levsab:biquad`` (sweep bench) and
-       ``levsab:check:hand_figures``.
+     - The sweep bench reads the input at the falling edge of the advanced o
+       phase (``test_input_is_read_where_pct_g_lets_go``), and
+       ``test_inputs_sampled_in_e_miss_q_by_more_than_005_pct`` keeps the
+       e-sampled case. That case reads Q 30% high and f0 0.78% high with
+       the input taken at the end of the same period's e, and Q 22% low
+       and f0 1.9% high with the e of the period before. Neither repeats
+       the row's figures exactly (synthetic runs of levsab.analysis.fit).
    * - R13
      - V1 holds G/A = 1/3 of every input step until the CSA is reset. A
        falling 0.59 V step leaves V1 at 0.303 V, a second unreset hit at about
@@ -180,7 +190,9 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - major for CSA-driven inputs
      - The join switch of PCT G is a transmission gate (the switch_pair's
        tgate form), about 10 ns on 0.6 pF at its worst 17.5 kOhm.
-     - Pending: ``levsab:biquad`` (the PCT cell and its headroom table).
+     - The biquad's PCT G is the pct cell, whose join switch is a
+       transmission gate, and the design record's headroom table gives its
+       time constants.
    * - R15
      - The band-pass gain at 20 kHz is 0.355, so the thd bench's 0.4 Vpp at
        Vout needs 1.13 Vpp at the input, below ground.
@@ -235,8 +247,9 @@ built yet, the row of signoff/pending that stands for it is named instead.
        charge lands on node 2. The biquad's clocks need the advanced e and o
        phases.
      - Rows pct_charge, pct_both_nodes and their schematic twins in
-       ``signoff run``: at worst 0.11% and -0.035%, both at ff_hot. The
-       clock generator is pending with ``levsab:biquad``.
+       ``signoff run``: at worst 0.11% and -0.035%, both at ff_hot. One
+       function writes the clocks of every bench with the advanced phases
+       (``levsab.analysis.clocks``, tests/test_clocks.py).
    * - R20
      - PCT G captures the input when its join switch opens, 5 ns before o
        ends. A fit that takes the input at the falling edge of o reads, on
@@ -248,8 +261,9 @@ built yet, the row of signoff/pending that stands for it is named instead.
        falling edge of the advanced o phase, and the fit's synthetic check
        keeps a case with the input taken 5 ns late that must fail. The
        datasheet and Verilog-A model give that edge as the input instant.
-     - Pending: ``levsab:biquad`` (sweep bench) and
-       ``levsab:check:hand_figures``.
+     - ``test_input_read_5ns_late_misses_q_by_more_than_005_pct`` (Q 0.52%
+       high on the six tones). The datasheet and Verilog-A model are pending
+       as ``levsab:view:datasheet`` and ``levsab:view:verilog_a``.
    * - R21
      - The loop PCT stores V2 when its join switch opens, at 224 ns, while
        the op-amp budget counted 229 ns. At 12.3 MHz the op-amp would settle
@@ -260,5 +274,6 @@ built yet, the row of signoff/pending that stands for it is named instead.
        clock generator switches join and join_b fully at least 2 ns before
        sample and sample_b start to move, since the schematic PCT at ff_hot
        misses its rows with no advance (0.76% and -0.21%).
-     - ``test_opamp_budget_hand_figures``. The clock generator is pending with
-       ``levsab:biquad``.
+     - ``test_opamp_budget_hand_figures`` and
+       ``test_advanced_phase_done_before_its_phase_moves``: the advanced
+       phases are fully off 4 ns before e and o start to fall.

@@ -319,9 +319,9 @@ def record_lines(result, corners_csv=CORNERS_CSV):
                          + _figures(predict(result, opamp)))
     lines += [
         "",
-        "The sweep bench of the biquad is to print this prediction beside its measured f0 and Q at each"
-        " corner, from the op-amp's figures at the same corner. That bench is not built yet, and the"
-        " prediction gates nothing.",
+        "The sweep bench of the biquad prints this prediction beside its measured f0 and Q at each"
+        " corner, from the op-amp's figures at the same corner (rows f0_finite_gain and q_finite_gain)."
+        " The prediction gates nothing.",
         "",
     ]
     return lines

@@ -127,11 +127,6 @@ def test_inputs_at_limit_pass():
     Target(unit_ff=200.0, q=0.5001, f0=999e3)
 
 
-def test_command_line_reports_bad_input(capsys):
-    assert synthesis.main(["--unit-ff", "199"]) == 2
-    assert "200 fF" in capsys.readouterr().err
-
-
 # TABLE I
 
 def test_table_one_reproduced():
@@ -211,17 +206,6 @@ def test_opamp_budget_hand_figures():
     assert budget["gbw_budget_mhz"] == 16
     # sqrt(S pi GBW / 2 beta) at 15 nV/rtHz, 16 MHz and 0.35
     assert synthesis.sampled_opamp_noise_uvrms(15, 16) == pytest.approx(127.1, abs=0.2)
-
-
-def test_record_names_its_generator(result):
-    text = synthesis.record(result, headroom_lines=[])
-    assert "python3 -m levsab.synthesis" in text
-    assert "| D | 17 |" in text
-
-
-def test_committed_record_is_current(result):
-    committed = Path(__file__).parent.parent / "doc" / "design_record.md"
-    assert committed.read_text() == synthesis.record(result)
 
 
 def test_level_scaling_moves_v1_only(result):

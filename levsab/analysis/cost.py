@@ -1,0 +1,155 @@
+import argparse
+import csv
+import sys
+import time
+from pathlib import Path
+
+from levsab.analysis import opamp_ac, spice, sweep
+from levsab.analysis.spice import SimulationError
+
+COLUMNS = ("netlist", "corner", "periods", "seconds", "ms_per_period")
+PERIODS = 80
+
+
+def timed_run(header, netlist, workdir, periods, vdd=1.5):
+    """Wall time of one sweep deck of periods clock periods, on one thread."""
+    ports = sweep.checked_ports(header, netlist)
+    text = sweep.deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, periods,
+                      sweep.input_source((12,), cycles=1, lead=0))
+    opamp_ac.kit_init(workdir)
+    begin = time.perf_counter()
+    spice.run(text, workdir, f"cost_{periods}")
+    return time.perf_counter() - begin
+
+
+def measure(netlist, workdir, corner="tt", periods=PERIODS):
+    """Cost of a sweep deck per clock period, the loading of models and netlist included."""
+    workdir = Path(workdir)
+    header = opamp_ac.corner_header(corner, workdir)
+    seconds = timed_run(header, netlist, workdir, periods)
+    return {"netlist": str(netlist), "corner": corner, "periods": periods, "seconds": round(seconds, 2),
+            "ms_per_period": round(1e3 * seconds / periods, 1)}
+
+
+def read(path):
+    """The rows of a cost table, numbers as floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no cost table at {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
+    if missing:
+        raise SimulationError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for row in reader:
+        try:
+            rows.append({column: (row[column] if column in ("netlist", "corner") else float(row[column]))
+                         for column in COLUMNS})
+        except (TypeError, ValueError):
+            raise SimulationError(f"{path}: garbled row {row}") from None
+    if not rows:
+        raise SimulationError(f"{path}: no rows")
+    return rows
+
+
+# CI BUDGET
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+TABLE = ROOT / "doc" / "bench_cost.csv"
+
+# (bench, runs, periods of each run, built); the planned rows use the counts of the architecture's CI budget
+BENCHES = (
+    ("sweep", 7, sweep.period_count(), True),
+    ("sweep_methods", 1, None, True),
+    ("dc_level", 3, None, True),
+    ("parasitic", 7, 2 * 150, False),
+    ("noise, with its .noise and .ac runs", 7, 2100, False),
+    ("mismatch", 40, 100, False),
+    ("d_large (7 sweeps)", 7, sweep.period_count(), False),
+    ("pct_unequal (7 parasitic runs)", 7, 2 * 150, False),
+)
+REST_CORE_MINUTES = 3.0         # .ci/run at commit 53c590e: build, DRC, LVS, extraction, op-amp and PCT benches, faults, pytest
+SPARE_MINUTES = 10
+
+
+def benches():
+    from levsab.analysis import dc_level, sweep_methods
+
+    periods = {"sweep_methods": sweep.period_count(sweep.PLAN, sweep_methods.cycles()),
+               "dc_level": dc_level.PERIODS + 1}
+    return [(name, runs, count or periods[name], built) for name, runs, count, built in BENCHES]
+
+
+def mosfets(cell=None):
+    """MOSFETs of the biquad's schematic, or of one of its subcircuits."""
+    from levsab.blocks import biquad
+
+    count, current = {}, None
+    for line in biquad.netlist(biquad.Biquad.from_design()).splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1]
+        elif current and words and words[0][0] in "xXmM" and any("fet_" in word for word in words):
+            count[current] = count.get(current, 0) + 1
+    return count.get(cell, 0) if cell else sum(count.values())
+
+
+def record_lines(rows):
+    row = rows[0]
+    cost = row["ms_per_period"] / 1e3
+    lines = [
+        "## Bench cost and CI budget",
+        "",
+        f"One sweep deck of {row['periods']:.0f} periods of the schematic biquad at {row['corner']} took"
+        f" {row['seconds']:.1f} s on one thread, {row['ms_per_period']:.0f} ms a period with the models"
+        f" loaded (doc/bench_cost.csv, `python3 -m levsab.analysis.cost`). The stand-in deck that the"
+        " architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The"
+        f" biquad's schematic holds {mosfets()} MOSFETs, of which {mosfets('opamp')} are the op-amp's, one a finger.",
+        "",
+        "| bench | runs | periods each | core-minutes | state |",
+        "|---|---|---|---|---|",
+    ]
+    total = REST_CORE_MINUTES
+    for name, runs, periods, built in benches():
+        minutes = runs * periods * cost / 60
+        total += minutes
+        lines.append(f"| {name} | {runs} | {periods} | {minutes:.1f} | {'in CI' if built else 'planned'} |")
+    lines += [
+        f"| the rest of CI | 1 | | {REST_CORE_MINUTES:.1f} | in CI, measured |",
+        "",
+        f"That is {total:.0f} core-minutes, about {total / 2:.0f} minutes on two cores with the benches side by"
+        f" side, against 60 minutes with {SPARE_MINUTES} to spare. The rest of CI is the CPU time of .ci/run"
+        " at commit 53c590e, before the biquad's benches. The extracted biquad will cost more a period than"
+        " the schematic, so the planned benches do not fit as the architecture counts them. The noise bench"
+        " alone needs more than half the budget, and its length must come down when it is built.",
+        "",
+    ]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m levsab.analysis.cost")
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--table", type=Path, required=True)
+    parser.add_argument("--workdir", default="build/cost")
+    args = parser.parse_args(argv)
+    try:
+        row = measure(args.netlist, args.workdir)
+    except (SimulationError, OSError) as error:
+        print(f"cost: {error}", file=sys.stderr)
+        return 1
+    command = f"python3 -m levsab.analysis.cost --table {args.table} --netlist {args.netlist}"
+    with open(args.table, "w", newline="") as handle:
+        handle.write(f"# Generated by levsab/analysis/cost.py ({command}); one sweep deck of {row['periods']}"
+                     f" periods at {row['corner']} on one thread\n")
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerow(row)
+    for column in COLUMNS:
+        print(f"{column}: {row[column]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+import pytest
+
+from levsab.analysis import cost, sweep
+from levsab.analysis.spice import SimulationError
+from levsab.blocks import biquad, opamp
+
+HEADER = "netlist,corner,periods,seconds,ms_per_period\n"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "cost.csv"
+    path.write_text(text)
+    return path
+
+
+def test_table_reads_back(tmp_path):
+    rows = cost.read(write(tmp_path, "# generated\n" + HEADER + "build/spice/biquad.spice,tt,80,24.0,300.0\n"))
+    assert rows == [{"netlist": "build/spice/biquad.spice", "corner": "tt", "periods": 80.0, "seconds": 24.0,
+                     "ms_per_period": 300.0}]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("netlist,corner,periods,seconds\nx,tt,80,24\n", "no column ms_per_period"),
+    (HEADER + "x,tt,80,fast,300\n", "garbled row"),
+    (HEADER + "x,tt,80,24\n", "garbled row"),
+    (HEADER, "no rows"),
+])
+def test_bad_table_fails(tmp_path, text, message):
+    with pytest.raises(SimulationError, match=message):
+        cost.read(write(tmp_path, text))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no cost table"):
+        cost.read(tmp_path / "none.csv")
+
+
+def test_committed_table_reads():
+    row = cost.read(cost.TABLE)[0]
+    assert row["ms_per_period"] == pytest.approx(1e3 * row["seconds"] / row["periods"], rel=1e-2)
+
+
+def test_budget_by_hand(tmp_path):
+    rows = cost.read(write(tmp_path, HEADER + "x,tt,100,30.0,300.0\n"))
+    text = "\n".join(cost.record_lines(rows))
+    sweep_minutes = 7 * sweep.period_count() * 0.3 / 60
+    assert f"| sweep | 7 | {sweep.period_count()} | {sweep_minutes:.1f} | in CI |" in text
+    assert "| noise, with its .noise and .ac runs | 7 | 2100 | 73.5 | planned |" in text
+    total = cost.REST_CORE_MINUTES + sum(runs * periods * 0.3 / 60 for _, runs, periods, _ in cost.benches())
+    assert f"That is {total:.0f} core-minutes, about {total / 2:.0f} minutes on two cores" in text
+
+
+def test_mosfets_by_hand():
+    amplifier = [device for device in opamp.OpAmp().devices() if "fet" in device[-3]]
+    loop = biquad.Biquad.from_design()
+    switches = sum(len(pair.halves) * (2 if pair.form == "tgate" else 1) for pair in loop.loop_pct.switches)
+    assert cost.mosfets("opamp") == len(amplifier)
+    assert cost.mosfets("pct_c") == switches
+    assert cost.mosfets() == len(amplifier) + 2 * switches + len(loop.devices())
