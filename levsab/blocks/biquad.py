@@ -6,6 +6,7 @@ from levsab.blocks import opamp as opamp_block
 from levsab.blocks import pct as pct_block
 from levsab.primitives import finger_row, length, mim_array, render
 from levsab.primitives.kit import DEVICES
+from levsab.primitives.switch_pair import SwitchPair
 
 CELL = "biquad"
 TEMPLATE = "biquad.spice.j2"
@@ -44,45 +45,37 @@ MODEL_GROUPS = {
 
 
 @dataclass(frozen=True)
-class Switch:
-    """fingers parallel devices between a and b; a tgate adds as many PMOS on gate_b."""
+class Pair:
+    """One switch_pair: two switches of fingers devices each on one gate.
+    halves holds (node, terminal) of switch 1, then of switch 2; halves on the
+    same nets are one switch in parallel."""
 
     name: str
     form: str
+    fingers: int
     gate: str
     gate_b: str
-    a: str
-    b: str
-    fingers: int = 1
+    halves: tuple
 
 
-# SWITCHES: summing-node and vcm sides NMOS, output sides transmission gates
-def _switches(fingers):
-    # A storage capacitor lets go of the summing node on the advanced phase,
-    # before its output side opens, and that plate floats while it holds, so
-    # only the summing-node switch's charge, which the signal does not move,
-    # reaches it. The X-Y junction is let go on the same edge, which keeps a
-    # loop around the op-amp once D leaves it.
-    return (
-        Switch("SB_SUM", "nmos", "ea", None, "b_sum", "sum", fingers["B"]),
-        Switch("SB_OUT", "tgate", "e", "e_b", "b_out", "vout", fingers["B"]),
-        Switch("SF_SUM", "nmos", "e", None, "f_sum", "sum", fingers["F"]),
-        Switch("SF_OUT", "tgate", "e", "e_b", "f_out", "vout", fingers["F"]),
-        Switch("SF_SUM_VCM", "nmos", "o", None, "f_sum", "vcm", fingers["F"]),
-        Switch("SF_OUT_VCM", "nmos", "o", None, "f_out", "vcm", fingers["F"]),
-        Switch("SD_SUM", "nmos", "oa", None, "d_sum", "sum", fingers["D"]),
-        Switch("SD_OUT", "tgate", "o", "o_b", "v1", "vout", fingers["D"]),
-        Switch("SA_OUT", "tgate", "o", "o_b", "a_out", "vout", fingers["A"]),
-        Switch("SA_SUM_VCM", "nmos", "oa", None, "a_sum", "vcm", fingers["A"]),
-        Switch("SA_OUT_VCM", "nmos", "e", None, "a_out", "vcm", fingers["A"]),
-        Switch("SA_SUM", "nmos", "e", None, "a_sum", "sum", fingers["A"]),
-        Switch("SXY_E", "nmos", "ea", None, "xy", "vcm", fingers["XY"]),
-        Switch("SXY_O", "nmos", "oa", None, "xy", "vcm", fingers["XY"]),
-    )
-
-
-def _default_fingers():
-    return {"A": 2, "B": 2, "D": 4, "F": 1, "XY": 1}
+# SWITCHES: summing-node and vcm sides NMOS, output sides transmission gates.
+# A storage capacitor lets go of the summing node on the advanced phase, before
+# its output side opens, and that plate floats while it holds, so only the
+# summing-node switch's charge, which the signal does not move, reaches it. The
+# X-Y junction is let go when the last feedback capacitor leaves the loop: at
+# the end of e with F, and on the advanced o with D.
+PAIRS = (
+    Pair("B_SUM", "nmos", 1, "ea", None, (("b_sum", "sum"), ("b_sum", "sum"))),
+    Pair("F_SUM_XY", "nmos", 1, "e", None, (("f_sum", "sum"), ("xy", "vcm"))),
+    Pair("B_OUT", "tgate", 1, "e", "e_b", (("b_out", "vout"), ("b_out", "vout"))),
+    Pair("BF_OUT", "tgate", 1, "e", "e_b", (("b_out", "vout"), ("f_out", "vout"))),
+    Pair("F_VCM", "nmos", 1, "o", None, (("f_sum", "vcm"), ("f_out", "vcm"))),
+    Pair("D_SUM", "nmos", 2, "oa", None, (("d_sum", "sum"), ("d_sum", "sum"))),
+    Pair("D_OUT", "tgate", 2, "o", "o_b", (("v1", "vout"), ("v1", "vout"))),
+    Pair("A_OUT", "tgate", 1, "o", "o_b", (("a_out", "vout"), ("a_out", "vout"))),
+    Pair("A_VCM_XY", "nmos", 2, "oa", None, (("a_sum", "vcm"), ("xy", "vcm"))),
+    Pair("A_DUMP", "nmos", 2, "e", None, (("a_out", "vcm"), ("a_sum", "sum"))),
+)
 
 
 # PARAMETERS
@@ -90,14 +83,12 @@ def _default_fingers():
 @dataclass(frozen=True)
 class Biquad:
     """The single-amplifier biquad with PCT inputs and the X-Y holding network.
-    counts are MiM units of side um; switch devices are w by l, fingers of
-    them in parallel per switch group."""
+    counts are MiM units of side um, and every switch device is w by l."""
 
     counts: dict
     side: float
     w: float = 2.0
     l: float = 0.35
-    fingers: dict = field(default_factory=_default_fingers)
     opamp: opamp_block.OpAmp = field(default_factory=opamp_block.OpAmp)
 
     def __post_init__(self):
@@ -110,11 +101,6 @@ class Biquad:
             raise ValueError(f"biquad: unknown capacitors {', '.join(sorted(extra))}")
         length("biquad", "side", self.side, 1.0, mim_array.MAX_SIDE, grid=0.01)
         finger_row.check_size("biquad", self.w, self.l)
-        if set(self.fingers) != set(_default_fingers()):
-            raise ValueError(f"biquad: fingers must name {', '.join(sorted(_default_fingers()))}")
-        for name, count in self.fingers.items():
-            if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= 16:
-                raise ValueError(f"biquad: {name} switches need 1 to 16 fingers, got {count!r}")
 
     @classmethod
     def from_design(cls, **overrides):
@@ -139,8 +125,11 @@ class Biquad:
         return pct_block.Pct(c=self.counts["G"], w=self.w, l=self.l, side=self.side)
 
     @property
-    def switches(self):
-        return _switches(self.fingers)
+    def pairs(self):
+        return PAIRS
+
+    def switch_pair(self, pair):
+        return SwitchPair(pair.form, self.w, self.l, pair.fingers)
 
     def capacitors(self):
         """(instance, top, bottom) of every MiM unit of the array."""
@@ -153,13 +142,13 @@ class Biquad:
     def devices(self):
         """(instance, drain, gate, source, bulk, device) of every switch device."""
         found = []
-        for switch in self.switches:
-            for finger in range(switch.fingers):
-                found.append((f"X{switch.name}_N{finger}", switch.a, switch.gate, switch.b, "vss", DEVICES["nmos"]))
-            if switch.form == "tgate":
-                for finger in range(switch.fingers):
-                    found.append((f"X{switch.name}_P{finger}", switch.a, switch.gate_b, switch.b, "vdd",
-                                  DEVICES["pmos"]))
+        for pair in self.pairs:
+            for half, (node, terminal) in enumerate(pair.halves, start=1):
+                for finger in range(pair.fingers):
+                    found.append((f"X{pair.name}_N{half}_{finger}", node, pair.gate, terminal, "vss", DEVICES["nmos"]))
+                    if pair.form == "tgate":
+                        found.append((f"X{pair.name}_P{half}_{finger}", node, pair.gate_b, terminal, "vdd",
+                                      DEVICES["pmos"]))
         return found
 
     def pct_instances(self):

@@ -200,7 +200,7 @@ The sweep bench of the biquad prints this prediction beside its measured f0 and 
 
 ## Bench cost and CI budget
 
-One sweep deck of 80 periods of the schematic biquad at tt took 23.0 s on one thread, 287 ms a period with the models loaded (doc/bench_cost.csv, `python3 -m levsab.analysis.cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 185 MOSFETs, of which 126 are the op-amp's, one a finger.
+One sweep deck of 80 periods of the schematic biquad at tt took 23.0 s on one thread, 287 ms a period with the models loaded (doc/bench_cost.csv, `python3 -m levsab.analysis.cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
 
 | bench | runs | periods each | core-minutes | state |
 |---|---|---|---|---|
