@@ -142,3 +142,16 @@ def test_bad_sizes_fail():
 def test_schematic_view_is_written(tmp_path):
     biquad.write_schematic(tmp_path)
     assert (tmp_path / "spice" / "biquad.spice").read_text() == biquad.netlist(biquad.Biquad.from_design())
+
+
+# PARTS OF THE LAYOUT
+
+def test_array_holds_the_block_units_only(block):
+    units = biquad.array_units(block)
+    assert set(units) == set(biquad.CAPACITOR_NETS)
+    assert sum(units.values()) == synthesis.array_units(block.counts) - 4 * (block.counts["C"] + block.counts["G"])
+
+
+def test_input_pct_is_g_units(block):
+    assert block.input_pct.c == block.counts["G"] and block.loop_pct.c == block.counts["C"]
+    assert block.input_pct.side == block.loop_pct.side == block.side

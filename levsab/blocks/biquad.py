@@ -4,7 +4,7 @@ from pathlib import Path
 from levsab import synthesis
 from levsab.blocks import opamp as opamp_block
 from levsab.blocks import pct as pct_block
-from levsab.primitives import finger_row, length, mim_array, render
+from levsab.primitives import finger_row, length, mim_array, render, write_test_cell
 from levsab.primitives.kit import DEVICES
 from levsab.primitives.switch_pair import SwitchPair
 
@@ -185,4 +185,26 @@ def write_schematic(build):
     path.write_text(netlist(Biquad.from_design()))
 
 
+# PARTS OF THE LAYOUT
+
+ARRAY_CELL = "biquad_array"
+
+
+def array_units(biquad):
+    """Units of the block's own array; the PCT capacitors sit in the PCT cells."""
+    return {name: biquad.counts[name] for name in CAPACITOR_NETS}
+
+
+def build_array(build):
+    block = Biquad.from_design()
+    plan = mim_array.plan_array(mim_array.MimArray(array_units(block), side=block.side))
+    write_test_cell(build, ARRAY_CELL, [mim_array.ringed_script(plan, ARRAY_CELL)], plan.params.netlist(ARRAY_CELL))
+    return plan
+
+
+def build_input_pct(build):
+    return pct_block.build(build, Biquad.from_design().input_pct, cell=INPUT_PCT)
+
+
 SCHEMATIC_CELLS = {CELL: write_schematic}
+TEST_CELLS = {ARRAY_CELL: build_array, INPUT_PCT: build_input_pct}
