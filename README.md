@@ -39,7 +39,7 @@ The statement of work names Python 3.11 with jinja2, numpy, scipy, sympy and pyt
 | levsab/magic.py | Magic Tcl helpers |
 | levsab/primitives/ | layout primitives, each a generator with a Jinja2 SPICE template |
 | levsab/finite_gain.py | charge model of the biquad with a finite-gain op-amp, for the design record |
-| levsab/blocks/ | blocks built from the primitives: the PCT cell, the op-amp and the biquad (schematic so far) |
+| levsab/blocks/ | blocks built from the primitives: the PCT cell, the op-amp, the biquad (schematic so far) and the biquad's switch bank |
 | levsab/analysis/ | the project's own measurements: PCT charge transfer, switch headroom, gm/Id of single devices, the op-amp's open loop, noise and loop step, the PCT crossings, the clock sources of every bench, the biquad's sweep with its fit and model of (7a), its DC levels, and the bench cost |
 | levsab/build.py | builds the primitive test cells and the blocks into build/ |
 | signoff/ | biquad.toml, the locked limits copy, pending |

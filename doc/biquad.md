@@ -23,24 +23,28 @@ The nets of the capacitor groups (a_sum, a_out, b_sum, b_out, d_sum, f_sum, f_ou
 
 ## Switches
 
-Switches on the summing node and on vcm are NMOS, and switches on vout are transmission gates. Every device is 2/0.35 um, and a switch is one or more of them in parallel.
+Switches on the summing node and on vcm are NMOS, and switches on vout are transmission gates. Every device is 2/0.35 um. The switches are built as ten switch_pair primitives (`PAIRS`), each two switches of one size on one gate. Two halves on the same nets are one switch of twice the fingers.
 
-| switch | between | form | phase | devices a side |
-|---|---|---|---|---|
-| SB_SUM | b_sum, sum | NMOS | ea | 2 |
-| SB_OUT | b_out, vout | tgate | e | 2 |
-| SF_SUM, SF_OUT | f_sum, sum and f_out, vout | NMOS, tgate | e | 1 |
-| SF_SUM_VCM, SF_OUT_VCM | f_sum, f_out to vcm | NMOS | o | 1 |
-| SD_SUM | d_sum, sum | NMOS | oa | 4 |
-| SD_OUT | v1, vout | tgate | o | 4 |
-| SA_OUT | a_out, vout | tgate | o | 2 |
-| SA_SUM_VCM | a_sum, vcm | NMOS | oa | 2 |
-| SA_OUT_VCM, SA_SUM | a_out to vcm, a_sum to sum | NMOS | e | 2 |
-| SXY_E, SXY_O | xy, vcm | NMOS | ea, oa | 1 |
+| pair | switch 1 | switch 2 | form | phase | fingers a switch |
+|---|---|---|---|---|---|
+| B_SUM | b_sum to sum | b_sum to sum | NMOS | ea | 1 |
+| F_SUM_XY | f_sum to sum | xy to vcm | NMOS | e | 1 |
+| B_OUT | b_out to vout | b_out to vout | tgate | e | 1 |
+| BF_OUT | b_out to vout | f_out to vout | tgate | e | 1 |
+| F_VCM | f_sum to vcm | f_out to vcm | NMOS | o | 1 |
+| D_SUM | d_sum to sum | d_sum to sum | NMOS | oa | 2 |
+| D_OUT | v1 to vout | v1 to vout | tgate | o | 2 |
+| A_OUT | a_out to vout | a_out to vout | tgate | o | 1 |
+| A_VCM_XY | a_sum to vcm | xy to vcm | NMOS | oa | 2 |
+| A_DUMP | a_out to vcm | a_sum to sum | NMOS | e | 2 |
 
-A storage capacitor lets go of the summing node on the advanced phase, 5 ns before its output side opens, and its summing-node plate floats while it holds. Only the charge of the summing-node switch, whose channel sits at vcm whatever the signal, then reaches the held charge. A first netlist opened both sides on the same edge and held the summing-node plate on vcm. The output-side switch's charge, which moves with the signal, then landed on the held charge, and the sweep at tt read f0 0.40% and Q 1.43% under the model of (7a), against 0.09% and 0.24% after the change (schematic runs of the sweep bench while the netlist was written). The X-Y junction is let go on the same advanced edge, so the holding network closes the loop when D leaves it. In the last 5 ns of e the loop is closed by F.
+A storage capacitor lets go of the summing node on the advanced phase, 5 ns before its output side opens, and its summing-node plate floats while it holds. Only the charge of the summing-node switch, whose channel sits at vcm whatever the signal, then reaches the held charge. A first netlist opened both sides on the same edge and held the summing-node plate on vcm. The output-side switch's charge, which moves with the signal, then landed on the held charge, and the sweep at tt read f0 0.40% and Q 1.43% under the model of (7a), against 0.09% and 0.24% after the change (schematic runs of the sweep bench while the netlist was written).
 
-A and both PCTs follow the same rule. A samples V1 with a_sum let go on oa before a_out opens on o, and each PCT's join switch opens on the advanced phase before its input switch.
+The X-Y junction is let go when the last feedback capacitor leaves the loop. In e that is F, which leaves with e, so the junction's e switch shares F's gate. In o it is D, which leaves on oa, so the junction's o switch runs on oa. The op-amp therefore always has capacitive feedback.
+
+F's summing-node switch is a single finger. With two fingers the sweep at tt read V2 17 to 20 mV above vcm and f0 0.13 to 0.21% lower than with one (schematic runs of the sweep bench while the switches were paired). We take it to be that switch's channel charge, which stays on the summing node when e ends and is integrated by D.
+
+A and both PCTs follow the same rule as B and D. A samples V1 with a_sum let go on oa before a_out opens on o, and each PCT's join switch opens on the advanced phase before its input switch.
 
 ## Start-up
 
@@ -60,18 +64,32 @@ The dc_level bench runs 40 periods with vin on vcm and prints V1 and V2 against 
 
 ## Results
 
-From `signoff run signoff/biquad.toml` in .ci/run on a clean clone at commit 1270e9f, on the schematic. The model of (7a) gives 80.07 kHz and Q 0.7053 at every corner, because every capacitor is made of the same unit.
+From `signoff run signoff/biquad.toml` in .ci/run on a clean clone at commit 7191a31, on the schematic. The model of (7a) gives 80.07 kHz and Q 0.7053 at every corner, because every capacitor is made of the same unit.
 
 | corner | f0 | Q | gain at f0 | gain at DC | supply | f0 against the model | Q against the model | finite-gain f0 | finite-gain Q |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 80.00 kHz | 0.7035 | 1.0051 | 0.0038 | 105.4 uA | -0.09% | -0.24% | 80.02 kHz | 0.7039 |
-| tt_cold | 79.96 kHz | 0.7027 | 1.0048 | 0.0036 | 102.9 uA | -0.14% | -0.37% | 80.02 kHz | 0.7039 |
-| tt_hot | 80.02 kHz | 0.7039 | 1.0042 | 0.0040 | 107.0 uA | -0.06% | -0.19% | 80.01 kHz | 0.7037 |
-| ss_cold | 79.93 kHz | 0.7042 | 1.0052 | 0.0046 | 100.2 uA | -0.18% | -0.15% | 80.02 kHz | 0.7039 |
-| ss_hot | 79.88 kHz | 0.7040 | 1.0057 | 0.0047 | 105.1 uA | -0.23% | -0.18% | 80.02 kHz | 0.7039 |
-| ff_cold | 80.09 kHz | 0.7052 | 1.0062 | 0.0024 | 105.4 uA | +0.02% | -0.01% | 80.02 kHz | 0.7039 |
-| ff_hot | 80.15 kHz | 0.7047 | 1.0038 | 0.0041 | 109.0 uA | +0.10% | -0.07% | 80.00 kHz | 0.7035 |
+| tt | 80.05 kHz | 0.7042 | 1.0053 | 0.0036 | 105.4 uA | -0.03% | -0.15% | 80.02 kHz | 0.7039 |
+| tt_cold | 79.91 kHz | 0.7030 | 1.0051 | 0.0030 | 102.9 uA | -0.19% | -0.32% | 80.02 kHz | 0.7039 |
+| tt_hot | 80.01 kHz | 0.7045 | 1.0049 | 0.0052 | 107.0 uA | -0.08% | -0.11% | 80.01 kHz | 0.7037 |
+| ss_cold | 79.93 kHz | 0.7038 | 1.0051 | 0.0039 | 100.2 uA | -0.18% | -0.21% | 80.02 kHz | 0.7039 |
+| ss_hot | 79.95 kHz | 0.7046 | 1.0057 | 0.0036 | 105.1 uA | -0.15% | -0.09% | 80.02 kHz | 0.7039 |
+| ff_cold | 80.19 kHz | 0.7067 | 1.0060 | 0.0036 | 105.3 uA | +0.16% | +0.21% | 80.02 kHz | 0.7039 |
+| ff_hot | 80.16 kHz | 0.7037 | 1.0032 | 0.0048 | 109.0 uA | +0.11% | -0.23% | 80.00 kHz | 0.7035 |
 
-Every figure holds its row (f0 within 78.4 to 81.6 kHz, Q within 0.672 to 0.742, supply at most 150 uA) and its goal (gain at DC at most 0.05, gain at f0 within 10% of 1.008). The finite-gain model predicts f0 and Q within 0.18% of the fit at every corner. The supply current is the op-amp's own with its reference, within 0.03 uA of opamp_ac on the extracted op-amp at each corner.
+Every figure holds its row (f0 within 78.4 to 81.6 kHz, Q within 0.672 to 0.742, supply at most 150 uA) and its goal (gain at DC at most 0.05, gain at f0 within 10% of 1.008). The finite-gain model predicts f0 within 0.22% and Q within 0.40% of the fit at every corner. The supply current is the op-amp's own with its reference, within 0.04 uA of opamp_ac on the extracted op-amp at each corner.
 
-At tt the second method reads f0 0.04% and Q 0.08% above the difference-equation fit of the same run (sweep_methods, limit 0.5%). With zero input V1 sits 18.4, 16.6 and 21.6 mV above vcm and V2 3.1, 2.8 and 2.5 mV above it at tt, ss_cold and ff_hot (dc_level, limit 50 mV). The DC level of V2 that the sweep's fitted offset gives is 3.4, 3.0 and 2.5 mV at the same corners, within 0.25 mV of it.
+At tt the second method reads f0 and Q 0.05% above the difference-equation fit of the same run (sweep_methods, limit 0.5%). With zero input V1 sits 20.7, 18.6 and 24.0 mV above vcm and V2 7.3, 5.9 and 7.1 mV above it at tt, ss_cold and ff_hot (dc_level, limit 50 mV). The DC level of V2 that the sweep's fitted offset gives is 7.1, 5.9 and 7.2 mV at the same corners, within 0.2 mV of it.
+
+## Parts of the layout
+
+The layout of the whole block is not drawn yet. Its parts are signed off as cells of their own in `signoff run` (drc, lvs and pex):
+
+| cell | contents | area |
+|---|---|---|
+| opamp | the op-amp with Cc | 5,537 um2 |
+| pct | the loop PCT, C of 1 unit | 5,419 um2 |
+| pct_g | the input PCT, G of 3 units | 8,316 um2 |
+| biquad_array | A, B, D, F, X and Y, 38 units in a ring of dummies | 13,388 um2 |
+| biquad_switches | the ten switch pairs in one ring, pins on metal3 along its top and bottom edges | 704 um2 |
+
+Together they take 33,364 um2 of the 40,000 um2 row, which leaves 6,636 um2 for the space between them and the wiring. The array alone is now within its 14,400 um2 line, because the PCT capacitors moved into the PCT cells.
