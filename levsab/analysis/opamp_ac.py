@@ -83,17 +83,18 @@ def kit_init(workdir, kit="sky130A"):
     (workdir / ".spiceinit").write_text(source.read_text())
 
 
-def checked_ports(header, netlist):
-    """Ports of the op-amp, after the header and netlist are found."""
+def checked_ports(header, netlist, cell=CELL, required=REQUIRED):
+    """Ports of the cell, after the header and netlist are found and the
+    ports that the bench drives are checked."""
     header, netlist = Path(header), Path(netlist)
     if not header.is_file():
         raise SimulationError(f"no model header at {header}")
     if not netlist.is_file():
         raise SimulationError(f"no netlist at {netlist}")
-    ports = spice.subckt_ports(netlist.read_text(), CELL)
-    missing = [port for port in REQUIRED if port not in ports]
+    ports = spice.subckt_ports(netlist.read_text(), cell)
+    missing = [port for port in required if port not in ports]
     if missing:
-        raise SimulationError(f"{CELL} lacks the port(s) {', '.join(missing)} that the bench drives")
+        raise SimulationError(f"{cell} lacks the port(s) {', '.join(missing)} that the bench drives")
     return ports
 
 

@@ -113,16 +113,7 @@ def samples(printed, count):
 
 
 def checked_ports(header, netlist):
-    header, netlist = Path(header), Path(netlist)
-    if not header.is_file():
-        raise SimulationError(f"no model header at {header}")
-    if not netlist.is_file():
-        raise SimulationError(f"no netlist at {netlist}")
-    ports = spice.subckt_ports(netlist.read_text(), CELL)
-    missing = [port for port in biquad.PORTS if port not in ports]
-    if missing:
-        raise SimulationError(f"{CELL} lacks the port(s) {', '.join(missing)} that the bench drives")
-    return ports
+    return opamp_ac.checked_ports(header, netlist, CELL, biquad.PORTS)
 
 
 # FIGURES

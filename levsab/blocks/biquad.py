@@ -78,6 +78,19 @@ PAIRS = (
 )
 
 
+def pair_devices(pairs):
+    """(instance, drain, gate, source, bulk, device) of every device of the pairs."""
+    found = []
+    for pair in pairs:
+        for half, (node, terminal) in enumerate(pair.halves, start=1):
+            for finger in range(pair.fingers):
+                found.append((f"X{pair.name}_N{half}_{finger}", node, pair.gate, terminal, "vss", DEVICES["nmos"]))
+                if pair.form == "tgate":
+                    found.append((f"X{pair.name}_P{half}_{finger}", node, pair.gate_b, terminal, "vdd",
+                                  DEVICES["pmos"]))
+    return found
+
+
 # PARAMETERS
 
 @dataclass(frozen=True)
@@ -141,15 +154,7 @@ class Biquad:
 
     def devices(self):
         """(instance, drain, gate, source, bulk, device) of every switch device."""
-        found = []
-        for pair in self.pairs:
-            for half, (node, terminal) in enumerate(pair.halves, start=1):
-                for finger in range(pair.fingers):
-                    found.append((f"X{pair.name}_N{half}_{finger}", node, pair.gate, terminal, "vss", DEVICES["nmos"]))
-                    if pair.form == "tgate":
-                        found.append((f"X{pair.name}_P{half}_{finger}", node, pair.gate_b, terminal, "vdd",
-                                      DEVICES["pmos"]))
-        return found
+        return pair_devices(self.pairs)
 
     def pct_instances(self):
         """(instance, cell, nets by port) of the loop PCT (C) and the input PCT (G)."""

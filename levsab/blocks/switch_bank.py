@@ -7,7 +7,7 @@ from levsab.blocks import biquad as biquad_block
 from levsab.blocks.opamp import IMPLANT_SURROUND, strip_problems
 from levsab.primitives import guard_ring, render, switch_pair, write_test_cell
 from levsab.primitives.guard_ring import TAP_WIDTH, GuardRing
-from levsab.primitives.kit import DEVICE_OVERHANG, DEVICES, PAD_OFFSET
+from levsab.primitives.kit import DEVICE_OVERHANG, PAD_OFFSET
 from levsab.primitives.switch_pair import TRUNK_HALF, TRUNK_OFFSET, VIA_HALF, SwitchPair
 
 CELL = "biquad_switches"
@@ -130,15 +130,7 @@ class SwitchBank:
     def devices(self):
         """(instance, drain, gate, source, bulk, device) of every device, as
         Biquad.devices() names them."""
-        found = []
-        for pair in self.pairs:
-            for half, (node, terminal) in enumerate(pair.halves, start=1):
-                for finger in range(pair.fingers):
-                    found.append((f"X{pair.name}_N{half}_{finger}", node, pair.gate, terminal, "vss", DEVICES["nmos"]))
-                    if pair.form == "tgate":
-                        found.append((f"X{pair.name}_P{half}_{finger}", node, pair.gate_b, terminal, "vdd",
-                                      DEVICES["pmos"]))
-        return found
+        return biquad_block.pair_devices(self.pairs)
 
 
 def netlist(bank, cell=CELL):
