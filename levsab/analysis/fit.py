@@ -30,9 +30,9 @@ class FitResult:
 
 # INPUT CHECKS
 
-def _sequence(values, name):
+def _sequence(values, name, dtype=float):
     try:
-        array = np.asarray(values, dtype=float)
+        array = np.asarray(values, dtype=dtype)
     except (TypeError, ValueError) as error:
         raise FitError(f"{name} is not a sequence of numbers: {error}") from None
     if array.ndim != 1:
@@ -151,15 +151,7 @@ def tone_gain(inputs, outputs, periods_per_cycle):
 def fit_complex_gains(frequencies_hz, gains, fs):
     """Levy's fit of G(w) (1 - a1 e^-jw - a2 e^-2jw) = b1 + b2 e^-jw, real and imaginary rows stacked."""
     frequency = _sequence(frequencies_hz, "frequencies_hz")
-    try:
-        response = np.asarray(gains, dtype=complex)
-    except (TypeError, ValueError) as error:
-        raise FitError(f"gains is not a sequence of numbers: {error}") from None
-    if response.ndim != 1:
-        raise FitError(f"gains must be one-dimensional, got shape {response.shape}")
-    if not np.isfinite(response).all():
-        bad = int(np.flatnonzero(~np.isfinite(response))[0])
-        raise FitError(f"gains[{bad}] is {response[bad]}")
+    response = _sequence(gains, "gains", complex)
     if len(frequency) != len(response):
         raise FitError(f"frequencies_hz has {len(frequency)} values and gains has {len(response)}")
     _sample_rate(fs)
