@@ -34,4 +34,5 @@ opamp: cells
 
 # Cost of the sweep deck per clock period, for the CI budget of the design record
 cost: cells
-	$(PYTHON) -m levsab.analysis.cost --table doc/bench_cost.csv --netlist build/spice/biquad.spice
+	signoff extract signoff/biquad.toml biquad
+	$(PYTHON) -m levsab.analysis.cost --table doc/bench_cost.csv --netlist build/spice/biquad.spice build/extracted/biquad.spice

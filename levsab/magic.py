@@ -87,6 +87,14 @@ class Script:
         self.add(f"identify {instance}")
         self.add("select clear")
 
+    def place(self, cell, instance, x, y, orientation="0"):
+        """Places a saved cell with its own origin at (x, y).  orientation is
+        Magic's: "0", "90" (a quarter turn clockwise) or "v" (upside down)."""
+        self.box(x, y, x, y)
+        self.add(f"getcell {cell} {orientation} child 0 0 parent {iu(x)} {iu(y)}")
+        self.add(f"identify {instance}")
+        self.add("select clear")
+
     def save(self):
         self.add(f"save {self.cell}")
 

@@ -57,3 +57,28 @@ def test_mosfets_by_hand():
     assert cost.mosfets("opamp") == len(amplifier)
     assert cost.mosfets("pct_c") == switches
     assert cost.mosfets() == len(amplifier) + 2 * switches + len(loop.devices())
+
+
+SCHEMATIC_ROW = "build/spice/biquad.spice,tt,80,24.0,300.0\n"
+EXTRACTED_ROW = "build/extracted/biquad.spice,tt,80,32.0,400.0\n"
+
+
+@pytest.mark.parametrize("body", [SCHEMATIC_ROW + EXTRACTED_ROW, EXTRACTED_ROW + SCHEMATIC_ROW])
+def test_budget_uses_the_extracted_row_in_either_order(tmp_path, body):
+    rows = cost.read(write(tmp_path, HEADER + body))
+    assert cost.budget_row(rows)["ms_per_period"] == 400.0
+    text = "\n".join(cost.record_lines(rows))
+    sweep_minutes = 7 * sweep.period_count() * 0.4 / 60
+    assert f"| sweep | 7 | {sweep.period_count()} | {sweep_minutes:.1f} | in CI |" in text
+    assert "300 ms a period for build/spice/biquad.spice" in text
+    assert "400 ms a period for build/extracted/biquad.spice" in text
+
+
+def test_budget_without_an_extracted_row_uses_the_first(tmp_path):
+    rows = cost.read(write(tmp_path, HEADER + SCHEMATIC_ROW + "build/spice/other.spice,tt,80,40.0,500.0\n"))
+    assert cost.budget_row(rows)["ms_per_period"] == 300.0
+
+
+def test_extracted_is_a_folder_not_a_word_in_a_name(tmp_path):
+    rows = cost.read(write(tmp_path, HEADER + SCHEMATIC_ROW + "build/spice/not_extracted.spice,tt,80,40.0,500.0\n"))
+    assert cost.budget_row(rows)["ms_per_period"] == 300.0

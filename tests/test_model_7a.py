@@ -371,3 +371,56 @@ def test_peak_gain_needs_g(counts):
 def test_garbled_rate(counts, fs):
     with pytest.raises(ModelError, match="fs must be a positive frequency"):
         model_7a.model(counts, fs)
+
+
+# NODE PARASITICS OF THE PCTS
+
+NODES = {"Cb": ("c_n1", "vss"), "Gb": ("g_n1", "vss")}
+
+
+def with_node_parasitics(n1_ff, n2_ff):
+    """The units netlist with equal-named strays on node 1 and node 2 of the loop PCT."""
+    stray = f"Cn1 c_n1 vss {n1_ff}f\n" + (f"Cn2 c_n2 vss {n2_ff}f\n" if n2_ff else "") + ".ends biquad"
+    assert UNITS.count(".ends biquad") == 1
+    return UNITS.replace(".ends biquad", stray)
+
+
+def test_equal_node_parasitics_leave_c(counts):
+    # 10 fF on each node: Cb reads 400 + 10 fF, less node 1's 10 fF, so C stays 200 fF
+    values = model_7a.biquad_values(with_node_parasitics(10, 10), "biquad", GROUPS, node_parasitics=NODES)
+    assert values["C"] == pytest.approx(200e-15 * counts["C"], rel=1e-12)
+
+
+def test_node_parasitic_left_in_moves_c(counts):
+    # without the node list the 10 fF on node 2 counts as Cb: 400 * 410 / 810 fF
+    values = model_7a.biquad_values(with_node_parasitics(10, 10), "biquad", GROUPS)
+    assert values["C"] == pytest.approx(400 * 410 / 810 * FF, rel=1e-12)
+
+
+@pytest.mark.parametrize("n1, n2", [(4, 12), (12, 4)])
+def test_unequal_node_parasitics_in_both_orders(n1, n2):
+    # what is left in Cb is node 2's less node 1's: 400 + n2 - n1 fF
+    values = model_7a.biquad_values(with_node_parasitics(n1, n2), "biquad", GROUPS, node_parasitics=NODES)
+    cb = 400 + n2 - n1
+    assert values["C"] == pytest.approx(400 * cb / (400 + cb) * FF, rel=1e-12)
+
+
+def test_no_node_parasitic_reads_zero(counts):
+    # the schematic has no stray on node 1; its values are those without the list
+    assert model_7a.biquad_values(UNITS, "biquad", GROUPS, node_parasitics=NODES) == pytest.approx(
+        model_7a.biquad_values(UNITS, "biquad", GROUPS), rel=1e-12)
+
+
+def test_node_parasitic_as_large_as_the_group_fails():
+    with pytest.raises(ModelError, match="not less than"):
+        model_7a.biquad_values(with_node_parasitics(401, 0), "biquad", GROUPS, node_parasitics=NODES)
+
+
+def test_node_parasitic_of_an_unknown_group_fails():
+    with pytest.raises(ModelError, match="unknown groups: Cx"):
+        model_7a.biquad_values(UNITS, "biquad", GROUPS, node_parasitics={"Cx": ("c_n1", "vss")})
+
+
+def test_node_parasitic_on_a_missing_net_fails():
+    with pytest.raises(ModelError, match="c_n9"):
+        model_7a.biquad_values(UNITS, "biquad", GROUPS, node_parasitics={"Cb": ("c_n9", "vss")})

@@ -266,3 +266,21 @@ def test_short_run_against_the_op_amp_and_the_dc_bench(netlist, tmp_path, monkey
 
     assert figures["idd_ua"] == pytest.approx(alone["idd_ua"], rel=0.01)
     assert figures["v2_dc_mv"] == pytest.approx(levels["v2_offset_mv"], abs=0.5)
+
+
+def test_model_errors_by_hand():
+    # 79.2 kHz against 80.0 is -1.0%; Q 0.69 against 0.70 is -1.43%
+    found = sweep.model_errors({"f0_khz": 79.2, "f0_model_khz": 80.0, "q": 0.69, "q_model": 0.70})
+    assert found["f0_model_error_pct"] == pytest.approx(-1.0)
+    assert found["q_model_error_pct"] == pytest.approx(-1.0 / 0.70)
+
+
+def test_model_errors_keep_their_sense():
+    # a fit above the model reads positive, below it negative, for both figures
+    high = sweep.model_errors({"f0_khz": 81.0, "f0_model_khz": 80.0, "q": 0.60, "q_model": 0.70})
+    assert high["f0_model_error_pct"] > 0 > high["q_model_error_pct"]
+
+
+def test_model_errors_need_both_figures():
+    with pytest.raises(KeyError):
+        sweep.model_errors({"f0_khz": 79.2, "q": 0.69, "q_model": 0.70})

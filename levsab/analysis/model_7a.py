@@ -221,10 +221,12 @@ def flatten(netlist_text, top, corner="typical"):
     return flat
 
 
-def capacitances(netlist_text, top, pairs, corner="typical"):
+def capacitances(netlist_text, top, pairs, corner="typical", may_be_none=False):
     """Capacitance in F between each named pair of nets of the flattened
     subcircuit top. Net names are matched without case, as ngspice reads
-    them, and an internal net is named by its instance path (xa/xb/net)."""
+    them, and an internal net is named by its instance path (xa/xb/net).
+    A pair with no capacitor between its nets fails, or reads 0 where
+    may_be_none (a parasitic, which a schematic does not have)."""
     if not isinstance(pairs, dict) or not pairs:
         raise ModelError(f"pairs must name at least one pair of nets, got {pairs!r}")
     keys = {}
@@ -255,6 +257,9 @@ def capacitances(netlist_text, top, pairs, corner="typical"):
 
     result = {}
     for name, key in keys.items():
+        if may_be_none and not found[key]:
+            result[name] = 0.0
+            continue
         if not found[key] or totals[key] <= 0:
             raise ModelError(f"pair {name}: no capacitance between {' and '.join(pairs[name])}")
         result[name] = totals[key]
@@ -341,9 +346,15 @@ def peak_gain(values, fs):
 
 # NETLIST TO MODEL
 
-def biquad_values(netlist_text, top, groups, corner="typical"):
+def biquad_values(netlist_text, top, groups, corner="typical", node_parasitics=None):
     """A, B, C, D, F and G in F for model, from the capacitor groups of the
-    biquad. C and G are the series values of each PCT's Ca and Cb."""
+    biquad. C and G are the series values of each PCT's Ca and Cb.
+
+    node_parasitics maps a group to the two nets of a node parasitic that is
+    taken off it.  Where a PCT's fixed plate is the ground, the group Cb sums
+    node 2's own parasitic to ground with the capacitor; the PCT cancels that
+    parasitic against node 1's, which eq. (3) with Cp1 = Cp2 leaves out, so
+    node 1's parasitic to ground is taken off Cb."""
     missing = [name for name in GROUPS if name not in groups]
     unknown = sorted(set(groups) - set(GROUPS))
     if missing or unknown:
@@ -351,5 +362,16 @@ def biquad_values(netlist_text, top, groups, corner="typical"):
                          + (f"; missing {', '.join(missing)}" if missing else "")
                          + (f"; unknown {', '.join(unknown)}" if unknown else ""))
     measured = capacitances(netlist_text, top, groups, corner)
+    node_parasitics = node_parasitics or {}
+    unknown = sorted(set(node_parasitics) - set(GROUPS))
+    if unknown:
+        raise ModelError(f"node parasitics of unknown groups: {', '.join(unknown)}")
+    if node_parasitics:
+        found = capacitances(netlist_text, top, node_parasitics, corner, may_be_none=True)
+        for name, value in found.items():
+            if value >= measured[name]:
+                raise ModelError(f"the node parasitic of {name}, {value:.3g} F, is not less than the group's "
+                                 f"{measured[name]:.3g} F")
+            measured[name] -= value
     return {"A": measured["A"], "B": measured["B"], "C": pct_value(measured["Ca"], measured["Cb"]),
             "D": measured["D"], "F": measured["F"], "G": pct_value(measured["Ga"], measured["Gb"])}

@@ -132,9 +132,15 @@ def fitted_figures(inputs, outputs, skip=SKIP_PERIODS):
 
 
 def model_figures(netlist_text, corner="typical"):
-    values = model_7a.biquad_values(netlist_text, CELL, biquad.MODEL_GROUPS, corner)
+    values = model_7a.biquad_values(netlist_text, CELL, biquad.MODEL_GROUPS, corner, biquad.NODE_PARASITICS)
     f0, q = model_7a.model(values, FS)
     return {"f0_model_khz": f0 / 1e3, "q_model": q}
+
+
+def model_errors(figures):
+    """The fit against the model of (7a) on the same netlist's capacitors, in %."""
+    return {"f0_model_error_pct": 100 * (figures["f0_khz"] / figures["f0_model_khz"] - 1),
+            "q_model_error_pct": 100 * (figures["q"] / figures["q_model"] - 1)}
 
 
 def finite_gain_figures(corner, path=finite_gain.CORNERS_CSV):
@@ -165,6 +171,7 @@ def measure(header, netlist, workdir, vdd=1.5, corner=None):
     printed = spice.run(text, workdir, "sweep")
     inputs, outputs = samples(printed, count)
     figures.update(fitted_figures(inputs, outputs))
+    figures.update(model_errors(figures))
     if "idd_a" not in printed:
         raise SimulationError("the transient printed no idd_a")
     figures["idd_ua"] = printed["idd_a"] * 1e6

@@ -31,6 +31,14 @@ PCT_NETS = {
     INPUT_PCT: ("g_n1", "g_n2", "g_plate"),
 }
 
+# Node 1 parasitic of each PCT, which the model takes off Cb: in the flat
+# netlist the fixed plate is vss, so Cb also holds node 2's parasitic to vss,
+# which the PCT cancels against node 1's (model_7a.biquad_values)
+NODE_PARASITICS = {
+    "Cb": ("c_n1", "vss"),
+    "Gb": ("g_n1", "vss"),
+}
+
 # Nets between which the model of (7a) sums each capacitor group
 MODEL_GROUPS = {
     "A": ("a_out", "a_sum"),
@@ -211,5 +219,4 @@ def build_input_pct(build):
     return pct_block.build(build, Biquad.from_design().input_pct, cell=INPUT_PCT)
 
 
-SCHEMATIC_CELLS = {CELL: write_schematic}
 TEST_CELLS = {ARRAY_CELL: build_array, INPUT_PCT: build_input_pct}

@@ -29,7 +29,7 @@ TOP_TRACK_WIDTH = 0.28
 TOP_TRACK_PITCH = 0.70  # room for a vss shield between two top-plate tracks
 SHIELD_WIDTH = 0.14
 BOTTOM_TRACK_WIDTH = 0.26
-BOTTOM_TRACK_PITCH = 0.40
+BOTTOM_TRACK_PITCH = 1.00  # 0.74 um between two bottom-plate nets, which run the array's height side by side
 BUS_WIDTH = 0.30
 BUS_PITCH = 0.50
 BUS_CLEARANCE = 1.0
@@ -459,9 +459,13 @@ def draw(script, plan, dx=0.0, dy=0.0):
     spine_top = array_top + BUS_CLEARANCE + 2 * len(top_names) * BUS_PITCH + BUS_WIDTH
 
     # BOTTOM BUSES
+    # Signal lines alternate with vss lines here too, each joined by a via1 to
+    # the spine; without them two neighbouring bottom plates couple by some
+    # 40 fF over the array's width.  vss is the lowest line.
     bottom_nets = [params.bottom(name) for name in top_names] + [GROUND]
+    bottom_right = left + 1.0
     for index, net in enumerate(bottom_nets):
-        high = array_bottom - BUS_CLEARANCE - index * BUS_PITCH
+        high = array_bottom - BUS_CLEARANCE - min(2 * index, 2 * len(top_names) - 1) * BUS_PITCH
         right = left + 1.0
         for (column, owner), ys in bottom_vias.items():
             if owner != net:
@@ -474,6 +478,11 @@ def draw(script, plan, dx=0.0, dy=0.0):
         start = spine if net == GROUND else left
         script.paint("metal2", start, high - BUS_WIDTH, right, high)
         pins[net] = ("metal2", left, high - BUS_WIDTH, left + BUS_WIDTH, high)
+        bottom_right = max(bottom_right, right)
+    for index in range(len(top_names) - 1):
+        low = array_bottom - BUS_CLEARANCE - (2 * index + 1) * BUS_PITCH - BUS_WIDTH
+        script.paint("metal2", spine - 0.05, low, bottom_right, low + BUS_WIDTH)
+        script.paint("via1", spine + 0.02, low + 0.02, spine + 0.28, low + 0.28)
 
     # vss spine
     script.paint("metal1", spine, high - BUS_WIDTH - 0.10, spine + SPINE_WIDTH, spine_top)
@@ -490,7 +499,7 @@ def extent(plan, dx=0.0, dy=0.0):
     top = (dy + plan.height / 2 - params.row_gap / 2 + BOTTOM_SURROUND + BUS_CLEARANCE
            + 2 * names * BUS_PITCH + BUS_WIDTH)
     bottom = (dy - plan.height / 2 + params.row_gap / 2 - BOTTOM_SURROUND - BUS_CLEARANCE
-              - names * BUS_PITCH - BUS_WIDTH - 0.10)
+              - (2 * names - 1) * BUS_PITCH - BUS_WIDTH - 0.10)
     return left, bottom, right, top
 
 
@@ -515,19 +524,25 @@ def design_units():
     return dict(synthesis.design().units)
 
 
+def ring(plan):
+    """The vss tap ring around the array of ringed_script."""
+    left, bottom, right, top = extent(plan)
+    return GuardRing("ptap", GROUND, snap(left - RING_MARGIN), snap(bottom - RING_MARGIN),
+                     snap(right + RING_MARGIN), snap(top + RING_MARGIN))
+
+
 def ringed_script(plan, cell=TEST_CELL):
     script = Script(cell)
     pins = draw(script, plan)
 
     # GUARD RING
     left, bottom, right, top = extent(plan)
-    ring = GuardRing("ptap", GROUND, snap(left - RING_MARGIN), snap(bottom - RING_MARGIN),
-                     snap(right + RING_MARGIN), snap(top + RING_MARGIN))
-    guard_ring.draw(script, ring, label=False)
+    guard = ring(plan)
+    guard_ring.draw(script, guard, label=False)
 
     # vss bus onto the ring
     _, _, bus_low, _, bus_high = pins[GROUND]
-    outer = ring.outer[0]
+    outer = guard.outer[0]
     script.paint("metal2", outer, bus_low, left + SPINE_WIDTH, bus_high)
     script.paint("via1", outer + 0.105, bus_low + 0.02, outer + 0.365, bus_high - 0.02)
 

@@ -200,18 +200,18 @@ The sweep bench of the biquad prints this prediction beside its measured f0 and 
 
 ## Bench cost and CI budget
 
-One sweep deck of 80 periods of the schematic biquad at tt took 23.0 s on one thread, 287 ms a period with the models loaded (doc/bench_cost.csv, `python3 -m levsab.analysis.cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
+One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 296 ms a period for build/spice/biquad.spice; 308 ms a period for build/extracted/biquad.spice (doc/bench_cost.csv, `make cost`). The budget below uses 308 ms, the cost of build/extracted/biquad.spice. The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
 
 | bench | runs | periods each | core-minutes | state |
 |---|---|---|---|---|
-| sweep | 7 | 319 | 10.7 | in CI |
-| sweep_methods | 1 | 742 | 3.5 | in CI |
+| sweep | 7 | 319 | 11.5 | in CI |
+| sweep_methods | 1 | 742 | 3.8 | in CI |
 | dc_level | 3 | 41 | 0.6 | in CI |
-| parasitic | 7 | 300 | 10.0 | planned |
-| noise, with its .noise and .ac runs | 7 | 2100 | 70.3 | planned |
-| mismatch | 40 | 100 | 19.1 | planned |
-| d_large (7 sweeps) | 7 | 319 | 10.7 | planned |
-| pct_unequal (7 parasitic runs) | 7 | 300 | 10.0 | planned |
+| parasitic | 7 | 300 | 10.8 | planned |
+| noise, with its .noise and .ac runs | 7 | 2100 | 75.4 | planned |
+| mismatch | 40 | 100 | 20.5 | planned |
+| d_large (7 sweeps) | 7 | 319 | 11.5 | planned |
+| pct_unequal (7 parasitic runs) | 7 | 300 | 10.8 | planned |
 | the rest of CI | 1 | | 3.0 | in CI, measured |
 
-That is 138 core-minutes, about 69 minutes on two cores with the benches side by side, against 60 minutes with 10 to spare. The rest of CI is the CPU time of .ci/run at commit 53c590e, before the biquad's benches. The extracted biquad will cost more a period than the schematic, so the planned benches do not fit as the architecture counts them. The noise bench alone needs more than half the budget, and its length must come down when it is built.
+That is 148 core-minutes, about 74 minutes on two cores with the benches side by side, against 60 minutes with 10 to spare. The rest of CI is the CPU time of .ci/run at commit 53c590e, before the biquad's benches. The planned benches do not fit as the architecture counts them. The noise bench alone needs more than half the budget, and its length must come down when it is built.
