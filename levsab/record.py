@@ -4,6 +4,7 @@ from pathlib import Path
 
 from levsab import finite_gain
 from levsab.analysis import cost, gm_id, headroom
+from levsab.blocks import biquad, biquad_layout
 from levsab.blocks.opamp import OpAmp
 from levsab.synthesis import (CORNERS, FEEDBACK_FACTOR, JOIN_ADVANCE, PHASE_TIME, SETTLING_ERROR,
                               SETTLING_TIME, SpecError, Target, check_symbolic, design,
@@ -162,6 +163,8 @@ def record(result, headroom_lines=None, opamp_lines=None):
         "",
     ]
     lines += finite_gain.record_lines(result)
+    block = biquad.Biquad(counts={"X": 1, "Y": 1, **result.counts}, side=mim_side_um(result.target.unit_ff))
+    lines += biquad_layout.area_lines(biquad_layout.Floorplan(block))
     lines += cost.record_lines(cost.read(cost.TABLE))
     return "\n".join(lines)
 

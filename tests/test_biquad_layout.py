@@ -108,3 +108,17 @@ def test_top_script_is_on_grid(plan):
     for part in plan.parts:
         assert f"getcell {part.cell} {part.orientation} child 0 0 parent" in text
     assert text.count("port make") == len(biquad.PORTS)
+
+
+# AREA TABLE
+
+def test_area_table_adds_up(plan):
+    text = "\n".join(biquad_layout.area_lines(plan))
+    assert f"| the block | 31,400 um2 | {plan.area_um2:,.0f} um2 |" in text
+    array = (plan.array.box[2] - plan.array.box[0]) * (plan.array.box[3] - plan.array.box[1])
+    assert f"| capacitor array | 14,400 um2 | {array:,.0f} um2 |" in text
+    assert "| PCT cells | not listed |" in text
+
+
+def test_area_of_a_box_by_hand():
+    assert biquad_layout._area((1.0, 2.0, 4.0, 7.0)) == pytest.approx(15.0)

@@ -300,7 +300,7 @@ class Floorplan:
             x = self.trunk_x[net]
             self.hrun(net, "metal3", pin[2] - WIRE / 2, x, y)
             self.stack(net, x, y, "metal3")
-            self.vrun(net, "metal4", x, y, y)
+            self.trunk_ends(net, y)
         x, y = self.bank.at(*BANK_VDD)
         self.stack("vdd", x, y, "metal1")
         self.vrun("vdd", "metal4", x, y, self.track_y["vdd"])
@@ -328,6 +328,7 @@ class Floorplan:
             self.trunk_ends(bottom_net, y)
 
     def trunk_ends(self, net, y):
+        """A pad on net's trunk at y; _tracks draws the trunk through all of them."""
         self.vrun(net, "metal4", self.trunk_x[net], y, y)
 
     def _opamp_pins(self):
@@ -339,16 +340,16 @@ class Floorplan:
             self.add(net, "metal2", (x, y - 0.13, x2, y + 0.13))
             self.stack(net, x, y, "metal2")
             self.trunk_ends(net, y)
-        out_x, out_y = self._opamp_point("out")
-        self.stack("vout", out_x, out_y, "metal2")
+        layer, out_x, out_y = self._opamp_point("out")
+        self.stack("vout", out_x, out_y, layer)
         self.hrun("vout", "metal4", out_x, self.trunk_x["vout"], out_y)
         self.trunk_ends("vout", out_y)
-        vdd_x, vdd_y = self._opamp_point("vdd")
-        self.stack("vdd", vdd_x, vdd_y, "metal1")
+        layer, vdd_x, vdd_y = self._opamp_point("vdd")
+        self.stack("vdd", vdd_x, vdd_y, layer)
         self.hrun("vdd", "metal4", vdd_x, self.trunk_x["vdd"], vdd_y)
         self.trunk_ends("vdd", vdd_y)
-        ib_x, ib_y = self._opamp_point("ibias")
-        self.stack("ibias", ib_x, ib_y, "metal2")
+        layer, ib_x, ib_y = self._opamp_point("ibias")
+        self.stack("ibias", ib_x, ib_y, layer)
         top = self.extent[3]
         self.add("ibias", "metal4", (ib_x - WIRE / 2, ib_y - WIRE / 2, ib_x + WIRE / 2, top))
         self.label("ibias", "metal4", (ib_x - WIRE / 2, top - WIRE, ib_x + WIRE / 2, top))
@@ -356,7 +357,7 @@ class Floorplan:
     def _opamp_point(self, port):
         layer, dx, dy = OPAMP_ACCESS[port]
         x, y = _centre(self.opamp_plan.labels[port][1])
-        return self.opamp.at(x + dx, y + dy)
+        return (layer, *self.opamp.at(x + dx, y + dy))
 
     def _tracks(self):
         for net in TRACKS:
@@ -427,6 +428,48 @@ class Floorplan:
             x = self.trunk_x[net]
             self.add(net, "metal4", (x - WIRE / 2, 0.0, x + WIRE / 2, WIRE))
             self.label(net, "metal4", (x - WIRE / 2, 0.0, x + WIRE / 2, WIRE))
+
+
+# AREA BUDGET
+
+# Lines of the architecture's area budget, um2 (its layout section; design review R10)
+BUDGET = {"capacitor array": 14400, "op-amp with Cc": 8000, "switches": 3000, "routing and rings": 6000}
+AREA_ROW_UM2 = 40000
+
+
+def _area(box):
+    x1, y1, x2, y2 = box
+    return (x2 - x1) * (y2 - y1)
+
+
+def area_lines(plan):
+    """The design record's area table, from the floorplan's outlines."""
+    parts = {"capacitor array": _area(plan.array.box), "op-amp with Cc": _area(plan.opamp.box),
+             "switches": _area(plan.bank.box), "PCT cells": _area(plan.loop.box) + _area(plan.source.box)}
+    parts["routing and rings"] = plan.area_um2 - sum(parts.values())
+    lines = [
+        "## Area",
+        "",
+        "Outlines of the biquad's parts as levsab/blocks/biquad_layout.py places them, against the lines of"
+        " the architecture's area budget. Each part carries its own rings, so the last row is the wiring and the"
+        " space between the parts.",
+        "",
+        "| part | budget line | as drawn |",
+        "|---|---|---|",
+    ]
+    for name, area in parts.items():
+        line = f"{BUDGET[name]:,} um2" if name in BUDGET else "not listed"
+        lines.append(f"| {name} | {line} | {area:,.0f} um2 |")
+    lines += [
+        f"| the block | {sum(BUDGET.values()):,} um2 | {plan.area_um2:,.0f} um2 |",
+        "",
+        f"The block takes {plan.area_um2:,.0f} um2 of the {AREA_ROW_UM2:,} um2 row. The budget left out the two PCT"
+        " cells, whose capacitors it counted in the array; they hold their capacitors beside their own"
+        " switches, so that nodes 1 and 2 see equal wiring. The op-amp and the switches take less than"
+        " their lines, and the array stays within its line.",
+        "",
+    ]
+    return lines
 
 
 # DRAWING

@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up:
     make          # design record, every netlist and layout, from source
     make test     # cells, pytest, then signoff run signoff/biquad.toml
 
-`make opamp` extracts the op-amp and writes its figures at the seven corners into doc/opamp_corners.csv, and `make cost` times the biquad's sweep deck into doc/bench_cost.csv. The design record reads both. `make crossings` runs the PCT cell at the corner crossings. None of the three runs in CI.
+`make opamp` extracts the op-amp and writes its figures at the seven corners into doc/opamp_corners.csv, and `make cost` times the biquad's sweep deck on the schematic and on the extracted netlist into doc/bench_cost.csv. The design record reads both. `make crossings` runs the PCT cell at the corner crossings. None of the three runs in CI.
 
 `make lock` copies the locked specification table and corners into signoff/ after the lock changes. CI never runs it. `.ci/run` installs what the tests use and then runs `make test` and prints signoff/pending.
 
@@ -39,7 +39,7 @@ The statement of work names Python 3.11 with jinja2, numpy, scipy, sympy and pyt
 | levsab/magic.py | Magic Tcl helpers |
 | levsab/primitives/ | layout primitives, each a generator with a Jinja2 SPICE template |
 | levsab/finite_gain.py | charge model of the biquad with a finite-gain op-amp, for the design record |
-| levsab/blocks/ | blocks built from the primitives: the PCT cell, the op-amp, the biquad (schematic so far) and the biquad's switch bank |
+| levsab/blocks/ | blocks built from the primitives: the PCT cell, the op-amp, the biquad (schematic in biquad.py, layout in biquad_layout.py) and the biquad's switch bank |
 | levsab/analysis/ | the project's own measurements: PCT charge transfer, switch headroom, gm/Id of single devices, the op-amp's open loop, noise and loop step, the PCT crossings, the clock sources of every bench, the biquad's sweep with its fit and model of (7a), its DC levels, and the bench cost |
 | levsab/build.py | builds the primitive test cells and the blocks into build/ |
 | signoff/ | biquad.toml, the locked limits copy, pending |

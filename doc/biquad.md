@@ -4,7 +4,7 @@ The biquad (`biquad`, levsab/blocks/biquad.py) is the single-amplifier biquad of
 
     T(z) = -G D z^-1/2 (1 - z^-1) / ( D(B+F) - (2DB + DF - AC) z^-1 + DB z^-2 )
 
-at the e-phase output. The unit counts come from the design record (A 9, B 7, C 1, D 17, F 3, G 3, X 1 and Y 1 units of 200 fF). Only the schematic exists so far. The netlist holds the op-amp, two PCT cells (`pct_c` with C of 1 unit and `pct_g` with G of 3 units), one MiM device per unit and the switches.
+at the e-phase output. The unit counts come from the design record (A 9, B 7, C 1, D 17, F 3, G 3, X 1 and Y 1 units of 200 fF). The layout is drawn whole by levsab/blocks/biquad_layout.py and signed off with drc, lvs and pex (see Layout below). The netlist holds the op-amp, two PCT cells (`pct_c` with C of 1 unit and `pct_g` with G of 3 units), one MiM device per unit and the switches.
 
 ## Ports
 
@@ -64,32 +64,96 @@ The dc_level bench runs 40 periods with vin on vcm and prints V1 and V2 against 
 
 ## Results
 
-From `signoff run signoff/biquad.toml` in .ci/run on a clean clone at commit 7191a31, on the schematic. The model of (7a) gives 80.07 kHz and Q 0.7053 at every corner, because every capacitor is made of the same unit.
+From `signoff run signoff/biquad.toml` on the extracted biquad, at commit 38063fd (build/signoff/biquad/spec/values.csv). The model of (7a) reads the extracted capacitance of each group, summed by net name. Node 1's parasitic to vss is taken off Cb and Gb (see Layout).
 
-| corner | f0 | Q | gain at f0 | gain at DC | supply | f0 against the model | Q against the model | finite-gain f0 | finite-gain Q |
+| corner | f0 | Q | gain at f0 | gain at DC | supply | model f0, Q | f0 against the model | Q against the model | finite-gain f0, Q |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 80.05 kHz | 0.7042 | 1.0053 | 0.0036 | 105.4 uA | -0.03% | -0.15% | 80.02 kHz | 0.7039 |
-| tt_cold | 79.91 kHz | 0.7030 | 1.0051 | 0.0030 | 102.9 uA | -0.19% | -0.32% | 80.02 kHz | 0.7039 |
-| tt_hot | 80.01 kHz | 0.7045 | 1.0049 | 0.0052 | 107.0 uA | -0.08% | -0.11% | 80.01 kHz | 0.7037 |
-| ss_cold | 79.93 kHz | 0.7038 | 1.0051 | 0.0039 | 100.2 uA | -0.18% | -0.21% | 80.02 kHz | 0.7039 |
-| ss_hot | 79.95 kHz | 0.7046 | 1.0057 | 0.0036 | 105.1 uA | -0.15% | -0.09% | 80.02 kHz | 0.7039 |
-| ff_cold | 80.19 kHz | 0.7067 | 1.0060 | 0.0036 | 105.3 uA | +0.16% | +0.21% | 80.02 kHz | 0.7039 |
-| ff_hot | 80.16 kHz | 0.7037 | 1.0032 | 0.0048 | 109.0 uA | +0.11% | -0.23% | 80.00 kHz | 0.7035 |
+| tt | 79.83 kHz | 0.7000 | 0.9999 | 0.0056 | 105.4 uA | 80.10 kHz, 0.7054 | -0.34% | -0.77% | 80.02 kHz, 0.7039 |
+| tt_cold | 79.81 kHz | 0.6996 | 0.9998 | 0.0053 | 102.9 uA | 80.10 kHz, 0.7054 | -0.36% | -0.82% | 80.02 kHz, 0.7039 |
+| tt_hot | 79.84 kHz | 0.7000 | 0.9996 | 0.0058 | 107.0 uA | 80.10 kHz, 0.7054 | -0.33% | -0.77% | 80.01 kHz, 0.7037 |
+| ss_cold | 79.81 kHz | 0.7005 | 1.0009 | 0.0057 | 100.2 uA | 80.10 kHz, 0.7054 | -0.37% | -0.69% | 80.02 kHz, 0.7039 |
+| ss_hot | 79.78 kHz | 0.7002 | 1.0001 | 0.0058 | 105.1 uA | 80.10 kHz, 0.7054 | -0.39% | -0.74% | 80.02 kHz, 0.7039 |
+| ff_cold | 79.89 kHz | 0.6995 | 0.9987 | 0.0063 | 105.4 uA | 80.11 kHz, 0.7054 | -0.28% | -0.84% | 80.02 kHz, 0.7039 |
+| ff_hot | 79.87 kHz | 0.6993 | 0.9982 | 0.0062 | 109.0 uA | 80.11 kHz, 0.7054 | -0.29% | -0.87% | 80.00 kHz, 0.7035 |
 
-Every figure holds its row (f0 within 78.4 to 81.6 kHz, Q within 0.672 to 0.742, supply at most 150 uA) and its goal (gain at DC at most 0.05, gain at f0 within 10% of 1.008). The finite-gain model predicts f0 within 0.22% and Q within 0.40% of the fit at every corner. The supply current is the op-amp's own with its reference, within 0.04 uA of opamp_ac on the extracted op-amp at each corner.
+Every figure holds its row (f0 within 78.4 to 81.6 kHz, Q within 0.672 to 0.742, supply at most 150 uA) and its goal. The gain at DC is at most 0.05 and the gain at f0 within 10% of 1.008. f0 is within 0.5% of the model and Q within 2%. The fit lies 0.28 to 0.39% under the model's f0 and 0.69 to 0.87% under its Q at every corner. The finite-gain model, which knows none of the block's wiring, reads f0 0.16 to 0.29% and Q 0.48 to 0.63% above the fit. The supply current is the same as on the schematic to within 0.1 uA.
 
-At tt the second method reads f0 and Q 0.05% above the difference-equation fit of the same run (sweep_methods, limit 0.5%). With zero input V1 sits 20.7, 18.6 and 24.0 mV above vcm and V2 7.3, 5.9 and 7.1 mV above it at tt, ss_cold and ff_hot (dc_level, limit 50 mV). The DC level of V2 that the sweep's fitted offset gives is 7.1, 5.9 and 7.2 mV at the same corners, within 0.2 mV of it.
+At tt the second method reads f0 0.08% and Q 0.09% above the difference-equation fit of the same run (sweep_methods, limit 0.5%). With zero input V1 sits 19.1, 19.7 and 20.3 mV above vcm at tt, ss_cold and ff_hot, and V2 sits 4.0, 4.1 and 2.4 mV above it (dc_level, limit 50 mV).
 
-## Parts of the layout
+On the schematic, at commit 7191a31, the fit read 79.91 to 80.19 kHz and Q 0.7030 to 0.7067 against the model's 80.07 kHz and 0.7053. Extraction moves f0 down by 0.1 to 0.4% and Q by 0.5 to 1.0%, and the gain at DC up from 0.0030 to 0.0052 to between 0.0053 and 0.0063.
 
-The layout of the whole block is not drawn yet. Its parts are signed off as cells of their own in `signoff run` (drc, lvs and pex):
+## Layout
+
+levsab/blocks/biquad_layout.py places the five signed-off parts and wires them in the top cell, in one Magic run (`python3 -m levsab.build biquad`). The figures are from `signoff run signoff/biquad.toml` at commit 38063fd.
+
+    +----------------------------+---+------------------------------+
+    | pct_g, upside down         | t | opamp                        |
+    |                            | r +------------------------------+
+    +----------------------------+ u | biquad_array                 |
+    | channel: clock, vin, vcm,  | n | A B D F X Y in a ring of     |
+    | vdd, sum and vout tracks   | k | dummies, pins at left edge   |
+    +-------------------+---+----+ s |                              |
+    | pct_c             |   |bank|   |                              |
+    +-------------------+---+----+---+------------------------------+
 
 | cell | contents | area |
 |---|---|---|
 | opamp | the op-amp with Cc | 5,537 um2 |
-| pct | the loop PCT, C of 1 unit | 5,419 um2 |
+| pct_c | the loop PCT, C of 1 unit (the pct cell) | 5,419 um2 |
 | pct_g | the input PCT, G of 3 units | 8,316 um2 |
-| biquad_array | A, B, D, F, X and Y, 38 units in a ring of dummies | 13,388 um2 |
-| biquad_switches | the ten switch pairs in one ring, pins on metal3 along its top and bottom edges | 704 um2 |
+| biquad_array | A, B, D, F, X and Y, 38 units in a ring of dummies | 13,679 um2 |
+| biquad_switches | the ten switch pairs in one ring, pins on metal3 along two edges | 704 um2 |
+| biquad | the block, 242.6 by 162.9 um | 39,534 um2 |
 
-Together they take 33,364 um2 of the 40,000 um2 row, which leaves 6,636 um2 for the space between them and the wiring. The array alone is now within its 14,400 um2 line, because the PCT capacitors moved into the PCT cells.
+The block holds the area row of 40,000 um2 with 466 um2 to spare. The array stays within its 14,400 um2 line of the architecture's area budget. The other lines of that budget do not match the parts as built: the op-amp takes 5,537 um2 against 8,000, the switches 704 against 3,000, and the two PCT cells, which the budget did not list apart, take 13,735 um2 between them. The wiring and the space between the parts take the remaining 5,879 um2.
+
+### Where the ratio capacitors sit
+
+f0 and Q are set by ratios among A, B, D and F, and by C and G against them.
+- A, B, D and F share one common-centroid array with a ring of dummies, so a linear gradient across the array leaves their ratios alone.
+- C and G sit in their own PCT cells, each as two equal halves, Ca and Cb. The halves are mirrored about the PCT's switches, because nodes 1 and 2 must see equal wiring for the PCT to cancel their parasitics (pct_node_match and pct_wiring_match rows).
+- The loop PCT's centre is about 137 um from the array's centre, and the input PCT's about 141 um. A gradient across the block therefore moves C and G against A, B, D and F, and only random mismatch cancels.
+- The architecture's plan of one array for all of them would put the PCTs' node wiring across the array.
+- The mismatch bench (a later issue) varies each unit on its own and does not model a gradient.
+
+### Floorplan
+
+The architecture places the switches between the op-amp and the array. Here the op-amp sits above the array and the switch bank beside the loop PCT, because the array's pins run along its left edge and the PCTs' switches face the channel between them. sum runs along its channel track from the PCTs to its trunk, and up the trunk to the op-amp's inn pin, about 140 um in all.
+
+### Wiring rules
+
+- Metal3 runs across and metal4 runs up and down, so any two routes may cross. Over a cell only metal4 is used, and never over a MiM capacitor.
+- Each route meets a pin through a via stack. The PCT and op-amp pins are met at points where the stack's pads clear the cell's own metal (PCT_ACCESS and OPAMP_ACCESS).
+- The vss rings of neighbouring cells are bridged on metal1, and each PCT's fixed plate is tied to its own ring.
+- A net that takes charge is sum or a top plate (a_sum, b_sum, d_sum, f_sum). Its trunk runs beside a quiet net (vdd, vcm, xy) or a vss shield, never beside another top plate or a moving net. `check_neighbours` fails a floorplan that breaks this rule, for the trunks and for the channel's tracks.
+
+Two couplings from the first extraction were mended.
+
+| coupling | first extraction | mend | now |
+|---|---|---|---|
+| top-plate trunks side by side (a_sum to b_sum, b_sum to d_sum, d_sum to f_sum, a_sum to sum) | 6 to 10 fF each, about 50 um of metal4 | three vss shields and a new order of the trunks | 2.3 to 5.1 fF, mostly inside the array |
+| sum track beside the vout track in the channel | 6.4 fF from vout to sum | sum between the vdd and vcm tracks | 1.2 fF, of which 0.8 fF inside the switch bank |
+| bottom-plate tracks 0.14 um apart under the array's columns (b_out to v1, a_out to b_out) | 49 and 42 fF in the block, 39 and 30 fF of them inside the array | bottom tracks 1 um apart, and vss lines between the bottom buses | 22 and 18 fF in the block |
+
+The figures of each coupling come from build/extracted/biquad.spice and build/extracted/biquad_array.spice. Runs at tt on copies of the extracted netlist show which couplings move the response:
+- The first extraction gave f0 79.14 kHz and Q 0.6866.
+- With the couplings among the top plates, sum and vout taken out of the netlist, it gave 80.00 kHz and Q 0.7035.
+- With the bottom-plate couplings taken out, the response did not move (79.17 kHz).
+
+The mends give 79.83 kHz and Q 0.7000 at tt.
+
+### The model on extracted capacitors
+
+In the flat netlist each PCT's fixed plate is vss, so the group Cb (c_n2 to vss) also holds node 2's own parasitic to vss. The PCT cancels that parasitic against node 1's, and eq. (3) with Cp1 = Cp2 leaves both out. The model therefore takes node 1's parasitic to vss off Cb and Gb (biquad.NODE_PARASITICS).
+
+With it, Cb reads 427.2 - 9.9 = 417.3 fF against Ca's 417.4 fF, and Gb 1,268.2 - 15.8 = 1,252.5 fF against Ga's 1,252.5 fF. Left in, the parasitic raised the model's f0 to 80.57 kHz and put the fit 0.9% under it.
+
+Extracted value of each group at the three MiM corners of the kit, from model_7a.capacitances on build/extracted/biquad.spice at commit 38063fd, in fF:
+
+| corner | A | B | D | F | Ca | Cb | Ga | Gb | node 1 of C, of G | C | G |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| low | 1,649.7 | 1,282.3 | 3,115.3 | 549.7 | 366.7 | 376.4 | 1,100.3 | 1,116.0 | 9.9, 15.8 | 183.3 | 550.2 |
+| typical | 1,878.0 | 1,459.9 | 3,546.5 | 625.8 | 417.4 | 427.2 | 1,252.5 | 1,268.2 | 9.9, 15.8 | 208.7 | 626.3 |
+| high | 2,123.3 | 1,650.7 | 4,009.9 | 707.6 | 471.9 | 481.7 | 1,416.1 | 1,431.8 | 9.9, 15.8 | 235.9 | 708.0 |
+
+The schematic's groups are whole units of 200 fF (A 1,800, B 1,400, D 3,400, F 600, Ca and Cb 400, Ga and Gb 1,200). Extraction adds 4.3 to 4.4% to every group, the parasitic between the nets of its two plates.

@@ -198,6 +198,21 @@ From the op-amp's figures in doc/opamp_corners.csv, with its input capacitance o
 
 The sweep bench of the biquad prints this prediction beside its measured f0 and Q at each corner, from the op-amp's figures at the same corner (rows f0_finite_gain and q_finite_gain). The prediction gates nothing.
 
+## Area
+
+Outlines of the biquad's parts as levsab/blocks/biquad_layout.py places them, against the lines of the architecture's area budget. Each part carries its own rings, so the last row is the wiring and the space between the parts.
+
+| part | budget line | as drawn |
+|---|---|---|
+| capacitor array | 14,400 um2 | 13,679 um2 |
+| op-amp with Cc | 8,000 um2 | 5,537 um2 |
+| switches | 3,000 um2 | 704 um2 |
+| PCT cells | not listed | 13,735 um2 |
+| routing and rings | 6,000 um2 | 5,878 um2 |
+| the block | 31,400 um2 | 39,534 um2 |
+
+The block takes 39,534 um2 of the 40,000 um2 row. The budget left out the two PCT cells, whose capacitors it counted in the array; they hold their capacitors beside their own switches, so that nodes 1 and 2 see equal wiring. The op-amp and the switches take less than their lines, and the array stays within its line.
+
 ## Bench cost and CI budget
 
 One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 296 ms a period for build/spice/biquad.spice; 308 ms a period for build/extracted/biquad.spice (doc/bench_cost.csv, `make cost`). The budget below uses 308 ms, the cost of build/extracted/biquad.spice. The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
