@@ -32,6 +32,26 @@ def snap(um):
     return round(um / GRID_UM) * GRID_UM
 
 
+def rect(x1, y1, x2, y2):
+    """A rectangle in microns, corners in order and on the grid."""
+    return tuple(snap(value) for value in (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(x, y, size):
+    return rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def grow(box, margin):
+    x1, y1, x2, y2 = box
+    return rect(x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+
+
+def union(boxes):
+    """The smallest rectangle that holds every box."""
+    boxes = list(boxes)
+    return rect(min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
 class Script:
     """Magic Tcl for one cell, with coordinates in microns."""
 

@@ -163,8 +163,7 @@ def record(result, headroom_lines=None, opamp_lines=None):
         "",
     ]
     lines += finite_gain.record_lines(result)
-    block = biquad.Biquad(counts={"X": 1, "Y": 1, **result.counts}, side=mim_side_um(result.target.unit_ff))
-    lines += biquad_layout.area_lines(biquad_layout.Floorplan(block))
+    lines += biquad_layout.area_lines(biquad_layout.Floorplan(biquad.Biquad.from_result(result)))
     lines += cost.record_lines(cost.read(cost.TABLE))
     return "\n".join(lines)
 

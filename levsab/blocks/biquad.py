@@ -125,11 +125,15 @@ class Biquad:
 
     @classmethod
     def from_design(cls, **overrides):
-        design = synthesis.design()
-        counts = dict(design.counts)
+        return cls.from_result(synthesis.design(), **overrides)
+
+    @classmethod
+    def from_result(cls, result, **overrides):
+        """The biquad of a synthesis result, X and Y of one unit unless it sizes them."""
+        counts = dict(result.counts)
         counts.setdefault("X", 1)
         counts.setdefault("Y", 1)
-        values = {"counts": counts, "side": synthesis.mim_side_um(design.target.unit_ff)}
+        values = {"counts": counts, "side": synthesis.mim_side_um(result.target.unit_ff)}
         values.update(overrides)
         return cls(**values)
 

@@ -109,19 +109,6 @@ TRACKS = ("vout", "vdd", "sum", "vcm", "e_b", "e", "ea", "ea_b", "o", "o_b", "oa
 LEFT_PORTS = ("vin", "vcm", "vdd", "e", "e_b", "ea", "ea_b", "o", "o_b", "oa", "oa_b")
 
 
-def _rect(x1, y1, x2, y2):
-    return tuple(magic.snap(value) for value in (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def _square(x, y, size):
-    return _rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def _grow(rect, margin):
-    x1, y1, x2, y2 = rect
-    return (x1 - margin, y1 - margin, x2 + margin, y2 + margin)
-
-
 def _centre(rect):
     x1, y1, x2, y2 = rect
     return ((x1 + x2) / 2, (y1 + y2) / 2)
@@ -150,7 +137,7 @@ class Placed:
     def rect(self, rect):
         x1, y1 = self.at(rect[0], rect[1])
         x2, y2 = self.at(rect[2], rect[3])
-        return _rect(x1, y1, x2, y2)
+        return magic.rect(x1, y1, x2, y2)
 
     @property
     def box(self):
@@ -185,9 +172,9 @@ class Floorplan:
     # PLACEMENT
 
     def _place(self):
-        loop_outline = _grow(self.loop_plan.extent, IMPLANT)
-        source_outline = _grow(self.source_plan.extent, IMPLANT)
-        array_outline = _grow(mim_array.ring(self.array_plan).outer, IMPLANT)
+        loop_outline = magic.grow(self.loop_plan.extent, IMPLANT)
+        source_outline = magic.grow(self.source_plan.extent, IMPLANT)
+        array_outline = magic.grow(mim_array.ring(self.array_plan).outer, IMPLANT)
         opamp_outline = self.opamp_plan.extent
         bank_outline = self.bank_plan.extent
 
@@ -232,15 +219,15 @@ class Floorplan:
     # WIRING PRIMITIVES
 
     def add(self, net, layer, rect):
-        self.shapes.append((net, layer, _rect(*rect)))
+        self.shapes.append((net, layer, magic.rect(*rect)))
 
     def stack(self, net, x, y, low, high="metal4"):
         levels = LEVELS[LEVELS.index(low):LEVELS.index(high) + 1]
         for layer in levels:
-            self.add(net, layer, _square(x, y, PADS[layer]))
+            self.add(net, layer, magic.square(x, y, PADS[layer]))
         for layer in levels[:-1]:
             via, size = VIAS[layer]
-            self.add(net, via, _square(x, y, size))
+            self.add(net, via, magic.square(x, y, size))
 
     def hrun(self, net, layer, x1, x2, y, width=WIRE):
         self.add(net, layer, (min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2))
@@ -249,12 +236,13 @@ class Floorplan:
         self.add(net, layer, (x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2))
 
     def label(self, name, layer, rect, port=True):
-        self.labels.append((name, layer, _rect(*rect), port))
+        self.labels.append((name, layer, magic.rect(*rect), port))
 
     # ROUTES
 
     def _route(self):
         self.reach = {net: [] for net in TRACKS}   # x of every run that lands on a track
+        self.trunk_points = {}                      # y of every point that a trunk joins
         for net in LEFT_PORTS:
             self.reach[net].append(WIRE / 2)
         self._pct_pins(self.loop, self.loop_plan, dict(self.biquad.pct_instances()[0][2]))
@@ -278,7 +266,7 @@ class Floorplan:
         fx, fy = _centre(plan.labels["fixed"][1])
         ring_y = plan.substrate.outer[1] + sum(RING_METAL) / 2
         self.add("vss", "metal2", part.rect((fx - PADS["metal2"] / 2, ring_y - 0.145, fx + PADS["metal2"] / 2, fy)))
-        self.add("vss", "via1", part.rect(_square(fx, ring_y, VIAS["metal1"][1])))
+        self.add("vss", "via1", part.rect(magic.square(fx, ring_y, VIAS["metal1"][1])))
         # nodes 1 and 2 and the plate, labelled under their flat names
         for port in PCT_NODES:
             layer, box = plan.labels[port]
@@ -330,6 +318,7 @@ class Floorplan:
     def trunk_ends(self, net, y):
         """A pad on net's trunk at y; _tracks draws the trunk through all of them."""
         self.vrun(net, "metal4", self.trunk_x[net], y, y)
+        self.trunk_points.setdefault(net, []).append(y)
 
     def _opamp_pins(self):
         labels = self.opamp_plan.labels
@@ -372,14 +361,8 @@ class Floorplan:
                     self.stack(net, x, y, "metal3")
             self.hrun(net, "metal3", min(xs), max(xs), y)
         # each trunk spans every point that it joins
-        spans = {}
-        for net, layer, (x1, y1, x2, y2) in self.shapes:
-            if layer == "metal4" and net in self.trunk_x and abs((x1 + x2) / 2 - self.trunk_x[net]) < 1e-6:
-                low, high = spans.get(net, (y1, y2))
-                spans[net] = (min(low, y1), max(high, y2))
-        for net, (low, high) in spans.items():
-            x = self.trunk_x[net]
-            self.add(net, "metal4", (x - WIRE / 2, low, x + WIRE / 2, high))
+        for net, ys in self.trunk_points.items():
+            self.vrun(net, "metal4", self.trunk_x[net], min(ys), max(ys))
 
     def _vss(self):
         def ring_side(box, side):
@@ -426,7 +409,7 @@ class Floorplan:
             self.label(net, "metal3", (0.0, y - WIRE / 2, PORT, y + WIRE / 2))
         for net in ("vout", "v1"):
             x = self.trunk_x[net]
-            self.add(net, "metal4", (x - WIRE / 2, 0.0, x + WIRE / 2, WIRE))
+            self.trunk_ends(net, WIRE / 2)
             self.label(net, "metal4", (x - WIRE / 2, 0.0, x + WIRE / 2, WIRE))
 
 

@@ -144,25 +144,6 @@ VIA2 = 0.28
 STRAP_END = 0.18                # strap past its last via1
 
 
-def _rect(x1, y1, x2, y2):
-    return tuple(magic.snap(value) for value in (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def _square(x, y, size):
-    return _rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def _grow(rect, margin):
-    x1, y1, x2, y2 = rect
-    return _rect(x1 - margin, y1 - margin, x2 + margin, y2 + margin)
-
-
-def _union(rects):
-    rects = list(rects)
-    return _rect(min(r[0] for r in rects), min(r[1] for r in rects),
-                 max(r[2] for r in rects), max(r[3] for r in rects))
-
-
 def ring_margin(form):
     """Row extent to the outer edge of its rings."""
     margin = RING_CLEARANCE + BAND
@@ -197,7 +178,7 @@ class Strip:
 
     def at(self, rect):
         x1, y1, x2, y2 = rect
-        return _rect(self.x + x1, self.y + y1, self.x + x2, self.y + y2)
+        return magic.rect(self.x + x1, self.y + y1, self.x + x2, self.y + y2)
 
     @property
     def extent(self):
@@ -210,15 +191,15 @@ class Strip:
 
     @property
     def rings(self):
-        x1, y1, x2, y2 = _grow(self.extent, RING_CLEARANCE)
+        x1, y1, x2, y2 = magic.grow(self.extent, RING_CLEARANCE)
         if self.form == "nmos":
             return (GuardRing("ptap", "vss", x1, y1, x2, y2),)
         well = GuardRing("ntap", self.well, x1, y1, x2, y2)
-        return (well, GuardRing("ptap", "vss", *_grow(well.extent, WELL_SPACE)))
+        return (well, GuardRing("ptap", "vss", *magic.grow(well.extent, WELL_SPACE)))
 
     @property
     def outer(self):
-        return _rect(*self.rings[-1].outer)
+        return magic.rect(*self.rings[-1].outer)
 
     def strip_xs(self, owner):
         row = self.row
@@ -239,8 +220,8 @@ class Strip:
 
 
 def inner_extent(part, extra=(), half_height=0.0):
-    x1, y1, x2, y2 = _union([part.extent()] + [rect for _, rect in extra])
-    return _rect(x1, min(y1, -half_height), x2, max(y2, half_height))
+    x1, y1, x2, y2 = magic.union([part.extent()] + [rect for _, rect in extra])
+    return magic.rect(x1, min(y1, -half_height), x2, max(y2, half_height))
 
 
 def placed(name, part, left=None, right=None, bottom=None, top=None, well="vdd", extra=(), half_height=0.0):
@@ -263,7 +244,7 @@ def strip_problems(strips, width_max=STRIP_MAX, reach_max=TAP_REACH):
         if tap is None:
             problems.append(f"{strip.name}: unknown form {strip.form!r}")
             continue
-        box = _union([strip.extent, strip.diffusion])
+        box = magic.union([strip.extent, strip.diffusion])
         rings = [ring for ring in strip.rings if ring.kind == tap and ring.x1 <= box[0] and ring.y1 <= box[1]
                  and box[2] <= ring.x2 and box[3] <= ring.y2]
         if not rings:
@@ -294,7 +275,7 @@ class _Recorder:
         self.shapes = []
 
     def paint(self, layer, x1, y1, x2, y2):
-        self.shapes.append((layer, _rect(x1, y1, x2, y2)))
+        self.shapes.append((layer, magic.rect(x1, y1, x2, y2)))
 
 
 class Floorplan:
@@ -356,13 +337,13 @@ class Floorplan:
         recorder = _Recorder()
         pins = mim_array.draw(recorder, self.plan, dx, dy)
         self.cc_shapes = recorder.shapes
-        self.cc_extent = _rect(left + dx, bottom + dy, right + dx, top + dy)
-        self.cc_pins = {net: _rect(*box) for net, (_, *box) in pins.items()}
+        self.cc_extent = magic.rect(left + dx, bottom + dy, right + dx, top + dy)
+        self.cc_pins = {net: magic.rect(*box) for net, (_, *box) in pins.items()}
 
     # WIRING HELPERS
 
     def add(self, net, layer, rect):
-        self.shapes.append((net, layer, _rect(*rect)))
+        self.shapes.append((net, layer, magic.rect(*rect)))
 
     def hline(self, net, layer, x1, x2, y, width=WIRE):
         self.add(net, layer, (min(x1, x2), y - width / 2, max(x1, x2), y + width / 2))
@@ -375,12 +356,12 @@ class Floorplan:
         m1, m2 = ((0.13, 0.16), (0.16, 0.13)) if along == "x" else ((0.16, 0.13), (0.13, 0.16))
         self.add(net, "metal1", (x - m1[0], y - m1[1], x + m1[0], y + m1[1]))
         self.add(net, "metal2", (x - m2[0], y - m2[1], x + m2[0], y + m2[1]))
-        self.add(net, "via1", _square(x, y, VIA1))
+        self.add(net, "via1", magic.square(x, y, VIA1))
 
     def via2(self, net, x, y):
         self.add(net, "metal2", (x - 0.2, y - 0.17, x + 0.2, y + 0.17))
-        self.add(net, "metal3", _square(x, y, TRUNK))
-        self.add(net, "via2", _square(x, y, VIA2))
+        self.add(net, "metal3", magic.square(x, y, TRUNK))
+        self.add(net, "via2", magic.square(x, y, VIA2))
 
     def trunk(self, net, x, y1, y2):
         """A metal3 trunk between via2s at (x, y1) and (x, y2)."""
@@ -537,7 +518,7 @@ class Floorplan:
         pair, bias = s["PAIR"], s["BIAS"]
 
         def box(x, y):
-            return _square(x, y, 0.2)
+            return magic.square(x, y, 0.2)
 
         self.labels = {
             "inp": ("metal2", box(0.1, pair.y + pair.row.gate_via_y)),
@@ -575,9 +556,9 @@ class Floorplan:
     @property
     def extent(self):
         """Bounding box of the cell as written to GDS, implants included."""
-        boxes = [_grow(strip.outer, IMPLANT_SURROUND) for strip in self.strips.values()]
+        boxes = [magic.grow(strip.outer, IMPLANT_SURROUND) for strip in self.strips.values()]
         boxes += [rect for _, _, rect in self.shapes] + [rect for _, rect in self.cc_shapes]
-        return _union(boxes)
+        return magic.union(boxes)
 
     @property
     def area_um2(self):

@@ -36,17 +36,9 @@ PIN_WIRE = 0.35
 PLATE_STRAP = 0.2
 
 
-def _snap_rect(x1, y1, x2, y2):
-    return tuple(magic.snap(value) for value in (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
 def mirror_rect(rect):
     x1, y1, x2, y2 = rect
     return (-x2, y1, -x1, y2)
-
-
-def _square(x, y, size):
-    return _snap_rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 # PARAMETERS
@@ -148,7 +140,7 @@ class _Recorder:
         self.shapes = []
 
     def paint(self, layer, x1, y1, x2, y2):
-        self.shapes.append((layer, _snap_rect(x1, y1, x2, y2)))
+        self.shapes.append((layer, magic.rect(x1, y1, x2, y2)))
 
 
 class Floorplan:
@@ -187,9 +179,9 @@ class Floorplan:
         self.array_shapes = recorder.shapes
         self.array_top, self.array_bottom = magic.snap(top), magic.snap(bottom)
         self.array_outer = magic.snap(right + self.array_dx)
-        self.top_pin = _snap_rect(*pins["c_top"][1:])
-        self.bottom_pin = _snap_rect(*pins["c_bottom"][1:])
-        self.vss_pin = _snap_rect(*pins["vss"][1:])
+        self.top_pin = magic.rect(*pins["c_top"][1:])
+        self.bottom_pin = magic.rect(*pins["c_bottom"][1:])
+        self.vss_pin = magic.rect(*pins["vss"][1:])
 
     def array_halves(self):
         """(node, shapes) of Cb's array on the right and Ca's, mirrored, on the left."""
@@ -230,7 +222,7 @@ class Floorplan:
         return row_y + toward * (pair.w / 2 + PAD_OFFSET[kind])
 
     def add(self, net, layer, rect):
-        self.shapes.append((net, layer, _snap_rect(*rect)))
+        self.shapes.append((net, layer, magic.rect(*rect)))
 
     def add_mirrored(self, net, layer, rect):
         """rect on the right for net, and its mirror image for net's mirror."""
@@ -257,10 +249,10 @@ class Floorplan:
         middle = self.join_y + self.join.rows[1][1] / 2
         for net, y, side in (("n1", middle - CROSSING_OFFSET, 1), ("n2", middle + CROSSING_OFFSET, -1)):
             near, far = -side * self.node_trunk, side * self.terminal_trunk
-            wire = _snap_rect(min(near, far) - WIRE / 2, y - WIRE / 2, max(near, far) + WIRE / 2, y + WIRE / 2)
+            wire = magic.rect(min(near, far) - WIRE / 2, y - WIRE / 2, max(near, far) + WIRE / 2, y + WIRE / 2)
             self.crossings.append((net, "metal3", wire))
             for x in (near, far):
-                self.crossings.append((net, "via2", _square(x, y, VIA2)))
+                self.crossings.append((net, "via2", magic.square(x, y, VIA2)))
 
     # PLATE COLUMN
 
@@ -285,8 +277,8 @@ class Floorplan:
         self.add("plate", "metal2", (x - PLATE_STRAP / 2, self.dump_y + so - VIA_HALF,
                                      x + PLATE_STRAP / 2, self.join_y + so + VIA_HALF))
         self.plate_run_y = magic.snap((self.dump_y + self.join_y) / 2)
-        self.add("plate", "metal2", _square(x, self.plate_run_y, WIRE))
-        self.add("plate", "via2", _square(x, self.plate_run_y, VIA2))
+        self.add("plate", "metal2", magic.square(x, self.plate_run_y, WIRE))
+        self.add("plate", "via2", magic.square(x, self.plate_run_y, VIA2))
 
         # vin: the input pair's PMOS terminal straps
         reach = self.terminal_trunk + TRUNK_HALF
@@ -311,7 +303,7 @@ class Floorplan:
 
         # plate round the outside of Ca's array to the plate column
         self.add("plate", "metal2", (self.plate_left_x - WIRE / 2, low, -x1, low + WIRE))
-        self.add("plate", "via2", _square(self.plate_left_x, self.bottom_run_y, VIA2))
+        self.add("plate", "via2", magic.square(self.plate_left_x, self.bottom_run_y, VIA2))
         self.add("plate", "metal3", (self.plate_left_x - WIRE / 2, low,
                                      self.plate_left_x + WIRE / 2, self.plate_run_y + WIRE / 2))
         self.add("plate", "metal3", (self.plate_left_x - WIRE / 2, self.plate_run_y - WIRE / 2,
@@ -330,7 +322,7 @@ class Floorplan:
             boxes.append((x + x1 - RING_CLEARANCE, self.join_y + y1 - RING_CLEARANCE,
                           x + x2 + RING_CLEARANCE, self.join_y + y2 + RING_CLEARANCE))
         top = max(box[3] for box in boxes)
-        self.wells = [GuardRing("ntap", "vdd", *_snap_rect(x1, y1, x2, top)) for x1, y1, x2, _ in boxes]
+        self.wells = [GuardRing("ntap", "vdd", *magic.rect(x1, y1, x2, top)) for x1, y1, x2, _ in boxes]
         join_well, input_well = self.wells
 
         # vdd bridge between the wells' top bands, with a mirrored stub
@@ -354,7 +346,7 @@ class Floorplan:
 
     def _place_labels(self):
         def box(x, y):
-            return _square(x, y, 0.2)
+            return magic.square(x, y, 0.2)
 
         riser_x = self.top_pin[0] + PIN_WIRE / 2
         riser_y = self.array_top + ARRAY_SPACE / 2

@@ -44,20 +44,6 @@ METAL3_SPACE = 0.3
 CLEAR = PAD + METAL2_SPACE      # least distance between two metal2 verticals with pads
 
 
-def _rect(x1, y1, x2, y2):
-    return tuple(magic.snap(value) for value in (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def _square(x, y, size):
-    return _rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def _union(rects):
-    rects = list(rects)
-    return _rect(min(r[0] for r in rects), min(r[1] for r in rects),
-                 max(r[2] for r in rects), max(r[3] for r in rects))
-
-
 # PARAMETERS
 
 @dataclass(frozen=True)
@@ -356,7 +342,7 @@ class Channel:
     def pin(self, net):
         x = self.pin_xs[net]
         inner, outer = self.y(self.pin_depth), self.y(self.pin_depth + PIN_HEIGHT)
-        return _rect(x - PIN_WIDTH / 2, inner, x + PIN_WIDTH / 2, outer)
+        return magic.rect(x - PIN_WIDTH / 2, inner, x + PIN_WIDTH / 2, outer)
 
     def pin_centre(self, net):
         return self.y(self.pin_depth + PIN_HEIGHT / 2)
@@ -365,16 +351,16 @@ class Channel:
         shapes = []
         for net, row in self.rows.items():
             y = self.y(self.depth(row))
-            shapes.append((net, "metal3", _rect(self.left[net], y - TRACK / 2, self.right[net], y + TRACK / 2)))
+            shapes.append((net, "metal3", magic.rect(self.left[net], y - TRACK / 2, self.right[net], y + TRACK / 2)))
             verticals = [(riser.x, riser.start, riser.width) for riser in self.risers if riser.net == net]
             verticals.append((self.drop_xs[net], self.pin_centre(net), RISER))
             for x, start, width in verticals:
-                shapes.append((net, "metal2", _rect(x - width / 2, start, x + width / 2, y)))
-                shapes.append((net, "metal2", _square(x, y, PAD)))
-                shapes.append((net, "via2", _square(x, y, VIA2)))
+                shapes.append((net, "metal2", magic.rect(x - width / 2, start, x + width / 2, y)))
+                shapes.append((net, "metal2", magic.square(x, y, PAD)))
+                shapes.append((net, "via2", magic.square(x, y, VIA2)))
             x, top = self.drop_xs[net], self.pin_centre(net)
-            shapes.append((net, "metal2", _square(x, top, PAD)))
-            shapes.append((net, "via2", _square(x, top, VIA2)))
+            shapes.append((net, "metal2", magic.square(x, top, PAD)))
+            shapes.append((net, "via2", magic.square(x, top, VIA2)))
             shapes.append((net, "metal3", self.pin(net)))
         return shapes
 
@@ -420,14 +406,14 @@ class Floorplan:
             raise RuntimeError("switch_bank: " + "; ".join(problems))
 
     def add(self, net, layer, rect):
-        self.shapes.append((net, layer, _rect(*rect)))
+        self.shapes.append((net, layer, magic.rect(*rect)))
 
     # PAIRS
 
     def _well(self, pair, axis):
         x1, y1, x2, y2 = pair.pmos_extent()
         c = RING_CLEARANCE
-        return GuardRing("ntap", "vdd", *_rect(axis + x1 - c, self.y0 + y1 - c, axis + x2 + c, self.y0 + y2 + c))
+        return GuardRing("ntap", "vdd", *magic.rect(axis + x1 - c, self.y0 + y1 - c, axis + x2 + c, self.y0 + y2 + c))
 
     def _place_pairs(self):
         self.pairs = [self.bank.switch_pair(pair) for pair in self.bank.pairs]
@@ -447,7 +433,7 @@ class Floorplan:
     def pair_extent(self, index):
         x1, y1, x2, y2 = self.pairs[index].extent()
         axis = self.axes[index]
-        return _rect(axis + x1, self.y0 + y1, axis + x2, self.y0 + y2)
+        return magic.rect(axis + x1, self.y0 + y1, axis + x2, self.y0 + y2)
 
     # RINGS
 
@@ -456,9 +442,9 @@ class Floorplan:
                       for index, pair in enumerate(self.pairs) if pair.form == "tgate"}
         boxes = [self.pair_extent(index) for index in range(len(self.pairs))]
         boxes += [well.extent for well in self.wells.values()]
-        x1, y1, x2, y2 = _union(boxes)
+        x1, y1, x2, y2 = magic.union(boxes)
         c = RING_CLEARANCE
-        self.substrate = GuardRing("ptap", "vss", *_rect(x1 - c, y1 - c, x2 + c, y2 + c))
+        self.substrate = GuardRing("ptap", "vss", *magic.rect(x1 - c, y1 - c, x2 + c, y2 + c))
 
         # vdd between wells that do not touch, on their top bands
         inset = magic.snap((TAP_WIDTH - guard_ring.METAL_WIDTH) / 2)
@@ -539,7 +525,7 @@ class Floorplan:
             for net, x, y in self._gate_taps(index, spec):
                 x, y = magic.snap(x), magic.snap(y)
                 self.add(net, "metal1", (x - VIA1_PAD / 2, y - VIA1 / 2, x + VIA1_PAD / 2, y + VIA1 / 2))
-                self.add(net, "via1", _square(x, y, VIA1))
+                self.add(net, "via1", magic.square(x, y, VIA1))
                 risers.append(Riser(net, x, magic.snap(y + VIA1_PAD / 2), 0.0, GATE_RISER))
         risers = [Riser(riser.net, riser.x, riser.start, floor, riser.width) for riser in risers]
         self.bottom = self._channel(-1, risers, self.bank.gates, (), self.y0 - self.substrate.outer[1])
@@ -570,13 +556,13 @@ class Floorplan:
             extent = self.pair_extent(index)
             nmos_top = self.y0 + pair.w / 2 + DEVICE_OVERHANG["nmos"]
             found.append(Row(f"{spec.name}_nmos", "nmos", (extent[0], extent[1], extent[2], nmos_top),
-                             _rect(axis - reach, self.y0 - pair.w / 2, axis + reach, self.y0 + pair.w / 2),
+                             magic.rect(axis - reach, self.y0 - pair.w / 2, axis + reach, self.y0 + pair.w / 2),
                              (self.substrate,)))
             if pair.form == "tgate":
                 x1, y1, x2, y2 = pair.pmos_extent()
                 pmos_y = self.pmos_y[index]
-                found.append(Row(f"{spec.name}_pmos", "pmos", _rect(axis + x1, self.y0 + y1, axis + x2, self.y0 + y2),
-                                 _rect(axis - reach, pmos_y - pair.w / 2, axis + reach, pmos_y + pair.w / 2),
+                found.append(Row(f"{spec.name}_pmos", "pmos", magic.rect(axis + x1, self.y0 + y1, axis + x2, self.y0 + y2),
+                                 magic.rect(axis - reach, pmos_y - pair.w / 2, axis + reach, pmos_y + pair.w / 2),
                                  (self.wells[index], self.substrate)))
         return found
 
@@ -589,7 +575,7 @@ class Floorplan:
         outer ring's taps included."""
         x1, y1, x2, y2 = self.substrate.outer
         s = IMPLANT_SURROUND
-        return _union([(x1 - s, y1 - s, x2 + s, y2 + s)] + [rect for _, _, rect in self.shapes])
+        return magic.union([(x1 - s, y1 - s, x2 + s, y2 + s)] + [rect for _, _, rect in self.shapes])
 
     @property
     def width(self):

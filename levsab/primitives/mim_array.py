@@ -465,7 +465,8 @@ def draw(script, plan, dx=0.0, dy=0.0):
     bottom_nets = [params.bottom(name) for name in top_names] + [GROUND]
     bottom_right = left + 1.0
     for index, net in enumerate(bottom_nets):
-        high = array_bottom - BUS_CLEARANCE - min(2 * index, 2 * len(top_names) - 1) * BUS_PITCH
+        line = 2 * len(top_names) - 1 if net == GROUND else 2 * index
+        high = array_bottom - BUS_CLEARANCE - line * BUS_PITCH
         right = left + 1.0
         for (column, owner), ys in bottom_vias.items():
             if owner != net:
