@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all record cells test lock clean crossings opamp cost
+.PHONY: all record cells test lock clean crossings opamp cost nodes
 
 all: record cells
 
@@ -36,3 +36,8 @@ opamp: cells
 cost: cells
 	signoff extract signoff/biquad.toml biquad
 	$(PYTHON) -m levsab.analysis.cost --table doc/bench_cost.csv --netlist build/spice/biquad.spice build/extracted/biquad.spice
+
+# Capacitance on the PCT nodes of the extracted biquad, for the pct_unequal figures of the design record
+nodes: cells
+	signoff extract signoff/biquad.toml biquad
+	$(PYTHON) -m levsab.analysis.parasitic --table doc/pct_nodes.csv --netlist build/extracted/biquad.spice

@@ -424,3 +424,57 @@ def test_node_parasitic_of_an_unknown_group_fails():
 def test_node_parasitic_on_a_missing_net_fails():
     with pytest.raises(ModelError, match="c_n9"):
         model_7a.biquad_values(UNITS, "biquad", GROUPS, node_parasitics={"Cb": ("c_n9", "vss")})
+
+
+# WHOLE NODE CAPACITANCE AND EQ. (3)
+
+def test_net_totals_by_hand():
+    # c_n1 carries Ca (400 fF) and 10 fF; sum carries A, B, F and D (36 units) and nothing of the PCTs
+    text = with_node_parasitics(10, 0)
+    totals = model_7a.net_totals(text, "biquad", ("c_n1", "sum", "c_n2"))
+    assert totals["c_n1"] == pytest.approx(410 * FF, rel=1e-12)
+    assert totals["c_n2"] == pytest.approx(400 * FF, rel=1e-12)
+    assert totals["sum"] == pytest.approx(36 * 200 * FF, rel=1e-12)
+
+
+def test_net_totals_follow_the_corner():
+    low = model_7a.net_totals(UNITS, "biquad", ("c_n1",), "low")["c_n1"]
+    high = model_7a.net_totals(UNITS, "biquad", ("c_n1",), "high")["c_n1"]
+    assert low == pytest.approx(2 * 1.78 * 9.905 ** 2 * FF, rel=1e-12)
+    assert high == pytest.approx(2 * 2.23 * 10.095 ** 2 * FF, rel=1e-12)
+
+
+def test_net_totals_of_a_missing_net_fail():
+    with pytest.raises(ModelError, match="c_n9"):
+        model_7a.net_totals(UNITS, "biquad", ("c_n1", "c_n9"))
+
+
+def test_net_totals_need_a_list():
+    with pytest.raises(ModelError, match="at least one net"):
+        model_7a.net_totals(UNITS, "biquad", "c_n1")
+
+
+def test_net_totals_of_a_bare_net_fail():
+    text = UNITS.replace(".ends biquad", "R1 c_n1 lone 1k\n.ends biquad")
+    with pytest.raises(ModelError, match="no capacitance on lone"):
+        model_7a.net_totals(text, "biquad", ("lone",))
+
+
+def test_net_totals_refuse_other_capacitor_devices():
+    text = UNITS.replace(".ends biquad", "XV c_n1 vss sky130_fd_pr__cap_var_lvt w=1 l=1\n.ends biquad")
+    with pytest.raises(ModelError, match="not modelled"):
+        model_7a.net_totals(text, "biquad", ("c_n1",))
+
+
+def test_pct_share_by_hand():
+    assert model_7a.pct_share(400 * FF, 400 * FF) == pytest.approx(0.5)
+    # eq. (3) with C = 200 fF and 100 fF more on node 1: 2C (2C) / (4C + 100 fF) over 2C
+    assert model_7a.pct_share(500 * FF, 400 * FF) == pytest.approx(400 / 900)
+    assert model_7a.pct_share(400 * FF, 500 * FF) == pytest.approx(500 / 900)
+
+
+@pytest.mark.parametrize("node1, node2", [(0.0, 400 * FF), (400 * FF, -1 * FF), (math.nan, 400 * FF),
+                                          (True, 400 * FF), (400 * FF, "400f")])
+def test_pct_share_rejects(node1, node2):
+    with pytest.raises(ModelError, match="must be positive"):
+        model_7a.pct_share(node1, node2)

@@ -63,21 +63,24 @@ BENCHES = (
     ("sweep", 7, sweep.period_count(), True),
     ("sweep_methods", 1, None, True),
     ("dc_level", 3, None, True),
-    ("parasitic", 7, 2 * 150, False),
+    ("parasitic, with the node-1 run at tt", 15, None, True),
     ("noise, with its .noise and .ac runs", 7, 2100, False),
     ("mismatch", 40, 100, False),
-    ("d_large (7 sweeps)", 7, sweep.period_count(), False),
-    ("pct_unequal (7 parasitic runs)", 7, 2 * 150, False),
+    ("d_large (7 sweeps)", 7, sweep.period_count(), True),
+    ("pct_unequal (the parasitic bench at 7 corners)", 15, None, True),
 )
 REST_CORE_MINUTES = 3.0         # .ci/run at commit 53c590e: build, DRC, LVS, extraction, op-amp and PCT benches, faults, pytest
 SPARE_MINUTES = 10
 
 
 def benches():
-    from levsab.analysis import dc_level, sweep_methods
+    from levsab.analysis import dc_level, parasitic, sweep_methods
 
     periods = {"sweep_methods": sweep.period_count(sweep.PLAN, sweep_methods.cycles()),
                "dc_level": dc_level.PERIODS + 1}
+    for name, *_ in BENCHES:
+        if name.startswith(("parasitic", "pct_unequal")):
+            periods[name] = sweep.period_count(parasitic.PLAN, parasitic.CYCLES)
     return [(name, runs, count or periods[name], built) for name, runs, count, built in BENCHES]
 
 

@@ -266,6 +266,27 @@ def capacitances(netlist_text, top, pairs, corner="typical", may_be_none=False):
     return result
 
 
+def net_totals(netlist_text, top, nets, corner="typical"):
+    """Whole capacitance in F on each named net of the flattened top, every
+    capacitor that has the net at one end and another net at the other."""
+    if isinstance(nets, str) or not nets:
+        raise ModelError(f"nets must name at least one net, got {nets!r}")
+    flat = flatten(netlist_text, top, corner)
+    missing = [net for net in nets if net.lower() not in flat.nets]
+    if missing:
+        raise ModelError(f"net {', '.join(missing)} is not in the flattened {top}")
+    totals = {}
+    for net in nets:
+        key = net.lower()
+        for a, b, description in flat.unsupported:
+            if key in (a, b) and a != b:
+                raise ModelError(f"capacitor device {description} on {net} is not modelled")
+        totals[net] = sum(farads for a, b, farads in flat.capacitors if key in (a, b) and a != b)
+        if totals[net] <= 0:
+            raise ModelError(f"no capacitance on {net}")
+    return totals
+
+
 # TRANSFER FUNCTION
 
 def pct_value(ca, cb):
@@ -276,6 +297,16 @@ def pct_value(ca, cb):
                 or value <= 0:
             raise ModelError(f"{name} must be a positive capacitance, got {value!r}")
     return ca * cb / (ca + cb)
+
+
+def pct_share(node1, node2):
+    """Charge per volt of a PCT over its Ca, by eq. (3): node1 and node2 are
+    the whole capacitance on each node (Ca + Cp1 and Cb + Cp2)."""
+    for name, value in (("node 1", node1), ("node 2", node2)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ModelError(f"the capacitance on {name} must be positive, got {value!r}")
+    return node2 / (node1 + node2)
 
 
 def checked(values, names):

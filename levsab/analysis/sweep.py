@@ -23,6 +23,7 @@ SKIP_PERIODS = 3                        # left out of the fit, the reset's own t
 START_NS = 50.0                         # first rising edge of e
 RESET_NS = 40.0                         # e and o held high together until here
 MAX_STEP_NS = 5.0
+INSTANCE = "dut"
 
 
 def _whole(value, least, what):
@@ -79,12 +80,13 @@ def input_times_ns(count, start_ns=START_NS):
 
 # DECK
 
-def deck(header, netlist, ports, vdd, count, source_line, start_ns=START_NS):
+def deck(header, netlist, ports, vdd, count, source_line, start_ns=START_NS, probes=()):
+    """probes are inner nets of the block, read at the end of e in every period."""
     nets = {port: port for port in ports}
     stop_ns = output_times_ns(count, start_ns)[-1] + 10
     lines = [f"* {CELL} sweep, {count} clock periods", f".include {header}", f".include {netlist}",
              f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vcm vcm 0 {VCM}", f"Ibias vdd ibias {IBIAS_A:g}", source_line,
-             spice.instance("dut", CELL, ports, nets)]
+             spice.instance(INSTANCE, CELL, ports, nets)]
     lines += clocks.clock_sources(vdd, start_ns=start_ns, reset_ns=RESET_NS)
     settled = clocks.rise_ns("e", start_ns) + LEAD_PERIODS * clocks.PERIOD_NS
     lines += [
@@ -97,6 +99,9 @@ def deck(header, netlist, ports, vdd, count, source_line, start_ns=START_NS):
         lines.append(f"meas tran y_{index} find v(vout) at={time * 1e-9:.9e}")
     for index, time in enumerate(input_times_ns(count, start_ns), start=1):
         lines.append(f"meas tran x_{index} find v(vin) at={time * 1e-9:.9e}")
+    for net in probes:
+        for index, time in enumerate(output_times_ns(count, start_ns)):
+            lines.append(f"meas tran {net}_{index} find v(x{INSTANCE}.{net}) at={time * 1e-9:.9e}")
     lines += [f"meas tran idd_avg avg i(vdd) from={settled * 1e-9:.9e} to={(settled + (count - LEAD_PERIODS - 1) * clocks.PERIOD_NS) * 1e-9:.9e}",
               "let idd_a = -idd_avg", "print idd_a", ".endc", ".end"]
     return "\n".join(lines) + "\n"

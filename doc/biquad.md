@@ -62,6 +62,12 @@ The sweep_methods bench runs at tt only. It plays each tone long enough for 60 p
 
 The dc_level bench runs 40 periods with vin on vcm and prints V1 and V2 against vcm, each the mean of the last 8 periods, at tt, ss_cold and ff_hot.
 
+The parasitic bench (levsab/analysis/parasitic.py) plays the sweep's three tones nearest f0 (32, 25 and 20 periods a cycle, one cycle each, 86 periods with the lead) and fits them as the sweep does. It runs once on the simulated netlist and once on a copy that holds a 50 fF capacitor from each of c_n1, c_n2, g_n1 and g_n2 to vss, written inside the biquad's subcircuit. f0_shift_pct between the two runs is the pct_parasitic row. At tt a third copy loads node 1 of each PCT only.
+
+A wrong node name would go unnoticed in ngspice, which makes a new, unconnected node for a name it does not know. The bench therefore checks every loaded net against the nets of the biquad in the simulated netlist and fails before the first run when one is missing. The loaded run also reads each loaded node at the end of e in every period after the lead, through the instance path (v(xdut.c_n1)). A node that ngspice made up would sit at 0 V, and a goal holds the least of the four means above 0.3 V.
+
+For the node-1 run the bench predicts the f0 shift from eq. (3). The whole capacitance on each node of the loop PCT is summed from the simulated netlist, the change of C is (n1 + n2) / (n1 + n2 + 50 fF), and the model of (7a) turns it into an f0 shift. The measured shift must lie within 20% of it (goal). Node 1 of PCT G moves only the gain, which does not enter (7a).
+
 ## Results
 
 From `signoff run signoff/biquad.toml` on the extracted biquad, at commit 38063fd (build/signoff/biquad/spec/values.csv). The model of (7a) reads the extracted capacitance of each group, summed by net name. Node 1's parasitic to vss is taken off Cb and Gb (see Layout).

@@ -198,6 +198,18 @@ From the op-amp's figures in doc/opamp_corners.csv, with its input capacitance o
 
 The sweep bench of the biquad prints this prediction beside its measured f0 and Q at each corner, from the op-amp's figures at the same corner (rows f0_finite_gain and q_finite_gain). The prediction gates nothing.
 
+## PCT nodes and the pct_unequal fault
+
+Whole capacitance on nodes 1 and 2 of the loop PCT in the extracted biquad (doc/pct_nodes.csv, `make nodes`), with the MiM devices at each MiM corner and the switch junctions left out. Eq. (3) on the model of (7a) with the design's capacitors gives the f0 shift that the parasitic bench reads when 50 fF is added to both nodes of every PCT, for the block as drawn and under the pct_unequal fault, a MiM of 100 fF at the typical corner on node 1 of the loop PCT. The row allows 0.5% either way.
+
+| corners | MiM corner | node 1 | node 2 | fault MiM | shift as drawn | shift under the fault | row |
+|---|---|---|---|---|---|---|---|
+| tt, tt_cold, tt_hot | typical | 430.5 fF | 430.6 fF | 100.0 fF | -0.0001% | +0.548% | breaks |
+| ff_cold, ff_hot | low | 379.8 fF | 379.8 fF | 86.6 fF | -0.0002% | +0.604% | breaks |
+| ss_cold, ss_hot | high | 485.0 fF | 485.1 fF | 114.5 fF | -0.0001% | +0.499% | holds |
+
+The fault breaks the row at tt, tt_cold, tt_hot and at ff_cold, ff_hot.
+
 ## Area
 
 Outlines of the biquad's parts as levsab/blocks/biquad_layout.py places them, against the lines of the architecture's area budget. Each part carries its own rings, so the last row is the wiring and the space between the parts.
@@ -222,11 +234,11 @@ One sweep deck of 80 periods of the biquad at tt on one thread, the models loade
 | sweep | 7 | 319 | 11.5 | in CI |
 | sweep_methods | 1 | 742 | 3.8 | in CI |
 | dc_level | 3 | 41 | 0.6 | in CI |
-| parasitic | 7 | 300 | 10.8 | planned |
+| parasitic, with the node-1 run at tt | 15 | 86 | 6.6 | in CI |
 | noise, with its .noise and .ac runs | 7 | 2100 | 75.4 | planned |
 | mismatch | 40 | 100 | 20.5 | planned |
-| d_large (7 sweeps) | 7 | 319 | 11.5 | planned |
-| pct_unequal (7 parasitic runs) | 7 | 300 | 10.8 | planned |
+| d_large (7 sweeps) | 7 | 319 | 11.5 | in CI |
+| pct_unequal (the parasitic bench at 7 corners) | 15 | 86 | 6.6 | in CI |
 | the rest of CI | 1 | | 3.0 | in CI, measured |
 
-That is 148 core-minutes, about 74 minutes on two cores with the benches side by side, against 60 minutes with 10 to spare. The rest of CI is the CPU time of .ci/run at commit 53c590e, before the biquad's benches. The planned benches do not fit as the architecture counts them. The noise bench alone needs more than half the budget, and its length must come down when it is built.
+That is 140 core-minutes, about 70 minutes on two cores with the benches side by side, against 60 minutes with 10 to spare. The rest of CI is the CPU time of .ci/run at commit 53c590e, before the biquad's benches. The planned benches do not fit as the architecture counts them. The noise bench alone needs more than half the budget, and its length must come down when it is built.
