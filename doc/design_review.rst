@@ -60,8 +60,12 @@ built yet, the row of signoff/pending that stands for it is named instead.
        (``test_missing_net_fails``), and its node-1-only run with 100 fF
        moves the charge by 1.0005, 1.0008 and 0.9987 times the shift of
        eq. (3) at tt, ss_cold and ff_hot (row pct_node1 in ``signoff run``).
-       The biquad's parasitic bench is pending as
-       ``biquad:spec:pct_parasitic`` and ``levsab:fault:pct_unequal``.
+       The biquad's parasitic bench fails before its first run on a
+       loaded net missing from the biquad (``test_wrong_node_name_fails`` in
+       tests/test_parasitic.py) and holds each node's voltage at the end of
+       e above 0.3 V (goal pct_node_voltage, 0.488 V or more at commit
+       d1ac1f3). Its node-1-only run at tt moves f0 by 1.014 times eq. (3),
+       and the pct_unequal fault breaks the row at six of the seven corners.
    * - R4
      - Magic's device generators draw a tap ring around every device, so
        deleting a guard ring leaves DRC clean; one ring around a 77 um op-amp

@@ -88,6 +88,43 @@ At tt the second method reads f0 0.08% and Q 0.09% above the difference-equation
 
 On the schematic, at commit 7191a31, the fit read 79.91 to 80.19 kHz and Q 0.7030 to 0.7067 against the model's 80.07 kHz and 0.7053. Extraction moves f0 down by 0.1 to 0.4% and Q by 0.5 to 1.0%, and the gain at DC up from 0.0030 to 0.0052 to between 0.0053 and 0.0063.
 
+### Parasitic insensitivity
+
+From the same kind of run at commit d1ac1f3 (`signoff run signoff/biquad.toml`, build/signoff/biquad/spec/values.csv and the parasitic bench's command.log at each corner). The second run adds 50 fF from each of c_n1, c_n2, g_n1 and g_n2 to vss.
+
+| corner | f0 | f0 loaded | f0 shift | Q shift | least node voltage at the end of e |
+|---|---|---|---|---|---|
+| tt | 79.843 kHz | 79.829 kHz | -0.018% | +0.037% | 0.4906 V (c_n2) |
+| tt_cold | 79.735 kHz | 79.721 kHz | -0.017% | +0.019% | 0.4917 V (c_n2) |
+| tt_hot | 79.878 kHz | 79.836 kHz | -0.053% | -0.027% | 0.4895 V (c_n2) |
+| ss_cold | 79.763 kHz | 79.779 kHz | +0.021% | +0.013% | 0.4929 V (c_n2) |
+| ss_hot | 79.802 kHz | 79.807 kHz | +0.006% | -0.034% | 0.4908 V (c_n2) |
+| ff_cold | 79.914 kHz | 79.873 kHz | -0.051% | -0.001% | 0.4905 V (c_n2) |
+| ff_hot | 79.888 kHz | 79.864 kHz | -0.030% | -0.043% | 0.4876 V (c_n2) |
+
+The pct_parasitic row (0.5% either way) holds at every corner, with its worst value at tt_hot, a tenth of the limit. g_n1 reads 0.5 V at every corner, because node 1 of PCT G is on vcm in e. The other three nodes sit 7 to 13 mV under vcm, and all four are far above the goal's 0.3 V. The bench's f0 with no load lies within 0.10% of the sweep's at each corner, because it fits three tones instead of six.
+
+The design's own shifts, -0.053 to +0.021%, are far larger than eq. (3) predicts from the node totals in the design record (-0.0001 to -0.0002%). Their cause was not traced.
+
+At tt, 50 fF on node 1 of each PCT alone moves f0 by -2.835%. Eq. (3) on the node totals of the simulated netlist predicts -2.797%, so the measured shift is 1.014 times the prediction (goal 0.8 to 1.2).
+
+Two faults of the statement of work's acceptance list are planted by `signoff run` on copies of the project, and both are caught (the faults check passes 5 of 5).
+
+- d_large (tests/faults/d_large.patch) sizes D at 20 units instead of 17 in the synthesis, so the schematic, the layout and the extraction follow. f0 falls to 73.55 to 73.65 kHz and Q to 0.645 to 0.646 at all seven corners, against the f0 row of 78.4 to 81.6 kHz. Rounded to whole units, D is 17.6% large, and f0 in proportion to 1/sqrt(D) predicts a fall of 7.80%. At tt the fit falls 7.82%, from 79.83 to 73.60 kHz.
+- pct_unequal (tests/faults/pct_unequal.patch) adds a MiM of 6.93 by 6.93 um (100.3 fF at the typical corner) from c_n1 to vss, with 9.3 fF of its own wiring in the extraction. f0 falls to 75.1 to 75.3 kHz, and the parasitic bench reads the shifts below against the design record's prediction for a 100 fF MiM.
+
+| corner | measured shift | design record | measured / record | row |
+|---|---|---|---|---|
+| tt | +0.536% | +0.548% | 0.98 | breaks |
+| tt_cold | +0.449% | +0.548% | 0.82 | holds |
+| tt_hot | +0.542% | +0.548% | 0.99 | breaks |
+| ss_cold | +0.509% | +0.499% | 1.02 | breaks |
+| ss_hot | +0.502% | +0.499% | 1.01 | breaks |
+| ff_cold | +0.624% | +0.604% | 1.03 | breaks |
+| ff_hot | +0.508% | +0.604% | 0.84 | breaks |
+
+The record predicts breaks at the tt and ff corners and a near miss at ss. The run breaks the row at six corners, the two ss corners by less than 0.01%, and holds it at tt_cold. At tt_cold and ff_hot the measurement falls 16 to 18% under the record, more than the design's own shifts at those corners explain (-0.017 and -0.030%). The 9.3 fF of wiring would raise the record's figures by about 0.05%, not lower them.
+
 ## Layout
 
 levsab/blocks/biquad_layout.py places the five signed-off parts and wires them in the top cell, in one Magic run (`python3 -m levsab.build biquad`). The figures are from `signoff run signoff/biquad.toml` at commit 38063fd.
