@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all record cells test lock clean crossings opamp cost nodes
+.PHONY: all record cells test lock clean crossings opamp cost nodes noise
 
 all: record cells
 
@@ -41,3 +41,8 @@ cost: cells
 nodes: cells
 	signoff extract signoff/biquad.toml biquad
 	$(PYTHON) -m levsab.analysis.parasitic --table doc/pct_nodes.csv --netlist build/extracted/biquad.spice
+
+# Noise bench at 2,048 samples at every corner, four corners side by side, outside CI
+noise: cells
+	signoff extract signoff/biquad.toml biquad
+	$(PYTHON) -m levsab.analysis.noise --table doc/noise_corners.csv --netlist build/extracted/biquad.spice --jobs 4

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from levsab import finite_gain
-from levsab.analysis import cost, gm_id, headroom, parasitic
+from levsab.analysis import cost, gm_id, headroom, noise, parasitic
 from levsab.blocks import biquad, biquad_layout
 from levsab.blocks.opamp import OpAmp
 from levsab.synthesis import (CORNERS, FEEDBACK_FACTOR, JOIN_ADVANCE, PHASE_TIME, SETTLING_ERROR,
@@ -117,9 +117,9 @@ def record(result, headroom_lines=None, opamp_lines=None):
         "|---|---|---|---|",
     ]
     for name, (temperature, mim_corner) in CORNERS.items():
-        noise = ktc_noise_uvrms(result, temperature, mim_corner)
+        ktc = ktc_noise_uvrms(result, temperature, mim_corner)
         unit = mim_unit_ff(mim_side_um(target.unit_ff), mim_corner)
-        lines.append(f"| {name} | {temperature} C | {unit:.0f} fF | {noise:.0f} uVrms |")
+        lines.append(f"| {name} | {temperature} C | {unit:.0f} fF | {ktc:.0f} uVrms |")
     lines += [
         "",
         "## Op-amp budget",
@@ -164,6 +164,7 @@ def record(result, headroom_lines=None, opamp_lines=None):
     ]
     lines += finite_gain.record_lines(result)
     lines += parasitic.record_lines(result)
+    lines += noise.record_lines(result)
     lines += biquad_layout.area_lines(biquad_layout.Floorplan(biquad.Biquad.from_result(result)))
     lines += cost.record_lines(cost.read(cost.TABLE))
     return "\n".join(lines)

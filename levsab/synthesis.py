@@ -362,8 +362,8 @@ CORNERS = {
 }
 
 
-def ktc_noise_uvrms(result, temperature_c, mim_corner="typical", band=(1e3, 1e6), points=20000):
-    """Hand sum of kT/C noise at the e-phase output.
+def ktc_noise_density(result, frequency, temperature_c, mim_corner="typical"):
+    """One-sided density in V^2/Hz of kT/C noise at the e-phase output.
 
     Every switched branch moves 2kTC of noise charge per period into its
     integrator: PCT C into D (o phase), and A, F and PCT G into B (e phase).
@@ -376,14 +376,19 @@ def ktc_noise_uvrms(result, temperature_c, mim_corner="typical", band=(1e3, 1e6)
     kt = BOLTZMANN * (temperature_c + 273.15)
     charge_d = 2 * kt * counts["C"] * unit
     charge_b = 2 * kt * (counts["A"] + counts["F"] + counts["G"]) * unit
-    frequency = np.linspace(band[0], min(band[1], fs / 2), points)
-    zz = np.exp(2j * np.pi * frequency / fs)
+    zz = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) / fs)
     den = (counts["D"] * (counts["B"] + counts["F"])
            - (2 * counts["D"] * counts["B"] + counts["D"] * counts["F"] - counts["A"] * counts["C"]) / zz
            + counts["D"] * counts["B"] / zz ** 2) * unit
     gain_d = np.abs(counts["A"] * unit * zz ** -0.5 / den) ** 2
     gain_b = np.abs(counts["D"] * unit * (1 - 1 / zz) / den) ** 2
-    density = (gain_d * charge_d + gain_b * charge_b) / (unit ** 2) * 2 / fs
+    return (gain_d * charge_d + gain_b * charge_b) / (unit ** 2) * 2 / fs
+
+
+def ktc_noise_uvrms(result, temperature_c, mim_corner="typical", band=(1e3, 1e6), points=20000):
+    """Hand sum of kT/C noise at the e-phase output, the density integrated over band."""
+    frequency = np.linspace(band[0], min(band[1], result.target.fs / 2), points)
+    density = ktc_noise_density(result, frequency, temperature_c, mim_corner)
     return math.sqrt(np.trapezoid(density, frequency)) * 1e6
 
 

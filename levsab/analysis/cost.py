@@ -58,30 +58,59 @@ def read(path):
 ROOT = Path(__file__).resolve().parent.parent.parent
 TABLE = ROOT / "doc" / "bench_cost.csv"
 
-# (bench, runs, periods of each run, built); the planned rows use the counts of the architecture's CI budget
+# (bench, runs, periods of each run, built, deck whose cost it takes); the planned rows use the counts of the
+# architecture's CI budget
 BENCHES = (
-    ("sweep", 7, sweep.period_count(), True),
-    ("sweep_methods", 1, None, True),
-    ("dc_level", 3, None, True),
-    ("parasitic, with the node-1 run at tt", 15, None, True),
-    ("noise, with its .noise and .ac runs", 7, 2100, False),
-    ("mismatch", 40, 100, False),
-    ("d_large (7 sweeps)", 7, sweep.period_count(), True),
-    ("pct_unequal (the parasitic bench at 7 corners)", 15, None, True),
+    ("sweep", 7, sweep.period_count(), True, "sweep"),
+    ("sweep_methods", 1, None, True, "sweep"),
+    ("dc_level", 3, None, True, "sweep"),
+    ("parasitic, with the node-1 run at tt", 15, None, True, "sweep"),
+    ("noise at 512 samples, both parts at tt, ss_cold and ff_hot, one run elsewhere", 10, None, True, "noise"),
+    ("mismatch", 40, 100, False, "sweep"),
+    ("d_large (7 sweeps)", 7, sweep.period_count(), True, "sweep"),
+    ("pct_unequal (the parasitic bench at 7 corners)", 15, None, True, "sweep"),
 )
+CI_SAMPLES = 512                # the noise bench's record in signoff/biquad.toml
+LAST_CI = ("b6e67a0", 45.9, 18.9)   # commit, minutes of .ci/run on two cores, minutes of its faults stage
 REST_CORE_MINUTES = 3.0         # .ci/run at commit 53c590e: build, DRC, LVS, extraction, op-amp and PCT benches, faults, pytest
 SPARE_MINUTES = 10
+NOISE_TABLE = ROOT / "doc" / "noise_corners.csv"
 
 
 def benches():
-    from levsab.analysis import dc_level, parasitic, sweep_methods
+    from levsab.analysis import dc_level, noise, parasitic, sweep_methods
 
     periods = {"sweep_methods": sweep.period_count(sweep.PLAN, sweep_methods.cycles()),
                "dc_level": dc_level.PERIODS + 1}
     for name, *_ in BENCHES:
         if name.startswith(("parasitic", "pct_unequal")):
             periods[name] = sweep.period_count(parasitic.PLAN, parasitic.CYCLES)
-    return [(name, runs, count or periods[name], built) for name, runs, count, built in BENCHES]
+        if name.startswith("noise"):
+            periods[name] = noise.LEAD_PERIODS + CI_SAMPLES + 1
+    return [(name, runs, count or periods[name], built, deck) for name, runs, count, built, deck in BENCHES]
+
+
+def noise_cost(path=NOISE_TABLE, corner="tt"):
+    """Seconds a period of the noise deck, from one worker's time at corner in
+    the noise bench's corner table. The op-amp's .ac and .noise runs are counted in."""
+    from levsab.analysis import noise
+
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no noise table at {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    for row in csv.DictReader(lines):
+        if row.get("corner") != corner:
+            continue
+        try:
+            seconds, samples = float(row["seconds"]), int(row["samples"])
+        except (KeyError, TypeError, ValueError):
+            raise SimulationError(f"{path}: garbled row {row}") from None
+        runs = len(noise.PARTS) + (1 if corner in noise.ALL_CORNERS else 0)
+        if seconds <= 0 or samples <= 0:
+            raise SimulationError(f"{path}: row {corner} has no time or no samples")
+        return seconds / (runs * (noise.LEAD_PERIODS + samples + 1))
+    raise SimulationError(f"{path}: no row for {corner}")
 
 
 def mosfets(cell=None):
@@ -110,35 +139,39 @@ def budget_row(rows):
     return rows[0]
 
 
-def record_lines(rows):
+def record_lines(rows, noise_seconds=None):
     row = budget_row(rows)
-    cost = row["ms_per_period"] / 1e3
+    cost = {"sweep": row["ms_per_period"] / 1e3, "noise": noise_cost() if noise_seconds is None else noise_seconds}
     measured = [f"{entry['ms_per_period']:.0f} ms a period for {entry['netlist']}" for entry in rows]
     lines = [
         "## Bench cost and CI budget",
         "",
         f"One sweep deck of {row['periods']:.0f} periods of the biquad at {row['corner']} on one thread, the"
         f" models loaded, cost {'; '.join(measured)} (doc/bench_cost.csv, `make cost`). The budget below uses"
-        f" {row['ms_per_period']:.0f} ms, the cost of {row['netlist']}. The stand-in deck that the"
-        " architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The"
-        f" biquad's schematic holds {mosfets()} MOSFETs, of which {mosfets('opamp')} are the op-amp's, one a finger.",
+        f" {row['ms_per_period']:.0f} ms, the cost of {row['netlist']}, for every deck but the noise bench's. The"
+        f" noise deck, with its sources, cost {1e3 * cost['noise']:.0f} ms a period at tt in doc/noise_corners.csv"
+        " (`make noise`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47"
+        f" MOSFETs and 58 ms with 94. The biquad's schematic holds {mosfets()} MOSFETs, of which"
+        f" {mosfets('opamp')} are the op-amp's, one a finger.",
         "",
         "| bench | runs | periods each | core-minutes | state |",
         "|---|---|---|---|---|",
     ]
     total = REST_CORE_MINUTES
-    for name, runs, periods, built in benches():
-        minutes = runs * periods * cost / 60
-        total += minutes
+    for name, runs, periods, built, deck in benches():
+        minutes = runs * periods * cost[deck] / 60
+        if built:
+            total += minutes
         lines.append(f"| {name} | {runs} | {periods} | {minutes:.1f} | {'in CI' if built else 'planned'} |")
+    commit, minutes, faults = LAST_CI
     lines += [
         f"| the rest of CI | 1 | | {REST_CORE_MINUTES:.1f} | in CI, measured |",
         "",
-        f"That is {total:.0f} core-minutes, about {total / 2:.0f} minutes on two cores with the benches side by"
-        f" side, against 60 minutes with {SPARE_MINUTES} to spare. The rest of CI is the CPU time of .ci/run"
-        " at commit 53c590e, before the biquad's benches. The planned benches do not fit as the architecture"
-        " counts them. The noise bench alone needs more than half the budget, and its length must come down"
-        " when it is built.",
+        f"The benches in CI come to {total:.0f} core-minutes, about {total / 2:.0f} minutes on two cores with the"
+        f" benches side by side, against 60 minutes with {SPARE_MINUTES} to spare. The rest of CI is the CPU time"
+        " of .ci/run at commit 53c590e, before the biquad's benches. The count falls short of a real run:"
+        f" .ci/run at commit {commit} took {minutes:.1f} minutes on two cores, {faults:.1f} of them in the faults"
+        " stage, where each fault runs its rows on one process. The mismatch bench is still to come.",
         "",
     ]
     return lines

@@ -22,7 +22,10 @@ LEAD_PERIODS = 8                        # input at vcm after the reset
 SKIP_PERIODS = 3                        # left out of the fit, the reset's own transient
 START_NS = 50.0                         # first rising edge of e
 RESET_NS = 40.0                         # e and o held high together until here
-MAX_STEP_NS = 5.0
+# reltol 1e-3 with 20 ns steps reads f0 within 0.02% and Q within 0.01% of reltol 3e-5 with 2 ns
+# steps, at 2.2 times the speed of reltol 1e-4 with 5 ns steps
+OPTIONS = ".options method=gear reltol=1e-3"
+MAX_STEP_NS = 20.0
 INSTANCE = "dut"
 
 
@@ -90,7 +93,7 @@ def deck(header, netlist, ports, vdd, count, source_line, start_ns=START_NS, pro
     lines += clocks.clock_sources(vdd, start_ns=start_ns, reset_ns=RESET_NS)
     settled = clocks.rise_ns("e", start_ns) + LEAD_PERIODS * clocks.PERIOD_NS
     lines += [
-        ".options method=gear reltol=1e-4",
+        OPTIONS,
         ".control",
         "set num_threads=1",
         f"tran 0.2n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",

@@ -1,0 +1,62 @@
+import math
+
+from levsab.analysis import clocks
+from levsab.analysis.spice import SimulationError
+from levsab.synthesis import BOLTZMANN
+
+STEP_NS = clocks.PERIOD_NS / 2          # a fresh draw every phase
+GUARD_NS = 2.0                          # clear of the clock edges at both ends of a dead zone
+SLOT_NS = 1.5                           # between the steps of two sources
+
+
+# DEAD ZONE
+
+def dead_zone_ns(start_ns=0.0):
+    """(first, last) time of the dead zone after e falls in the first period,
+    with the edges of e and o left out."""
+    first = clocks.fall_ns("e", 0, start_ns=start_ns) + clocks.EDGE_NS
+    last = clocks.rise_ns("o", start_ns)
+    return first, last
+
+
+def step_delays(count, start_ns=0.0):
+    """Delay of each of count sources, so that every source steps in both dead
+    zones of every period and no two step together."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise SimulationError(f"need a whole number of sources, got {count!r}")
+    first, last = dead_zone_ns(start_ns)
+    delays = [first + GUARD_NS + slot * SLOT_NS for slot in range(count)]
+    if delays[-1] > last - GUARD_NS:
+        room = int((last - first - 2 * GUARD_NS) // SLOT_NS) + 1
+        raise SimulationError(f"{count} sources do not fit in the {last - first:g} ns dead zone (room for {room})")
+    return delays
+
+
+# SOURCES
+
+def phase_source(name, plus, minus, sigma_v, delay_ns):
+    """Gaussian source that holds each draw for one phase. trrandom repeats
+    under a fixed seed, which trnoise does not."""
+    if not math.isfinite(sigma_v) or sigma_v < 0:
+        raise SimulationError(f"source {name}: sigma must be a finite voltage of 0 or more, got {sigma_v!r}")
+    return f"V{name} {plus} {minus} dc 0 trrandom(2 {STEP_NS:g}n {delay_ns:.4g}n {sigma_v:.6e} 0)"
+
+
+def ktc_sigma(farads, temperature_c):
+    """rms of the kT/C voltage sampled on farads."""
+    if not math.isfinite(farads) or farads <= 0:
+        raise SimulationError(f"kT/C needs a positive capacitance, got {farads!r}")
+    if not -273.15 < temperature_c < 1000:
+        raise SimulationError(f"temperature {temperature_c!r} C is out of range")
+    return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / farads)
+
+
+def sampled_opamp_sigma(white_v, gbw_hz, feedback):
+    """rms of a held input source that gives the closed loop's sampled white
+    noise, S (pi/2) beta GBW, with S the input density squared."""
+    for label, value in (("white density", white_v), ("gain-bandwidth", gbw_hz), ("feedback factor", feedback)):
+        if not math.isfinite(value) or value <= 0:
+            raise SimulationError(f"the op-amp source needs a positive {label}, got {value!r}")
+    if feedback > 1:
+        raise SimulationError(f"feedback factor {feedback} is above 1")
+    return math.sqrt(white_v ** 2 * math.pi / 2 * feedback * gbw_hz)
