@@ -42,7 +42,7 @@ nodes: cells
 	signoff extract signoff/biquad.toml biquad
 	$(PYTHON) -m levsab.analysis.parasitic --table doc/pct_nodes.csv --netlist build/extracted/biquad.spice
 
-# Noise bench at 2,048 samples at every corner, four corners side by side, outside CI
+# Noise bench at 2,048 samples at every corner, the seven corners side by side, outside CI
 noise: cells
 	signoff extract signoff/biquad.toml biquad
-	$(PYTHON) -m levsab.analysis.noise --table doc/noise_corners.csv --netlist build/extracted/biquad.spice --jobs 4
+	$(PYTHON) -m levsab.analysis.noise --table doc/noise_corners.csv --netlist build/extracted/biquad.spice --jobs 7

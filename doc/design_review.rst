@@ -29,9 +29,16 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - A fresh draw every phase, stepped inside the dead zone, inserted into a
        copy of the extracted netlist by a command bench that fails on a
        missing net.
-     - Pending: ``levsab:check:noise_sizing`` and ``biquad:spec:noise``. The
-       design record's hand sum (2kTC per branch per period) is compared with
-       a time-domain run of the charge equations in
+     - The noise bench (``levsab.analysis.noise``) draws every source once a
+       phase and steps it in the dead zone, and fails on a missing net or a
+       capacitor it cannot reach. An ideal-switch integrator moves 2kTC a
+       period within 2.3% with a flat spectrum, and the ideal-switch biquad
+       reads 3.5% over the design record's hand sum integrated, 0.6% at
+       10 kHz and 4.1% at 80 kHz (tests/test_noise_ideal.py). On the
+       extracted biquad the kT/C part reads 124, 103 and 144 uVrms at tt,
+       ss_cold and ff_hot against the hand sum's 127, 105 and 148 uVrms
+       (row noise_ktc in ``signoff run`` at commit 593c78f). The hand sum
+       itself is compared with a time-domain run of the charge equations in
        ``test_ktc_estimate_against_time_domain_run``.
    * - R2
      - Switched returns at 0 V add 2 vcm of charge through A each period, so
@@ -103,8 +110,13 @@ built yet, the row of signoff/pending that stands for it is named instead.
        (``python3 -m levsab.build CELL``). The sweep deck of the schematic
        biquad costs 287 ms a period, and the design record's CI budget,
        redone from it, shows that the planned benches need about 138
-       core-minutes, more than two cores give in 60 minutes. The noise bench
-       is the one to shorten.
+       core-minutes, more than two cores give in 60 minutes. The sweep
+       family now runs at reltol 1e-3 with 20 ns steps, 2.2 times faster for
+       the same f0 and Q (doc/noise.md), and CI runs the noise bench with 512
+       samples, where ``make noise`` runs 2,048. CI at commit b6e67a0, before
+       these changes, took 45.9 minutes on two cores, 18.9 of them in the
+       faults stage. The design record's budget counts the benches again
+       with the measured cost of each deck.
    * - R7
      - 2 pi x 15 MHz x 0.35 x 200 ns is 6.6 time constants, an error of
        0.14%, not 0.1%.
@@ -123,8 +135,10 @@ built yet, the row of signoff/pending that stands for it is named instead.
        the row stands as measured and unmet.
      - The design record's kT/C table (105 to 148 uVrms). The op-amp misses
        its 10 nV/rtHz line (10.9 to 15.2 nV/rtHz extracted, stretch row
-       opamp_noise_white), listed under ``levsab:opamp``. The measured row
-       is pending with ``biquad:spec:noise``.
+       opamp_noise_white), listed under ``levsab:opamp``. The noise bench
+       measures 55.3, 56.1 and 56.9 dB at ff_hot, tt and ss_cold with 512
+       samples (stretch row dynamic_range in ``signoff run`` at commit
+       593c78f), unmet as planned.
    * - R9
      - With a fixed 5 uA reference the hot corners are 24 to 28% slower than
        ss_cold, and a settling error e moves f0 by about -2.2e and Q by about

@@ -373,3 +373,61 @@ def test_record_with_a_corner_past_60_db(tmp_path):
     rows["tt"] = 141
     text = "\n".join(noise.record_lines(synthesis.design(), table(tmp_path, rows)))
     assert "under 60 dB at tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot." in text
+
+
+# SEED
+
+def test_header_without_a_seed_gets_one(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include models.spice\n.temp 27\n.param vdd=1.5\n")
+    seeded = noise.seeded_header(header, tmp_path)
+    assert seeded != header
+    assert seeded.read_text() == "* tt\n.include models.spice\n.option seed=1\n.temp 27\n.param vdd=1.5\n"
+
+
+def test_header_without_temp_gets_the_seed_last(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include models.spice\n")
+    assert noise.seeded_header(header, tmp_path).read_text() == "* tt\n.include models.spice\n.option seed=1\n"
+
+
+@pytest.mark.parametrize("line", [".option seed=1 ", ".options reltol=1e-3 seed = 7", ".OPTION SEED=3"])
+def test_header_with_a_seed_is_kept(tmp_path, line):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n{line}\n")
+    assert noise.seeded_header(header, tmp_path) == header
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(OSError):
+        noise.seeded_header(tmp_path / "none.spice", tmp_path)
+
+
+# RUNS WITHOUT THEIR SOURCES
+
+def test_equal_records_fail():
+    record = np.linspace(0.49, 0.51, 64)
+    with pytest.raises(SimulationError, match="ktc and opamp runs gave the same record"):
+        noise.same_records({"ktc": record, "opamp": record.copy()})
+
+
+def test_records_one_sample_apart_pass():
+    record = np.linspace(0.49, 0.51, 64)
+    other = record.copy()
+    other[-1] += 1e-9
+    noise.same_records({"ktc": record, "opamp": other, "all": other + 1e-9})
+
+
+def test_record_marks_a_void_row(tmp_path):
+    rows = {name: 200 for name in CORNER_NAMES}
+    path = table(tmp_path, rows)
+    path.write_text(path.read_text().replace("tt,2048,200,", "tt,2048,317,").replace(
+        "tt,2048,317,57.0", "tt,2048,317,57.0"))
+    text = path.read_text().splitlines()
+    text = [line.replace(",120,125,150,140", ",224.2,125,224.2,140") if line.startswith("tt,") else line
+            for line in text]
+    path.write_text("\n".join(text) + "\n")
+    lines = "\n".join(noise.record_lines(synthesis.design(), path))
+    assert "| tt | void: both parts read 224.2 uVrms, the same record |" in lines
+    assert "row for tt is void" in lines
+    assert "317" not in lines

@@ -2,6 +2,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -43,6 +44,7 @@ LEAD_PERIODS = 64                       # the start-up transient is down to abou
 BAND_HZ = (1e3, 1e6)
 FULL_SCALE_VPP = 0.4
 SAMPLE_FILE = "samples.txt"
+SEED = 1                        # where the header names none, as in make noise
 RUN_TIMEOUT_S = 3600            # a guard against a hung ngspice; the record is set by its count
 
 
@@ -241,6 +243,22 @@ def opamp_netlist(netlist_text, cell=CELL, clocks_nets=biquad.CLOCKS, ports=OPAM
 
 # DECK
 
+def seeded_header(header, workdir, seed=SEED):
+    """The header, or a copy with .option seed where it names no seed, put
+    before .temp as signoff writes it. Without one ngspice draws a new
+    sequence every run."""
+    header = Path(header)
+    text = header.read_text()
+    if re.search(r"^\s*\.options?\b.*\bseed\s*=", text, re.IGNORECASE | re.MULTILINE):
+        return header
+    lines = text.rstrip("\n").split("\n")
+    place = next((index for index, line in enumerate(lines) if line.lower().startswith(".temp")), len(lines))
+    lines.insert(place, f".option seed={seed}")
+    copy = Path(workdir) / "header_seeded.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    return copy
+
+
 def sample_times_ns(lead=LEAD_PERIODS, count=SAMPLES, start_ns=sweep.START_NS):
     """End of e in each recorded period, where the next stage samples Vout."""
     return [clocks.fall_ns("e", period, start_ns=start_ns) for period in range(lead, lead + count)]
@@ -309,6 +327,16 @@ def dynamic_range_db(vn_v, full_scale_vpp=FULL_SCALE_VPP):
     return 20 * math.log10(full_scale_vpp / (2 * math.sqrt(2)) / vn_v)
 
 
+def same_records(records):
+    """Two runs with different sources that give the same record sample for
+    sample have run without their sources, as make noise once did at tt."""
+    names = list(records)
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            if len(records[first]) == len(records[second]) and np.array_equal(records[first], records[second]):
+                raise SimulationError(f"the {first} and {second} runs gave the same record sample for sample")
+
+
 def part_figures(power):
     """Figures of the runs, each part's power in V^2 by name."""
     missing = [part for part in PARTS if part not in power]
@@ -375,6 +403,7 @@ def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, run
 
     opamp = opamp_figures(header, text, workdir, vdd)
     written, _ = copies(text, temperature, entry.passives, opamp)
+    header = seeded_header(header, workdir)
     unknown = [name for name in runs if name not in written]
     if unknown:
         raise SimulationError(f"no run named {', '.join(unknown)}")
@@ -383,13 +412,15 @@ def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, run
         paths[name] = workdir / f"{name}.spice"
         paths[name].write_text(written[name])
 
-    power = {}
+    power, records = {}, {}
     for name, path in paths.items():
         folder = workdir / name
         opamp_ac.kit_init(folder)
         spice.run(deck(Path(header).resolve(), path.resolve(), ports, vdd, count=samples), folder, name,
                   timeout=RUN_TIMEOUT_S)
-        power[name] = band_power(read_samples(folder / SAMPLE_FILE, count=samples))
+        records[name] = read_samples(folder / SAMPLE_FILE, count=samples)
+        power[name] = band_power(records[name])
+    same_records(records)
 
     if any(part in power for part in PARTS):
         figures = part_figures({part: power[part] for part in PARTS if part in power})
@@ -494,19 +525,32 @@ def record_lines(result, path=NOISE_TABLE):
         "| corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range |",
         "|---|---|---|---|---|---|---|",
     ]
+    void = [name for name, row in table.items() if row["ktc_uvrms"] == row["opamp_uvrms"]]
     for corner in opamp_ac.corners():
         row = table[corner.name]
+        if corner.name in void:
+            lines.append(f"| {corner.name} | void: both parts read {row['ktc_uvrms']:.1f} uVrms, the same record |"
+                         f" | {row['ktc_hand_uvrms']:.0f} uVrms | | {row['opamp_hand_uvrms']:.0f} uVrms | |")
+            continue
         lines.append(f"| {corner.name} | {row['vn_uvrms']:.0f} uVrms | {row['ktc_uvrms']:.0f} uVrms |"
                      f" {row['ktc_hand_uvrms']:.0f} uVrms | {row['opamp_uvrms']:.0f} uVrms |"
                      f" {row['opamp_hand_uvrms']:.0f} uVrms | {row['dr_db']:.1f} dB |")
+    if void:
+        lines += ["", f"The table's row for {', '.join(void)} is void. Its two parts read the same record sample"
+                  " for sample, so the sources had no effect in that run, and the bench now fails such a run."
+                  " signoff's own run of the corner is in doc/noise.md."]
+    table = {name: row for name, row in table.items() if name not in void}
+    if not table:
+        raise SimulationError("every row of the noise table is void")
+    every = "every other corner" if void else "every corner"
     worst = max(table, key=lambda name: table[name]["vn_uvrms"])
     best = max(table, key=lambda name: table[name]["dr_db"])
     over = [name for name in table if table[name]["vn_uvrms"] > NOISE_ROW_UV]
     short = [name for name in table if table[name]["dr_db"] < DYNAMIC_RANGE_DB]
-    noise_line = (f"The noise row holds at every corner, the worst {table[worst]['vn_uvrms']:.0f} uVrms at {worst}."
+    noise_line = (f"The noise row holds at {every}, the worst {table[worst]['vn_uvrms']:.0f} uVrms at {worst}."
                   if not over else f"The noise row fails at {', '.join(over)}.")
     range_line = (f" The dynamic range reaches {table[best]['dr_db']:.1f} dB at best ({best}), under the stretch"
-                  " row's 60 dB at every corner, as design review R8 expected of the 200 fF unit and an op-amp"
+                  f" row's 60 dB at {every}, as design review R8 expected of the 200 fF unit and an op-amp"
                   " above 10 nV/rtHz." if len(short) == len(table) else
                   f" The dynamic range is under 60 dB at {', '.join(short) or 'no corner'}.")
     lines += [

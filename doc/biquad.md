@@ -58,6 +58,8 @@ The summing node has no DC path. A run that starts with every phase low solves i
 
 The sweep bench (levsab/analysis/sweep.py) plays six tones of 50, 32, 25, 20, 16 and 12 periods a cycle at 50 mV, two cycles each with no gap, after 8 periods at vcm. It reads vout at the start of each falling edge of e and vin at the 50% point of each falling edge of oa, where PCT G stops sampling. The fit of the difference equation by linear least squares (levsab/analysis/fit.py) skips the first 3 periods after the reset. It gives f0 and Q from the poles, and the gain at DC and at f0 from the fitted coefficients. f0_model_khz and q_model come from den(z) with the capacitance between the nets of each group summed from the simulated netlist (levsab/analysis/model_7a.py), C and G being the series value of each PCT's two capacitors. The sweep also prints the finite-gain model's f0 and Q from the op-amp's figures at the same corner (doc/opamp_corners.csv).
 
+The sweep deck, and with it the parasitic, sweep_methods and dc_level benches, runs at reltol 1e-3 with steps of at most 20 ns since commit 593c78f, 2.2 times faster than reltol 1e-4 with 5 ns steps for the same f0 and Q (doc/noise.md, Simulator settings). The figures under Results from commits 38063fd and d1ac1f3 were made at reltol 1e-4 with 5 ns steps. At 593c78f the sweep reads f0 79.83 to 79.96 kHz and Q 0.6991 to 0.7013 over the seven corners, the parasitic bench's worst shift is -0.057% at ff_hot, and the node-1-only run at tt reads 0.985 times eq. (3).
+
 The sweep_methods bench runs at tt only. It plays each tone long enough for 60 periods of settling before its last two cycles and fits the difference equation over the whole run. It then fits a sine to the last two cycles of each tone and fits the six complex gains, and prints how far the two f0 and Q lie apart.
 
 The dc_level bench runs 40 periods with vin on vcm and prints V1 and V2 against vcm, each the mean of the last 8 periods, at tt, ss_cold and ff_hot.

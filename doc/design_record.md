@@ -210,6 +210,24 @@ Whole capacitance on nodes 1 and 2 of the loop PCT in the extracted biquad (doc/
 
 The fault breaks the row at tt, tt_cold, tt_hot and at ff_cold, ff_hot.
 
+## Measured noise and dynamic range
+
+The noise bench on the extracted biquad with 2,048 samples at every corner (doc/noise_corners.csv, `make noise`), both parts run apart. The hand kT/C sum is the one above at each corner's temperature and MiM unit, and the op-amp's is sqrt(S pi GBW / (2 beta)) with the white density and gain-bandwidth that the bench measured at the corner. The noise row allows 600 uVrms and the dynamic-range stretch row asks 60 dB for 0.4 Vpp.
+
+| corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range |
+|---|---|---|---|---|---|---|
+| tt | void: both parts read 224.2 uVrms, the same record | | 127 uVrms | | 140 uVrms | |
+| tt_cold | 187 uVrms | 113 uVrms | 112 uVrms | 150 uVrms | 124 uVrms | 57.6 dB |
+| tt_hot | 234 uVrms | 140 uVrms | 138 uVrms | 188 uVrms | 154 uVrms | 55.6 dB |
+| ss_cold | 197 uVrms | 106 uVrms | 105 uVrms | 166 uVrms | 138 uVrms | 57.1 dB |
+| ss_hot | 238 uVrms | 132 uVrms | 130 uVrms | 198 uVrms | 164 uVrms | 55.5 dB |
+| ff_cold | 189 uVrms | 120 uVrms | 120 uVrms | 146 uVrms | 119 uVrms | 57.5 dB |
+| ff_hot | 239 uVrms | 149 uVrms | 148 uVrms | 187 uVrms | 150 uVrms | 55.4 dB |
+
+The table's row for tt is void. Its two parts read the same record sample for sample, so the sources had no effect in that run, and the bench now fails such a run. signoff's own run of the corner is in doc/noise.md.
+
+The noise row holds at every other corner, the worst 239 uVrms at ff_hot. The dynamic range reaches 57.6 dB at best (tt_cold), under the stretch row's 60 dB at every other corner, as design review R8 expected of the 200 fF unit and an op-amp above 10 nV/rtHz. The hand kT/C sum counts a white 2kTC a period for each PCT, where its two halves move 2kTC (2 - cos wT), so it reads about 3% low.
+
 ## Area
 
 Outlines of the biquad's parts as levsab/blocks/biquad_layout.py places them, against the lines of the architecture's area budget. Each part carries its own rings, so the last row is the wiring and the space between the parts.
@@ -227,18 +245,18 @@ The block takes 39,534 um2 of the 40,000 um2 row. The budget left out the two PC
 
 ## Bench cost and CI budget
 
-One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 296 ms a period for build/spice/biquad.spice; 308 ms a period for build/extracted/biquad.spice (doc/bench_cost.csv, `make cost`). The budget below uses 308 ms, the cost of build/extracted/biquad.spice. The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
+One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 210 ms a period for build/spice/biquad.spice; 211 ms a period for build/extracted/biquad.spice (doc/bench_cost.csv, `make cost`). The budget below uses 211 ms, the cost of build/extracted/biquad.spice, for every deck but the noise bench's. The noise deck, with its sources, cost 317 ms a period at tt in doc/noise_corners.csv (`make noise`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
 
 | bench | runs | periods each | core-minutes | state |
 |---|---|---|---|---|
-| sweep | 7 | 319 | 11.5 | in CI |
-| sweep_methods | 1 | 742 | 3.8 | in CI |
-| dc_level | 3 | 41 | 0.6 | in CI |
-| parasitic, with the node-1 run at tt | 15 | 86 | 6.6 | in CI |
-| noise, with its .noise and .ac runs | 7 | 2100 | 75.4 | planned |
-| mismatch | 40 | 100 | 20.5 | planned |
-| d_large (7 sweeps) | 7 | 319 | 11.5 | in CI |
-| pct_unequal (the parasitic bench at 7 corners) | 15 | 86 | 6.6 | in CI |
+| sweep | 7 | 319 | 7.8 | in CI |
+| sweep_methods | 1 | 742 | 2.6 | in CI |
+| dc_level | 3 | 41 | 0.4 | in CI |
+| parasitic, with the node-1 run at tt | 15 | 86 | 4.5 | in CI |
+| noise at 512 samples, both parts at tt, ss_cold and ff_hot, one run elsewhere | 10 | 577 | 30.4 | in CI |
+| mismatch | 40 | 100 | 14.1 | planned |
+| d_large (7 sweeps) | 7 | 319 | 7.8 | in CI |
+| pct_unequal (the parasitic bench at 7 corners) | 15 | 86 | 4.5 | in CI |
 | the rest of CI | 1 | | 3.0 | in CI, measured |
 
-That is 140 core-minutes, about 70 minutes on two cores with the benches side by side, against 60 minutes with 10 to spare. The rest of CI is the CPU time of .ci/run at commit 53c590e, before the biquad's benches. The planned benches do not fit as the architecture counts them. The noise bench alone needs more than half the budget, and its length must come down when it is built.
+The benches in CI come to 61 core-minutes, about 31 minutes on two cores with the benches side by side, against 60 minutes with 10 to spare. The rest of CI is the CPU time of .ci/run at commit 53c590e, before the biquad's benches. The count falls short of a real run: .ci/run at commit b6e67a0 took 45.9 minutes on two cores, 18.9 of them in the faults stage, where each fault runs its rows on one process. The mismatch bench is still to come.
