@@ -57,7 +57,7 @@ def test_bad_sigma_fails(sigma):
         noise_sources.phase_source("x", "a", "b", sigma, 283)
 
 
-# SOURCE SIZES BY HAND
+# SOURCE SIZES AGAINST HAND FIGURES
 
 def test_ktc_of_200_ff_at_300_k():
     # sqrt(1.380649e-23 * 300 / 200e-15) = 143.9 uV

@@ -84,17 +84,17 @@ def test_netlist_without_the_block_fails():
 
 def test_block_without_ends_fails():
     with pytest.raises(SimulationError, match="no .ends|no .subckt"):
-        parasitic.subckt_span([".subckt biquad a b", "R1 a b 1k"], "biquad")
+        spice.subckt_span([".subckt biquad a b", "R1 a b 1k"], "biquad")
 
 
 def test_ends_of_another_cell_fails():
     with pytest.raises(SimulationError, match="closes"):
-        parasitic.subckt_span([".subckt biquad a b", "R1 a b 1k", ".ends pct_c"], "biquad")
+        spice.subckt_span([".subckt biquad a b", "R1 a b 1k", ".ends pct_c"], "biquad")
 
 
 def test_span_skips_cells_before_the_block():
     lines = [".subckt pct_c a b", ".ends pct_c", ".subckt biquad a b", "R1 a b 1k", ".ends biquad"]
-    assert parasitic.subckt_span(lines, "biquad") == (2, 4)
+    assert spice.subckt_span(lines, "biquad") == (2, 4)
 
 
 def test_ngspice_sees_the_load_and_the_probe(tmp_path):

@@ -55,25 +55,8 @@ def cell_lines(netlist_text, cell=CELL):
     for index, line in enumerate(lines):
         if line.strip().startswith("+"):
             raise SimulationError(f"line {index + 1}: continuation lines are not read by the noise bench")
-    start, end = spice_span(lines, cell)
+    start, end = spice.subckt_span(lines, cell)
     return lines, start, end
-
-
-def spice_span(lines, cell):
-    start = None
-    for index, line in enumerate(lines):
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell.lower():
-            if start is not None:
-                raise SimulationError(f".subckt {cell} is defined twice")
-            start = index
-        elif words[0] == ".ends" and start is not None:
-            if len(words) == 1 or words[1] == cell.lower():
-                return start, index
-            raise SimulationError(f".ends {words[1]} closes .subckt {cell}")
-    raise SimulationError(f"no .subckt {cell} with its .ends in the netlist")
 
 
 def element_nets(words):
@@ -272,7 +255,12 @@ def deck(header, netlist, ports, vdd, lead=LEAD_PERIODS, count=SAMPLES, start_ns
              f"Ibias vdd ibias {sweep.IBIAS_A:g}", f"Vin vin 0 {VCM}",
              spice.instance(sweep.INSTANCE, CELL, ports, nets)]
     lines += clocks.clock_sources(vdd, start_ns=start_ns, reset_ns=sweep.RESET_NS)
-    lines += [
+    return "\n".join(lines + recording(times)) + "\n"
+
+
+def recording(times):
+    """Control lines that run the transient and write Vout at the given times (ns)."""
+    return [
         sweep.OPTIONS,
         ".control",
         "set num_threads=1",
@@ -284,7 +272,6 @@ def deck(header, netlist, ports, vdd, lead=LEAD_PERIODS, count=SAMPLES, start_ns
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def read_samples(path, lead=LEAD_PERIODS, count=SAMPLES, start_ns=sweep.START_NS):

@@ -51,19 +51,7 @@ def integrator_deck(header, netlist, lead=noise.LEAD_PERIODS, count=INTEGRATOR_S
              f".include {netlist}", "Vss vss 0 0", f"Vcm vcm 0 {noise.VCM}", f"Vin vin 0 {noise.VCM}",
              spice.instance(sweep.INSTANCE, INTEGRATOR, INTEGRATOR_PORTS, nets)]
     lines += clocks.clock_sources(VDD, nets={"e": "e", "o": "o"}, start_ns=start_ns, reset_ns=sweep.RESET_NS)
-    lines += [
-        sweep.OPTIONS,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {clocks.PERIOD_NS:g}n {times[-1] + 10:g}n {times[0]:g}n {sweep.MAX_STEP_NS:g}n",
-        "linearize v(vout)",
-        f"wrdata {noise.SAMPLE_FILE} v(vout)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + noise.recording(times)) + "\n"
 
 
 def with_ktc_sources(netlist_text, cell, groups, temperature_c=TEMPERATURE_C, mim_corner=MIM_CORNER):

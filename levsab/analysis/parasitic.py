@@ -25,24 +25,6 @@ MIM_CORNERS = ("typical", "low", "high")
 
 # LOADED NETLIST
 
-def subckt_span(lines, cell):
-    """Line indices of .subckt cell and of its .ends."""
-    start = None
-    for index, line in enumerate(lines):
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell.lower():
-            if start is not None:
-                raise SimulationError(f".subckt {cell} is defined twice")
-            start = index
-        elif words[0] == ".ends" and start is not None and index > start:
-            if len(words) == 1 or words[1] == cell.lower():
-                return start, index
-            raise SimulationError(f".ends {words[1]} closes .subckt {cell}")
-    raise SimulationError(f"no .subckt {cell} with its .ends in the netlist")
-
-
 def loaded(netlist_text, loads, cell=CELL, ground=GROUND):
     """A copy of the netlist with a capacitor from each loaded net of cell to
     ground. A net that cell does not have fails: ngspice would make a new,
@@ -55,7 +37,7 @@ def loaded(netlist_text, loads, cell=CELL, ground=GROUND):
     if missing:
         raise SimulationError(f"{', '.join(missing)} not in {cell} of the simulated netlist")
     lines = netlist_text.splitlines()
-    _, end = subckt_span(lines, cell)
+    _, end = spice.subckt_span(lines, cell)
     added = []
     for net, farads in loads.items():
         if not isinstance(farads, float) or not math.isfinite(farads) or farads <= 0:

@@ -126,3 +126,21 @@ def run(deck_text, workdir, name, timeout=900):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def subckt_span(lines, cell):
+    """Line indices of .subckt cell and of its .ends."""
+    start = None
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell.lower():
+            if start is not None:
+                raise SimulationError(f".subckt {cell} is defined twice")
+            start = index
+        elif words[0] == ".ends" and start is not None and index > start:
+            if len(words) == 1 or words[1] == cell.lower():
+                return start, index
+            raise SimulationError(f".ends {words[1]} closes .subckt {cell}")
+    raise SimulationError(f"no .subckt {cell} with its .ends in the netlist")

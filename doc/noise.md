@@ -1,6 +1,6 @@
 # Noise of the biquad
 
-The noise row (at most 600 uVrms from 1 kHz to 1 MHz at the e-phase output) is measured by a transient of the extracted biquad with zero input, into which the bench puts the kT/C noise of the switched capacitors and the op-amp's input noise as held Gaussian sources. The transistors themselves are noiseless in a transient, so every source is sized by hand from the operating point, from .noise and from the capacitors of the netlist.
+The noise row (at most 600 uVrms from 1 kHz to 1 MHz at the e-phase output) is measured by a transient of the extracted biquad with zero input, into which the bench puts the kT/C noise of the switched capacitors and the op-amp's input noise as held Gaussian sources. The transistors themselves are noiseless in a transient, so every source is sized from the operating point, from .noise and from the capacitors of the netlist.
 
 ## Sources
 
@@ -28,7 +28,7 @@ CI runs 512 samples at each corner (`--samples 512` in signoff/biquad.toml). `ma
 
 ## Simulator settings
 
-The sweep and the noise bench share `.options method=gear reltol=1e-3` with a largest step of 20 ns (sweep.OPTIONS, sweep.MAX_STEP_NS). The kT/C run at tt with 512 samples and seed 1 was made with noise.deck on the extracted biquad of the signoff run at commit d1ac1f3, under each setting below written into the deck by hand, and compared sample by sample with reltol 1e-4 and 5 ns. These runs and the sweep runs below are scratch runs, not kept as a command. Each had a core to itself, except the run at reltol 2e-3, which shared one.
+The sweep and the noise bench share `.options method=gear reltol=1e-3` with a largest step of 20 ns (sweep.OPTIONS, sweep.MAX_STEP_NS). The kT/C run at tt with 512 samples and seed 1 was made with noise.deck on the extracted biquad of the signoff run at commit d1ac1f3, under each setting below edited into the deck, and compared sample by sample with reltol 1e-4 and 5 ns. These runs and the sweep runs below are scratch runs, not kept as a command. Each had a core to itself, except the run at reltol 2e-3, which shared one.
 
 | setting | kT/C part | difference from reltol 1e-4, 5 ns, rms | time |
 |---|---|---|---|
