@@ -1,6 +1,7 @@
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 
-.PHONY: all record cells test lock clean crossings opamp cost nodes noise
+.PHONY: all record cells test lock clean crossings opamp cost nodes noise stimulus
 
 all: record cells
 
@@ -11,9 +12,16 @@ cells:
 	$(PYTHON) -m levsab.build
 
 # The committed design record is compared with a fresh synthesis, so test does not rewrite it.
+# pytest runs beside signoff, whose DRC, LVS, extraction and faults each run on one process. It writes no
+# bytecode, because signoff copies the tree for its faults while the tests run.
 test: cells
-	$(PYTHON) -m pytest -q tests
-	signoff run signoff/biquad.toml
+	@mkdir -p build
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider -n $(JOBS) --dist loadscope tests \
+		> build/pytest.log 2>&1 & tests=$$!; \
+	signoff run signoff/biquad.toml; signoff=$$?; \
+	wait $$tests; pytest=$$?; \
+	echo; echo "== pytest"; cat build/pytest.log; \
+	test $$pytest -eq 0 && test $$signoff -eq 0
 
 # Copies the locked specification after the lock changes. CI never runs it.
 lock:
@@ -32,10 +40,12 @@ opamp: cells
 	signoff extract signoff/biquad.toml opamp
 	$(PYTHON) -m levsab.analysis.opamp_ac --table doc/opamp_corners.csv --netlist build/extracted/opamp.spice
 
-# Cost of the sweep deck per clock period, for the CI budget of the design record
+# Cost of the sweep deck per clock period and of every step of CI, for the CI budget of the design record.
+# It reads build/signoff/biquad/report.json, so a whole signoff run of the same tree must come first.
 cost: cells
-	signoff extract signoff/biquad.toml biquad
-	$(PYTHON) -m levsab.analysis.cost --table doc/bench_cost.csv --netlist build/spice/biquad.spice build/extracted/biquad.spice
+	signoff extract signoff/biquad.toml biquad opamp pct
+	$(PYTHON) -m levsab.analysis.cost --table doc/bench_cost.csv --netlist build/spice/biquad.spice build/extracted/biquad.spice \
+		--steps doc/ci_cost.csv --jobs 7
 
 # Capacitance on the PCT nodes of the extracted biquad, for the pct_unequal figures of the design record
 nodes: cells
@@ -46,3 +56,8 @@ nodes: cells
 noise: cells
 	signoff extract signoff/biquad.toml biquad
 	$(PYTHON) -m levsab.analysis.noise --table doc/noise_corners.csv --netlist build/extracted/biquad.spice --jobs 7
+
+# The sweep's short stimulus against the long sweep at tt, ss_cold and ff_hot, outside CI
+stimulus: cells
+	signoff extract signoff/biquad.toml biquad
+	$(PYTHON) -m levsab.analysis.stimulus --table doc/sweep_stimulus.csv --netlist build/extracted/biquad.spice --jobs 7

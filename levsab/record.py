@@ -166,7 +166,7 @@ def record(result, headroom_lines=None, opamp_lines=None):
     lines += parasitic.record_lines(result)
     lines += noise.record_lines(result)
     lines += biquad_layout.area_lines(biquad_layout.Floorplan(biquad.Biquad.from_result(result)))
-    lines += cost.record_lines(cost.read(cost.TABLE))
+    lines += cost.record_lines(cost.read(cost.TABLE), cost.read_steps(cost.STEPS_TABLE))
     return "\n".join(lines)
 
 

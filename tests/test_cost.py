@@ -1,6 +1,8 @@
+import json
+
 import pytest
 
-from levsab.analysis import cost, sweep
+from levsab.analysis import cost, opamp_ac
 from levsab.analysis.spice import SimulationError
 from levsab.blocks import biquad, opamp
 
@@ -40,45 +42,6 @@ def test_committed_table_reads():
     assert row["ms_per_period"] == pytest.approx(1e3 * row["seconds"] / row["periods"], rel=1e-2)
 
 
-def test_budget_by_hand(tmp_path):
-    rows = cost.read(write(tmp_path, HEADER + "x,tt,100,30.0,300.0\n"))
-    text = "\n".join(cost.record_lines(rows, noise_seconds=0.25))
-    sweep_minutes = 7 * sweep.period_count() * 0.3 / 60
-    assert f"| sweep | 7 | {sweep.period_count()} | {sweep_minutes:.1f} | in CI |" in text
-    # 10 runs of 64 + 512 + 1 periods at 0.25 s
-    assert "| noise at 512 samples, both parts at tt, ss_cold and ff_hot, one run elsewhere | 10 | 577 | 24.0 | in CI |" in text
-    assert "| mismatch | 40 | 100 | 20.0 | planned |" in text
-    total = cost.REST_CORE_MINUTES + sum(runs * periods * (0.25 if deck == "noise" else 0.3) / 60
-                                         for _, runs, periods, built, deck in cost.benches() if built)
-    assert f"The benches in CI come to {total:.0f} core-minutes, about {total / 2:.0f} minutes on two cores" in text
-
-
-NOISE_HEADER = "corner,samples,seconds\n"
-
-
-def test_noise_cost_by_hand(tmp_path):
-    # tt runs both parts and every source at once: 3 runs of 64 + 2048 + 1 periods
-    path = write(tmp_path, "# generated\n" + NOISE_HEADER + "ss_cold,2048,900\ntt,2048,1584.75\n")
-    assert cost.noise_cost(path) == pytest.approx(1584.75 / (3 * 2113))
-    assert cost.noise_cost(path, "ss_cold") == pytest.approx(900 / (2 * 2113))
-
-
-@pytest.mark.parametrize("body, message", [
-    ("tt,2048,slow\n", "garbled row"),
-    ("tt,,900\n", "garbled row"),
-    ("tt,2048,0\n", "no time"),
-    ("ff_hot,2048,900\n", "no row for tt"),
-])
-def test_bad_noise_table_fails(tmp_path, body, message):
-    with pytest.raises(SimulationError, match=message):
-        cost.noise_cost(write(tmp_path, NOISE_HEADER + body))
-
-
-def test_missing_noise_table_fails(tmp_path):
-    with pytest.raises(SimulationError, match="no noise table"):
-        cost.noise_cost(tmp_path / "none.csv")
-
-
 def test_mosfets_by_hand():
     amplifier = [device for device in opamp.OpAmp().devices() if "fet" in device[-3]]
     loop = biquad.Biquad.from_design()
@@ -96,11 +59,11 @@ EXTRACTED_ROW = "build/extracted/biquad.spice,tt,80,32.0,400.0\n"
 def test_budget_uses_the_extracted_row_in_either_order(tmp_path, body):
     rows = cost.read(write(tmp_path, HEADER + body))
     assert cost.budget_row(rows)["ms_per_period"] == 400.0
-    text = "\n".join(cost.record_lines(rows, noise_seconds=0.25))
-    sweep_minutes = 7 * sweep.period_count() * 0.4 / 60
-    assert f"| sweep | 7 | {sweep.period_count()} | {sweep_minutes:.1f} | in CI |" in text
+    text = "\n".join(cost.record_lines(rows, hand_steps(tmp_path)))
     assert "300 ms a period for build/spice/biquad.spice" in text
     assert "400 ms a period for build/extracted/biquad.spice" in text
+    # 40 runs of the short sweep's 102 periods at 0.4 s
+    assert "| mismatch, 40 samples of the short sweep at tt, 102 periods a run | 40 | 27.2 | 13.6 | planned |" in text
 
 
 def test_budget_without_an_extracted_row_uses_the_first(tmp_path):
@@ -113,10 +76,217 @@ def test_extracted_is_a_folder_not_a_word_in_a_name(tmp_path):
     assert cost.budget_row(rows)["ms_per_period"] == 300.0
 
 
-def test_budget_counts_the_record_that_signoff_runs():
-    import tomllib
+# CORNERS OF EACH BENCH
 
-    config = tomllib.loads((cost.ROOT / "signoff" / "biquad.toml").read_text())
-    command = next(bench["command"] for bench in config["bench"] if bench["name"] == "noise")
-    words = command.split()
-    assert words[words.index("--samples") + 1] == str(cost.CI_SAMPLES)
+def test_benches_of_the_configuration():
+    found = cost.bench_corners()
+    every = tuple(entry.name for entry in opamp_ac.corners())
+    assert found["sweep"] == ("biquad", "python3 -m levsab.analysis.sweep", every)
+    assert found["sweep_methods"][2] == ("tt",)
+    assert found["dc_level"][2] == ("tt", "ss_cold", "ff_hot")
+    assert found["pct_cancel"][0] == "pct"
+    assert found["noise"][2] == every
+
+
+CONFIG = """include = "signoff/limits.toml"
+[[bench]]
+name = "one"
+command = "true"
+cell = "biquad"
+[[spec]]
+name = "first"
+figure = "one.a"
+corners = {first}
+[[spec]]
+name = "second"
+figure = "one.b"
+corners = {second}
+"""
+LIMITS = """[[corner]]
+name = "tt"
+[[corner]]
+name = "ss_cold"
+[[corner]]
+name = "ff_hot"
+"""
+
+
+def config(tmp_path, text, limits=LIMITS):
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / "limits.toml").write_text(limits)
+    path = tmp_path / "signoff" / "test.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("first, second", [('["ff_hot"]', '["tt", "ff_hot"]'), ('["tt", "ff_hot"]', '["ff_hot"]')])
+def test_corners_are_the_union_of_the_rows_in_either_order(tmp_path, first, second):
+    found = cost.bench_corners(config(tmp_path, CONFIG.format(first=first, second=second)))
+    assert found["one"][2] == ("tt", "ff_hot")
+
+
+def test_row_without_corners_takes_every_corner(tmp_path):
+    text = CONFIG.format(first='["ff_hot"]', second='["tt"]').replace('corners = ["tt"]\n', "")
+    assert cost.bench_corners(config(tmp_path, text))["one"][2] == ("tt", "ss_cold", "ff_hot")
+
+
+def test_bench_that_no_row_reads_fails(tmp_path):
+    text = CONFIG.format(first='["tt"]', second='["tt"]').replace('"one.a"', '"other.a"').replace('"one.b"', '"other.b"')
+    with pytest.raises(SimulationError, match="no row reads the figures of the bench one"):
+        cost.bench_corners(config(tmp_path, text))
+
+
+def test_missing_configuration_or_include_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no configuration"):
+        cost.bench_corners(tmp_path / "none.toml")
+    path = config(tmp_path, CONFIG.format(first='["tt"]', second='["tt"]'))
+    (tmp_path / "signoff" / "limits.toml").unlink()
+    with pytest.raises(SimulationError, match="includes signoff/limits.toml"):
+        cost.bench_corners(path)
+
+
+# TIMED RUNS
+
+def test_failed_command_fails(tmp_path):
+    with pytest.raises(SimulationError, match="exited with 3"):
+        cost.timed_command("exit 3", tmp_path)
+
+
+def test_cpu_time_of_a_busy_command_against_its_wall_time(tmp_path):
+    # a loop of about 0.3 s of CPU on one core: CPU and wall time agree, a sleep adds wall time only
+    seconds = cost.timed_command("python3 -c 'import time; end = time.process_time() + 0.3\n"
+                                 "while time.process_time() < end: pass'; sleep 0.3", tmp_path)
+    assert 0.25 < seconds < 0.5
+
+
+def test_bench_runs_with_the_corner_of_signoff(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "biquad.spice").write_text("* stand-in\n")
+    command = ("test \"$SIGNOFF_CORNER\" = ss_cold && test \"$SIGNOFF_TEMP\" = -40 && test \"$SIGNOFF_PROCESS\" = ss"
+               " && test -f \"$SIGNOFF_HEADER\" && test -f \"$SIGNOFF_NETLIST\" && test -d \"$SIGNOFF_DIR\"")
+    row = cost.timed_bench(("one", "biquad", command, "ss_cold", str(tmp_path / "work"), str(tmp_path / "netlists")))
+    assert row["step"] == "one" and row["corner"] == "ss_cold" and row["seconds"] >= 0
+
+
+def test_bench_without_its_netlist_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no extracted netlist"):
+        cost.timed_bench(("one", "biquad", "true", "tt", str(tmp_path / "work"), str(tmp_path)))
+
+
+def test_bench_at_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no corner nokit_corner"):
+        cost.timed_bench(("one", "biquad", "true", "nokit_corner", str(tmp_path / "work"), str(tmp_path)))
+
+
+# REPORT OF A WHOLE SIGNOFF RUN
+
+def report(tmp_path, checks):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": checks}))
+    return path
+
+
+CHECKS = {"drc": {"seconds": 23.6}, "lvs": {"seconds": 3.7}, "pex": {"seconds": 3.7},
+          "faults": {"seconds": 285.5, "status": "pass"}}
+
+
+def test_report_steps(tmp_path):
+    found = {row["step"]: row["seconds"] for row in cost.report_steps(report(tmp_path, CHECKS))}
+    assert found == {"drc": 23.6, "lvs": 3.7, "pex": 3.7, "faults": 285.5}
+
+
+@pytest.mark.parametrize("checks, message", [
+    ({key: value for key, value in CHECKS.items() if key != "lvs"}, "no seconds"),
+    (dict(CHECKS, pex={"seconds": "slow"}), "no seconds"),
+    (dict(CHECKS, faults={"seconds": 10.0, "status": "fail"}), "did not pass"),
+])
+def test_bad_report_fails(tmp_path, checks, message):
+    with pytest.raises(SimulationError, match=message):
+        cost.report_steps(report(tmp_path, checks))
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no report"):
+        cost.report_steps(tmp_path / "report.json")
+
+
+# STEPS TABLE
+
+STEPS_HEADER = "step,corner,seconds\n"
+SINGLE = "build,-,60\ndrc,-,120\nlvs,-,30\npex,-,30\npytest,-,600\nfaults,-,300\n"
+
+
+def hand_steps(tmp_path):
+    """build 1, checks 3, pytest 10 and faults 5 core-minutes, and a sweep of 1 minute at two corners."""
+    path = tmp_path / "hand_steps.csv"
+    path.write_text(STEPS_HEADER + SINGLE + "sweep,tt,60\nsweep,ss_cold,60\n")
+    return cost.read_steps(path)
+
+
+def test_steps_read_back(tmp_path):
+    rows = hand_steps(tmp_path)
+    path = tmp_path / "steps.csv"
+    cost.write_steps(path, rows, "test")
+    assert path.read_text().startswith("# Generated by levsab/analysis/cost.py (test)")
+    assert cost.read_steps(path) == rows
+
+
+@pytest.mark.parametrize("body, message", [
+    ("step,seconds\nbuild,60\n", "no column corner"),
+    (STEPS_HEADER + SINGLE + "sweep,tt,slow\n", "garbled row"),
+    (STEPS_HEADER + SINGLE + "sweep,tt,-1\n", "garbled row"),
+    (STEPS_HEADER + SINGLE + "sweep,,60\n", "garbled row"),
+    (STEPS_HEADER + SINGLE + "sweep,tt,60\nsweep,tt,61\n", "listed twice"),
+    (STEPS_HEADER + SINGLE.replace("faults,-,300\n", ""), "no row for faults"),
+    (STEPS_HEADER + SINGLE.replace("pytest,-,600\n", ""), "no row for pytest"),
+])
+def test_bad_steps_table_fails(tmp_path, body, message):
+    with pytest.raises(SimulationError, match=message):
+        cost.read_steps(write(tmp_path, body))
+
+
+def test_missing_steps_table_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no table of the steps"):
+        cost.read_steps(tmp_path / "none.csv")
+
+
+def test_committed_steps_cover_every_bench_at_its_corners():
+    rows = cost.read_steps(cost.STEPS_TABLE)
+    runs = {(row["step"], row["corner"]) for row in rows if row["corner"] != cost.NO_CORNER}
+    expected = {(name, corner) for name, (_, _, corners) in cost.bench_corners().items() for corner in corners}
+    assert runs == expected
+
+
+# BUDGET BY HAND
+
+def test_budget_by_hand(tmp_path):
+    found = {entry[0]: entry for entry in cost.budget(hand_steps(tmp_path), 0.3, planned=(("mismatch", 40, 100),))}
+    # pytest: 10 core-minutes, 3 of them beside DRC, LVS and extraction, the other 7 on both cores
+    assert found["pytest over both cores, beside DRC, LVS and extraction"][3] == pytest.approx(3.5)
+    assert found["sweep"][1:4] == (2, pytest.approx(2.0), pytest.approx(1.0))
+    # 40 runs of 100 periods at 0.3 s: 20 core-minutes, 10 on two cores
+    assert found["mismatch, 100 periods a run"][2:4] == (pytest.approx(20.0), pytest.approx(10.0))
+    assert found["faults, one after another (one process)"][2:4] == (pytest.approx(5.0), pytest.approx(5.0))
+    assert found["DRC, LVS and extraction (one process)"][2:4] == (pytest.approx(3.0), pytest.approx(3.0))
+    assert sum(entry[3] for entry in found.values()) == pytest.approx(1 + 3 + 3.5 + 1 + 10 + 5)
+
+
+@pytest.mark.parametrize("pytest_seconds, two_cores", [(180, 0.0), (120, 0.0), (186, 0.05)])
+def test_pytest_no_longer_than_the_checks_takes_no_share(tmp_path, pytest_seconds, two_cores):
+    rows = hand_steps(tmp_path)
+    for row in rows:
+        if row["step"] == "pytest":
+            row["seconds"] = pytest_seconds
+    found = {entry[0]: entry for entry in cost.budget(rows, 0.3, planned=())}
+    assert found["pytest over both cores, beside DRC, LVS and extraction"][3] == pytest.approx(two_cores)
+
+
+def test_record_gives_the_room_left(tmp_path):
+    rows = cost.read(write(tmp_path, HEADER + "x,tt,100,30.0,300.0\n"))
+    text = "\n".join(cost.record_lines(rows, hand_steps(tmp_path)))
+    planned = sum(runs * periods * 0.3 / 60 / 2 for _, runs, periods in cost.PLANNED)
+    total = 1 + 3 + 3.5 + 1 + 5 + planned
+    assert f"CI comes to {total:.1f} minutes on two cores by this count, {planned:.1f} of them" in text
+    assert f"which leaves {50 - total:.1f} minutes" in text
+    assert f"With pytest on one process after signoff it would be {total - 3.5 + 10:.1f} minutes" in text
+    assert "| pytest over both cores, beside DRC, LVS and extraction | 1 | 10.0 | 3.5 | measured |" in text

@@ -1,4 +1,3 @@
-import shutil
 
 import pytest
 
@@ -67,7 +66,6 @@ def test_draw_writes_only_ring_layers():
     assert "gencell" not in text
 
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 def test_build_writes_views(tmp_path):
     guard_ring.build_test(tmp_path)
     assert (tmp_path / "gds" / "guard_ring_test.gds").stat().st_size > 0

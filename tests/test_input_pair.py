@@ -1,4 +1,3 @@
-import shutil
 
 import pytest
 
@@ -121,7 +120,6 @@ def test_missing_field():
         InputPair.from_mapping(values)
 
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 def test_build_writes_views(tmp_path):
     input_pair.TEST_CELLS["input_pair_test"](tmp_path)
     assert (tmp_path / "gds" / "input_pair_test.gds").stat().st_size > 0

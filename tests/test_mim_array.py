@@ -1,6 +1,4 @@
 import math
-import os
-import shutil
 
 import pytest
 
@@ -141,8 +139,6 @@ def test_rejects_bad_input(units, side, message):
 
 # MAGIC BUILD
 
-@pytest.mark.skipif(shutil.which("magic") is None or not os.environ.get("PDK_ROOT"),
-                    reason="needs Magic and the sky130A PDK")
 def test_builds_test_cell(tmp_path):
     plan = build_test_cell(tmp_path)
     assert (tmp_path / "gds" / f"{TEST_CELL}.gds").stat().st_size > 0

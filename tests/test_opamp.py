@@ -1,5 +1,3 @@
-import os
-import shutil
 from collections import Counter
 from types import SimpleNamespace
 
@@ -260,8 +258,6 @@ def test_drawing(floorplan):
     assert labels == list(PORTS)
 
 
-@pytest.mark.skipif(shutil.which("magic") is None or not os.environ.get("PDK_ROOT"),
-                    reason="needs Magic and the sky130A PDK")
 def test_build_writes_views(tmp_path):
     opamp.build(tmp_path)
     assert (tmp_path / "gds" / "opamp.gds").stat().st_size > 0

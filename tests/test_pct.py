@@ -1,4 +1,3 @@
-import shutil
 from collections import Counter
 
 import pytest
@@ -164,7 +163,6 @@ def test_registered_for_build():
     assert test_cells()["pct"] is pct.build
 
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 def test_build_writes_views(tmp_path):
     pct.build(tmp_path, Pct())
     assert (tmp_path / "gds" / "pct.gds").stat().st_size > 0

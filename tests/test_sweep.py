@@ -44,8 +44,9 @@ def test_tones_back_to_back():
     assert found[0][0] == sweep.LEAD_PERIODS
     for (first, _, length), (following, _, _) in zip(found, found[1:]):
         assert following == first + length
-    assert sum(length for _, _, length in found) == 310
-    assert sweep.period_count() == sweep.LEAD_PERIODS + 310 + 1
+    assert sum(length for _, _, length in found) == 93
+    assert sweep.period_count() == sweep.LEAD_PERIODS + 93 + 1 == 102
+    assert sweep.period_count(sweep.LONG_PLAN, sweep.LONG_CYCLES) == 319
 
 
 @pytest.mark.parametrize("plan", [(50, 3), (50, 4.5), (True,), ()])
@@ -120,6 +121,51 @@ def test_offset_gives_the_dc_level():
     figures = sweep.fitted_figures(inputs, outputs)
     a1, a2, *_ = fit.coefficients(synthesis.design().counts)
     assert figures["v2_dc_mv"] == pytest.approx(1.0 / (1 - a1 - a2), rel=1e-6)
+
+
+# OUTPUT RANGE OF THE FIT'S WINDOW
+
+def railed(index, value):
+    """The ideal run with Vout at value in sample index of sweep.samples."""
+    inputs, outputs = sweep.samples(printed_run(), sweep.period_count())
+    outputs = outputs.copy()
+    outputs[index] = value - sweep.VCM
+    return inputs, outputs
+
+
+def test_one_rail_sample_in_the_window_fails():
+    # the positive rail in the last period of the window
+    with pytest.raises(fit.FitError, match="1.4960 V .* period"):
+        sweep.fitted_figures(*railed(-1, 1.496))
+
+
+@pytest.mark.parametrize("value", [0.1 - 1e-4, 0.9 + 1e-4, math.nan])
+def test_just_past_either_end_of_the_range_fails(value):
+    with pytest.raises(fit.FitError, match="outside the 0.1 to 0.9 V"):
+        sweep.fitted_figures(*railed(sweep.SKIP_PERIODS + 10, value))
+
+
+@pytest.mark.parametrize("value", [0.1, 0.9])
+def test_either_end_of_the_range_passes(value):
+    sweep.check_range(railed(sweep.SKIP_PERIODS + 10, value)[1])
+
+
+def test_rail_sample_before_the_window_is_left_out():
+    # the reset's own transient, in the periods that the fit skips
+    figures = sweep.fitted_figures(*railed(sweep.SKIP_PERIODS - 1, 1.496))
+    ideal = sweep.fitted_figures(*sweep.samples(printed_run(), sweep.period_count()))
+    assert figures["f0_khz"] == ideal["f0_khz"]
+
+
+def test_period_of_the_rail_sample_is_named():
+    # outputs[n] is y(n + 1), so sample SKIP_PERIODS + 4 is period SKIP_PERIODS + 5
+    with pytest.raises(fit.FitError, match=f"in period {sweep.SKIP_PERIODS + 5},"):
+        sweep.check_range(railed(sweep.SKIP_PERIODS + 4, 0.0)[1])
+
+
+def test_garbled_outputs_fail_the_range_check():
+    with pytest.raises(fit.FitError, match="not a sequence of numbers"):
+        sweep.check_range(["0.1", "rail", "0.2", "0.3", "0.4"])
 
 
 def test_too_few_samples_fail():

@@ -8,11 +8,11 @@ from levsab.blocks import biquad
 
 def printed_run(counts=None, offset=0.0):
     cycles = sweep_methods.cycles()
-    plan = tuple(fit.Tone(periods, count, sweep.AMPLITUDE_V) for periods, count in zip(sweep.PLAN, cycles))
+    plan = tuple(fit.Tone(periods, count, sweep.AMPLITUDE_V) for periods, count in zip(sweep_methods.PLAN, cycles))
     plan += (fit.Tone(4, 1, 0.0),)                  # the deck runs one period past the last tone
     inputs, outputs = fit.synthetic_run(counts or synthesis.design().counts, plan,
                                         lead_periods=sweep.LEAD_PERIODS, offset=offset)
-    count = sweep.period_count(sweep.PLAN, cycles)
+    count = sweep.period_count(sweep_methods.PLAN, cycles)
     printed = {"y_0": outputs[0] + sweep.VCM}
     for index in range(1, count):
         printed[f"y_{index}"] = outputs[index] + sweep.VCM
@@ -21,7 +21,7 @@ def printed_run(counts=None, offset=0.0):
 
 
 def test_cycles_leave_the_settling_periods():
-    for (first, periods, length), count in zip(sweep.tones(sweep.PLAN, sweep_methods.cycles()), sweep_methods.cycles()):
+    for (first, periods, length), count in zip(sweep.tones(sweep_methods.PLAN, sweep_methods.cycles()), sweep_methods.cycles()):
         assert length - sweep_methods.READ_CYCLES * periods >= sweep_methods.SETTLE_PERIODS
         assert length - (sweep_methods.READ_CYCLES + 1) * periods < sweep_methods.SETTLE_PERIODS
     assert sweep_methods.cycles((50, 12)) == (4, 7)
@@ -63,7 +63,7 @@ def test_measure_on_a_printed_run(monkeypatch, tmp_path):
     netlist = tmp_path / "biquad.spice"
     netlist.write_text(biquad.netlist(biquad.Biquad.from_design()))
     printed, count = printed_run()
-    assert count == sweep.period_count(sweep.PLAN, sweep_methods.cycles())
+    assert count == sweep.period_count(sweep_methods.PLAN, sweep_methods.cycles())
     monkeypatch.setattr(spice, "run", lambda *args: printed)
     figures = sweep_methods.measure(header, netlist, tmp_path)
     assert abs(figures["q_methods_pct"]) < 0.01

@@ -1,5 +1,4 @@
 import re
-import shutil
 from collections import Counter
 from dataclasses import replace
 
@@ -385,7 +384,6 @@ def test_pairs_in_order_in_one_row(plan, bank):
         assert plan.pair_extent(index)[2] < plan.pair_extent(index + 1)[0]
 
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 def test_build_writes_views(tmp_path, bank):
     plan = switch_bank.TEST_CELLS[switch_bank.CELL](tmp_path, bank=bank)
     assert (tmp_path / "gds" / f"{switch_bank.CELL}.gds").stat().st_size > 0

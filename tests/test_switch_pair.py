@@ -1,5 +1,4 @@
 import re
-import shutil
 
 import pytest
 
@@ -138,7 +137,6 @@ def test_renamed_nets_label_the_pair():
     assert "label t1 " not in text and "label t2 " in text
 
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 def test_build_writes_views(tmp_path):
     switch_pair.TEST_CELLS["switch_pair_nmos_test"](tmp_path)
     assert (tmp_path / "gds" / "switch_pair_nmos_test.gds").stat().st_size > 0

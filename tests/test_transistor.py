@@ -1,4 +1,3 @@
-import shutil
 
 import pytest
 
@@ -110,7 +109,6 @@ def test_missing_field():
         Transistor.from_mapping(values)
 
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 def test_build_writes_views(tmp_path):
     transistor.TEST_CELLS["transistor_nmos_test"](tmp_path)
     assert (tmp_path / "gds" / "transistor_nmos_test.gds").stat().st_size > 0

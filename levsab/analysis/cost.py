@@ -1,7 +1,12 @@
 import argparse
 import csv
+import json
+import os
+import resource
+import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from levsab.analysis import opamp_ac, spice, sweep
@@ -53,64 +58,203 @@ def read(path):
     return rows
 
 
-# CI BUDGET
+# STEPS OF CI
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 TABLE = ROOT / "doc" / "bench_cost.csv"
-
-# (bench, runs, periods of each run, built, deck whose cost it takes); the planned rows use the counts of the
-# architecture's CI budget
-BENCHES = (
-    ("sweep", 7, sweep.period_count(), True, "sweep"),
-    ("sweep_methods", 1, None, True, "sweep"),
-    ("dc_level", 3, None, True, "sweep"),
-    ("parasitic, with the node-1 run at tt", 15, None, True, "sweep"),
-    ("noise at 512 samples, both parts at tt, ss_cold and ff_hot, one run elsewhere", 10, None, True, "noise"),
-    ("mismatch", 40, 100, False, "sweep"),
-    ("d_large (7 sweeps)", 7, sweep.period_count(), True, "sweep"),
-    ("pct_unequal (the parasitic bench at 7 corners)", 15, None, True, "sweep"),
-)
-CI_SAMPLES = 512                # the noise bench's record in signoff/biquad.toml
-LAST_CI = ("b6e67a0", 45.9, 18.9)   # commit, minutes of .ci/run on two cores, minutes of its faults stage
-REST_CORE_MINUTES = 3.0         # .ci/run at commit 53c590e: build, DRC, LVS, extraction, op-amp and PCT benches, faults, pytest
-SPARE_MINUTES = 10
-NOISE_TABLE = ROOT / "doc" / "noise_corners.csv"
+STEPS_TABLE = ROOT / "doc" / "ci_cost.csv"
+CONFIG = ROOT / "signoff" / "biquad.toml"
+REPORT = ROOT / "build" / "signoff" / "biquad" / "report.json"
+STEP_COLUMNS = ("step", "corner", "seconds")
+NO_CORNER = "-"
+BUILD, PYTEST, FAULTS = "build", "pytest", "faults"
+CHECKS = ("drc", "lvs", "pex")          # signoff's single-process checks ahead of the spec stage
+BUILD_COMMAND = "python3 -m levsab.build"
+PYTEST_COMMAND = "python3 -m pytest -q -p no:cacheprovider -p no:xdist tests"
+NETLISTS = ROOT / "build" / "extracted"        # signoff extract writes CELL.spice here
 
 
-def benches():
-    from levsab.analysis import dc_level, noise, parasitic, sweep_methods
+def bench_corners(config=CONFIG):
+    """{bench: (cell, command, corners)} for every [[bench]] of the configuration.
+    signoff runs a bench at every corner of a row that reads its figures."""
+    config = Path(config)
+    if not config.is_file():
+        raise SimulationError(f"no configuration at {config}")
+    table = tomllib.loads(config.read_text())
+    limits = {}
+    if "include" in table:
+        included = config.resolve().parent.parent / table["include"]
+        if not included.is_file():
+            raise SimulationError(f"{config} includes {table['include']}, which is not there")
+        limits = tomllib.loads(included.read_text())
+    every = [entry["name"] for entry in limits.get("corner", []) + table.get("corner", [])]
+    rows = limits.get("spec", []) + table.get("spec", [])
+    found = {}
+    for bench in table.get("bench", []):
+        corners = set()
+        for row in rows:
+            if row.get("figure", "").split(".")[0] == bench["name"]:
+                corners.update(row.get("corners", every))
+        if not corners:
+            raise SimulationError(f"no row reads the figures of the bench {bench['name']}")
+        if "command" not in bench or "cell" not in bench:
+            raise SimulationError(f"the bench {bench['name']} is not a command bench of one cell")
+        found[bench["name"]] = (bench["cell"], bench["command"], tuple(name for name in every if name in corners))
+    if not found:
+        raise SimulationError(f"{config} has no [[bench]]")
+    return found
 
-    periods = {"sweep_methods": sweep.period_count(sweep.PLAN, sweep_methods.cycles()),
-               "dc_level": dc_level.PERIODS + 1}
-    for name, *_ in BENCHES:
-        if name.startswith(("parasitic", "pct_unequal")):
-            periods[name] = sweep.period_count(parasitic.PLAN, parasitic.CYCLES)
-        if name.startswith("noise"):
-            periods[name] = noise.LEAD_PERIODS + CI_SAMPLES + 1
-    return [(name, runs, count or periods[name], built, deck) for name, runs, count, built, deck in BENCHES]
+
+def timed_command(command, workdir, environment=None):
+    """CPU seconds of a shell command and the processes it waited for, run from
+    the project's root. A failed command fails."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT, capture_output=True,
+                            text=True, env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    (Path(workdir) / "command.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{command} exited with {result.returncode} (log in {workdir}/command.log)")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def noise_cost(path=NOISE_TABLE, corner="tt"):
-    """Seconds a period of the noise deck, from one worker's time at corner in
-    the noise bench's corner table. The op-amp's .ac and .noise runs are counted in."""
-    from levsab.analysis import noise
+def timed_bench(job):
+    """One run of a bench at one corner, in its own folder, as signoff runs it."""
+    name, cell, command, corner, workdir, netlists = job
+    folder = Path(workdir) / name / corner
+    entry = next((entry for entry in opamp_ac.corners() if entry.name == corner), None)
+    if entry is None:
+        raise SimulationError(f"no corner {corner} in {opamp_ac.LIMITS}")
+    header = opamp_ac.corner_header(corner, folder)
+    netlist = Path(netlists).resolve() / f"{cell}.spice"
+    if not netlist.is_file():
+        raise SimulationError(f"no extracted netlist at {netlist} (signoff extract)")
+    environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=entry.process, SIGNOFF_VDD="1.5",
+                       SIGNOFF_TEMP=f"{entry.temperature:g}", SIGNOFF_HEADER=str(header.resolve()),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+    return {"step": name, "corner": corner, "seconds": round(timed_command(command, folder, environment), 1)}
 
+
+def timed_pytest(workdir):
+    environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
+    seconds = timed_command(PYTEST_COMMAND, Path(workdir) / PYTEST, environment)
+    return {"step": PYTEST, "corner": NO_CORNER, "seconds": round(seconds, 1)}
+
+
+def report_steps(path=REPORT):
+    """Seconds of signoff's single-process checks and of its faults stage, from
+    report.json of a whole run."""
     path = Path(path)
     if not path.is_file():
-        raise SimulationError(f"no noise table at {path}")
+        raise SimulationError(f"no report of a whole signoff run at {path}")
+    try:
+        checks = json.loads(path.read_text())["checks"]
+        found = [{"step": name, "corner": NO_CORNER, "seconds": float(checks[name]["seconds"])}
+                 for name in CHECKS + (FAULTS,)]
+    except (KeyError, TypeError, ValueError) as error:
+        raise SimulationError(f"{path}: no seconds for a check ({error})") from None
+    if checks[FAULTS].get("status") != "pass":
+        raise SimulationError(f"{path}: the faults stage did not pass, so its time is not a whole run's")
+    return found
+
+
+def measure_steps(workdir, config=CONFIG, report=REPORT, netlists=NETLISTS, jobs=1):
+    """Every step of CI but the spec stage's own overhead: the build, the
+    single-process checks, each bench at each of its corners and pytest."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    rows = report_steps(report)
+    rows.insert(0, {"step": BUILD, "corner": NO_CORNER,
+                    "seconds": round(timed_command(BUILD_COMMAND, Path(workdir) / BUILD), 1)})
+    work = [(name, cell, command, corner, str(workdir), str(netlists))
+            for name, (cell, command, corners) in bench_corners(config).items() for corner in corners]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        tests = pool.submit(timed_pytest, str(workdir))
+        rows += list(pool.map(timed_bench, work))
+        rows.append(tests.result())
+    return rows
+
+
+def read_steps(path=STEPS_TABLE):
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no table of the steps of CI at {path}")
     lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    for row in csv.DictReader(lines):
-        if row.get("corner") != corner:
-            continue
+    reader = csv.DictReader(lines)
+    missing = [column for column in STEP_COLUMNS if column not in (reader.fieldnames or [])]
+    if missing:
+        raise SimulationError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for row in reader:
         try:
-            seconds, samples = float(row["seconds"]), int(row["samples"])
-        except (KeyError, TypeError, ValueError):
+            seconds = float(row["seconds"])
+        except (TypeError, ValueError):
             raise SimulationError(f"{path}: garbled row {row}") from None
-        runs = len(noise.PARTS) + (1 if corner in noise.ALL_CORNERS else 0)
-        if seconds <= 0 or samples <= 0:
-            raise SimulationError(f"{path}: row {corner} has no time or no samples")
-        return seconds / (runs * (noise.LEAD_PERIODS + samples + 1))
-    raise SimulationError(f"{path}: no row for {corner}")
+        if not row["step"] or not row["corner"] or not seconds >= 0:
+            raise SimulationError(f"{path}: garbled row {row}")
+        rows.append({"step": row["step"], "corner": row["corner"], "seconds": seconds})
+    seen = set()
+    for row in rows:
+        if (row["step"], row["corner"]) in seen:
+            raise SimulationError(f"{path}: {row['step']} at {row['corner']} is listed twice")
+        seen.add((row["step"], row["corner"]))
+    needed = [step for step in (BUILD, PYTEST, FAULTS) + CHECKS if (step, NO_CORNER) not in seen]
+    if needed:
+        raise SimulationError(f"{path}: no row for {', '.join(needed)}")
+    return rows
+
+
+def write_steps(path, rows, command):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by levsab/analysis/cost.py ({command}); CPU seconds of the build, of each bench"
+                     " run at each corner where signoff runs it and of pytest on one process, and the seconds of"
+                     " signoff's single-process checks and faults stage from report.json of the last whole run\n")
+        writer = csv.DictWriter(handle, fieldnames=STEP_COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+# CI BUDGET
+
+CI_MINUTES = 60
+SPARE_MINUTES = 10
+# benches still to come: (name, runs, periods of each run), at the counts of the architecture's CI budget
+PLANNED = (
+    ("mismatch, 40 samples of the short sweep at tt", 40, sweep.period_count()),
+    ("thd, two levels at tt, ss_cold and ff_hot", 6, 200),
+    ("psrr at tt, ss_cold and ff_hot", 3, 500),
+    ("startup at tt, ss_cold and ff_hot", 3, 500),
+    ("CSA channel bench at tt, ss_cold and ff_hot", 3, 350),
+)
+LAST_CI = ("94cfe8a", 39.1)             # commit, minutes of .ci/run on a clean clone on two cores
+
+
+def budget(steps, seconds_per_period, planned=PLANNED):
+    """(step, runs, core-minutes, minutes on two cores, state) of every step of
+    CI. The single-process steps count at full length. The benches share both
+    cores, and pytest takes the second core beside DRC, LVS and extraction and
+    shares both cores for the rest of its time."""
+    single = {row["step"]: row["seconds"] / 60 for row in steps if row["corner"] == NO_CORNER}
+    benches = {}
+    for row in steps:
+        if row["corner"] != NO_CORNER:
+            runs, minutes = benches.get(row["step"], (0, 0.0))
+            benches[row["step"]] = (runs + 1, minutes + row["seconds"] / 60)
+    checks = sum(single[name] for name in CHECKS)
+    found = [
+        ("build of every cell (one process)", 1, single[BUILD], single[BUILD], "measured"),
+        ("DRC, LVS and extraction (one process)", len(CHECKS), checks, checks, "measured"),
+        ("pytest over both cores, beside DRC, LVS and extraction", 1, single[PYTEST],
+         max(0.0, single[PYTEST] - checks) / 2, "measured"),
+    ]
+    for name, (runs, minutes) in benches.items():
+        found.append((name, runs, minutes, minutes / 2, "measured"))
+    for name, runs, periods in planned:
+        minutes = runs * periods * seconds_per_period / 60
+        found.append((f"{name}, {periods} periods a run", runs, minutes, minutes / 2, "planned"))
+    found.append(("faults, one after another (one process)", None, single[FAULTS], single[FAULTS], "measured"))
+    return found
 
 
 def mosfets(cell=None):
@@ -139,39 +283,44 @@ def budget_row(rows):
     return rows[0]
 
 
-def record_lines(rows, noise_seconds=None):
+def record_lines(rows, steps):
     row = budget_row(rows)
-    cost = {"sweep": row["ms_per_period"] / 1e3, "noise": noise_cost() if noise_seconds is None else noise_seconds}
     measured = [f"{entry['ms_per_period']:.0f} ms a period for {entry['netlist']}" for entry in rows]
+    found = budget(steps, row["ms_per_period"] / 1e3)
     lines = [
         "## Bench cost and CI budget",
         "",
         f"One sweep deck of {row['periods']:.0f} periods of the biquad at {row['corner']} on one thread, the"
-        f" models loaded, cost {'; '.join(measured)} (doc/bench_cost.csv, `make cost`). The budget below uses"
-        f" {row['ms_per_period']:.0f} ms, the cost of {row['netlist']}, for every deck but the noise bench's. The"
-        f" noise deck, with its sources, cost {1e3 * cost['noise']:.0f} ms a period at tt in doc/noise_corners.csv"
-        " (`make noise`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47"
-        f" MOSFETs and 58 ms with 94. The biquad's schematic holds {mosfets()} MOSFETs, of which"
-        f" {mosfets('opamp')} are the op-amp's, one a finger.",
+        f" models loaded, cost {'; '.join(measured)} (doc/bench_cost.csv, `make cost`). The stand-in deck that the"
+        " architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's"
+        f" schematic holds {mosfets()} MOSFETs, of which {mosfets('opamp')} are the op-amp's, one a finger.",
         "",
-        "| bench | runs | periods each | core-minutes | state |",
+        "`make cost` also takes the CPU time of the build, of every bench of signoff/biquad.toml at each corner"
+        " where signoff runs it on the extracted netlists, and of pytest on one process, and reads the time of"
+        " DRC, LVS, extraction and the faults stage, which run on one process, from report.json of the last whole"
+        " `signoff run` (doc/ci_cost.csv). The benches still to come are counted at the architecture's run and"
+        f" period counts at {row['ms_per_period']:.0f} ms a period. On two cores the single-process steps count"
+        " at full length, the benches share both cores, and pytest runs over both cores beside signoff from the"
+        " start, so the part of it that outlasts DRC, LVS and extraction shares the spec stage.",
+        "",
+        "| step | runs | core-minutes | minutes on two cores | state |",
         "|---|---|---|---|---|",
     ]
-    total = REST_CORE_MINUTES
-    for name, runs, periods, built, deck in benches():
-        minutes = runs * periods * cost[deck] / 60
-        if built:
-            total += minutes
-        lines.append(f"| {name} | {runs} | {periods} | {minutes:.1f} | {'in CI' if built else 'planned'} |")
-    commit, minutes, faults = LAST_CI
+    for name, runs, minutes, two_cores, state in found:
+        lines.append(f"| {name} | {'' if runs is None else runs} | {minutes:.1f} | {two_cores:.1f} | {state} |")
+    total = sum(entry[3] for entry in found)
+    planned = sum(entry[3] for entry in found if entry[4] == "planned")
+    pytest_minutes = next(entry for entry in found if entry[0].startswith("pytest"))
+    alone = total - pytest_minutes[3] + pytest_minutes[2]
+    commit, minutes = LAST_CI
     lines += [
-        f"| the rest of CI | 1 | | {REST_CORE_MINUTES:.1f} | in CI, measured |",
         "",
-        f"The benches in CI come to {total:.0f} core-minutes, about {total / 2:.0f} minutes on two cores with the"
-        f" benches side by side, against 60 minutes with {SPARE_MINUTES} to spare. The rest of CI is the CPU time"
-        " of .ci/run at commit 53c590e, before the biquad's benches. The count falls short of a real run:"
-        f" .ci/run at commit {commit} took {minutes:.1f} minutes on two cores, {faults:.1f} of them in the faults"
-        " stage, where each fault runs its rows on one process. The mismatch bench is still to come.",
+        f"CI comes to {total:.1f} minutes on two cores by this count, {planned:.1f} of them for the benches still"
+        f" to come, against {CI_MINUTES} minutes with {SPARE_MINUTES} to spare, which leaves"
+        f" {CI_MINUTES - SPARE_MINUTES - total:.1f} minutes. With pytest on one process after signoff it would be"
+        f" {alone:.1f} minutes. The count leaves out signoff's own work around the runs of the spec stage and"
+        f" the installation of packages. .ci/run on a clean clone of commit {commit}, before the"
+        f" short sweep and the spread pytest, took {minutes:.1f} minutes on two cores.",
         "",
     ]
     return lines
@@ -181,10 +330,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m levsab.analysis.cost")
     parser.add_argument("--netlist", required=True, nargs="+", help="one or more netlists of the biquad")
     parser.add_argument("--table", type=Path, required=True)
+    parser.add_argument("--steps", type=Path, help="also time every step of CI into this table")
+    parser.add_argument("--report", type=Path, default=REPORT, help="report.json of the last whole signoff run")
     parser.add_argument("--workdir", default="build/cost")
+    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     try:
         rows = [measure(netlist, Path(args.workdir) / str(index)) for index, netlist in enumerate(args.netlist)]
+        steps = measure_steps(Path(args.workdir) / "steps", report=args.report, jobs=args.jobs) if args.steps else None
     except (SimulationError, OSError) as error:
         print(f"cost: {error}", file=sys.stderr)
         return 1
@@ -197,6 +350,10 @@ def main(argv=None):
         writer.writerows(rows)
     for row in rows:
         print(", ".join(f"{column}: {row[column]}" for column in COLUMNS))
+    if steps is not None:
+        write_steps(args.steps, steps, f"python3 -m levsab.analysis.cost --steps {args.steps} --jobs {args.jobs}")
+        for row in steps:
+            print(f"{row['step']} {row['corner']}: {row['seconds']} s")
     return 0
 
 

@@ -15,8 +15,12 @@ IBIAS_A = 5e-6
 FS = 1e9 / clocks.PERIOD_NS
 
 # STIMULUS
-PLAN = (50, 32, 25, 20, 16, 12)         # clock periods per cycle of each tone
-CYCLES = 2
+# The fit is a difference equation, so the tones need no settling. make stimulus holds this plan against the
+# long one at tt, ss_cold and ff_hot (doc/sweep_stimulus.csv).
+PLAN = (40, 25, 16, 12)                 # clock periods per cycle of each tone
+CYCLES = 1
+LONG_PLAN = (50, 32, 25, 20, 16, 12)
+LONG_CYCLES = 2
 AMPLITUDE_V = 0.05
 LEAD_PERIODS = 8                        # input at vcm after the reset
 SKIP_PERIODS = 3                        # left out of the fit, the reset's own transient
@@ -27,6 +31,7 @@ RESET_NS = 40.0                         # e and o held high together until here
 OPTIONS = ".options method=gear reltol=1e-3"
 MAX_STEP_NS = 20.0
 INSTANCE = "dut"
+OUTPUT_RANGE_V = (0.1, 0.9)             # where the op-amp holds its gain
 
 
 def _whole(value, least, what):
@@ -35,9 +40,12 @@ def _whole(value, least, what):
     return value
 
 
-def tones(plan=PLAN, cycles=CYCLES, lead=LEAD_PERIODS):
+def tones(plan=None, cycles=None, lead=LEAD_PERIODS):
     """(first period, periods per cycle, periods) of each tone, back to back.
-    cycles is one count for every tone or a count for each."""
+    cycles is one count for every tone or a count for each. The plan and cycles
+    default to PLAN and CYCLES."""
+    plan = PLAN if plan is None else plan
+    cycles = CYCLES if cycles is None else cycles
     counts = tuple(cycles) if isinstance(cycles, (tuple, list)) else (cycles,) * len(plan)
     if len(counts) != len(plan):
         raise SimulationError(f"{len(plan)} tones but {len(counts)} cycle counts")
@@ -51,12 +59,12 @@ def tones(plan=PLAN, cycles=CYCLES, lead=LEAD_PERIODS):
     return found
 
 
-def period_count(plan=PLAN, cycles=CYCLES, lead=LEAD_PERIODS):
+def period_count(plan=None, cycles=None, lead=LEAD_PERIODS):
     first, periods, length = tones(plan, cycles, lead)[-1]
     return first + length + 1
 
 
-def input_source(plan=PLAN, cycles=CYCLES, amplitude=AMPLITUDE_V, lead=LEAD_PERIODS, start_ns=START_NS):
+def input_source(plan=None, cycles=None, amplitude=AMPLITUDE_V, lead=LEAD_PERIODS, start_ns=START_NS):
     """Stepped sine on vin, each tone a whole number of cycles from a period
     boundary, so the input is continuous across the steps."""
     terms = []
@@ -126,7 +134,24 @@ def checked_ports(header, netlist):
 
 # FIGURES
 
+def check_range(outputs, skip=SKIP_PERIODS, limits=OUTPUT_RANGE_V):
+    """Fails on a sample of the fit's window outside the range where the op-amp
+    holds its gain, so that a run stuck at a rail is never fitted. outputs are
+    against vcm and start at period 1."""
+    try:
+        window = np.asarray(outputs, dtype=float)[skip:]
+    except (TypeError, ValueError) as error:
+        raise fit.FitError(f"outputs are not a sequence of numbers: {error}") from None
+    low, high = limits
+    outside = np.flatnonzero(~((window >= low - VCM) & (window <= high - VCM)))
+    if outside.size:
+        index = int(outside[0])
+        raise fit.FitError(f"Vout is {window[index] + VCM:.4f} V at the end of e in period {skip + index + 1},"
+                           f" outside the {low:g} to {high:g} V where the op-amp holds its gain")
+
+
 def fitted_figures(inputs, outputs, skip=SKIP_PERIODS):
+    check_range(outputs, skip)
     result = fit.fit_difference_equation(inputs[skip:], outputs[skip:])
     f0, q = fit.pole_pair(result.a1, result.a2, FS)
     return {
@@ -165,7 +190,7 @@ def mim_corner(corner):
     raise SimulationError(f"no corner {corner} in {opamp_ac.LIMITS}")
 
 
-def measure(header, netlist, workdir, vdd=1.5, corner=None):
+def measure(header, netlist, workdir, vdd=1.5, corner=None, plan=None, cycles=None):
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise SimulationError("no corner named (SIGNOFF_CORNER or --corner)")
@@ -173,8 +198,8 @@ def measure(header, netlist, workdir, vdd=1.5, corner=None):
     netlist_text = Path(netlist).read_text()
     figures = model_figures(netlist_text, mim_corner(corner))
 
-    count = period_count()
-    text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, count, input_source())
+    count = period_count(plan, cycles)
+    text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, count, input_source(plan, cycles))
     opamp_ac.kit_init(workdir)
     printed = spice.run(text, workdir, "sweep")
     inputs, outputs = samples(printed, count)

@@ -5,16 +5,17 @@ from pathlib import Path
 from levsab.analysis import fit, opamp_ac, spice, sweep
 from levsab.analysis.spice import SimulationError
 
+PLAN = sweep.LONG_PLAN          # the six tones of the long sweep, each settled for the sine fits
 SETTLE_PERIODS = 60             # before the two cycles of each tone that the sine fit reads
 READ_CYCLES = 2
 
 
-def cycles(plan=sweep.PLAN, settle=SETTLE_PERIODS, read=READ_CYCLES):
+def cycles(plan=PLAN, settle=SETTLE_PERIODS, read=READ_CYCLES):
     """Cycles of each tone: the read cycles after at least settle periods."""
     return tuple(read + math.ceil(settle / periods) for periods in plan)
 
 
-def both_methods(inputs, outputs, plan=sweep.PLAN, counts=None, settle=SETTLE_PERIODS, read=READ_CYCLES):
+def both_methods(inputs, outputs, plan=PLAN, counts=None, settle=SETTLE_PERIODS, read=READ_CYCLES):
     """f0 and Q of the difference-equation fit over the whole run, and of a fit
     of the complex gains that sine fits give on the settled end of each tone.
     inputs and outputs start at period 1, as sweep.samples returns them, and
@@ -43,8 +44,8 @@ def both_methods(inputs, outputs, plan=sweep.PLAN, counts=None, settle=SETTLE_PE
 def measure(header, netlist, workdir, vdd=1.5, corner=None):
     ports = sweep.checked_ports(header, netlist)
     counts = cycles()
-    count = sweep.period_count(sweep.PLAN, counts)
-    source = sweep.input_source(sweep.PLAN, counts)
+    count = sweep.period_count(PLAN, counts)
+    source = sweep.input_source(PLAN, counts)
     text = sweep.deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, count, source)
     opamp_ac.kit_init(workdir)
     printed = spice.run(text, workdir, "sweep_methods")

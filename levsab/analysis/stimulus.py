@@ -1,0 +1,158 @@
+import argparse
+import csv
+import sys
+import time
+from pathlib import Path
+
+from levsab.analysis import fit, model_7a, opamp_ac, sweep
+from levsab.analysis.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+TABLE = ROOT / "doc" / "sweep_stimulus.csv"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+F0_BOUND_PCT = 0.05             # short against long sweep
+Q_BOUND_PCT = 0.2
+LONG = "long"
+COLUMNS = ("corner", "stimulus", "plan", "cycles", "periods", "f0_khz", "q", "f0_diff_pct", "q_diff_pct",
+           "seconds")
+
+# (name, clock periods per cycle of each tone, cycles of each tone), the long sweep first
+STIMULI = (
+    (LONG, sweep.LONG_PLAN, sweep.LONG_CYCLES),
+    ("six_one", (50, 32, 25, 20, 16, 12), 1),
+    ("three_two", (25, 20, 16), 2),
+    ("four_one", (40, 25, 16, 12), 1),
+    ("three_one", (25, 16, 12), 1),
+)
+
+
+def plan_text(plan):
+    return " ".join(str(periods) for periods in plan)
+
+
+# RUNS
+
+def run(job):
+    """One sweep deck on the netlist at one corner, in its own folder."""
+    corner, name, plan, cycles, netlist, workdir = job
+    workdir = Path(workdir) / corner / name
+    header = opamp_ac.corner_header(corner, workdir)
+    begin = time.perf_counter()
+    figures = sweep.measure(header, netlist, workdir, corner=corner, plan=plan, cycles=cycles)
+    return {"corner": corner, "stimulus": name, "plan": tuple(plan), "cycles": cycles,
+            "periods": sweep.period_count(plan, cycles), "f0_khz": figures["f0_khz"], "q": figures["q"],
+            "seconds": round(time.perf_counter() - begin, 1)}
+
+
+def differences(rows):
+    """Each row's f0 and Q against the long sweep of its corner, in %."""
+    long = {}
+    for row in rows:
+        if row["stimulus"] == LONG:
+            if row["corner"] in long:
+                raise SimulationError(f"two long sweeps at {row['corner']}")
+            long[row["corner"]] = row
+    found = []
+    for row in rows:
+        if row["corner"] not in long:
+            raise SimulationError(f"no long sweep at {row['corner']}")
+        reference = long[row["corner"]]
+        found.append(dict(row, f0_diff_pct=100 * (row["f0_khz"] / reference["f0_khz"] - 1),
+                          q_diff_pct=100 * (row["q"] / reference["q"] - 1)))
+    return found
+
+
+def measure(netlist, workdir, corners=CORNERS, stimuli=STIMULI, jobs=1):
+    from concurrent.futures import ProcessPoolExecutor
+
+    work = [(corner, name, plan, cycles, str(netlist), str(workdir))
+            for corner in corners for name, plan, cycles in stimuli]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        rows = list(pool.map(run, work))
+    return differences(rows)
+
+
+# TABLE
+
+def read(path=TABLE):
+    """The rows of the stimulus table, numbers as numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no stimulus table at {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
+    if missing:
+        raise SimulationError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for row in reader:
+        try:
+            entry = {"corner": row["corner"], "stimulus": row["stimulus"],
+                     "plan": tuple(int(word) for word in row["plan"].split()),
+                     "cycles": int(row["cycles"]), "periods": int(row["periods"])}
+            entry.update({column: float(row[column])
+                          for column in ("f0_khz", "q", "f0_diff_pct", "q_diff_pct", "seconds")})
+        except (TypeError, ValueError, AttributeError):
+            raise SimulationError(f"{path}: garbled row {row}") from None
+        if not entry["plan"] or not entry["corner"] or not entry["stimulus"]:
+            raise SimulationError(f"{path}: garbled row {row}")
+        rows.append(entry)
+    if not rows:
+        raise SimulationError(f"{path}: no rows")
+    return rows
+
+
+def holds(row, f0_bound=F0_BOUND_PCT, q_bound=Q_BOUND_PCT):
+    return abs(row["f0_diff_pct"]) <= f0_bound and abs(row["q_diff_pct"]) <= q_bound
+
+
+def shortest(rows, corners=CORNERS):
+    """(plan, cycles, periods) of the shortest stimulus that holds both bounds
+    at every corner, the long sweep left out."""
+    by_stimulus = {}
+    for row in rows:
+        if row["stimulus"] != LONG:
+            by_stimulus.setdefault((row["plan"], row["cycles"], row["periods"]), {})[row["corner"]] = row
+    passing = [key for key, found in by_stimulus.items()
+               if all(corner in found and holds(found[corner]) for corner in corners)]
+    if not passing:
+        raise SimulationError(f"no stimulus holds f0 within {F0_BOUND_PCT}% and Q within {Q_BOUND_PCT}%"
+                              f" at {', '.join(corners)}")
+    return min(passing, key=lambda key: key[2])
+
+
+def write(path, rows, command):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by levsab/analysis/stimulus.py ({command}); sweep decks on one thread each,"
+                     " differences against the long sweep of the same corner\n")
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({**row, "plan": plan_text(row["plan"]), "f0_khz": f"{row['f0_khz']:.4f}", "q": f"{row['q']:.5f}",
+                             "f0_diff_pct": f"{row['f0_diff_pct']:+.4f}", "q_diff_pct": f"{row['q_diff_pct']:+.4f}"})
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m levsab.analysis.stimulus")
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--table", type=Path, required=True)
+    parser.add_argument("--workdir", default="build/stimulus")
+    parser.add_argument("--jobs", type=int, default=1)
+    args = parser.parse_args(argv)
+    command = f"python3 -m levsab.analysis.stimulus --table {args.table} --netlist {args.netlist}"
+    try:
+        rows = measure(args.netlist, args.workdir, jobs=args.jobs)
+        write(args.table, rows, command)
+        plan, cycles, periods = shortest(read(args.table))
+    except (SimulationError, fit.FitError, model_7a.ModelError, OSError, ValueError) as error:
+        print(f"stimulus: {error}", file=sys.stderr)
+        return 1
+    for row in rows:
+        print(f"{row['corner']:8} {row['stimulus']:10} {row['periods']:4d} periods  f0 {row['f0_khz']:.4f} kHz"
+              f" ({row['f0_diff_pct']:+.4f}%)  Q {row['q']:.5f} ({row['q_diff_pct']:+.4f}%)  {row['seconds']} s")
+    print(f"shortest within the bounds: {plan_text(plan)} periods a cycle, {cycles} cycle(s), {periods} periods")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
