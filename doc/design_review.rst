@@ -6,7 +6,11 @@ statement of work and the plan. A second reading of the plan raised one more
 case (R11), and its fix changed the architecture, so the band-pass input was
 reviewed again with only the statement of work, the plan, the paper and the
 change in hand (R12 to R18). The advanced join phase of R19 was reviewed in the
-same way (R20 and R21). The figures of R12 to R18 and R20 to R21 come from Python charge models of the
+same way (R20 and R21). The third change of the plan, for the dynamic range's full
+scale, the thd, psrr and startup benches, the views, the CSA, phase 2 and the CI
+budget, was reviewed by one reader with only the statement of work and the plan
+(R22 to R26). R24 rested on a wrong premise and stands as rejected, with its
+guard kept. The figures of R12 to R18 and R20 to R21 come from Python charge models of the
 phase equations and from ngspice runs of single switches and of the schematic
 PCT cell, made during those reviews and not kept in the repository. Each row gives the failing case, its severity, the fix now in the
 plan or the design, and the test or run that covers it. Where the part is not
@@ -295,3 +299,69 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - ``test_opamp_budget_hand_figures`` and
        ``test_advanced_phase_done_before_its_phase_moves``: the advanced
        phases are fully off 4 ns before e and o start to fall.
+   * - R22
+     - The plan's CI budget counted the serial steps (build, DRC, LVS,
+       extraction, pytest on one process and the faults one after another)
+       as if they shared both cores, and left out the CSA channel bench. On
+       two cores that is 9 + 67.2/2 + 10 = 52.6 minutes, not 48.
+     - breaks CI
+     - The budget counts the single-process steps at full length and a row
+       for each bench still to come (mismatch, thd, psrr, startup and the
+       CSA channel bench) at the architecture's counts. The sweep and the
+       d_large fault run 102 periods instead of 319, and pytest runs over
+       every core beside ``signoff run``.
+     - The design record's CI budget, from ``make cost`` with the benches and
+       tests of commit 9863558 (doc/ci_cost.csv). CI comes to 46.2 minutes on two cores, of which
+       17.4 are the benches still to come (mismatch 7.6, thd 2.2, psrr 2.8,
+       startup 2.8 and the CSA channel bench 2.0), against 60 with 10 to
+       spare, which leaves 3.8 minutes. The single-process steps count at
+       full length: the build 0.3, DRC, LVS and extraction 0.5 and the faults
+       4.8 minutes, against 8.7 at 39560b4. With pytest on
+       one process after signoff it would be 48.9 minutes. The noise bench
+       still runs its parts apart at tt, ss_cold and ff_hot in CI (13.8
+       minutes on two cores), and moving them to tt only is left to the noise
+       bench's own repair.
+   * - R23
+     - A start-up bench that measures the run without a reset against a run
+       with one cannot fail after the burst, because both runs leave the
+       burst in the same state.
+     - breaks CI (a gate that cannot fail)
+     - The plan now runs the bench once a corner with no reset. The baseline is the run's own last
+       20 periods before the burst, steady within 0.1 mV and within 50 mV
+       of vcm, and V1 and V2 must both come back within 1 mV of it.
+     - Pending: ``levsab:startup`` (the startup bench is not built).
+   * - R24
+     - Claimed: under a layout fault the reset would not reach the inner
+       nets, so the short sweep would fit about 30 periods at a rail.
+       Rejected, because the reset comes from the clock sources, which hold
+       both phases high for 40 ns and close every switch through the
+       block's clock pins, and needs no label or .ic.
+     - rejected
+     - The guard is kept all the same. The fit fails when Vout at the end
+       of e lies outside 0.1 to 0.9 V in any period that it fits
+       (``test_one_rail_sample_in_the_window_fails`` and the cases at and
+       just past each end in tests/test_sweep.py). The d_large fault on the
+       102-period sweep read 73.59 to 73.74 kHz at the seven corners in
+       a ``signoff run`` with the benches of commit 9863558, the shift that
+       1/sqrt(20/17) predicts.
+   * - R25
+     - The datasheet was to be written by ``make``, before the ``signoff
+       run`` of ``make test`` that it reads, so a clean clone would pair it
+       with no run or an older one.
+     - minor
+     - The plan now writes the datasheet after ``signoff run`` from that run's
+       report.json and spec/values.csv, and fails when a locked row or
+       corner is missing.
+     - Pending: ``levsab:view:datasheet``.
+   * - R26
+     - The plan's area section counted 46 units in a 9 by 9 grid with both
+       PCTs in the array, while the built block keeps C and G in their own
+       PCT cells beside a 38-unit array, and it said doubled capacitors
+       alone would pass 0.04 mm2 in the fully differential variant.
+     - minor
+     - The architecture states the block as built (39,534 um2 against
+       40,000, 1.2% margin) and the fully differential block whole, at about
+       79,000 um2.
+     - Row area (biquad.area_um2, 39,534 um2 against at most 40,000) in a
+       ``signoff run`` with the layout of commit 9863558. The fully differential biquad is
+       pending as ``levsab:phase2:fully_differential``.

@@ -56,11 +56,23 @@ The summing node has no DC path. A run that starts with every phase low solves i
 
 ## Benches
 
-The sweep bench (levsab/analysis/sweep.py) plays six tones of 50, 32, 25, 20, 16 and 12 periods a cycle at 50 mV, two cycles each with no gap, after 8 periods at vcm. It reads vout at the start of each falling edge of e and vin at the 50% point of each falling edge of oa, where PCT G stops sampling. The fit of the difference equation by linear least squares (levsab/analysis/fit.py) skips the first 3 periods after the reset. It gives f0 and Q from the poles, and the gain at DC and at f0 from the fitted coefficients. f0_model_khz and q_model come from den(z) with the capacitance between the nets of each group summed from the simulated netlist (levsab/analysis/model_7a.py), C and G being the series value of each PCT's two capacitors. The sweep also prints the finite-gain model's f0 and Q from the op-amp's figures at the same corner (doc/opamp_corners.csv).
+The sweep bench (levsab/analysis/sweep.py) plays four tones of 40, 25, 16 and 12 periods a cycle at 50 mV, one cycle each with no gap, after 8 periods at vcm, 102 periods in all. It reads vout at the start of each falling edge of e and vin at the 50% point of each falling edge of oa, where PCT G stops sampling. The fit of the difference equation by linear least squares (levsab/analysis/fit.py) skips the first 3 periods after the reset, and fails when Vout at the end of e lies outside 0.1 to 0.9 V in any period that it fits, where the op-amp no longer holds its gain. A run that sits at a rail is therefore never fitted, whichever bench made it. It gives f0 and Q from the poles, and the gain at DC and at f0 from the fitted coefficients. f0_model_khz and q_model come from den(z) with the capacitance between the nets of each group summed from the simulated netlist (levsab/analysis/model_7a.py), C and G being the series value of each PCT's two capacitors. The sweep also prints the finite-gain model's f0 and Q from the op-amp's figures at the same corner (doc/opamp_corners.csv).
 
 The sweep deck, and with it the parasitic, sweep_methods and dc_level benches, runs at reltol 1e-3 with steps of at most 20 ns since commit 593c78f, 2.2 times faster than reltol 1e-4 with 5 ns steps for the same f0 and Q (doc/noise.md, Simulator settings). The figures under Results from commits 38063fd and d1ac1f3 were made at reltol 1e-4 with 5 ns steps. At 593c78f the sweep reads f0 79.83 to 79.96 kHz and Q 0.6991 to 0.7013 over the seven corners, the parasitic bench's worst shift is -0.057% at ff_hot, and the node-1-only run at tt reads 0.985 times eq. (3).
 
-The sweep_methods bench runs at tt only. It plays each tone long enough for 60 periods of settling before its last two cycles and fits the difference equation over the whole run. It then fits a sine to the last two cycles of each tone and fits the six complex gains, and prints how far the two f0 and Q lie apart.
+Until commit 9863558 the sweep played the six tones of 50, 32, 25, 20, 16 and 12 periods a cycle, two cycles each, 319 periods in all. The fit is a difference equation, which holds through every tone step, so the tones need no settling, and the sweep now takes the shortest stimulus that reads f0 within 0.05% and Q within 0.2% of the long sweep at tt, ss_cold and ff_hot on the extracted biquad. `make stimulus` runs both, with three other candidates, side by side (doc/sweep_stimulus.csv, made with the sweep bench of commit 9863558):
+
+| stimulus | periods | tt f0, Q | ss_cold f0, Q | ff_hot f0, Q |
+|---|---|---|---|---|
+| six tones, two cycles (the long sweep) | 319 | 79.8309 kHz, 0.69985 | 79.8456 kHz, 0.70105 | 79.9570 kHz, 0.70020 |
+| six tones, one cycle | 164 | -0.015%, -0.054% | -0.019%, +0.003% | -0.004%, +0.011% |
+| 25, 20 and 16, two cycles | 131 | -0.008%, -0.089% | +0.034%, -0.084% | +0.064%, -0.022% |
+| 40, 25, 16 and 12, one cycle | 102 | -0.026%, -0.012% | -0.002%, -0.016% | +0.015%, +0.009% |
+| 25, 16 and 12, one cycle | 62 | -0.012%, -0.027% | +0.031%, -0.027% | +0.063%, -0.002% |
+
+The four tones of one cycle are the shortest that hold both bounds at the three corners. The 62-period and 131-period stimuli miss the f0 bound at ff_hot. A test holds the sweep's plan to the table and fails on a missing or garbled table. The sweep and the d_large fault's seven sweeps each run 102 periods instead of 319, and the mismatch bench will use the same stimulus. In a `signoff run` with the benches of commit 9863558 the sweep read f0 79.81 to 79.97 kHz and Q 0.6992 to 0.7011 over the seven corners, and d_large read 73.59 to 73.74 kHz at every corner, against 73.55 to 73.65 kHz on the long sweep at d1ac1f3.
+
+The sweep_methods bench runs at tt only, on the six tones of the long sweep. It plays each tone long enough for 60 periods of settling before its last two cycles and fits the difference equation over the whole run. It then fits a sine to the last two cycles of each tone and fits the six complex gains, and prints how far the two f0 and Q lie apart.
 
 The dc_level bench runs 40 periods with vin on vcm and prints V1 and V2 against vcm, each the mean of the last 8 periods, at tt, ss_cold and ff_hot.
 
