@@ -9,7 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from levsab.analysis import opamp_ac, spice, sweep
+from levsab.analysis import opamp_ac, spice, sweep, table
 from levsab.analysis.spice import SimulationError
 
 COLUMNS = ("netlist", "corner", "periods", "seconds", "ms_per_period")
@@ -38,16 +38,8 @@ def measure(netlist, workdir, corner="tt", periods=PERIODS):
 
 def read(path):
     """The rows of a cost table, numbers as floats."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"no cost table at {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
-    if missing:
-        raise SimulationError(f"{path}: no column {', '.join(missing)}")
     rows = []
-    for row in reader:
+    for row in table.rows(path, COLUMNS, "cost table"):
         try:
             rows.append({column: (row[column] if column in ("netlist", "corner") else float(row[column]))
                          for column in COLUMNS})
@@ -80,17 +72,17 @@ def bench_corners(config=CONFIG):
     config = Path(config)
     if not config.is_file():
         raise SimulationError(f"no configuration at {config}")
-    table = tomllib.loads(config.read_text())
+    entries = tomllib.loads(config.read_text())
     limits = {}
-    if "include" in table:
-        included = config.resolve().parent.parent / table["include"]
+    if "include" in entries:
+        included = config.resolve().parent.parent / entries["include"]
         if not included.is_file():
-            raise SimulationError(f"{config} includes {table['include']}, which is not there")
+            raise SimulationError(f"{config} includes {entries['include']}, which is not there")
         limits = tomllib.loads(included.read_text())
-    every = [entry["name"] for entry in limits.get("corner", []) + table.get("corner", [])]
-    rows = limits.get("spec", []) + table.get("spec", [])
+    every = [entry["name"] for entry in limits.get("corner", []) + entries.get("corner", [])]
+    rows = limits.get("spec", []) + entries.get("spec", [])
     found = {}
-    for bench in table.get("bench", []):
+    for bench in entries.get("bench", []):
         corners = set()
         for row in rows:
             if row.get("figure", "").split(".")[0] == bench["name"]:
@@ -177,16 +169,8 @@ def measure_steps(workdir, config=CONFIG, report=REPORT, netlists=NETLISTS, jobs
 
 
 def read_steps(path=STEPS_TABLE):
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"no table of the steps of CI at {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    missing = [column for column in STEP_COLUMNS if column not in (reader.fieldnames or [])]
-    if missing:
-        raise SimulationError(f"{path}: no column {', '.join(missing)}")
     rows = []
-    for row in reader:
+    for row in table.rows(path, STEP_COLUMNS, "table of the steps of CI"):
         try:
             seconds = float(row["seconds"])
         except (TypeError, ValueError):

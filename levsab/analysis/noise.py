@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import os
 import re
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from levsab import synthesis
-from levsab.analysis import clocks, model_7a, opamp_ac, spice, sweep
+from levsab.analysis import clocks, model_7a, opamp_ac, spice, sweep, table
 from levsab.analysis.noise_sources import (phase_source, sampled_opamp_sigma, step_delays, ktc_sigma, STEP_NS)
 from levsab.analysis.spice import SimulationError
 from levsab.blocks import biquad
@@ -475,16 +474,8 @@ RECORD_COLUMNS = ("vn_uvrms", "dr_db", "ktc_uvrms", "ktc_hand_uvrms", "opamp_uvr
 def read_table(path=NOISE_TABLE):
     """{corner: {column: value}} of a corner table, which must hold every corner
     of the limits file with a number in each of RECORD_COLUMNS."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"no noise table at {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    missing = [column for column in ("corner",) + RECORD_COLUMNS if column not in (reader.fieldnames or [])]
-    if missing:
-        raise SimulationError(f"{path}: no column {', '.join(missing)}")
     found = {}
-    for row in reader:
+    for row in table.rows(path, ("corner",) + RECORD_COLUMNS, "noise table"):
         try:
             values = {column: float(row[column]) for column in RECORD_COLUMNS}
         except (TypeError, ValueError):

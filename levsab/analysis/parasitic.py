@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from levsab.analysis import fit, model_7a, opamp_ac, spice, sweep
+from levsab.analysis import fit, model_7a, opamp_ac, spice, sweep, table
 from levsab.analysis.spice import SimulationError
 from levsab.blocks import biquad
 
@@ -180,16 +180,8 @@ def node_table(netlist_text, path, command):
 
 def read_nodes(path):
     """{(net, MiM corner): farads} of a node table, which must hold every node at every MiM corner."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"no node table at {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
-    if missing:
-        raise SimulationError(f"{path}: no column {', '.join(missing)}")
     found = {}
-    for row in reader:
+    for row in table.rows(path, COLUMNS, "node table"):
         try:
             value = float(row["total_ff"]) * 1e-15
         except (TypeError, ValueError):

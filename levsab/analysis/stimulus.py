@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from levsab.analysis import fit, model_7a, opamp_ac, sweep
+from levsab.analysis import fit, model_7a, opamp_ac, sweep, table
 from levsab.analysis.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -76,16 +76,8 @@ def measure(netlist, workdir, corners=CORNERS, stimuli=STIMULI, jobs=1):
 
 def read(path=TABLE):
     """The rows of the stimulus table, numbers as numbers."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"no stimulus table at {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
-    if missing:
-        raise SimulationError(f"{path}: no column {', '.join(missing)}")
     rows = []
-    for row in reader:
+    for row in table.rows(path, COLUMNS, "stimulus table"):
         try:
             entry = {"corner": row["corner"], "stimulus": row["stimulus"],
                      "plan": tuple(int(word) for word in row["plan"].split()),
