@@ -305,22 +305,26 @@ built yet, the row of signoff/pending that stands for it is named instead.
        as if they shared both cores, and left out the CSA channel bench. On
        two cores that is 9 + 67.2/2 + 10 = 52.6 minutes, not 48.
      - breaks CI
-     - The budget counts the single-process steps at full length and a row
+     - The budget counts the steps that run on one process (the build and
+       the faults) at full length, DRC, LVS and extraction by their CPU
+       time, because signoff runs them side by side, and a row
        for each bench still to come (mismatch, thd, psrr, startup and the
        CSA channel bench) at the architecture's counts. The sweep and the
        d_large fault run 102 periods instead of 319, and pytest runs over
        every core beside ``signoff run``.
-     - The design record's CI budget, from ``make cost`` with the benches and
-       tests of commit 9863558 (doc/ci_cost.csv). CI comes to 46.2 minutes on two cores, of which
-       17.4 are the benches still to come (mismatch 7.6, thd 2.2, psrr 2.8,
-       startup 2.8 and the CSA channel bench 2.0), against 60 with 10 to
-       spare, which leaves 3.8 minutes. The single-process steps count at
-       full length: the build 0.3, DRC, LVS and extraction 0.5 and the faults
-       4.8 minutes, against 8.7 at 39560b4. With pytest on
-       one process after signoff it would be 48.9 minutes. The noise bench
-       still runs its parts apart at tt, ss_cold and ff_hot in CI (13.8
-       minutes on two cores), and moving them to tt only is left to the noise
-       bench's own repair.
+     - The design record's CI budget, from ``make cost`` (doc/ci_cost.csv,
+       CPU time of each step) with the faults stage of the two-core run
+       below. CI comes to 47.2 minutes on two cores, of which 15.5 are the
+       benches still to come (mismatch 6.8, thd 2.0, psrr 2.5, startup 2.5
+       and the CSA channel bench 1.7), against 60 with 10 to spare, which
+       leaves 2.8 minutes. The build (0.3) and the faults (5.9) count at full
+       length. With pytest on one process after signoff it would be 49.6
+       minutes. .ci/run on a clean clone of commit 4bf6f02 with an empty HOME
+       took 32.1 minutes on two cores (taskset to two CPUs), against 31.7 by
+       the same count for the steps in CI then, and 39.1 at 94cfe8a. The
+       noise bench still runs its parts apart at tt, ss_cold and ff_hot in
+       CI (15.2 minutes on two cores), and moving them to tt only is left to
+       the noise bench's own repair.
    * - R23
      - A start-up bench that measures the run without a reset against a run
        with one cannot fail after the burst, because both runs leave the

@@ -186,34 +186,33 @@ def report(tmp_path, checks):
     return path
 
 
-CHECKS = {"drc": {"seconds": 23.6}, "lvs": {"seconds": 3.7}, "pex": {"seconds": 3.7},
-          "faults": {"seconds": 285.5, "status": "pass"}}
+CHECKS = {"drc": {"seconds": 23.6}, "faults": {"seconds": 285.5, "status": "pass"}}
 
 
-def test_report_steps(tmp_path):
-    found = {row["step"]: row["seconds"] for row in cost.report_steps(report(tmp_path, CHECKS))}
-    assert found == {"drc": 23.6, "lvs": 3.7, "pex": 3.7, "faults": 285.5}
+def test_faults_step(tmp_path):
+    assert cost.faults_step(report(tmp_path, CHECKS)) == {"step": "faults", "corner": "-", "seconds": 285.5}
 
 
 @pytest.mark.parametrize("checks, message", [
-    ({key: value for key, value in CHECKS.items() if key != "lvs"}, "no seconds"),
-    (dict(CHECKS, pex={"seconds": "slow"}), "no seconds"),
+    ({"drc": {"seconds": 23.6}}, "no seconds"),
+    (dict(CHECKS, faults={"status": "pass"}), "no seconds"),
+    (dict(CHECKS, faults={"seconds": "slow", "status": "pass"}), "no seconds"),
     (dict(CHECKS, faults={"seconds": 10.0, "status": "fail"}), "did not pass"),
 ])
 def test_bad_report_fails(tmp_path, checks, message):
     with pytest.raises(SimulationError, match=message):
-        cost.report_steps(report(tmp_path, checks))
+        cost.faults_step(report(tmp_path, checks))
 
 
 def test_missing_report_fails(tmp_path):
     with pytest.raises(SimulationError, match="no report"):
-        cost.report_steps(tmp_path / "report.json")
+        cost.faults_step(tmp_path / "report.json")
 
 
 # STEPS TABLE
 
 STEPS_HEADER = "step,corner,seconds\n"
-SINGLE = "build,-,60\ndrc,-,120\nlvs,-,30\npex,-,30\npytest,-,600\nfaults,-,300\n"
+SINGLE = "build,-,60\nchecks,-,180\npytest,-,600\nfaults,-,300\n"
 
 
 def hand_steps(tmp_path):
@@ -239,6 +238,7 @@ def test_steps_read_back(tmp_path):
     (STEPS_HEADER + SINGLE + "sweep,tt,60\nsweep,tt,61\n", "listed twice"),
     (STEPS_HEADER + SINGLE.replace("faults,-,300\n", ""), "no row for faults"),
     (STEPS_HEADER + SINGLE.replace("pytest,-,600\n", ""), "no row for pytest"),
+    (STEPS_HEADER + SINGLE.replace("checks,-,180\n", ""), "no row for checks"),
 ])
 def test_bad_steps_table_fails(tmp_path, body, message):
     with pytest.raises(SimulationError, match=message):
@@ -261,32 +261,25 @@ def test_committed_steps_cover_every_bench_at_its_corners():
 
 def test_budget_by_hand(tmp_path):
     found = {entry[0]: entry for entry in cost.budget(hand_steps(tmp_path), 0.3, planned=(("mismatch", 40, 100),))}
-    # pytest: 10 core-minutes, 3 of them beside DRC, LVS and extraction, the other 7 on both cores
-    assert found["pytest over both cores, beside DRC, LVS and extraction"][3] == pytest.approx(3.5)
+    # the build and the faults on one process count at full length, the rest shares both cores
+    assert found["build of every cell (one process)"][2:4] == (pytest.approx(1.0), pytest.approx(1.0))
+    assert found["faults, one after another (one process)"][2:4] == (pytest.approx(5.0), pytest.approx(5.0))
+    assert found["DRC, LVS and extraction, side by side"][2:4] == (pytest.approx(3.0), pytest.approx(1.5))
+    assert found["pytest over both cores, beside signoff"][2:4] == (pytest.approx(10.0), pytest.approx(5.0))
     assert found["sweep"][1:4] == (2, pytest.approx(2.0), pytest.approx(1.0))
     # 40 runs of 100 periods at 0.3 s: 20 core-minutes, 10 on two cores
     assert found["mismatch, 100 periods a run"][2:4] == (pytest.approx(20.0), pytest.approx(10.0))
-    assert found["faults, one after another (one process)"][2:4] == (pytest.approx(5.0), pytest.approx(5.0))
-    assert found["DRC, LVS and extraction (one process)"][2:4] == (pytest.approx(3.0), pytest.approx(3.0))
-    assert sum(entry[3] for entry in found.values()) == pytest.approx(1 + 3 + 3.5 + 1 + 10 + 5)
-
-
-@pytest.mark.parametrize("pytest_seconds, two_cores", [(180, 0.0), (120, 0.0), (186, 0.05)])
-def test_pytest_no_longer_than_the_checks_takes_no_share(tmp_path, pytest_seconds, two_cores):
-    rows = hand_steps(tmp_path)
-    for row in rows:
-        if row["step"] == "pytest":
-            row["seconds"] = pytest_seconds
-    found = {entry[0]: entry for entry in cost.budget(rows, 0.3, planned=())}
-    assert found["pytest over both cores, beside DRC, LVS and extraction"][3] == pytest.approx(two_cores)
+    assert sum(entry[3] for entry in found.values()) == pytest.approx(1 + 1.5 + 5 + 1 + 10 + 5)
 
 
 def test_record_gives_the_room_left(tmp_path):
     rows = cost.read(write(tmp_path, HEADER + "x,tt,100,30.0,300.0\n"))
     text = "\n".join(cost.record_lines(rows, hand_steps(tmp_path)))
     planned = sum(runs * periods * 0.3 / 60 / 2 for _, runs, periods in cost.PLANNED)
-    total = 1 + 3 + 3.5 + 1 + 5 + planned
+    total = 1 + 1.5 + 5 + 1 + 5 + planned
     assert f"CI comes to {total:.1f} minutes on two cores by this count, {planned:.1f} of them" in text
     assert f"which leaves {50 - total:.1f} minutes" in text
-    assert f"With pytest on one process after signoff it would be {total - 3.5 + 10:.1f} minutes" in text
-    assert "| pytest over both cores, beside DRC, LVS and extraction | 1 | 10.0 | 3.5 | measured |" in text
+    assert f"With pytest on one process after signoff it would be {total - 5 + 10:.1f} minutes" in text
+    assert "| pytest over both cores, beside signoff | 1 | 10.0 | 5.0 | measured |" in text
+    assert "| faults, one after another (one process) |  | 5.0 | 5.0 | measured |" in text
+    assert f"took {cost.LAST_CI[1]:.1f} minutes on two cores, where this count gives {total - planned:.1f} minutes" in text

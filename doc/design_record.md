@@ -245,28 +245,28 @@ The block takes 39,534 um2 of the 40,000 um2 row. The budget left out the two PC
 
 ## Bench cost and CI budget
 
-One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 203 ms a period for build/spice/biquad.spice; 223 ms a period for build/extracted/biquad.spice (doc/bench_cost.csv, `make cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
+One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 233 ms a period for build/spice/biquad.spice; 199 ms a period for build/extracted/biquad.spice (doc/bench_cost.csv, `make cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
 
-`make cost` also takes the CPU time of the build, of every bench of signoff/biquad.toml at each corner where signoff runs it on the extracted netlists, and of pytest on one process, and reads the time of DRC, LVS, extraction and the faults stage, which run on one process, from report.json of the last whole `signoff run` (doc/ci_cost.csv). The benches still to come are counted at the architecture's run and period counts at 223 ms a period. On two cores the single-process steps count at full length, the benches share both cores, and pytest runs over both cores beside signoff from the start, so the part of it that outlasts DRC, LVS and extraction shares the spec stage.
+`make cost` also takes the CPU time of the build, of DRC, LVS and extraction, of every bench of signoff/biquad.toml at each corner where signoff runs it on the extracted netlists, and of pytest on one process, and reads the time of the faults stage, which plants one fault after another on one process, from report.json of a whole `signoff run` (doc/ci_cost.csv). The benches still to come are counted at the architecture's run and period counts at 199 ms a period. On two cores the build and the faults count at full length. DRC, LVS and extraction, the benches and pytest, which runs over both cores beside signoff from the start, share both cores.
 
 | step | runs | core-minutes | minutes on two cores | state |
 |---|---|---|---|---|
 | build of every cell (one process) | 1 | 0.3 | 0.3 | measured |
-| DRC, LVS and extraction (one process) | 3 | 0.5 | 0.5 | measured |
-| pytest over both cores, beside DRC, LVS and extraction | 1 | 4.9 | 2.2 | measured |
-| pct_cancel | 3 | 0.9 | 0.4 | measured |
-| opamp_ac | 7 | 0.5 | 0.3 | measured |
-| opamp_step | 7 | 2.2 | 1.1 | measured |
-| sweep | 7 | 2.9 | 1.5 | measured |
-| dc_level | 3 | 0.5 | 0.3 | measured |
-| sweep_methods | 1 | 2.8 | 1.4 | measured |
-| parasitic | 7 | 4.8 | 2.4 | measured |
-| noise | 7 | 27.6 | 13.8 | measured |
-| mismatch, 40 samples of the short sweep at tt, 102 periods a run | 40 | 15.2 | 7.6 | planned |
-| thd, two levels at tt, ss_cold and ff_hot, 200 periods a run | 6 | 4.5 | 2.2 | planned |
-| psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 5.6 | 2.8 | planned |
-| startup at tt, ss_cold and ff_hot, 500 periods a run | 3 | 5.6 | 2.8 | planned |
-| CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 3.9 | 2.0 | planned |
-| faults, one after another (one process) |  | 4.8 | 4.8 | measured |
+| DRC, LVS and extraction, side by side | 1 | 0.9 | 0.4 | measured |
+| pytest over both cores, beside signoff | 1 | 4.7 | 2.4 | measured |
+| pct_cancel | 3 | 0.8 | 0.4 | measured |
+| opamp_ac | 7 | 0.5 | 0.2 | measured |
+| opamp_step | 7 | 1.9 | 1.0 | measured |
+| sweep | 7 | 3.1 | 1.6 | measured |
+| dc_level | 3 | 0.5 | 0.2 | measured |
+| sweep_methods | 1 | 3.0 | 1.5 | measured |
+| parasitic | 7 | 5.3 | 2.6 | measured |
+| noise | 7 | 30.4 | 15.2 | measured |
+| mismatch, 40 samples of the short sweep at tt, 102 periods a run | 40 | 13.5 | 6.8 | planned |
+| thd, two levels at tt, ss_cold and ff_hot, 200 periods a run | 6 | 4.0 | 2.0 | planned |
+| psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 5.0 | 2.5 | planned |
+| startup at tt, ss_cold and ff_hot, 500 periods a run | 3 | 5.0 | 2.5 | planned |
+| CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 3.5 | 1.7 | planned |
+| faults, one after another (one process) |  | 5.9 | 5.9 | measured |
 
-CI comes to 46.2 minutes on two cores by this count, 17.4 of them for the benches still to come, against 60 minutes with 10 to spare, which leaves 3.8 minutes. With pytest on one process after signoff it would be 48.9 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit 94cfe8a, before the short sweep and the spread pytest, took 39.1 minutes on two cores.
+CI comes to 47.2 minutes on two cores by this count, 15.5 of them for the benches still to come, against 60 minutes with 10 to spare, which leaves 2.8 minutes. With pytest on one process after signoff it would be 49.6 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit 4bf6f02 took 32.1 minutes on two cores, where this count gives 31.7 minutes for the steps in CI.
