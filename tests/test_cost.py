@@ -130,6 +130,13 @@ def test_row_without_corners_takes_every_corner(tmp_path):
     assert cost.bench_corners(config(tmp_path, text))["one"][2] == ("tt", "ss_cold", "ff_hot")
 
 
+def test_bench_with_mismatch_samples_fails(tmp_path):
+    # signoff runs such a row once a sample, which one timed run a corner would not count
+    text = CONFIG.format(first='["tt"]', second='["tt"]').replace('corners = ["tt"]\n', "samples = 40\n", 1)
+    with pytest.raises(SimulationError, match="the row first runs the bench one on mismatch samples"):
+        cost.bench_corners(config(tmp_path, text))
+
+
 def test_bench_that_no_row_reads_fails(tmp_path):
     text = CONFIG.format(first='["tt"]', second='["tt"]').replace('"one.a"', '"other.a"').replace('"one.b"', '"other.b"')
     with pytest.raises(SimulationError, match="no row reads the figures of the bench one"):

@@ -86,8 +86,12 @@ def bench_corners(config=CONFIG):
     for bench in entries.get("bench", []):
         corners = set()
         for row in rows:
-            if row.get("figure", "").split(".")[0] == bench["name"]:
-                corners.update(row.get("corners", every))
+            if row.get("figure", "").split(".")[0] != bench["name"]:
+                continue
+            if "samples" in row:
+                raise SimulationError(f"the row {row.get('name')} runs the bench {bench['name']} on mismatch samples,"
+                                      " which make cost does not count")
+            corners.update(row.get("corners", every))
         if not corners:
             raise SimulationError(f"no row reads the figures of the bench {bench['name']}")
         if "command" not in bench or "cell" not in bench:
