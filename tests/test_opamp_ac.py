@@ -451,3 +451,15 @@ def test_missing_kit_start_up_file_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     with pytest.raises(SimulationError, match="start-up file"):
         opamp_ac.kit_init(tmp_path, kit="nokit")
+
+
+@pytest.mark.parametrize("name, process, temperature, passives", [
+    ("ss_cold", "ss", -40, "high"), ("ff_hot", "ff", 85, "low"), ("tt", "tt", 27, "typical")])
+def test_corner_by_name(name, process, temperature, passives):
+    entry = opamp_ac.corner(name, LIMITS)
+    assert (entry.name, entry.process, entry.temperature, entry.passives) == (name, process, temperature, passives)
+
+
+def test_unknown_corner_by_name_fails():
+    with pytest.raises(SimulationError, match="no corner nokit_corner"):
+        opamp_ac.corner("nokit_corner", LIMITS)

@@ -338,13 +338,6 @@ def part_figures(power):
 
 # MEASUREMENT
 
-def corner_entry(corner):
-    for entry in opamp_ac.corners():
-        if entry.name == corner:
-            return entry
-    raise SimulationError(f"no corner {corner} in {opamp_ac.LIMITS}")
-
-
 def opamp_figures(header, netlist_text, workdir, vdd):
     """White density, gain-bandwidth and flicker corner of the block's own op-amp."""
     path = Path(workdir) / "opamp.spice"
@@ -379,7 +372,7 @@ def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, run
     runs = default_runs(corner) if runs is None else tuple(runs)
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 16 or samples % 2:
         raise SimulationError(f"the record must be an even count of 16 samples or more, got {samples!r}")
-    entry = corner_entry(corner)
+    entry = opamp_ac.corner(corner)
     temperature = float(os.environ.get("SIGNOFF_TEMP", entry.temperature))
     netlist = Path(netlist)
     text = netlist.read_text()

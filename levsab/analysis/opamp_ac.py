@@ -57,16 +57,22 @@ def corners(limits=LIMITS):
     return found
 
 
+def corner(name, limits=LIMITS):
+    """The named corner of the limits file."""
+    for entry in corners(limits):
+        if entry.name == name:
+            return entry
+    raise SimulationError(f"no corner {name} in {limits}")
+
+
 def corner_header(name, workdir, vdd=1.5, limits=LIMITS):
     """Writes the model header of one named corner into workdir."""
-    for corner in corners(limits):
-        if corner.name == name:
-            workdir = Path(workdir)
-            workdir.mkdir(parents=True, exist_ok=True)
-            path = workdir / "header.spice"
-            path.write_text(corner.header(vdd))
-            return path
-    raise SimulationError(f"no corner {name} in {limits}")
+    entry = corner(name, limits)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / "header.spice"
+    path.write_text(entry.header(vdd))
+    return path
 
 
 def kit_init(workdir, kit="sky130A"):

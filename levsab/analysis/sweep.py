@@ -184,10 +184,7 @@ def finite_gain_figures(corner, path=finite_gain.CORNERS_CSV):
 
 
 def mim_corner(corner):
-    for entry in opamp_ac.corners():
-        if entry.name == corner:
-            return entry.passives
-    raise SimulationError(f"no corner {corner} in {opamp_ac.LIMITS}")
+    return opamp_ac.corner(corner).passives
 
 
 def measure(header, netlist, workdir, vdd=1.5, corner=None, plan=None, cycles=None):

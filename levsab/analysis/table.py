@@ -17,3 +17,13 @@ def rows(path, columns, what):
     if missing:
         raise SimulationError(f"{path}: no column {', '.join(missing)}")
     return list(reader)
+
+
+def write(path, comment, columns, rows):
+    """A generated CSV table: one comment line that names its generator, the
+    header and the rows."""
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {comment}\n")
+        writer = csv.DictWriter(handle, fieldnames=columns)
+        writer.writeheader()
+        writer.writerows(rows)
