@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all record cells test lock clean crossings opamp cost nodes noise stimulus
+.PHONY: all record cells test lock clean crossings mc opamp cost nodes noise stimulus
 
 all: record cells
 
@@ -32,8 +32,15 @@ clean:
 
 # Shortest bench of each built block at the corner crossings, outside CI
 crossings: cells
-	signoff extract signoff/biquad.toml pct
-	$(PYTHON) -m levsab.analysis.crossings
+	signoff extract signoff/biquad.toml pct opamp biquad
+	$(PYTHON) -m levsab.analysis.crossings --table doc/crossings.csv --jobs 6
+
+# Mismatch bench at 300 samples at tt, with the MiM units drawn alone and the op-amp alone beside it, outside CI
+mc: cells
+	signoff extract signoff/biquad.toml biquad opamp
+	signoff sim signoff/biquad.toml mismatch --samples 300 -j $(JOBS) --out build/mc
+	$(PYTHON) -m levsab.analysis.mc --values build/mc/spec/values.csv --samples 300 --jobs $(JOBS) \
+		--report doc/mismatch_mc.md
 
 # Op-amp figures at the seven corners on the extracted netlist, for the finite-gain model and the design record
 opamp: cells

@@ -62,8 +62,9 @@ def test_budget_uses_the_extracted_row_in_either_order(tmp_path, body):
     text = "\n".join(cost.record_lines(rows, hand_steps(tmp_path)))
     assert "300 ms a period for build/spice/biquad.spice" in text
     assert "400 ms a period for build/extracted/biquad.spice" in text
-    # 40 runs of the short sweep's 102 periods at 0.4 s
-    assert "| mismatch, 40 samples of the short sweep at tt, 102 periods a run | 40 | 27.2 | 13.6 | planned |" in text
+    # 6 runs of 200 periods at 0.4 s
+    assert "| thd, two levels at tt, ss_cold and ff_hot, 200 periods a run | 6 | 8.0 | 4.0 | planned |" in text
+    assert not [line for line in text.splitlines() if "mismatch" in line and "planned" in line]
 
 
 def test_budget_without_an_extracted_row_uses_the_first(tmp_path):
@@ -78,14 +79,23 @@ def test_extracted_is_a_folder_not_a_word_in_a_name(tmp_path):
 
 # CORNERS OF EACH BENCH
 
+def plain(*corners):
+    return tuple((corner, None) for corner in corners)
+
+
+def sampled(corner, count):
+    return tuple((corner, seed) for seed in range(1, count + 1))
+
+
 def test_benches_of_the_configuration():
-    found = cost.bench_corners()
+    found = cost.bench_runs()
     every = tuple(entry.name for entry in opamp_ac.corners())
-    assert found["sweep"] == ("biquad", "python3 -m levsab.analysis.sweep", every)
-    assert found["sweep_methods"][2] == ("tt",)
-    assert found["dc_level"][2] == ("tt", "ss_cold", "ff_hot")
+    assert found["sweep"] == ("biquad", "python3 -m levsab.analysis.sweep", plain(*every))
+    assert found["sweep_methods"][2] == plain("tt")
+    assert found["dc_level"][2] == plain("tt", "ss_cold", "ff_hot")
     assert found["pct_cancel"][0] == "pct"
-    assert found["noise"][2] == every
+    assert found["noise"][2] == plain(*every)
+    assert found["mismatch"] == ("biquad", "python3 -m levsab.analysis.mismatch", sampled("tt", 40))
 
 
 CONFIG = """include = "signoff/limits.toml"
@@ -121,35 +131,97 @@ def config(tmp_path, text, limits=LIMITS):
 
 @pytest.mark.parametrize("first, second", [('["ff_hot"]', '["tt", "ff_hot"]'), ('["tt", "ff_hot"]', '["ff_hot"]')])
 def test_corners_are_the_union_of_the_rows_in_either_order(tmp_path, first, second):
-    found = cost.bench_corners(config(tmp_path, CONFIG.format(first=first, second=second)))
-    assert found["one"][2] == ("tt", "ff_hot")
+    found = cost.bench_runs(config(tmp_path, CONFIG.format(first=first, second=second)))
+    assert found["one"][2] == plain("tt", "ff_hot")
 
 
 def test_row_without_corners_takes_every_corner(tmp_path):
     text = CONFIG.format(first='["ff_hot"]', second='["tt"]').replace('corners = ["tt"]\n', "")
-    assert cost.bench_corners(config(tmp_path, text))["one"][2] == ("tt", "ss_cold", "ff_hot")
+    assert cost.bench_runs(config(tmp_path, text))["one"][2] == plain("tt", "ss_cold", "ff_hot")
 
 
-def test_bench_with_mismatch_samples_fails(tmp_path):
-    # signoff runs such a row once a sample, which one timed run a corner would not count
-    text = CONFIG.format(first='["tt"]', second='["tt"]').replace('corners = ["tt"]\n', "samples = 40\n", 1)
-    with pytest.raises(SimulationError, match="the row first runs the bench one on mismatch samples"):
-        cost.bench_corners(config(tmp_path, text))
+SAMPLED = """include = "signoff/limits.toml"
+[[bench]]
+name = "one"
+command = "true"
+cell = "biquad"
+[[spec]]
+name = "first"
+figure = "one.a"
+{first}
+[[spec]]
+name = "second"
+figure = "one.b"
+{second}
+"""
+
+
+def sampled_runs(tmp_path, first, second, limits=LIMITS):
+    return cost.bench_runs(config(tmp_path, SAMPLED.format(first=first, second=second), limits))["one"][2]
+
+
+def test_samples_run_at_tt_with_seeds_from_one(tmp_path):
+    assert sampled_runs(tmp_path, "samples = 40", "samples = 40") == sampled("tt", 40)
+
+
+@pytest.mark.parametrize("first, second", [("samples = 30", "samples = 40"), ("samples = 40", "samples = 30")])
+def test_more_samples_win_in_either_order(tmp_path, first, second):
+    assert sampled_runs(tmp_path, first, second) == sampled("tt", 40)
+
+
+def test_samples_at_the_corners_of_the_row(tmp_path):
+    runs = sampled_runs(tmp_path, 'corners = ["ff_hot", "ss_cold"]\nsamples = 3', "samples = 2")
+    assert runs == sampled("tt", 2) + sampled("ss_cold", 3) + sampled("ff_hot", 3)
+
+
+def test_samples_beside_the_corners_of_plain_rows(tmp_path):
+    runs = sampled_runs(tmp_path, "samples = 40", 'corners = ["tt", "ff_hot"]')
+    assert runs == plain("tt", "ff_hot") + sampled("tt", 40)
+    assert len({cost.run_name(*run) for run in runs}) == 42
+    assert cost.run_name("tt", 40) == "tt sample 40" and cost.run_name("tt") == "tt"
+
+
+def test_samples_go_to_the_typical_process_wherever_it_is_listed(tmp_path):
+    limits = ('[[corner]]\nname = "ss_cold"\nprocess = "ss"\n'
+              '[[corner]]\nname = "tt_hot"\nprocess = "tt"\nres = "high"\ncap = "high"\n'
+              '[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    assert sampled_runs(tmp_path, "samples = 2", "samples = 2", limits) == sampled("tt", 2)
+
+
+def test_two_samples_are_the_fewest(tmp_path):
+    assert sampled_runs(tmp_path, "samples = 2", "samples = 2") == sampled("tt", 2)
+
+
+@pytest.mark.parametrize("samples", ["1", "0", "-1", '"40"', "2.5", "true"])
+def test_garbled_samples_fail(tmp_path, samples):
+    with pytest.raises(SimulationError, match="the row first of the bench one gives samples"):
+        sampled_runs(tmp_path, f"samples = {samples}", "samples = 40")
+
+
+@pytest.mark.parametrize("first", ['corners = ["nokit_corner"]\nsamples = 40', 'corners = ["tt", "nokit_corner"]'])
+def test_row_at_an_unknown_corner_fails(tmp_path, first):
+    with pytest.raises(SimulationError, match="names the corner nokit_corner"):
+        sampled_runs(tmp_path, first, "samples = 40")
+
+
+def test_samples_without_any_corner_fail(tmp_path):
+    with pytest.raises(SimulationError, match="lists no corner"):
+        sampled_runs(tmp_path, "samples = 40", "samples = 40", limits="")
 
 
 def test_bench_that_no_row_reads_fails(tmp_path):
     text = CONFIG.format(first='["tt"]', second='["tt"]').replace('"one.a"', '"other.a"').replace('"one.b"', '"other.b"')
     with pytest.raises(SimulationError, match="no row reads the figures of the bench one"):
-        cost.bench_corners(config(tmp_path, text))
+        cost.bench_runs(config(tmp_path, text))
 
 
 def test_missing_configuration_or_include_fails(tmp_path):
     with pytest.raises(SimulationError, match="no configuration"):
-        cost.bench_corners(tmp_path / "none.toml")
+        cost.bench_runs(tmp_path / "none.toml")
     path = config(tmp_path, CONFIG.format(first='["tt"]', second='["tt"]'))
     (tmp_path / "signoff" / "limits.toml").unlink()
     with pytest.raises(SimulationError, match="includes signoff/limits.toml"):
-        cost.bench_corners(path)
+        cost.bench_runs(path)
 
 
 # TIMED RUNS
@@ -171,18 +243,37 @@ def test_bench_runs_with_the_corner_of_signoff(tmp_path):
     (tmp_path / "netlists" / "biquad.spice").write_text("* stand-in\n")
     command = ("test \"$SIGNOFF_CORNER\" = ss_cold && test \"$SIGNOFF_TEMP\" = -40 && test \"$SIGNOFF_PROCESS\" = ss"
                " && test -f \"$SIGNOFF_HEADER\" && test -f \"$SIGNOFF_NETLIST\" && test -d \"$SIGNOFF_DIR\"")
-    row = cost.timed_bench(("one", "biquad", command, "ss_cold", str(tmp_path / "work"), str(tmp_path / "netlists")))
+    row = cost.timed_bench(("one", "biquad", command + ' && test -z "$SIGNOFF_SEED"', "ss_cold", None,
+                            str(tmp_path / "work"), str(tmp_path / "netlists")))
     assert row["step"] == "one" and row["corner"] == "ss_cold" and row["seconds"] >= 0
+    assert "MC_MM_SWITCH=0" in (tmp_path / "work" / "one" / "ss_cold" / "header.spice").read_text()
+
+
+def test_sample_runs_with_the_header_of_signoff(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "biquad.spice").write_text("* stand-in\n")
+    command = ("test \"$SIGNOFF_CORNER\" = tt && test \"$SIGNOFF_SEED\" = 7"
+               " && test \"$SIGNOFF_DIR\" = \"$(dirname \"$SIGNOFF_HEADER\")\"")
+    row = cost.timed_bench(("one", "biquad", command, "tt", 7, str(tmp_path / "work"), str(tmp_path / "netlists")))
+    assert row["step"] == "one" and row["corner"] == "tt sample 7" and row["seconds"] >= 0
+    lines = (tmp_path / "work" / "one" / "tt_sample_7" / "header.spice").read_text().splitlines()
+    assert lines[:2] == ["* tt sample 7", ".param MC_MM_SWITCH=1"] and ".option seed=7" in lines
 
 
 def test_bench_without_its_netlist_fails(tmp_path):
     with pytest.raises(SimulationError, match="no extracted netlist"):
-        cost.timed_bench(("one", "biquad", "true", "tt", str(tmp_path / "work"), str(tmp_path)))
+        cost.timed_bench(("one", "biquad", "true", "tt", None, str(tmp_path / "work"), str(tmp_path)))
 
 
 def test_bench_at_an_unknown_corner_fails(tmp_path):
     with pytest.raises(SimulationError, match="no corner nokit_corner"):
-        cost.timed_bench(("one", "biquad", "true", "nokit_corner", str(tmp_path / "work"), str(tmp_path)))
+        cost.timed_bench(("one", "biquad", "true", "nokit_corner", None, str(tmp_path / "work"), str(tmp_path)))
+
+
+@pytest.mark.parametrize("seed", [0, -1, True, 2.0, "7"])
+def test_sample_with_a_garbled_seed_fails(tmp_path, seed):
+    with pytest.raises((ValueError, SimulationError), match="seed"):
+        cost.timed_bench(("one", "biquad", "true", "tt", seed, str(tmp_path / "work"), str(tmp_path)))
 
 
 # REPORT OF A WHOLE SIGNOFF RUN
@@ -243,6 +334,7 @@ def test_steps_read_back(tmp_path):
     (STEPS_HEADER + SINGLE + "sweep,tt,-1\n", "garbled row"),
     (STEPS_HEADER + SINGLE + "sweep,,60\n", "garbled row"),
     (STEPS_HEADER + SINGLE + "sweep,tt,60\nsweep,tt,61\n", "listed twice"),
+    (STEPS_HEADER + SINGLE + "mismatch,tt sample 1,60\nmismatch,tt sample 1,61\n", "listed twice"),
     (STEPS_HEADER + SINGLE.replace("faults,-,300\n", ""), "no row for faults"),
     (STEPS_HEADER + SINGLE.replace("pytest,-,600\n", ""), "no row for pytest"),
     (STEPS_HEADER + SINGLE.replace("checks,-,180\n", ""), "no row for checks"),
@@ -260,7 +352,7 @@ def test_missing_steps_table_fails(tmp_path):
 def test_committed_steps_cover_every_bench_at_its_corners():
     rows = cost.read_steps(cost.STEPS_TABLE)
     runs = {(row["step"], row["corner"]) for row in rows if row["corner"] != cost.NO_CORNER}
-    expected = {(name, corner) for name, (_, _, corners) in cost.bench_corners().items() for corner in corners}
+    expected = {(name, cost.run_name(*run)) for name, (_, _, found) in cost.bench_runs().items() for run in found}
     assert runs == expected
 
 
@@ -277,6 +369,14 @@ def test_budget_by_hand(tmp_path):
     # 40 runs of 100 periods at 0.3 s: 20 core-minutes, 10 on two cores
     assert found["mismatch, 100 periods a run"][2:4] == (pytest.approx(20.0), pytest.approx(10.0))
     assert sum(entry[3] for entry in found.values()) == pytest.approx(1 + 1.5 + 5 + 1 + 10 + 5)
+
+
+def test_budget_counts_each_sample_as_a_run(tmp_path):
+    path = tmp_path / "steps.csv"
+    path.write_text(STEPS_HEADER + SINGLE + "mismatch,tt,30\n"
+                    + "".join(f"mismatch,tt sample {seed},30\n" for seed in range(1, 41)))
+    found = {entry[0]: entry for entry in cost.budget(cost.read_steps(path), 0.3, planned=())}
+    assert found["mismatch"][1:4] == (41, pytest.approx(20.5), pytest.approx(10.25))
 
 
 def test_record_gives_the_room_left(tmp_path):

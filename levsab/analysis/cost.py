@@ -66,9 +66,32 @@ PYTEST_COMMAND = "python3 -m pytest -q -p no:cacheprovider -p no:xdist tests"
 NETLISTS = ROOT / "build" / "extracted"        # signoff extract writes CELL.spice here
 
 
-def bench_corners(config=CONFIG):
-    """{bench: (cell, command, corners)} for every [[bench]] of the configuration.
-    signoff runs a bench at every corner of a row that reads its figures."""
+def typical_corner(corners):
+    """The corner where signoff draws the samples of a row that names no
+    corners: the first of typical process and passives, or else the first."""
+    if not corners:
+        raise SimulationError("the configuration lists no corner to draw mismatch samples at")
+    for entry in corners:
+        if (entry.get("process"), entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ")) == (
+                "tt", "typ", "typ", "typ"):
+            return entry["name"]
+    return corners[0]["name"]
+
+
+def sample_count(row, bench):
+    samples = row["samples"]
+    if type(samples) is not int or samples < 2:
+        raise SimulationError(f"the row {row.get('name')} of the bench {bench} gives samples = {samples!r},"
+                              " where signoff takes a whole number from 2")
+    return samples
+
+
+def bench_runs(config=CONFIG):
+    """{bench: (cell, command, runs)} for every [[bench]] of the configuration,
+    where runs are (corner, seed), seed None for a plain run. signoff runs a
+    bench at every corner of a row that reads its figures, and once for each
+    of the seeds 1 to N of a row with samples = N, at the row's corners or at
+    the typical one."""
     config = Path(config)
     if not config.is_file():
         raise SimulationError(f"no configuration at {config}")
@@ -79,26 +102,40 @@ def bench_corners(config=CONFIG):
         if not included.is_file():
             raise SimulationError(f"{config} includes {entries['include']}, which is not there")
         limits = tomllib.loads(included.read_text())
-    every = [entry["name"] for entry in limits.get("corner", []) + entries.get("corner", [])]
+    known = limits.get("corner", []) + entries.get("corner", [])
+    every = [entry["name"] for entry in known]
     rows = limits.get("spec", []) + entries.get("spec", [])
     found = {}
     for bench in entries.get("bench", []):
-        corners = set()
+        corners, samples = set(), {}
         for row in rows:
             if row.get("figure", "").split(".")[0] != bench["name"]:
                 continue
-            if "samples" in row:
-                raise SimulationError(f"the row {row.get('name')} runs the bench {bench['name']} on mismatch samples,"
-                                      " which make cost does not count")
-            corners.update(row.get("corners", every))
-        if not corners:
+            unknown = [name for name in row.get("corners", []) if name not in every]
+            if unknown:
+                raise SimulationError(f"the row {row.get('name')} names the corner {', '.join(unknown)},"
+                                      f" which {config} does not list")
+            if "samples" not in row:
+                corners.update(row.get("corners", every))
+                continue
+            count = sample_count(row, bench["name"])
+            for name in row.get("corners") or [typical_corner(known)]:
+                samples[name] = max(samples.get(name, 0), count)
+        if not corners and not samples:
             raise SimulationError(f"no row reads the figures of the bench {bench['name']}")
         if "command" not in bench or "cell" not in bench:
             raise SimulationError(f"the bench {bench['name']} is not a command bench of one cell")
-        found[bench["name"]] = (bench["cell"], bench["command"], tuple(name for name in every if name in corners))
+        runs = [(name, None) for name in every if name in corners]
+        runs += [(name, seed) for name in every if name in samples for seed in range(1, samples[name] + 1)]
+        found[bench["name"]] = (bench["cell"], bench["command"], tuple(runs))
     if not found:
         raise SimulationError(f"{config} has no [[bench]]")
     return found
+
+
+def run_name(corner, seed=None):
+    """A run as signoff names it in values.csv."""
+    return corner if seed is None else f"{corner} sample {seed}"
 
 
 def timed_command(command, workdir, environment=None):
@@ -116,18 +153,21 @@ def timed_command(command, workdir, environment=None):
 
 
 def timed_bench(job):
-    """One run of a bench at one corner, in its own folder, as signoff runs it."""
-    name, cell, command, corner, workdir, netlists = job
-    folder = Path(workdir) / name / corner
+    """One run of a bench at one corner, or of one mismatch sample, in its own
+    folder, as signoff runs it."""
+    name, cell, command, corner, seed, workdir, netlists = job
+    folder = Path(workdir) / name / (corner if seed is None else f"{corner}_sample_{seed}")
     entry = opamp_ac.corner(corner)
-    header = opamp_ac.corner_header(corner, folder)
+    header = opamp_ac.corner_header(corner, folder, seed=seed)
     netlist = Path(netlists).resolve() / f"{cell}.spice"
     if not netlist.is_file():
         raise SimulationError(f"no extracted netlist at {netlist} (signoff extract)")
     environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=entry.process, SIGNOFF_VDD="1.5",
-                       SIGNOFF_TEMP=f"{entry.temperature:g}", SIGNOFF_HEADER=str(header.resolve()),
-                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
-    return {"step": name, "corner": corner, "seconds": round(timed_command(command, folder, environment), 1)}
+                       SIGNOFF_TEMP=f"{entry.temperature:g}", SIGNOFF_SEED="" if seed is None else str(seed),
+                       SIGNOFF_HEADER=str(header.resolve()), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+    seconds = timed_command(command, folder, environment)
+    return {"step": name, "corner": run_name(corner, seed), "seconds": round(seconds, 1)}
 
 
 def timed_pytest(workdir):
@@ -154,17 +194,17 @@ def faults_step(path=REPORT):
 
 def measure_steps(workdir, config=CONFIG, report=REPORT, netlists=NETLISTS, jobs=1):
     """Every step of CI but signoff's own work around the spec stage's runs: the
-    build, DRC, LVS and extraction, each bench at each of its corners, pytest
-    and the faults stage. The checks' run empties build/signoff/biquad, so the
-    report is read first."""
+    build, DRC, LVS and extraction, each bench at each of its corners and
+    mismatch samples, pytest and the faults stage. The checks' run empties
+    build/signoff/biquad, so the report is read first."""
     from concurrent.futures import ProcessPoolExecutor
 
     faults = faults_step(report)
     rows = [{"step": step, "corner": NO_CORNER, "seconds": round(timed_command(command, Path(workdir) / step), 1)}
             for step, command in ((BUILD, BUILD_COMMAND), (CHECKS, CHECKS_COMMAND))]
     rows.append(faults)
-    work = [(name, cell, command, corner, str(workdir), str(netlists))
-            for name, (cell, command, corners) in bench_corners(config).items() for corner in corners]
+    work = [(name, cell, command, corner, seed, str(workdir), str(netlists))
+            for name, (cell, command, runs) in bench_runs(config).items() for corner, seed in runs]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         tests = pool.submit(timed_pytest, str(workdir))
         rows += list(pool.map(timed_bench, work))
@@ -195,8 +235,8 @@ def read_steps(path=STEPS_TABLE):
 
 def write_steps(path, rows, command):
     table.write(path, f"Generated by levsab/analysis/cost.py ({command}); CPU seconds of the build, of DRC, LVS"
-                " and extraction, of each bench run at each corner where signoff runs it and of pytest on one"
-                " process, and the seconds of the faults stage from report.json of a whole signoff run",
+                " and extraction, of each bench run at each corner and mismatch sample where signoff runs it and of"
+                " pytest on one process, and the seconds of the faults stage from report.json of a whole signoff run",
                 STEP_COLUMNS, rows)
 
 
@@ -206,7 +246,6 @@ CI_MINUTES = 60
 SPARE_MINUTES = 10
 # benches still to come: (name, runs, periods of each run), at the counts of the architecture's CI budget
 PLANNED = (
-    ("mismatch, 40 samples of the short sweep at tt", 40, sweep.period_count()),
     ("thd, two levels at tt, ss_cold and ff_hot", 6, 200),
     ("psrr at tt, ss_cold and ff_hot", 3, 500),
     ("startup at tt, ss_cold and ff_hot", 3, 500),
@@ -279,12 +318,12 @@ def record_lines(rows, steps):
         f" schematic holds {mosfets()} MOSFETs, of which {mosfets('opamp')} are the op-amp's, one a finger.",
         "",
         "`make cost` also takes the CPU time of the build, of DRC, LVS and extraction, of every bench of"
-        " signoff/biquad.toml at each corner where signoff runs it on the extracted netlists, and of pytest on one"
-        " process, and reads the time of the faults stage, which plants one fault after another on one process,"
-        " from report.json of a whole `signoff run` (doc/ci_cost.csv). The benches still to come are counted at"
-        f" the architecture's run and period counts at {row['ms_per_period']:.0f} ms a period. On two cores the"
-        " build and the faults count at full length. DRC, LVS and extraction, the benches and pytest, which runs"
-        " over both cores beside signoff from the start, share both cores.",
+        " signoff/biquad.toml at each corner and mismatch sample where signoff runs it on the extracted netlists,"
+        " and of pytest on one process, and reads the time of the faults stage, which plants one fault after"
+        " another on one process, from report.json of a whole `signoff run` (doc/ci_cost.csv). The benches still"
+        f" to come are counted at the architecture's run and period counts at {row['ms_per_period']:.0f} ms a"
+        " period. On two cores the build and the faults count at full length. DRC, LVS and extraction, the benches"
+        " and pytest, which runs over both cores beside signoff from the start, share both cores.",
         "",
         "| step | runs | core-minutes | minutes on two cores | state |",
         "|---|---|---|---|---|",

@@ -65,13 +65,14 @@ def corner(name, limits=LIMITS):
     raise SimulationError(f"no corner {name} in {limits}")
 
 
-def corner_header(name, workdir, vdd=1.5, limits=LIMITS):
-    """Writes the model header of one named corner into workdir."""
+def corner_header(name, workdir, vdd=1.5, limits=LIMITS, seed=None):
+    """Writes the model header of one named corner, or of one mismatch sample
+    at it, into workdir."""
     entry = corner(name, limits)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / "header.spice"
-    path.write_text(entry.header(vdd))
+    path.write_text(entry.header(vdd, seed=seed))
     return path
 
 

@@ -32,9 +32,12 @@ class Corner:
         if not -40 <= self.temperature <= 85:
             raise ValueError(f"{self.name}: {self.temperature} C is outside -40 to 85 C")
 
-    def header(self, vdd=1.5, kit="sky130A"):
+    def header(self, vdd=1.5, kit="sky130A", seed=None):
         """Model includes of the combined library, in the order that signoff
-        writes them for its own corners."""
+        writes them for its own corners. A seed (1 or more) writes signoff's
+        header of that mismatch sample instead."""
+        if seed is not None and (type(seed) is not int or seed < 1):
+            raise ValueError(f"{self.name}: the seed of a mismatch sample is a whole number from 1, not {seed!r}")
         root = os.environ.get("PDK_ROOT")
         if not root:
             raise SimulationError("PDK_ROOT is not set")
@@ -58,15 +61,17 @@ class Corner:
             f"rescap/{rescap}.spice",
             f"rescap/{rescap}__lin.spice",
         ]
-        lines = [f"* {self.name}"]
+        lines = [f"* {self.name}" if seed is None else f"* {self.name} sample {seed}"]
         lines += [f".param {name}={value}" for name, value in (
-            ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
-            ("mismatch_factor", 1))]
+            ("MC_MM_SWITCH", 0 if seed is None else 1), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+            ("process_mc_factor", 1), ("mismatch_factor", 1))]
         for name in files:
             path = combined / name
             if not path.is_file():
                 raise SimulationError(f"no model file {path}")
             lines.append(f".include {path}")
+        if seed is not None:
+            lines.append(f".option seed={seed}")
         lines += [f".temp {self.temperature:g}", f".param vdd={vdd}"]
         return "\n".join(lines) + "\n"
 
