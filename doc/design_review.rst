@@ -369,3 +369,18 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - Row area (biquad.area_um2, 39,534 um2 against at most 40,000) in a
        ``signoff run`` with the layout of commit 9863558. The fully differential biquad is
        pending as ``levsab:phase2:fully_differential``.
+   * - R27
+     - The benches' reset, e and o high together for 40 ns, shorts the
+       summing node and Vout to vcm while the op-amp runs open loop, so the
+       loop leaves it holding about 70 times the op-amp's offset. Mismatch
+       sample 4 at tt (offset -4.3 mV) came out at 0.246 V and fell to
+       0.0988 V in period 4, inside the sweep's fit window, and the run
+       failed on the fit's range.
+     - minor (a bench, not the block)
+     - The mismatch bench fits from the first tone (period 8), after the
+       dip. The sweep and the other benches draw no mismatch and keep
+       period 3. How the block leaves an arbitrary state is the start-up
+       bench's question (R23).
+     - Rows f0_mismatch and q_mismatch, all 40 samples met in a ``signoff
+       run`` at commit bc90801; the dip is described in doc/mismatch.md.
+       Pending: ``levsab:startup``.

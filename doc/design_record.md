@@ -245,28 +245,28 @@ The block takes 39,534 um2 of the 40,000 um2 row. The budget left out the two PC
 
 ## Bench cost and CI budget
 
-One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 233 ms a period for build/spice/biquad.spice; 199 ms a period for build/extracted/biquad.spice (doc/bench_cost.csv, `make cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
+One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 264 ms a period for build/spice/biquad.spice; 235 ms a period for build/extracted/biquad.spice (doc/bench_cost.csv, `make cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
 
-`make cost` also takes the CPU time of the build, of DRC, LVS and extraction, of every bench of signoff/biquad.toml at each corner where signoff runs it on the extracted netlists, and of pytest on one process, and reads the time of the faults stage, which plants one fault after another on one process, from report.json of a whole `signoff run` (doc/ci_cost.csv). The benches still to come are counted at the architecture's run and period counts at 199 ms a period. On two cores the build and the faults count at full length. DRC, LVS and extraction, the benches and pytest, which runs over both cores beside signoff from the start, share both cores.
+`make cost` also takes the CPU time of the build, of DRC, LVS and extraction, of every bench of signoff/biquad.toml at each corner and mismatch sample where signoff runs it on the extracted netlists, and of pytest on one process, and reads the time of the faults stage, which plants one fault after another on one process, from report.json of a whole `signoff run` (doc/ci_cost.csv). The benches still to come are counted at the architecture's run and period counts at 235 ms a period. On two cores the build and the faults count at full length. DRC, LVS and extraction, the benches and pytest, which runs over both cores beside signoff from the start, share both cores.
 
 | step | runs | core-minutes | minutes on two cores | state |
 |---|---|---|---|---|
 | build of every cell (one process) | 1 | 0.3 | 0.3 | measured |
-| DRC, LVS and extraction, side by side | 1 | 0.9 | 0.4 | measured |
-| pytest over both cores, beside signoff | 1 | 4.7 | 2.4 | measured |
+| DRC, LVS and extraction, side by side | 1 | 0.8 | 0.4 | measured |
+| pytest over both cores, beside signoff | 1 | 4.5 | 2.2 | measured |
 | pct_cancel | 3 | 0.8 | 0.4 | measured |
 | opamp_ac | 7 | 0.5 | 0.2 | measured |
-| opamp_step | 7 | 1.9 | 1.0 | measured |
-| sweep | 7 | 3.1 | 1.6 | measured |
+| opamp_step | 7 | 1.7 | 0.8 | measured |
+| sweep | 7 | 2.9 | 1.4 | measured |
 | dc_level | 3 | 0.5 | 0.2 | measured |
-| sweep_methods | 1 | 3.0 | 1.5 | measured |
-| parasitic | 7 | 5.3 | 2.6 | measured |
-| noise | 7 | 30.4 | 15.2 | measured |
-| mismatch, 40 samples of the short sweep at tt, 102 periods a run | 40 | 13.5 | 6.8 | planned |
-| thd, two levels at tt, ss_cold and ff_hot, 200 periods a run | 6 | 4.0 | 2.0 | planned |
-| psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 5.0 | 2.5 | planned |
-| startup at tt, ss_cold and ff_hot, 500 periods a run | 3 | 5.0 | 2.5 | planned |
-| CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 3.5 | 1.7 | planned |
-| faults, one after another (one process) |  | 5.9 | 5.9 | measured |
+| sweep_methods | 1 | 2.5 | 1.3 | measured |
+| parasitic | 7 | 4.7 | 2.3 | measured |
+| mismatch | 40 | 15.4 | 7.7 | measured |
+| noise | 7 | 27.9 | 13.9 | measured |
+| thd, two levels at tt, ss_cold and ff_hot, 200 periods a run | 6 | 4.7 | 2.4 | planned |
+| psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 5.9 | 2.9 | planned |
+| startup at tt, ss_cold and ff_hot, 500 periods a run | 3 | 5.9 | 2.9 | planned |
+| CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 4.1 | 2.1 | planned |
+| faults, one after another (one process) |  | 4.9 | 4.9 | measured |
 
-CI comes to 47.2 minutes on two cores by this count, 15.5 of them for the benches still to come, against 60 minutes with 10 to spare, which leaves 2.8 minutes. With pytest on one process after signoff it would be 49.6 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit 4bf6f02 took 32.1 minutes on two cores, where this count gives 31.7 minutes for the steps in CI.
+CI comes to 46.5 minutes on two cores by this count, 10.3 of them for the benches still to come, against 60 minutes with 10 to spare, which leaves 3.5 minutes. With pytest on one process after signoff it would be 48.7 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit 4bf6f02 took 32.1 minutes on two cores, where this count gives 36.2 minutes for the steps in CI.
