@@ -66,6 +66,30 @@ The op-amp alone in unity feedback (the main copy of the opamp_ac deck, whose ou
 
 `make mc` runs the bench at 300 samples through `signoff sim` and writes doc/mismatch_mc.md, which names its commit and command.
 
+Its run on the tree of commit 76f7380, with only this note and the comment line of doc/crossings.csv changed (so the report says 76f7380-dirty), took about 25 minutes on eight cores. Every one of the 300 samples met both rows.
+
+| row | mean | sigma | worst sample |
+|---|---|---|---|
+| f0_mismatch | 79.870 kHz | 44.0 Hz (0.055%) | 79.663 kHz (seed 43), 29 sigma from 78.4 kHz |
+| q_mismatch | 0.70038 | 0.00072 (0.103%) | 0.69704 (seed 43), 35 sigma from 0.67175 |
+| mismatch_offset | -2.27 mV | 1.00 mV | 0.31 mV (seed 62), -4.86 mV at the other end |
+| mismatch_vout_dc | 3.83 mV | 1.12 mV | 0.78 mV (seed 4), 6.86 mV at the other end |
+
+Its 40 draws of the MiM units alone read 1.01 times the hand figure on f0 and 1.14 times on Q. They replace every MiM instance, the compensation plates too, by its drawn value, where the scratch run above replaced the array's units only. The op-amp alone at 300 seeds spread by 1.15 mV, against 1.00 mV in the biquad (0.87). At 40 seeds both read 1.00 mV. The difference at 300 is about two standard errors, and this note does not explain it.
+
 ## Crossings
 
 `make crossings` runs the bench without mismatch, with the op-amp's opamp_ac and the PCT cell's bench, at six crossings: ss at -40 C with low passives, ff at 85 C with high passives, and sf and fs at -40 C and 85 C with typical passives. It judges each figure by the row of signoff/biquad.toml that holds it, and writes doc/crossings.csv.
+
+At commit 76f7380 every one of its 108 figures met its row. fs_hot is the tightest crossing for the op-amp and the biquad.
+
+| figure | tightest crossing | value | row's limit |
+|---|---|---|---|
+| op-amp supply current | fs_hot | 109.5 uA | at most 110 uA |
+| op-amp gain, out at 0.3 V | fs_hot | 60.86 dB | at least 60 dB |
+| op-amp gain, out at vcm | fs_hot | 62.90 dB | at least 60 dB |
+| op-amp phase margin | fs_cold | 65.6 deg | at least 60 deg |
+| biquad f0, Q | fs_hot | 79.77 kHz, 0.6981 | 78.4 to 81.6 kHz, 0.67175 to 0.74246 |
+| PCT charge error, extracted | ff_hot with high passives | 0.082% | -0.2 to 0.2% |
+
+The op-amp's current row is held at the corners without mismatch. The bias mirrors' mismatch spreads the current by 2.8 uA (sigma) at tt, so at fs_hot (109.5 uA), or at ff_hot where the corner run reads 109.0 uA, roughly 35 to 45% of parts would pass 110 uA if the spread at tt holds there. No mismatch run was made at those corners.
