@@ -66,7 +66,7 @@ The op-amp alone in unity feedback (the main copy of the opamp_ac deck, whose ou
 
 `make mc` runs the bench at 300 samples through `signoff sim` and writes doc/mismatch_mc.md, which names its commit and command.
 
-Its run on the tree of commit 76f7380, with only this note and the comment line of doc/crossings.csv changed (so the report says 76f7380-dirty), took about 25 minutes on eight cores. Every one of the 300 samples met both rows.
+Its run on the tree of commit 76f7380, with only this note and the comment line of doc/crossings.csv changed (so the report says 76f7380-dirty), took 20 minutes on eight cores. Every one of the 300 samples met both rows.
 
 | row | mean | sigma | worst sample |
 |---|---|---|---|
