@@ -224,6 +224,11 @@ def test_missing_configuration_or_include_fails(tmp_path):
         cost.bench_runs(path)
 
 
+def test_garbled_configuration_fails(tmp_path):
+    with pytest.raises(SimulationError, match="test.toml"):
+        cost.bench_runs(config(tmp_path, "[[bench]\nname = 'one'\n"))
+
+
 # TIMED RUNS
 
 def test_failed_command_fails(tmp_path):

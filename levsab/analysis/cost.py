@@ -5,10 +5,9 @@ import resource
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
-from levsab.analysis import opamp_ac, spice, sweep, table
+from levsab.analysis import configuration, opamp_ac, spice, sweep, table
 from levsab.analysis.spice import SimulationError
 
 COLUMNS = ("netlist", "corner", "periods", "seconds", "ms_per_period")
@@ -54,7 +53,7 @@ def read(path):
 ROOT = Path(__file__).resolve().parent.parent.parent
 TABLE = ROOT / "doc" / "bench_cost.csv"
 STEPS_TABLE = ROOT / "doc" / "ci_cost.csv"
-CONFIG = ROOT / "signoff" / "biquad.toml"
+CONFIG = configuration.CONFIG
 REPORT = ROOT / "build" / "signoff" / "biquad" / "report.json"
 STEP_COLUMNS = ("step", "corner", "seconds")
 NO_CORNER = "-"
@@ -92,16 +91,7 @@ def bench_runs(config=CONFIG):
     bench at every corner of a row that reads its figures, and once for each
     of the seeds 1 to N of a row with samples = N, at the row's corners or at
     the typical one."""
-    config = Path(config)
-    if not config.is_file():
-        raise SimulationError(f"no configuration at {config}")
-    entries = tomllib.loads(config.read_text())
-    limits = {}
-    if "include" in entries:
-        included = config.resolve().parent.parent / entries["include"]
-        if not included.is_file():
-            raise SimulationError(f"{config} includes {entries['include']}, which is not there")
-        limits = tomllib.loads(included.read_text())
+    entries, limits = configuration.load(config)
     known = limits.get("corner", []) + entries.get("corner", [])
     every = [entry["name"] for entry in known]
     rows = limits.get("spec", []) + entries.get("spec", [])

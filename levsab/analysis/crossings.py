@@ -2,16 +2,14 @@ import argparse
 import math
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from levsab.analysis import mismatch, opamp_ac, pct_cancel, table
+from levsab.analysis.configuration import CONFIG, spec_rows
 from levsab.analysis.spice import Corner, SimulationError
 
 VDD = 1.5       # the specification gives no supply range
-ROOT = Path(__file__).resolve().parent.parent.parent
-CONFIG = ROOT / "signoff" / "biquad.toml"
 
 Crossing = Corner
 
@@ -51,36 +49,6 @@ COLUMNS = ("crossing", "bench", "row", "figure", "value", "min", "max", "met")
 
 
 # LIMITS
-
-def read_toml(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"no {what} at {path}")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SimulationError(f"{path}: {error}") from None
-
-
-def spec_rows(config=CONFIG):
-    """{name: row} of the [[spec]] rows of the configuration and of the limits
-    file that it includes, which signoff reads from the project's root."""
-    config = Path(config)
-    entries = read_toml(config, "configuration")
-    rows = list(entries.get("spec", []))
-    if "include" in entries:
-        included = config.resolve().parent.parent / entries["include"]
-        if not included.is_file():
-            raise SimulationError(f"{config} includes {entries['include']}, which is not there")
-        rows = list(read_toml(included, "limits file").get("spec", [])) + rows
-    found = {}
-    for row in rows:
-        name = row.get("name")
-        if name in found:
-            raise SimulationError(f"{config}: the row {name} is there twice")
-        found[name] = row
-    return found
-
 
 def limit(rows, name):
     """(printed figure, low, high) of a named row, a missing side unbounded."""

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from levsab.analysis import crossings, mismatch, model_7a, opamp_ac
+from levsab.analysis import configuration, mismatch, model_7a, opamp_ac
 from levsab.analysis.spice import SimulationError
 
 ROWS = ("f0_mismatch", "q_mismatch", "mismatch_offset", "mismatch_vout_dc")
@@ -201,13 +201,13 @@ def main(argv=None):
     parser.add_argument("--netlist", default="build/extracted/biquad.spice")
     parser.add_argument("--opamp", default="build/extracted/opamp.spice")
     parser.add_argument("--capacitor-samples", type=int, default=40)
-    parser.add_argument("--config", default=str(crossings.CONFIG))
+    parser.add_argument("--config", default=str(configuration.CONFIG))
     parser.add_argument("--workdir", default="build/mc_own")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--report", type=Path)
     args = parser.parse_args(argv)
     try:
-        rows = crossings.spec_rows(args.config)
+        rows = configuration.spec_rows(args.config)
         values = read_values(args.values)
         signoff_rows = []
         for name in ROWS:

@@ -41,16 +41,10 @@ def offset(printed, count, skip=SKIP_PERIODS):
 
 def measure(header, netlist, workdir, vdd=1.5, corner=None):
     ports = sweep.checked_ports(header, netlist)
-    count = sweep.period_count()
-    text = sweep.deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, count, sweep.input_source(),
-                      probes=(SUMMING_NODE,))
-    opamp_ac.kit_init(workdir)
-    printed = spice.run(text, workdir, "mismatch")
-    inputs, outputs = sweep.samples(printed, count)
+    printed, inputs, outputs = sweep.transient(header, netlist, workdir, ports, vdd, "mismatch",
+                                               probes=(SUMMING_NODE,))
     fitted = sweep.fitted_figures(inputs, outputs, SKIP_PERIODS)
-    if "idd_a" not in printed:
-        raise SimulationError("the transient printed no idd_a")
-    return {"f0_khz": fitted["f0_khz"], "q": fitted["q"], "offset_mv": 1e3 * offset(printed, count),
+    return {"f0_khz": fitted["f0_khz"], "q": fitted["q"], "offset_mv": 1e3 * offset(printed, sweep.period_count()),
             "vout_dc_mv": fitted["v2_dc_mv"], "idd_ua": 1e6 * printed["idd_a"]}
 
 

@@ -187,6 +187,20 @@ def mim_corner(corner):
     return opamp_ac.corner(corner).passives
 
 
+def transient(header, netlist, workdir, ports, vdd, name, plan=None, cycles=None, probes=()):
+    """One run of the stepped sine: what ngspice printed, with the input and
+    output samples of the fit and the supply current checked present."""
+    count = period_count(plan, cycles)
+    text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, count, input_source(plan, cycles),
+                probes=probes)
+    opamp_ac.kit_init(workdir)
+    printed = spice.run(text, workdir, name)
+    inputs, outputs = samples(printed, count)
+    if "idd_a" not in printed:
+        raise SimulationError("the transient printed no idd_a")
+    return printed, inputs, outputs
+
+
 def measure(header, netlist, workdir, vdd=1.5, corner=None, plan=None, cycles=None):
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
@@ -195,15 +209,9 @@ def measure(header, netlist, workdir, vdd=1.5, corner=None, plan=None, cycles=No
     netlist_text = Path(netlist).read_text()
     figures = model_figures(netlist_text, mim_corner(corner))
 
-    count = period_count(plan, cycles)
-    text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, count, input_source(plan, cycles))
-    opamp_ac.kit_init(workdir)
-    printed = spice.run(text, workdir, "sweep")
-    inputs, outputs = samples(printed, count)
+    printed, inputs, outputs = transient(header, netlist, workdir, ports, vdd, "sweep", plan, cycles)
     figures.update(fitted_figures(inputs, outputs))
     figures.update(model_errors(figures))
-    if "idd_a" not in printed:
-        raise SimulationError("the transient printed no idd_a")
     figures["idd_ua"] = printed["idd_a"] * 1e6
     figures.update(finite_gain_figures(corner))
     return figures

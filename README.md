@@ -40,7 +40,7 @@ The statement of work names Python 3.11 with jinja2, numpy, scipy, sympy and pyt
 | levsab/primitives/ | layout primitives, each a generator with a Jinja2 SPICE template |
 | levsab/finite_gain.py | charge model of the biquad with a finite-gain op-amp, for the design record |
 | levsab/blocks/ | blocks built from the primitives: the PCT cell, the op-amp, the biquad (schematic in biquad.py, layout in biquad_layout.py) and the biquad's switch bank |
-| levsab/analysis/ | the project's own measurements: PCT charge transfer, switch headroom, gm/Id of single devices, the op-amp's open loop, noise and loop step, the PCT crossings, the clock sources of every bench, the biquad's sweep with its fit and model of (7a), its DC levels, its parasitic bench, its transient noise bench with the checks of its sources, its mismatch bench and Monte Carlo report, and the bench cost |
+| levsab/analysis/ | the project's own measurements: PCT charge transfer, switch headroom, gm/Id of single devices, the op-amp's open loop, noise and loop step, the PCT crossings, the clock sources of every bench, the biquad's sweep with its fit and model of (7a), its DC levels, its parasitic bench, its transient noise bench with the checks of its sources, its mismatch bench and Monte Carlo report, the bench cost, and one reader of signoff/biquad.toml with the limits it includes |
 | levsab/build.py | builds the primitive test cells and the blocks into build/ |
 | signoff/ | biquad.toml, the locked limits copy, pending |
 | doc/ | design record (generated), notes on the PCT cell, the op-amp, the biquad, its noise and its mismatch, op-amp corner table (`make opamp`), bench cost (`make cost`), PCT node table (`make nodes`), noise corner table (`make noise`), sweep stimulus table (`make stimulus`), crossings table (`make crossings`) and Monte Carlo report (`make mc`), all seven generated, design review table |
