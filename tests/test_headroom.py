@@ -44,6 +44,17 @@ def test_bad_switch_fails(fields):
         Switch(**values)
 
 
+@pytest.mark.parametrize("low, high", [(0.0, headroom.VDD), (headroom.VDD, headroom.VDD), (0.0, 0.0)])
+def test_range_at_the_rails_is_accepted(low, high):
+    assert Switch("s", "tgate", low, high).high == high
+
+
+@pytest.mark.parametrize("low, high", [(0.0, headroom.VDD + 1e-3), (-1e-3, 0.8)])
+def test_range_just_past_a_rail_fails(low, high):
+    with pytest.raises(ValueError, match="not inside the supply"):
+        Switch("s", "tgate", low, high)
+
+
 def test_missing_models_fail(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SimulationError, match="PDK_ROOT"):

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from levsab import synthesis
-from levsab.analysis import clocks, noise, noise_sources, sweep
+from levsab.analysis import clocks, noise, noise_sources, spice, sweep
 from levsab.analysis.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -24,26 +24,32 @@ def cell_body(text):
 
 # SOURCE TIMING
 
-def test_every_step_falls_in_a_dead_zone():
+def test_every_source_steps_in_the_middle_of_each_dead_zone():
     first, last = noise_sources.dead_zone_ns(sweep.START_NS)
-    delays = noise_sources.step_delays(11, sweep.START_NS)
-    assert len(set(delays)) == 11
-    for delay in delays:
-        for step in range(4):
-            time = delay + step * noise_sources.STEP_NS
-            phase_start = first + (step // 2) * clocks.PERIOD_NS + (step % 2) * clocks.O_DELAY_NS
-            assert phase_start + noise_sources.GUARD_NS <= time <= phase_start + (last - first) - noise_sources.GUARD_NS
+    delay = noise_sources.step_delay(sweep.START_NS)
+    assert delay == pytest.approx((first + last) / 2)
+    for step in range(4):
+        time = delay + step * noise_sources.STEP_NS
+        zone_start = first + (step // 2) * clocks.PERIOD_NS + (step % 2) * clocks.O_DELAY_NS
+        assert zone_start + noise_sources.GUARD_NS <= time <= zone_start + (last - first) - noise_sources.GUARD_NS
 
 
-def test_twelve_sources_do_not_fit():
-    with pytest.raises(SimulationError, match="do not fit"):
-        noise_sources.step_delays(12)
+@pytest.mark.parametrize("width, fits", [(2 * noise_sources.GUARD_NS, True), (2 * noise_sources.GUARD_NS - 0.01, False)])
+def test_dead_zone_at_its_least(monkeypatch, width, fits):
+    monkeypatch.setattr(noise_sources, "dead_zone_ns", lambda start_ns=0.0: (281.0, 281.0 + width))
+    if fits:
+        assert noise_sources.step_delay() == pytest.approx(281.0 + width / 2)
+    else:
+        with pytest.raises(SimulationError, match="no room"):
+            noise_sources.step_delay()
 
 
-@pytest.mark.parametrize("count", [0, -1, 2.0, True, "3"])
-def test_step_count_must_be_whole(count):
-    with pytest.raises(SimulationError):
-        noise_sources.step_delays(count)
+def test_every_source_of_a_copy_steps_at_one_instant(flat):
+    delay = noise_sources.step_delay(sweep.START_NS)
+    moved, ktc, _ = noise.series_sources(flat, 27, "typical", delay)
+    _, amplifier, _ = noise.opamp_input_source(moved, 12e-9, 20e6, 15e3, delay)
+    steps = {line.split("trrandom(")[1].split()[2] for line in ktc + amplifier if "trrandom" in line}
+    assert steps == {f"{delay:.4g}n"}
 
 
 def test_phase_source_holds_a_phase():
@@ -100,7 +106,7 @@ def test_flicker_corner_below_zero_fails():
 # NETLIST EDITS
 
 def test_every_capacitor_of_a_group_gets_the_source(flat):
-    delays = noise_sources.step_delays(6)
+    delays = noise_sources.step_delay()
     text, sources, totals = noise.series_sources(flat, 27, "typical", delays)
     body = cell_body(text)
     assert "X1 a_sum noise_a sky130_fd_pr__cap_mim_m3_1" in body
@@ -122,21 +128,21 @@ def test_capacitor_outside_the_cell_lines_fails(flat):
     nested = flat.replace("C1 a_sum a_out 1f", "Xwire a_sum a_out wire") + \
         ".subckt wire p q\nC1 p q 1f\n.ends wire\n"
     with pytest.raises(SimulationError, match="A \\(1 of 2\\)"):
-        noise.series_sources(nested, 27, "typical", noise_sources.step_delays(6))
+        noise.series_sources(nested, 27, "typical", noise_sources.step_delay())
 
 
 def test_missing_group_net_fails(flat):
     with pytest.raises(SimulationError, match="f_sum"):
-        noise.series_sources(flat.replace("f_sum", "f_top"), 27, "typical", noise_sources.step_delays(6))
+        noise.series_sources(flat.replace("f_sum", "f_top"), 27, "typical", noise_sources.step_delay())
 
 
 def test_block_missing_fails():
     with pytest.raises(SimulationError):
-        noise.series_sources(".subckt other a b\n.ends other\n", 27, "typical", noise_sources.step_delays(6))
+        noise.series_sources(".subckt other a b\n.ends other\n", 27, "typical", noise_sources.step_delay())
 
 
 def test_opamp_gates_move_behind_the_source(flat):
-    text, sources, gates = noise.opamp_input_source(flat, 12e-9, 20e6, 15e3, noise_sources.step_delays(5))
+    text, sources, gates = noise.opamp_input_source(flat, 12e-9, 20e6, 15e3, noise_sources.step_delay())
     assert gates == 1
     assert "X11 xopamp_first noise_inp xopamp_tail vdd" in cell_body(text)
     assert "X10 a_sum o vcm vss" in cell_body(text)
@@ -147,12 +153,7 @@ def test_opamp_gates_move_behind_the_source(flat):
 def test_no_gate_on_vcm_fails(flat):
     with pytest.raises(SimulationError, match="no transistor"):
         noise.opamp_input_source(flat.replace("X11 xopamp_first vcm", "X11 xopamp_first sum"), 12e-9, 20e6, 15e3,
-                                 noise_sources.step_delays(5))
-
-
-def test_opamp_needs_one_delay_a_source(flat):
-    with pytest.raises(SimulationError, match="5 step delays"):
-        noise.opamp_input_source(flat, 12e-9, 20e6, 15e3, noise_sources.step_delays(4))
+                                 noise_sources.step_delay())
 
 
 def test_opamp_cut_from_the_block(flat):
@@ -310,13 +311,18 @@ def test_command_on_a_netlist_without_the_block_fails(monkeypatch, tmp_path, cap
 # CORNER TABLE IN THE DESIGN RECORD
 
 CORNER_NAMES = ("tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-TABLE_HEADER = "corner,samples,vn_uvrms,dr_db,ktc_uvrms,ktc_hand_uvrms,opamp_uvrms,opamp_hand_uvrms\n"
+TABLE_HEADER = "corner,samples,vn_uvrms,dr_db,ktc_uvrms,ktc_hand_uvrms,opamp_uvrms,opamp_hand_uvrms,vn_all_uvrms\n"
 
 
-def table(tmp_path, rows):
+def table(tmp_path, rows, together=None):
+    """A corner table as make noise writes it: the parts at the part corners,
+    every source beside them at tt (together, or the noise itself)."""
     path = tmp_path / "noise_corners.csv"
-    body = "".join(f"{name},2048,{vn},{noise.dynamic_range_db(vn * 1e-6):.4f},120,125,150,140\n"
-                   for name, vn in rows.items())
+    body = ""
+    for name, vn in rows.items():
+        parts = ",120,125,150,140" if name in noise.TABLE_PART_CORNERS else ",,,,"
+        every = (together or vn) if name in noise.ALL_CORNERS else ""
+        body += f"{name},2048,{vn},{noise.dynamic_range_db(vn * 1e-6):.4f}{parts},{every}\n"
     path.write_text("# generated\n" + TABLE_HEADER + body)
     return path
 
@@ -325,6 +331,26 @@ def test_table_reads_back(tmp_path):
     found = noise.read_table(table(tmp_path, {name: 200 for name in CORNER_NAMES}))
     assert found["ss_cold"]["vn_uvrms"] == 200
     assert found["ff_hot"]["opamp_hand_uvrms"] == 140
+
+
+def test_table_leaves_the_parts_blank_outside_their_corners(tmp_path):
+    found = noise.read_table(table(tmp_path, {name: 200 for name in CORNER_NAMES}))
+    assert set(found["tt_hot"]) == {"vn_uvrms", "dr_db"}
+    assert found["tt"]["vn_all_uvrms"] == 200
+
+
+def test_table_without_a_part_at_a_part_corner_fails(tmp_path):
+    path = table(tmp_path, {name: 200 for name in CORNER_NAMES})
+    path.write_text(path.read_text().replace("ss_cold,2048,200,56.9897,120,", "ss_cold,2048,200,56.9897,,"))
+    with pytest.raises(SimulationError, match="garbled row"):
+        noise.read_table(path)
+
+
+def test_table_without_the_every_source_run_at_tt_fails(tmp_path):
+    path = table(tmp_path, {name: 200 for name in CORNER_NAMES})
+    path.write_text(path.read_text().replace("120,125,150,140,200\n", "120,125,150,140,\n"))
+    with pytest.raises(SimulationError, match="garbled row"):
+        noise.read_table(path)
 
 
 def test_table_without_a_corner_fails(tmp_path):
@@ -418,16 +444,52 @@ def test_records_one_sample_apart_pass():
     noise.same_records({"ktc": record, "opamp": other, "all": other + 1e-9})
 
 
-def test_record_marks_a_void_row(tmp_path):
-    rows = {name: 200 for name in CORNER_NAMES}
-    path = table(tmp_path, rows)
-    path.write_text(path.read_text().replace("tt,2048,200,", "tt,2048,317,").replace(
-        "tt,2048,317,57.0", "tt,2048,317,57.0"))
-    text = path.read_text().splitlines()
-    text = [line.replace(",120,125,150,140", ",224.2,125,224.2,140") if line.startswith("tt,") else line
-            for line in text]
-    path.write_text("\n".join(text) + "\n")
-    lines = "\n".join(noise.record_lines(synthesis.design(), path))
-    assert "| tt | void: both parts read 224.2 uVrms, the same record |" in lines
-    assert "row for tt is void" in lines
-    assert "317" not in lines
+# SUPERPOSITION
+
+@pytest.mark.parametrize("together, held", [(219.9, True), (180.1, True), (220.2, False), (179.8, False)])
+def test_superposition_at_ten_percent(together, held):
+    ratio, inside = noise.superposition({"corner": "tt", "vn_uvrms": "200", "vn_all_uvrms": str(together)})
+    assert ratio == pytest.approx(together / 200)
+    assert inside is held
+
+
+@pytest.mark.parametrize("row", [{"corner": "tt", "vn_uvrms": "200", "vn_all_uvrms": ""},
+                                 {"corner": "tt", "vn_uvrms": "200"},
+                                 {"corner": "tt", "vn_uvrms": "200", "vn_all_uvrms": "loud"},
+                                 {"corner": "tt", "vn_uvrms": "0", "vn_all_uvrms": "200"},
+                                 {"corner": "tt", "vn_uvrms": "nan", "vn_all_uvrms": "200"}])
+def test_superposition_without_two_noise_figures_fails(row):
+    with pytest.raises(SimulationError):
+        noise.superposition(row)
+
+
+@pytest.mark.parametrize("together, word", [(210, "inside"), (230, "outside")])
+def test_record_gives_the_superposition_check(tmp_path, together, word):
+    text = "\n".join(noise.record_lines(synthesis.design(), table(tmp_path, {name: 200 for name in CORNER_NAMES},
+                                                                        together)))
+    assert f"a ratio of {together / 200:.3f}, {word} the bench's 0.90 to 1.10." in text
+
+
+def test_table_command_fails_outside_ten_percent(tmp_path, monkeypatch, capsys):
+    source = table(tmp_path, {name: 200 for name in CORNER_NAMES}, 230)
+    monkeypatch.setattr(noise, "corner_table", lambda *args, **kwargs: source.read_text())
+    written = tmp_path / "written.csv"
+    assert noise.main(["--table", str(written), "--netlist", "biquad.spice"]) == 1
+    assert "superposition at tt: every source at once over the parts as powers 1.150 (outside 10%)" in \
+        capsys.readouterr().out
+    source.write_text(source.read_text().replace(",230\n", ",219\n"))
+    assert noise.main(["--table", str(written), "--netlist", "biquad.spice"]) == 0
+
+
+# RUN NAMES
+
+@pytest.mark.parametrize("process", spice.PROCESSES)
+def test_no_copy_shadows_a_kit_include(tmp_path, process):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.Corner(process, process, 27).header(1.5))
+    for run in ("ktc", "opamp", "all"):
+        (tmp_path / noise.copy_name(run)).write_text("* copy\n")
+    deck = f".include {header}\n.include {tmp_path / noise.copy_name('all')}\n"
+    assert spice.shadowed_includes(deck, tmp_path / "all") == []
+    (tmp_path / "all.spice").write_text("* the old name of the every-source copy\n")
+    assert spice.shadowed_includes(deck, tmp_path / "all") == [(str(tmp_path / "all.spice"), "all.spice")]

@@ -202,6 +202,20 @@ def test_single_pole_integrates_to_ktc():
     assert noise_switch.integrated_rms(frequency, density) == pytest.approx(math.sqrt(KT_300 / 200e-15), rel=2e-3)
 
 
+@pytest.mark.parametrize("frequency", [[1e3], [1e4, 1e3], [1e3, 1e5, 1e4], [1e3, 1e3, 1e4], [0, 1e3, 1e4]])
+def test_unsorted_or_short_sweep_fails(frequency):
+    with pytest.raises(SimulationError, match="rising positive"):
+        noise_switch.integrated_rms(frequency, np.full(len(frequency), 1e-9))
+
+
+def test_one_pair_of_points_out_of_order_fails():
+    frequency, density = single_pole(2e3, 200e-15, *noise_switch.noise_band(2e3, 200e-15))
+    assert noise_switch.integrated_rms(frequency, density) > 0
+    frequency[[100, 101]] = frequency[[101, 100]]
+    with pytest.raises(SimulationError, match="rising positive"):
+        noise_switch.integrated_rms(frequency, density)
+
+
 @pytest.mark.parametrize("band, end", [((1e3, 1e9), "1e\\+09"), ((1e8, 1e13), "1e\\+08")])
 def test_short_sweep_fails(band, end):
     frequency, density = single_pole(2e3, 200e-15, *band)

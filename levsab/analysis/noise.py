@@ -9,7 +9,7 @@ import numpy as np
 
 from levsab import synthesis
 from levsab.analysis import clocks, model_7a, opamp_ac, spice, sweep, table
-from levsab.analysis.noise_sources import (phase_source, sampled_opamp_sigma, step_delays, ktc_sigma, STEP_NS)
+from levsab.analysis.noise_sources import phase_source, sampled_opamp_sigma, step_delay, ktc_sigma, STEP_NS
 from levsab.analysis.spice import SimulationError
 from levsab.blocks import biquad
 
@@ -35,7 +35,7 @@ FEEDBACK = synthesis.FEEDBACK_FACTOR
 FLICKER_POLES_HZ = (1e2, 1e3, 1e4, 1e5)  # one RC section a decade
 FLICKER_WEIGHT = 2 * math.log(10) / math.pi   # a Lorentzian a decade sums to 1/f with this weight
 PARTS = ("ktc", "opamp")
-PART_CORNERS = ("tt", "ss_cold", "ff_hot")   # the design record's kT/C corners; one run of every source elsewhere
+PART_CORNERS = ("tt",)                  # the parts apart in signoff's runs; one run of every source elsewhere
 
 # RECORD
 SAMPLES = 2048
@@ -86,7 +86,7 @@ def model_name(words):
     return plain[-1].lower()
 
 
-def series_sources(netlist_text, temperature_c, mim_corner, delays, cell=CELL, groups=KTC_GROUPS):
+def series_sources(netlist_text, temperature_c, mim_corner, delay_ns, cell=CELL, groups=KTC_GROUPS):
     """The netlist with a source in series with every capacitor of each group,
     and the source lines. Every capacitor between a group's nets must be a line
     of cell itself, so that none is left without its source."""
@@ -116,9 +116,9 @@ def series_sources(netlist_text, temperature_c, mim_corner, delays, cell=CELL, g
     if short:
         raise SimulationError(f"capacitors of {', '.join(short)} are not all lines of {cell}")
     sources = []
-    for (name, (plate, side)), delay in zip(groups.items(), delays):
+    for name, (plate, side) in groups.items():
         sigma = ktc_sigma(totals[name], temperature_c)
-        sources.append(phase_source(f"ktc_{name}", noise_net(name), side, sigma, delay))
+        sources.append(phase_source(f"ktc_{name}", noise_net(name), side, sigma, delay_ns))
     return "\n".join(lines) + "\n", sources, totals
 
 
@@ -126,12 +126,10 @@ def noise_net(name):
     return f"noise_{name.lower()}"
 
 
-def opamp_input_source(netlist_text, white_v, gbw_hz, flicker_corner_hz, delays, cell=CELL,
+def opamp_input_source(netlist_text, white_v, gbw_hz, flicker_corner_hz, delay_ns, cell=CELL,
                        feedback=FEEDBACK, ground=GROUND):
     """The netlist with the gates of the op-amp's pair on OPAMP_INPUT moved
     behind a held white source and one RC section of flicker noise a decade."""
-    if len(delays) != 1 + len(FLICKER_POLES_HZ):
-        raise SimulationError(f"the op-amp needs {1 + len(FLICKER_POLES_HZ)} step delays, got {len(delays)}")
     lines, start, end = cell_lines(netlist_text, cell)
     gates = 0
     for index in range(start + 1, end):
@@ -147,14 +145,14 @@ def opamp_input_source(netlist_text, white_v, gbw_hz, flicker_corner_hz, delays,
         raise SimulationError(f"no transistor of {cell} has its gate on {OPAMP_INPUT}")
 
     white = sampled_opamp_sigma(white_v, gbw_hz, feedback)
-    sources = [phase_source("opamp_white", "noise_w0", OPAMP_INPUT, white, delays[0])]
+    sources = [phase_source("opamp_white", "noise_w0", OPAMP_INPUT, white, delay_ns)]
     previous = "noise_w0"
-    for index, (pole, delay) in enumerate(zip(FLICKER_POLES_HZ, delays[1:])):
+    for index, pole in enumerate(FLICKER_POLES_HZ):
         sigma = flicker_sigma(white_v, flicker_corner_hz, pole)
         following = "noise_inp" if index == len(FLICKER_POLES_HZ) - 1 else f"noise_w{index + 1}"
         resistor, capacitor = 1e6, 1 / (2 * math.pi * pole * 1e6)
         sources += [
-            phase_source(f"flicker_{index}", f"flicker_in{index}", ground, sigma, delay),
+            phase_source(f"flicker_{index}", f"flicker_in{index}", ground, sigma, delay_ns),
             f"Rflicker_{index} flicker_in{index} flicker_out{index} {resistor:g}",
             f"Cflicker_{index} flicker_out{index} {ground} {capacitor:.6e}",
             f"Eflicker_{index} {following} {previous} flicker_out{index} {ground} 1",
@@ -348,10 +346,9 @@ def opamp_figures(header, netlist_text, workdir, vdd):
 
 def copies(netlist_text, temperature_c, mim_corner, opamp, start_ns=sweep.START_NS):
     """The netlist of each run: the kT/C sources alone, the op-amp's alone, and both."""
-    delays = step_delays(len(KTC_GROUPS) + 1 + len(FLICKER_POLES_HZ), start_ns)
-    moved, ktc, totals = series_sources(netlist_text, temperature_c, mim_corner, delays[:len(KTC_GROUPS)])
-    arguments = (opamp["noise_white_nv"] * 1e-9, opamp["gbw_mhz"] * 1e6, opamp["flicker_corner_khz"] * 1e3,
-                 delays[len(KTC_GROUPS):])
+    delay = step_delay(start_ns)
+    moved, ktc, totals = series_sources(netlist_text, temperature_c, mim_corner, delay)
+    arguments = (opamp["noise_white_nv"] * 1e-9, opamp["gbw_mhz"] * 1e6, opamp["flicker_corner_khz"] * 1e3, delay)
     gated, amplifier, _ = opamp_input_source(netlist_text, *arguments)
     both, _, _ = opamp_input_source(moved, *arguments)
     return {"ktc": with_sources(moved, ktc), "opamp": with_sources(gated, amplifier),
@@ -360,6 +357,12 @@ def copies(netlist_text, temperature_c, mim_corner, opamp, start_ns=sweep.START_
 
 def default_runs(corner):
     return PARTS if corner in PART_CORNERS else ("all",)
+
+
+def copy_name(run):
+    """File of a run's netlist copy. A bare all.spice beside the header would
+    be read in place of the kit's own corners/all.spice."""
+    return f"{run}_sources.spice"
 
 
 def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, runs=None):
@@ -388,7 +391,7 @@ def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, run
         raise SimulationError(f"no run named {', '.join(unknown)}")
     paths = {}
     for name in runs:
-        paths[name] = workdir / f"{name}.spice"
+        paths[name] = workdir / copy_name(name)
         paths[name].write_text(written[name])
 
     power, records = {}, {}
@@ -420,7 +423,9 @@ def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, run
 TABLE_COLUMNS = ("corner", "samples", "vn_uvrms", "dr_db", "ktc_uvrms", "ktc_hand_uvrms", "opamp_uvrms",
                  "opamp_hand_uvrms", "vn_all_uvrms", "opamp_white_nv", "opamp_gbw_mhz", "opamp_flicker_corner_khz",
                  "seconds")
-ALL_CORNERS = ("tt",)           # where the table also runs every source at once
+TABLE_PART_CORNERS = ("tt", "ss_cold", "ff_hot")     # the design record's kT/C corners
+ALL_CORNERS = ("tt",)           # every source at once beside the parts, for the superposition check
+SUPERPOSITION_TOLERANCE = 0.10
 
 
 def table_row(name, netlist, workdir, vdd, samples):
@@ -428,7 +433,7 @@ def table_row(name, netlist, workdir, vdd, samples):
 
     folder = Path(workdir) / name
     header = opamp_ac.corner_header(name, folder, vdd)
-    runs = PARTS + (("all",) if name in ALL_CORNERS else ())
+    runs = table_runs(name)
     started = time.perf_counter()
     figures = measure(header, netlist, folder, vdd, name, samples, runs)
     figures["seconds"] = time.perf_counter() - started
@@ -437,6 +442,24 @@ def table_row(name, netlist, workdir, vdd, samples):
         value = figures.get(column)
         row[column] = "" if value is None else f"{value:.4g}"
     return row
+
+
+def table_runs(corner):
+    if corner not in TABLE_PART_CORNERS:
+        return ("all",)
+    return PARTS + (("all",) if corner in ALL_CORNERS else ())
+
+
+def superposition(row):
+    """Every source at once against the parts added as powers, as a ratio of rms."""
+    try:
+        together, parts = float(row["vn_all_uvrms"]), float(row["vn_uvrms"])
+    except (KeyError, TypeError, ValueError):
+        raise SimulationError(f"row {row.get('corner')} has no every-source run beside its parts") from None
+    if not all(math.isfinite(value) and value > 0 for value in (together, parts)):
+        raise SimulationError(f"row {row.get('corner')}: {together!r} and {parts!r} uVrms are not positive noise")
+    ratio = together / parts
+    return ratio, abs(ratio - 1) <= SUPERPOSITION_TOLERANCE
 
 
 def corner_table(netlist, workdir, command, vdd=1.5, samples=SAMPLES, jobs=1):
@@ -461,21 +484,27 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 NOISE_TABLE = ROOT / "doc" / "noise_corners.csv"
 NOISE_ROW_UV = 600
 DYNAMIC_RANGE_DB = 60
-RECORD_COLUMNS = ("vn_uvrms", "dr_db", "ktc_uvrms", "ktc_hand_uvrms", "opamp_uvrms", "opamp_hand_uvrms")
+RECORD_COLUMNS = ("vn_uvrms", "dr_db")
+PART_COLUMNS = ("ktc_uvrms", "ktc_hand_uvrms", "opamp_uvrms", "opamp_hand_uvrms")
 
 
 def read_table(path=NOISE_TABLE):
     """{corner: {column: value}} of a corner table, which must hold every corner
-    of the limits file with a number in each of RECORD_COLUMNS."""
+    of the limits file with a number in each of RECORD_COLUMNS, in PART_COLUMNS
+    where the table runs the parts and in vn_all_uvrms where it runs every source
+    beside them."""
     found = {}
-    for row in table.rows(path, ("corner",) + RECORD_COLUMNS, "noise table"):
+    for row in table.rows(path, ("corner",) + RECORD_COLUMNS + PART_COLUMNS + ("vn_all_uvrms",), "noise table"):
+        name = row["corner"]
+        columns = RECORD_COLUMNS + (PART_COLUMNS if name in TABLE_PART_CORNERS else ())
+        columns += ("vn_all_uvrms",) if name in ALL_CORNERS else ()
         try:
-            values = {column: float(row[column]) for column in RECORD_COLUMNS}
+            values = {column: float(row[column]) for column in columns}
         except (TypeError, ValueError):
             raise SimulationError(f"{path}: garbled row {row}") from None
         if not all(math.isfinite(value) for value in values.values()):
-            raise SimulationError(f"{path}: row {row['corner']} holds a value that is not a number")
-        found[row["corner"]] = values
+            raise SimulationError(f"{path}: row {name} holds a value that is not a number")
+        found[name] = values
     absent = [corner.name for corner in opamp_ac.corners() if corner.name not in found]
     if absent:
         raise SimulationError(f"{path}: no row for {', '.join(absent)}")
@@ -483,46 +512,43 @@ def read_table(path=NOISE_TABLE):
 
 
 def record_lines(result, path=NOISE_TABLE):
-    table = read_table(path)
+    rows = read_table(path)
+    parts = ", ".join(TABLE_PART_CORNERS[:-1]) + f" and {TABLE_PART_CORNERS[-1]}"
     lines = [
         "## Measured noise and dynamic range",
         "",
         f"The noise bench on the extracted biquad with {SAMPLES:,} samples at every corner (doc/noise_corners.csv,"
-        " `make noise`), both parts run apart. The hand kT/C sum is the one above at each corner's temperature and"
-        " MiM unit, and the op-amp's is sqrt(S pi GBW / (2 beta)) with the white density and gain-bandwidth that the"
-        " bench measured at the corner. The noise row allows 600 uVrms and the dynamic-range stretch row asks"
-        " 60 dB for 0.4 Vpp.",
+        f" `make noise`). At {parts} the kT/C and op-amp parts are run apart and the noise is their sum as powers,"
+        " and at the other corners one run carries every source. The hand kT/C sum is the one above at each"
+        " corner's temperature and MiM unit, and the op-amp's is sqrt(S pi GBW / (2 beta)) with the white density"
+        " and gain-bandwidth that the bench measured at the corner. The noise row allows 600 uVrms and the"
+        " dynamic-range stretch row asks 60 dB for 0.4 Vpp.",
         "",
         "| corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range |",
         "|---|---|---|---|---|---|---|",
     ]
-    void = [name for name, row in table.items() if row["ktc_uvrms"] == row["opamp_uvrms"]]
     for corner in opamp_ac.corners():
-        row = table[corner.name]
-        if corner.name in void:
-            lines.append(f"| {corner.name} | void: both parts read {row['ktc_uvrms']:.1f} uVrms, the same record |"
-                         f" | {row['ktc_hand_uvrms']:.0f} uVrms | | {row['opamp_hand_uvrms']:.0f} uVrms | |")
-            continue
-        lines.append(f"| {corner.name} | {row['vn_uvrms']:.0f} uVrms | {row['ktc_uvrms']:.0f} uVrms |"
-                     f" {row['ktc_hand_uvrms']:.0f} uVrms | {row['opamp_uvrms']:.0f} uVrms |"
-                     f" {row['opamp_hand_uvrms']:.0f} uVrms | {row['dr_db']:.1f} dB |")
-    if void:
-        lines += ["", f"The table's row for {', '.join(void)} is void. Its two parts read the same record sample"
-                  " for sample, so the sources had no effect in that run, and the bench now fails such a run."
-                  " signoff's own run of the corner is in doc/noise.md."]
-    table = {name: row for name, row in table.items() if name not in void}
-    if not table:
-        raise SimulationError("every row of the noise table is void")
-    every = "every other corner" if void else "every corner"
-    worst = max(table, key=lambda name: table[name]["vn_uvrms"])
-    best = max(table, key=lambda name: table[name]["dr_db"])
-    over = [name for name in table if table[name]["vn_uvrms"] > NOISE_ROW_UV]
-    short = [name for name in table if table[name]["dr_db"] < DYNAMIC_RANGE_DB]
-    noise_line = (f"The noise row holds at {every}, the worst {table[worst]['vn_uvrms']:.0f} uVrms at {worst}."
+        row = rows[corner.name]
+        cells = [f"{row['vn_uvrms']:.0f} uVrms"]
+        cells += [f"{row[column]:.0f} uVrms" if column in row else "" for column in PART_COLUMNS]
+        lines.append(f"| {corner.name} | " + " | ".join(cells) + f" | {row['dr_db']:.1f} dB |")
+
+    lines.append("")
+    for name in ALL_CORNERS:
+        ratio, held = superposition({"corner": name, **rows[name]})
+        lines.append(f"At {name} one run of every source read {rows[name]['vn_all_uvrms']:.1f} uVrms against"
+                     f" {rows[name]['vn_uvrms']:.1f} uVrms for the parts added as powers, a ratio of {ratio:.3f},"
+                     f" {'inside' if held else 'outside'} the bench's {1 - SUPERPOSITION_TOLERANCE:.2f} to"
+                     f" {1 + SUPERPOSITION_TOLERANCE:.2f}.")
+    worst = max(rows, key=lambda name: rows[name]["vn_uvrms"])
+    best = max(rows, key=lambda name: rows[name]["dr_db"])
+    over = [name for name in rows if rows[name]["vn_uvrms"] > NOISE_ROW_UV]
+    short = [name for name in rows if rows[name]["dr_db"] < DYNAMIC_RANGE_DB]
+    noise_line = (f"The noise row holds at every corner, the worst {rows[worst]['vn_uvrms']:.0f} uVrms at {worst}."
                   if not over else f"The noise row fails at {', '.join(over)}.")
-    range_line = (f" The dynamic range reaches {table[best]['dr_db']:.1f} dB at best ({best}), under the stretch"
-                  f" row's 60 dB at {every}, as design review R8 expected of the 200 fF unit and an op-amp"
-                  " above 10 nV/rtHz." if len(short) == len(table) else
+    range_line = (f" The dynamic range reaches {rows[best]['dr_db']:.1f} dB at best ({best}), under the stretch"
+                  " row's 60 dB at every corner, as design review R8 expected of the 200 fF unit and an op-amp"
+                  " above 10 nV/rtHz." if len(short) == len(rows) else
                   f" The dynamic range is under 60 dB at {', '.join(short) or 'no corner'}.")
     lines += [
         "",
@@ -581,7 +607,16 @@ def table_main(argv):
         return 1
     Path(args.table).write_text(text)
     print(text, end="")
-    return 0
+    try:
+        rows = read_table(args.table)
+        checks = [(name, *superposition({"corner": name, **rows[name]})) for name in ALL_CORNERS]
+    except SimulationError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    for name, ratio, held in checks:
+        print(f"superposition at {name}: every source at once over the parts as powers {ratio:.3f}"
+              f" ({'within' if held else 'outside'} {SUPERPOSITION_TOLERANCE:.0%})")
+    return 0 if all(held for _, _, held in checks) else 1
 
 
 if __name__ == "__main__":

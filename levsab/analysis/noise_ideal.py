@@ -5,7 +5,7 @@ import numpy as np
 
 from levsab import synthesis
 from levsab.analysis import clocks, model_7a, noise, spice, sweep
-from levsab.analysis.noise_sources import step_delays
+from levsab.analysis.noise_sources import step_delay
 from levsab.analysis.spice import SimulationError
 from levsab.blocks import biquad
 
@@ -57,8 +57,8 @@ def integrator_deck(header, netlist, lead=noise.LEAD_PERIODS, count=INTEGRATOR_S
 def with_ktc_sources(netlist_text, cell, groups, temperature_c=TEMPERATURE_C, mim_corner=MIM_CORNER):
     """The netlist with the noise bench's kT/C sources in series with every
     capacitor of the groups, and the capacitance of each group."""
-    delays = step_delays(len(groups), sweep.START_NS)
-    moved, sources, totals = noise.series_sources(netlist_text, temperature_c, mim_corner, delays, cell, groups)
+    delay = step_delay(sweep.START_NS)
+    moved, sources, totals = noise.series_sources(netlist_text, temperature_c, mim_corner, delay, cell, groups)
     return noise.with_sources(moved, sources, cell), totals
 
 

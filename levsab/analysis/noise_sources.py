@@ -6,7 +6,6 @@ from levsab.synthesis import BOLTZMANN
 
 STEP_NS = clocks.PERIOD_NS / 2          # a fresh draw every phase
 GUARD_NS = 2.0                          # clear of the clock edges at both ends of a dead zone
-SLOT_NS = 1.5                           # between the steps of two sources
 
 
 # DEAD ZONE
@@ -19,17 +18,13 @@ def dead_zone_ns(start_ns=0.0):
     return first, last
 
 
-def step_delays(count, start_ns=0.0):
-    """Delay of each of count sources, so that every source steps in both dead
-    zones of every period and no two step together."""
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise SimulationError(f"need a whole number of sources, got {count!r}")
+def step_delay(start_ns=0.0):
+    """Delay of every source: the middle of the dead zone, so that each source
+    steps once in both dead zones of every period and all of them together."""
     first, last = dead_zone_ns(start_ns)
-    delays = [first + GUARD_NS + slot * SLOT_NS for slot in range(count)]
-    if delays[-1] > last - GUARD_NS:
-        room = int((last - first - 2 * GUARD_NS) // SLOT_NS) + 1
-        raise SimulationError(f"{count} sources do not fit in the {last - first:g} ns dead zone (room for {room})")
-    return delays
+    if last - first < 2 * GUARD_NS:
+        raise SimulationError(f"the {last - first:g} ns dead zone leaves no room {GUARD_NS:g} ns from both edges")
+    return (first + last) / 2
 
 
 # SOURCES

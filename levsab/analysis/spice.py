@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import shutil
@@ -7,6 +8,7 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]+\"|'[^']+'|\S+)([ \t]+\S+)?", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -113,6 +115,9 @@ def run(deck_text, workdir, name, timeout=900):
         raise SimulationError("ngspice is not on PATH")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    shadows = shadowed_includes(deck_text, workdir)
+    if shadows:
+        raise SimulationError(f"{shadows[0][0]} would be read for the kit's include of {shadows[0][1]}")
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -121,7 +126,7 @@ def run(deck_text, workdir, name, timeout=900):
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines()
-              if re.search(r"\berror\b|failed|singular|timestep too small", line, re.IGNORECASE)
+              if re.search(r"\berror\b|failed|singular|timestep too small|redefinition", line, re.IGNORECASE)
               and "no error" not in line.lower()]
     if result.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed on {deck}:\n" + "\n".join(errors[:10]))
@@ -131,6 +136,59 @@ def run(deck_text, workdir, name, timeout=900):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+# KIT INCLUDES
+
+def included_paths(text):
+    """Paths that the .include, .inc and two-word .lib lines of a deck name."""
+    paths = []
+    for match in INCLUDE.finditer(text):
+        if match.group(1).lower() == "lib" and not match.group(3):
+            continue
+        paths.append(match.group(2).strip("\"'"))
+    return paths
+
+
+@functools.lru_cache(maxsize=None)
+def kit_relative_includes(path):
+    """Relative paths that a kit file and the kit files below it include."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise SimulationError(f"cannot read the kit file {path}: {error}") from None
+    found = set()
+    for name in included_paths(text):
+        if not Path(name).is_absolute():
+            found.add(name)
+        target = Path(name) if Path(name).is_absolute() else path.parent / name
+        if target.is_file():
+            found |= kit_relative_includes(target.resolve())
+    return frozenset(found)
+
+
+def shadowed_includes(deck_text, workdir, kit_root=None):
+    """(file, name) for every file in the run folder, or beside a project file
+    that the deck includes, that ngspice would read in place of a kit file's
+    relative include of name. ngspice looks for a relative include from the
+    run folder and from the including deck's own folder before the kit's."""
+    workdir = Path(workdir)
+    kit_root = Path(kit_root or os.environ.get("PDK_ROOT", "/nonexistent")).resolve()
+    folders, names = {workdir.resolve()}, set()
+    pending = [workdir / name for name in included_paths(deck_text)]
+    seen = set()
+    while pending:
+        path = pending.pop().resolve()
+        if path in seen or not path.is_file():
+            continue
+        seen.add(path)
+        if kit_root in path.parents:
+            names |= kit_relative_includes(path)
+            continue
+        folders.add(path.parent)
+        pending += [path.parent / name for name in included_paths(path.read_text(errors="replace"))]
+    return sorted((str(folder / name), name) for folder in folders for name in names if (folder / name).is_file())
 
 
 def subckt_span(lines, cell):

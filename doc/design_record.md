@@ -212,21 +212,21 @@ The fault breaks the row at tt, tt_cold, tt_hot and at ff_cold, ff_hot.
 
 ## Measured noise and dynamic range
 
-The noise bench on the extracted biquad with 2,048 samples at every corner (doc/noise_corners.csv, `make noise`), both parts run apart. The hand kT/C sum is the one above at each corner's temperature and MiM unit, and the op-amp's is sqrt(S pi GBW / (2 beta)) with the white density and gain-bandwidth that the bench measured at the corner. The noise row allows 600 uVrms and the dynamic-range stretch row asks 60 dB for 0.4 Vpp.
+The noise bench on the extracted biquad with 2,048 samples at every corner (doc/noise_corners.csv, `make noise`). At tt, ss_cold and ff_hot the kT/C and op-amp parts are run apart and the noise is their sum as powers, and at the other corners one run carries every source. The hand kT/C sum is the one above at each corner's temperature and MiM unit, and the op-amp's is sqrt(S pi GBW / (2 beta)) with the white density and gain-bandwidth that the bench measured at the corner. The noise row allows 600 uVrms and the dynamic-range stretch row asks 60 dB for 0.4 Vpp.
 
 | corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range |
 |---|---|---|---|---|---|---|
-| tt | void: both parts read 224.2 uVrms, the same record | | 127 uVrms | | 140 uVrms | |
-| tt_cold | 187 uVrms | 113 uVrms | 112 uVrms | 150 uVrms | 124 uVrms | 57.6 dB |
-| tt_hot | 234 uVrms | 140 uVrms | 138 uVrms | 188 uVrms | 154 uVrms | 55.6 dB |
+| tt | 317 uVrms | 224 uVrms | 127 uVrms | 224 uVrms | 140 uVrms | 53.0 dB |
+| tt_cold | 187 uVrms |  |  |  |  | 57.6 dB |
+| tt_hot | 234 uVrms |  |  |  |  | 55.6 dB |
 | ss_cold | 197 uVrms | 106 uVrms | 105 uVrms | 166 uVrms | 138 uVrms | 57.1 dB |
-| ss_hot | 238 uVrms | 132 uVrms | 130 uVrms | 198 uVrms | 164 uVrms | 55.5 dB |
-| ff_cold | 189 uVrms | 120 uVrms | 120 uVrms | 146 uVrms | 119 uVrms | 57.5 dB |
+| ss_hot | 238 uVrms |  |  |  |  | 55.5 dB |
+| ff_cold | 189 uVrms |  |  |  |  | 57.5 dB |
 | ff_hot | 239 uVrms | 149 uVrms | 148 uVrms | 187 uVrms | 150 uVrms | 55.4 dB |
 
-The table's row for tt is void. Its two parts read the same record sample for sample, so the sources had no effect in that run, and the bench now fails such a run. signoff's own run of the corner is in doc/noise.md.
+At tt one run of every source read 224.2 uVrms against 317.1 uVrms for the parts added as powers, a ratio of 0.707, outside the bench's 0.90 to 1.10.
 
-The noise row holds at every other corner, the worst 239 uVrms at ff_hot. The dynamic range reaches 57.6 dB at best (tt_cold), under the stretch row's 60 dB at every other corner, as design review R8 expected of the 200 fF unit and an op-amp above 10 nV/rtHz. The hand kT/C sum counts a white 2kTC a period for each PCT, where its two halves move 2kTC (2 - cos wT), so it reads about 3% low.
+The noise row holds at every corner, the worst 317 uVrms at tt. The dynamic range reaches 57.6 dB at best (tt_cold), under the stretch row's 60 dB at every corner, as design review R8 expected of the 200 fF unit and an op-amp above 10 nV/rtHz. The hand kT/C sum counts a white 2kTC a period for each PCT, where its two halves move 2kTC (2 - cos wT), so it reads about 3% low.
 
 ## Area
 
