@@ -254,6 +254,17 @@ def test_bench_runs_with_the_corner_of_signoff(tmp_path):
     assert "MC_MM_SWITCH=0" in (tmp_path / "work" / "one" / "ss_cold" / "header.spice").read_text()
 
 
+def test_bench_runs_in_an_empty_folder(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "biquad.spice").write_text("* stand-in\n")
+    stale = tmp_path / "work" / "one" / "tt" / "all.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("* left by an earlier run\n")
+    cost.timed_bench(("one", "biquad", "test ! -e \"$SIGNOFF_DIR/all.spice\"", "tt", None, str(tmp_path / "work"),
+                      str(tmp_path / "netlists")))
+    assert not stale.exists()
+
+
 def test_sample_runs_with_the_header_of_signoff(tmp_path):
     (tmp_path / "netlists").mkdir()
     (tmp_path / "netlists" / "biquad.spice").write_text("* stand-in\n")

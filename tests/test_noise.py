@@ -446,7 +446,7 @@ def test_records_one_sample_apart_pass():
 
 # SUPERPOSITION
 
-@pytest.mark.parametrize("together, held", [(219.9, True), (180.1, True), (220.2, False), (179.8, False)])
+@pytest.mark.parametrize("together, held", [(220.0, True), (180.0, True), (219.9, True), (180.1, True), (220.2, False), (179.8, False)])
 def test_superposition_at_ten_percent(together, held):
     ratio, inside = noise.superposition({"corner": "tt", "vn_uvrms": "200", "vn_all_uvrms": str(together)})
     assert ratio == pytest.approx(together / 200)
@@ -463,11 +463,24 @@ def test_superposition_without_two_noise_figures_fails(row):
         noise.superposition(row)
 
 
-@pytest.mark.parametrize("together, word", [(210, "inside"), (230, "outside")])
-def test_record_gives_the_superposition_check(tmp_path, together, word):
+def test_record_gives_the_superposition_check(tmp_path):
     text = "\n".join(noise.record_lines(synthesis.design(), table(tmp_path, {name: 200 for name in CORNER_NAMES},
-                                                                        together)))
-    assert f"a ratio of {together / 200:.3f}, {word} the bench's 0.90 to 1.10." in text
+                                                                        210)))
+    assert "read 210.0 uVrms against 200.0 uVrms for the parts added as powers, a ratio of 1.050, inside" in text
+
+
+@pytest.mark.parametrize("together", [178, 230])
+def test_record_of_a_table_past_the_superposition_check_fails(tmp_path, together):
+    path = table(tmp_path, {name: 200 for name in CORNER_NAMES}, together)
+    with pytest.raises(SimulationError, match="superposition check"):
+        noise.record_lines(synthesis.design(), path)
+
+
+def test_table_whose_parts_read_the_same_fails(tmp_path):
+    path = table(tmp_path, {name: 200 for name in CORNER_NAMES})
+    path.write_text(path.read_text().replace("ff_hot,2048,200,56.9897,120,125,150,", "ff_hot,2048,200,56.9897,150,125,150,"))
+    with pytest.raises(SimulationError, match="two parts at ff_hot read the same"):
+        noise.read_table(path)
 
 
 def test_table_command_fails_outside_ten_percent(tmp_path, monkeypatch, capsys):
@@ -493,3 +506,10 @@ def test_no_copy_shadows_a_kit_include(tmp_path, process):
     assert spice.shadowed_includes(deck, tmp_path / "all") == []
     (tmp_path / "all.spice").write_text("* the old name of the every-source copy\n")
     assert spice.shadowed_includes(deck, tmp_path / "all") == [(str(tmp_path / "all.spice"), "all.spice")]
+
+
+def test_signoff_runs_the_parts_where_the_bench_does():
+    from levsab.analysis import configuration
+    rows = configuration.spec_rows()
+    for name in ("noise_ktc", "noise_ktc_hand", "noise_opamp", "noise_opamp_hand"):
+        assert tuple(rows[name]["corners"]) == noise.PART_CORNERS

@@ -202,7 +202,8 @@ def test_single_pole_integrates_to_ktc():
     assert noise_switch.integrated_rms(frequency, density) == pytest.approx(math.sqrt(KT_300 / 200e-15), rel=2e-3)
 
 
-@pytest.mark.parametrize("frequency", [[1e3], [1e4, 1e3], [1e3, 1e5, 1e4], [1e3, 1e3, 1e4], [0, 1e3, 1e4]])
+@pytest.mark.parametrize("frequency", [[1e3], [1e4, 1e3], [1e3, 1e5, 1e4], [1e3, 1e3, 1e4], [0, 1e3, 1e4],
+                                       [1e3, math.nan, 1e5], [1e3, 1e4, math.inf]])
 def test_unsorted_or_short_sweep_fails(frequency):
     with pytest.raises(SimulationError, match="rising positive"):
         noise_switch.integrated_rms(frequency, np.full(len(frequency), 1e-9))

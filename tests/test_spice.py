@@ -81,6 +81,26 @@ def test_shadows_in_both_places_are_all_given(kit):
         [str(header.parent / "all.spice"), str(run / "all.spice")])
 
 
+def test_file_on_the_sourcepath_shadows(kit, tmp_path, monkeypatch):
+    root, header, run = kit
+    startup = tmp_path / "startup"
+    startup.mkdir()
+    project = tmp_path / "project"
+    project.mkdir()
+    (startup / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{project}' )\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(startup))
+    assert spice.shadowed_includes(f".include {header}\n", run, root) == []
+    (project / "all.spice").write_text("* stray copy\n")
+    assert spice.shadowed_includes(f".include {header}\n", run, root) == [(str(project / "all.spice"), "all.spice")]
+
+
+def test_guard_without_the_kit_root_fails(kit, monkeypatch):
+    _, header, run = kit
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
+        spice.shadowed_includes(f".include {header}\n", run)
+
+
 def test_missing_kit_file_fails(kit):
     root, _, _ = kit
     with pytest.raises(SimulationError, match="cannot read the kit file"):

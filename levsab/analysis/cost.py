@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -147,6 +148,7 @@ def timed_bench(job):
     folder, as signoff runs it."""
     name, cell, command, corner, seed, workdir, netlists = job
     folder = Path(workdir) / name / (corner if seed is None else f"{corner}_sample_{seed}")
+    shutil.rmtree(folder, ignore_errors=True)
     entry = opamp_ac.corner(corner)
     header = opamp_ac.corner_header(corner, folder, seed=seed)
     netlist = Path(netlists).resolve() / f"{cell}.spice"

@@ -459,7 +459,7 @@ def superposition(row):
     if not all(math.isfinite(value) and value > 0 for value in (together, parts)):
         raise SimulationError(f"row {row.get('corner')}: {together!r} and {parts!r} uVrms are not positive noise")
     ratio = together / parts
-    return ratio, abs(ratio - 1) <= SUPERPOSITION_TOLERANCE
+    return ratio, 1 - SUPERPOSITION_TOLERANCE <= ratio <= 1 + SUPERPOSITION_TOLERANCE
 
 
 def corner_table(netlist, workdir, command, vdd=1.5, samples=SAMPLES, jobs=1):
@@ -504,6 +504,8 @@ def read_table(path=NOISE_TABLE):
             raise SimulationError(f"{path}: garbled row {row}") from None
         if not all(math.isfinite(value) for value in values.values()):
             raise SimulationError(f"{path}: row {name} holds a value that is not a number")
+        if "ktc_uvrms" in values and values["ktc_uvrms"] == values["opamp_uvrms"]:
+            raise SimulationError(f"{path}: the two parts at {name} read the same, as runs without their sources do")
         found[name] = values
     absent = [corner.name for corner in opamp_ac.corners() if corner.name not in found]
     if absent:
@@ -536,10 +538,12 @@ def record_lines(result, path=NOISE_TABLE):
     lines.append("")
     for name in ALL_CORNERS:
         ratio, held = superposition({"corner": name, **rows[name]})
+        if not held:
+            raise SimulationError(f"{path}: at {name} every source at once reads {ratio:.3f} times the parts as"
+                                  " powers, so the table does not hold its superposition check")
         lines.append(f"At {name} one run of every source read {rows[name]['vn_all_uvrms']:.1f} uVrms against"
                      f" {rows[name]['vn_uvrms']:.1f} uVrms for the parts added as powers, a ratio of {ratio:.3f},"
-                     f" {'inside' if held else 'outside'} the bench's {1 - SUPERPOSITION_TOLERANCE:.2f} to"
-                     f" {1 + SUPERPOSITION_TOLERANCE:.2f}.")
+                     f" inside the bench's {1 - SUPERPOSITION_TOLERANCE:.2f} to {1 + SUPERPOSITION_TOLERANCE:.2f}.")
     worst = max(rows, key=lambda name: rows[name]["vn_uvrms"])
     best = max(rows, key=lambda name: rows[name]["dr_db"])
     over = [name for name in rows if rows[name]["vn_uvrms"] > NOISE_ROW_UV]
@@ -554,6 +558,12 @@ def record_lines(result, path=NOISE_TABLE):
         "",
         noise_line + range_line + " The hand kT/C sum counts a white 2kTC a period for each PCT, where its two"
         " halves move 2kTC (2 - cos wT), so it reads about 3% low.",
+        "",
+        "Every source steps at one instant in the middle of each dead zone. The kT/C deck at tt, 64 periods of lead"
+        " and 256 samples on one core with the models loaded, took 227 ms a period with the eleven sources stepping"
+        " 1.5 ns apart (commit 3b8f146) and 197 ms with one instant (commit f585049), the mean of two runs each,"
+        " with 165 and 133 accepted time points a period. Those were scratch runs of noise.deck, not kept as a"
+        " command.",
         "",
     ]
     return lines

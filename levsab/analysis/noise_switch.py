@@ -162,7 +162,8 @@ def integrated_rms(frequency, density):
     of the sweep leaves out (density^2 times frequency there) must be small."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+    if len(frequency) < 2 or not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0) \
+            or frequency[0] <= 0:
         raise SimulationError("the noise sweep is not in rising positive frequency")
     if np.any(density < 0) or not np.all(np.isfinite(density)):
         raise SimulationError("the noise spectrum has a negative or unreadable value")

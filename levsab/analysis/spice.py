@@ -169,13 +169,17 @@ def kit_relative_includes(path):
 
 
 def shadowed_includes(deck_text, workdir, kit_root=None):
-    """(file, name) for every file in the run folder, or beside a project file
-    that the deck includes, that ngspice would read in place of a kit file's
-    relative include of name. ngspice looks for a relative include from the
-    run folder and from the including deck's own folder before the kit's."""
+    """(file, name) for every file that ngspice would read in place of a kit
+    file's relative include of name. ngspice looks for a relative include in
+    the run folder, beside each project file that the deck reads before it and
+    in the folders of sourcepath, before it looks beside the kit file."""
     workdir = Path(workdir)
-    kit_root = Path(kit_root or os.environ.get("PDK_ROOT", "/nonexistent")).resolve()
-    folders, names = {workdir.resolve()}, set()
+    kit_root = kit_root or os.environ.get("PDK_ROOT")
+    if not kit_root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's includes cannot be told from the project's")
+    kit_root = Path(kit_root).resolve()
+    folders = {workdir.resolve()} | source_paths(workdir)
+    names = set()
     pending = [workdir / name for name in included_paths(deck_text)]
     seen = set()
     while pending:
@@ -189,6 +193,20 @@ def shadowed_includes(deck_text, workdir, kit_root=None):
         folders.add(path.parent)
         pending += [path.parent / name for name in included_paths(path.read_text(errors="replace"))]
     return sorted((str(folder / name), name) for folder in folders for name in names if (folder / name).is_file())
+
+
+def source_paths(workdir):
+    """Folders that the start-up files of a run add to ngspice's sourcepath."""
+    folders = set()
+    for start in (os.environ.get("SPICE_USERINIT_DIR"), workdir):
+        if not start or not (Path(start) / ".spiceinit").is_file():
+            continue
+        for line in (Path(start) / ".spiceinit").read_text(errors="replace").splitlines():
+            if re.match(r"\s*setc?s?\s+sourcepath\b", line, re.IGNORECASE):
+                words = re.findall(r"'([^']*)'|\"([^\"]*)\"|([^\s()=]+)", line.split("=", 1)[-1])
+                folders |= {Path(next(word for word in group if word)).resolve() for group in words
+                            if not any(word.startswith("$") for word in group if word)}
+    return folders
 
 
 def subckt_span(lines, cell):
