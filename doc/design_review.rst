@@ -321,10 +321,13 @@ built yet, the row of signoff/pending that stands for it is named instead.
        length. With pytest on one process after signoff it would be 49.6
        minutes. .ci/run on a clean clone of commit 4bf6f02 with an empty HOME
        took 32.1 minutes on two cores (taskset to two CPUs), against 31.7 by
-       the same count for the steps in CI then, and 39.1 at 94cfe8a. The
-       noise bench still runs its parts apart at tt, ss_cold and ff_hot in
-       CI (15.2 minutes on two cores), and moving them to tt only is left to
-       the noise bench's own repair.
+       the same count for the steps in CI then, and 39.1 at 94cfe8a. Since
+       commit f585049 the noise bench runs its parts apart at tt only in CI,
+       with every source at once at the other six corners. ``make cost`` at
+       commit 9a4ebb6 gives the noise bench 7.4 minutes on two cores, against
+       13.9 in the count before, and CI 34.9 minutes, which leaves 15.1. That
+       run's host was faster, since its sweep deck took 194.5 ms a period
+       against 235.2 ms in the count before, so the other steps fell too.
    * - R23
      - A start-up bench that measures the run without a reset against a run
        with one cannot fail after the burst, because both runs leave the

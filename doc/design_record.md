@@ -216,17 +216,19 @@ The noise bench on the extracted biquad with 2,048 samples at every corner (doc/
 
 | corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range |
 |---|---|---|---|---|---|---|
-| tt | 317 uVrms | 224 uVrms | 127 uVrms | 224 uVrms | 140 uVrms | 53.0 dB |
-| tt_cold | 187 uVrms |  |  |  |  | 57.6 dB |
-| tt_hot | 234 uVrms |  |  |  |  | 55.6 dB |
-| ss_cold | 197 uVrms | 106 uVrms | 105 uVrms | 166 uVrms | 138 uVrms | 57.1 dB |
-| ss_hot | 238 uVrms |  |  |  |  | 55.5 dB |
-| ff_cold | 189 uVrms |  |  |  |  | 57.5 dB |
-| ff_hot | 239 uVrms | 149 uVrms | 148 uVrms | 187 uVrms | 150 uVrms | 55.4 dB |
+| tt | 221 uVrms | 129 uVrms | 127 uVrms | 180 uVrms | 140 uVrms | 56.1 dB |
+| tt_cold | 193 uVrms |  |  |  |  | 57.3 dB |
+| tt_hot | 241 uVrms |  |  |  |  | 55.4 dB |
+| ss_cold | 202 uVrms | 105 uVrms | 105 uVrms | 173 uVrms | 138 uVrms | 56.9 dB |
+| ss_hot | 246 uVrms |  |  |  |  | 55.2 dB |
+| ff_cold | 194 uVrms |  |  |  |  | 57.2 dB |
+| ff_hot | 244 uVrms | 148 uVrms | 148 uVrms | 194 uVrms | 150 uVrms | 55.2 dB |
 
-At tt one run of every source read 224.2 uVrms against 317.1 uVrms for the parts added as powers, a ratio of 0.707, outside the bench's 0.90 to 1.10.
+At tt one run of every source read 219.9 uVrms against 221.3 uVrms for the parts added as powers, a ratio of 0.994, inside the bench's 0.90 to 1.10.
 
-The noise row holds at every corner, the worst 317 uVrms at tt. The dynamic range reaches 57.6 dB at best (tt_cold), under the stretch row's 60 dB at every corner, as design review R8 expected of the 200 fF unit and an op-amp above 10 nV/rtHz. The hand kT/C sum counts a white 2kTC a period for each PCT, where its two halves move 2kTC (2 - cos wT), so it reads about 3% low.
+The noise row holds at every corner, the worst 246 uVrms at ss_hot. The dynamic range reaches 57.3 dB at best (tt_cold), under the stretch row's 60 dB at every corner, as design review R8 expected of the 200 fF unit and an op-amp above 10 nV/rtHz. The hand kT/C sum counts a white 2kTC a period for each PCT, where its two halves move 2kTC (2 - cos wT), so it reads about 3% low.
+
+Every source steps at one instant in the middle of each dead zone. The kT/C deck at tt, 64 periods of lead and 256 samples on one core with the models loaded, took 227 ms a period with the eleven sources stepping 1.5 ns apart (commit 3b8f146) and 197 ms with one instant (commit f585049), the mean of two runs each, with 165 and 133 accepted time points a period. Those were scratch runs of noise.deck, not kept as a command.
 
 ## Area
 
@@ -245,28 +247,28 @@ The block takes 39,534 um2 of the 40,000 um2 row. The budget left out the two PC
 
 ## Bench cost and CI budget
 
-One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 264 ms a period for build/spice/biquad.spice; 235 ms a period for build/extracted/biquad.spice (doc/bench_cost.csv, `make cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
+One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 200 ms a period for build/spice/biquad.spice; 194 ms a period for build/extracted/biquad.spice (doc/bench_cost.csv, `make cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
 
-`make cost` also takes the CPU time of the build, of DRC, LVS and extraction, of every bench of signoff/biquad.toml at each corner and mismatch sample where signoff runs it on the extracted netlists, and of pytest on one process, and reads the time of the faults stage, which plants one fault after another on one process, from report.json of a whole `signoff run` (doc/ci_cost.csv). The benches still to come are counted at the architecture's run and period counts at 235 ms a period. On two cores the build and the faults count at full length. DRC, LVS and extraction, the benches and pytest, which runs over both cores beside signoff from the start, share both cores.
+`make cost` also takes the CPU time of the build, of DRC, LVS and extraction, of every bench of signoff/biquad.toml at each corner and mismatch sample where signoff runs it on the extracted netlists, and of pytest on one process, and reads the time of the faults stage, which plants one fault after another on one process, from report.json of a whole `signoff run` (doc/ci_cost.csv). The benches still to come are counted at the architecture's run and period counts at 194 ms a period. On two cores the build and the faults count at full length. DRC, LVS and extraction, the benches and pytest, which runs over both cores beside signoff from the start, share both cores.
 
 | step | runs | core-minutes | minutes on two cores | state |
 |---|---|---|---|---|
-| build of every cell (one process) | 1 | 0.3 | 0.3 | measured |
-| DRC, LVS and extraction, side by side | 1 | 0.8 | 0.4 | measured |
-| pytest over both cores, beside signoff | 1 | 4.5 | 2.2 | measured |
-| pct_cancel | 3 | 0.8 | 0.4 | measured |
-| opamp_ac | 7 | 0.5 | 0.2 | measured |
-| opamp_step | 7 | 1.7 | 0.8 | measured |
-| sweep | 7 | 2.9 | 1.4 | measured |
-| dc_level | 3 | 0.5 | 0.2 | measured |
-| sweep_methods | 1 | 2.5 | 1.3 | measured |
-| parasitic | 7 | 4.7 | 2.3 | measured |
-| mismatch | 40 | 15.4 | 7.7 | measured |
-| noise | 7 | 27.9 | 13.9 | measured |
-| thd, two levels at tt, ss_cold and ff_hot, 200 periods a run | 6 | 4.7 | 2.4 | planned |
-| psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 5.9 | 2.9 | planned |
-| startup at tt, ss_cold and ff_hot, 500 periods a run | 3 | 5.9 | 2.9 | planned |
-| CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 4.1 | 2.1 | planned |
-| faults, one after another (one process) |  | 4.9 | 4.9 | measured |
+| build of every cell (one process) | 1 | 0.2 | 0.2 | measured |
+| DRC, LVS and extraction, side by side | 1 | 0.6 | 0.3 | measured |
+| pytest over both cores, beside signoff | 1 | 3.3 | 1.7 | measured |
+| pct_cancel | 3 | 0.6 | 0.3 | measured |
+| opamp_ac | 7 | 0.3 | 0.2 | measured |
+| opamp_step | 7 | 1.4 | 0.7 | measured |
+| sweep | 7 | 2.1 | 1.1 | measured |
+| dc_level | 3 | 0.4 | 0.2 | measured |
+| sweep_methods | 1 | 2.1 | 1.1 | measured |
+| parasitic | 7 | 3.9 | 2.0 | measured |
+| mismatch | 40 | 12.6 | 6.3 | measured |
+| noise | 7 | 14.7 | 7.4 | measured |
+| thd, two levels at tt, ss_cold and ff_hot, 200 periods a run | 6 | 3.9 | 1.9 | planned |
+| psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 4.9 | 2.4 | planned |
+| startup at tt, ss_cold and ff_hot, 500 periods a run | 3 | 4.9 | 2.4 | planned |
+| CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 3.4 | 1.7 | planned |
+| faults, one after another (one process) |  | 5.0 | 5.0 | measured |
 
-CI comes to 46.5 minutes on two cores by this count, 10.3 of them for the benches still to come, against 60 minutes with 10 to spare, which leaves 3.5 minutes. With pytest on one process after signoff it would be 48.7 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit 4bf6f02 took 32.1 minutes on two cores, where this count gives 36.2 minutes for the steps in CI.
+CI comes to 34.9 minutes on two cores by this count, 8.5 of them for the benches still to come, against 60 minutes with 10 to spare, which leaves 15.1 minutes. With pytest on one process after signoff it would be 36.5 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit 4bf6f02 took 32.1 minutes on two cores, where this count gives 26.4 minutes for the steps in CI.

@@ -14,7 +14,7 @@ The noise row (at most 600 uVrms from 1 kHz to 1 MHz at the e-phase output) is m
 
 - Every source is a trrandom source, which repeats under signoff's fixed seed. trnoise does not.
 - Each source takes a fresh draw every phase (250 ns). With one draw a period, a capacitor that samples and dumps on the same draw cancels its own noise (design review R1).
-- Every source steps inside the dead zone after a phase falls, 1.5 ns after the one before, from 2 ns after the falling edge ends to 2 ns before the next phase rises. Eleven sources fill the 19 ns.
+- Every source steps at one instant, the middle of the dead zone after each phase falls, 9.5 ns from the end of the falling edge and from the next rising edge. The sources used to step 1.5 ns apart across the dead zone, which added 22 breakpoints a period to the 12 of the clocks. The kT/C deck at tt, 64 periods of lead and 256 samples on one core, took 227 ms a period with the staggered steps (commit 3b8f146) and 197 ms with one instant (commit f585049), the mean of two runs each, with 165 and 133 accepted time points a period. No run stopped on a time step. One instant draws the sources in another order, so a seed gives another record. The op-amp part at tt with 512 samples read 175.3 uVrms with the staggered steps and 179.0 uVrms with one instant, the mean of seeds 2 to 17 each (standard deviation 7.5 uVrms in both), a difference of 1.4 standard errors. The op-amp's white source alone, its flicker sources held at 0 V and so the same draws in every run, read 185.6, 188.0 and 186.5 uVrms at seed 2 when it stepped at 283, 290.5 and 292 ns, where the staggered sources had put it at 292 ns. These are scratch runs of noise.deck, not kept as a command.
 - B and D take no source. Their switches open while both plates float, so their charge is held, not sampled. The X-Y junction is left out. Its sampled charge, about kT X/2 a phase, is under 2% of the power that A, F and G put into B.
 - S, GBW and the 1/f corner fc come from the op-amp cut out of the same extracted netlist (every transistor whose gate is not a clock, and the capacitors among their inner nets and the op-amp's pins), through the opamp_ac bench at the same corner. beta is the design record's 0.35. Couplings from the op-amp's nets to the rest of the block are left out of that cut.
 
@@ -22,9 +22,17 @@ The deck starts from the sweep's reset and records Vout at the end of e in every
 
 ## Runs
 
-At tt, ss_cold and ff_hot, the design record's kT/C corners, the bench runs the kT/C sources alone and the op-amp's sources alone. It prints each part and their sum as powers (vn_uvrms), with the design record's kT/C sum and sqrt(S pi GBW / (2 beta)) beside them. At the other four corners it runs every source at once. The parts are independent, and at tt a run of every source beside the two parts checks that they add as powers (vn_all_uvrms, in the corner table).
+In signoff's runs the bench runs the kT/C sources alone and the op-amp's sources alone at tt. It prints each part and their sum as powers (vn_uvrms), with the design record's kT/C sum and sqrt(S pi GBW / (2 beta)) beside them. At the other six corners it runs every source at once.
 
-CI runs 512 samples at each corner (`--samples 512` in signoff/biquad.toml). `make noise` runs 2,048 samples, as the architecture's bench table asks, at the seven corners into doc/noise_corners.csv. The longer record resolves the band down to 1 kHz and scatters less. At ss_cold the four quarters of the 2,048-sample kT/C record read 99.2 to 118.1 uVrms, against 106.0 uVrms for the whole.
+`make noise` runs the parts apart at tt, ss_cold and ff_hot, the design record's kT/C corners, and every source at once at the other four, into doc/noise_corners.csv. At tt it also runs every source beside the two parts, because the parts are independent and must add as powers. The command fails, after writing the table, when that run (vn_all_uvrms) is outside 0.90 to 1.10 times the parts' sum.
+
+CI runs 512 samples at each corner (`--samples 512` in signoff/biquad.toml). `make noise` runs 2,048 samples, as the architecture's bench table asks. The longer record resolves the band down to 1 kHz and scatters less. At ss_cold the four quarters of the 2,048-sample kT/C record of the table before this repair read 99.2 to 118.1 uVrms, against 106.0 uVrms for the whole.
+
+## Run folders
+
+The kit's corner files (corners/tt.spice, ss.spice, ff.spice, fs.spice and sf.spice of libs.tech/combined) include `all.spice` by a relative path. ngspice looks for a relative include in the run folder and beside the deck's own included files before it looks beside the kit file. In a scratch deck here, a subcircuit defined both in the deck and in a file named all.spice was taken from that file, with "Warning: redefinition of .subckt, ignored", whether the file lay in the run folder or beside the header.
+
+Until commit f585049 the bench wrote its every-source copy as all.spice beside the header. At tt in `make noise`, which ran all three copies there, the kT/C and op-amp runs therefore took the biquad from all.spice and simulated every source, which is why the table's tt row was void. In signoff's runs at the corners that run every source at once, the include took the same netlist twice, so those figures stand, but the kit's corners/all.spice was left out. The copies are now ktc_sources.spice, opamp_sources.spice and all_sources.spice. `spice.run`, which every bench uses, refuses a deck when a file in its run folder, or beside a project file that the deck includes, has the name of a relative include of the kit files that the deck reads, and it fails a run whose log carries a redefinition warning (tests/test_spice.py). The bench also fails when two of its runs give the same record sample for sample, and the design record refuses a table whose two parts read the same or whose every-source run at tt is outside the check.
 
 ## Simulator settings
 
@@ -41,7 +49,7 @@ At reltol 2e-3 the solver's own error adds 17% to the noise. The sweep deck of t
 
 ## Checks of the method
 
-Each check holds within 10% in pytest.
+Each check holds within 10% in pytest. The figures of the two ideal-switch rows are from noise_ideal.measure_integrator and noise_ideal.measure_biquad, the functions that tests/test_noise_ideal.py runs, at commit f585049 with every source stepping at one instant. With the staggered steps the biquad read 131.2 uV, 4.386e-14 and 9.479e-14 V2/Hz, and the integrator, whose one source has nothing to be staggered against, read the same.
 
 | check | run | figure | against |
 |---|---|---|---|
@@ -49,40 +57,38 @@ Each check holds within 10% in pytest.
 | the same at ss_cold | `--corner ss_cold` | 110.9 and 115.5 uV (Ron 1,672 ohm, C 227.3 fF) | 119.0 uV: 0.932 and 0.970 |
 | the same at ff_hot | `--corner ff_hot` | 158.1 and 163.2 uV (Ron 1,888 ohm, C 174.6 fF) | 168.3 uV: 0.939 and 0.970 |
 | an ideal-switch integrator, 200 fF into 1 pF, its own source only, 8,192 periods | tests/test_noise_ideal.py | charge variance a period 1.620e-33 C2, upper and lower half of the band 2.7% apart | 2kTC 1.658e-33 C2: -2.3% |
-| the ideal-switch biquad (tests/cases/biquad_ideal.spice), kT/C sources only, 14 seeds of 4,096 samples | tests/test_noise_ideal.py | 131.2 uV integrated, 4.386e-14 V2/Hz at 10 kHz, 9.479e-14 V2/Hz at 80 kHz | the design record's z-domain sum: 126.7 uV (+3.5%), 4.362e-14 (+0.6%), 9.103e-14 (+4.1%) |
+| the ideal-switch biquad (tests/cases/biquad_ideal.spice), kT/C sources only, 14 seeds of 4,096 samples | tests/test_noise_ideal.py | 130.8 uV integrated, 4.376e-14 V2/Hz at 10 kHz, 9.421e-14 V2/Hz at 80 kHz | the design record's z-domain sum: 126.7 uV (+3.2%), 4.362e-14 (+0.3%), 9.103e-14 (+3.5%) |
 
 The switch figures are from runs of the command on the tree of this note, each on one core in about 6 s. .noise reads 6 to 7% under kT/C at every corner. Its density at low frequency is 5.25 nV/rtHz against sqrt(4kT/gds) = 5.48 nV/rtHz, so the kit's channel noise model at Vds = 0 gives less than 4kT gds. The transient reads 3% under kT/C because 1/gds leaves out the device's series diffusion resistance and about 3 fF of its own capacitance on the node. The .ac pole at tt, 418.7 MHz against 438.6 MHz from Ron C, predicts 0.977.
 
-The ideal biquad reads above the hand sum because a PCT whose two halves each carry a source moves 2kTC (2 - cos wT) a period, not a white 2kTC. Counting the switches' own kT/C at each opening gives the same expression, so the sources are right and the hand sum is low by about 3%. A scratch deck of an ideal PCT into an integrator, not kept, read 3.95 and 4.01 kTC a period for two seeds against 4 kTC on average. With the PCT term in the hand sum, the ideal biquad should read +2.8% integrated, +1.2% at 80 kHz and +0.1% at 10 kHz, in line with the measured +3.5 +-0.7%, +4.1 +-2.8% and +0.6 +-4.8%.
+The ideal biquad reads above the hand sum because a PCT whose two halves each carry a source moves 2kTC (2 - cos wT) a period, not a white 2kTC. Counting the switches' own kT/C at each opening gives the same expression, so the sources are right and the hand sum is low by about 3%. A scratch deck of an ideal PCT into an integrator, not kept, read 3.95 and 4.01 kTC a period for two seeds against 4 kTC on average. With the PCT term in the hand sum, the ideal biquad should read +2.8% integrated, +1.2% at 80 kHz and +0.1% at 10 kHz, in line with the measured +3.2%, +3.5 +-3.0% and +0.3 +-4.8% (the scatter of the bins' mean over the 14 seeds).
 
 ## Results
 
-From `signoff run signoff/biquad.toml` at commit 593c78f, 512 samples at each corner (build/signoff/biquad/spec/values.csv and the bench's command.log). The hand figures are the design record's kT/C sum and sqrt(S pi GBW / (2 beta)) with the op-amp's figures of the same run.
+From `signoff run signoff/biquad.toml` at commit 9a4ebb6, 512 samples at each corner, the parts apart at tt (build/signoff/biquad/spec/values.csv). The hand figures are the design record's kT/C sum and sqrt(S pi GBW / (2 beta)) with the op-amp's figures of the same run.
 
 | corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range |
 |---|---|---|---|---|---|---|
-| tt | 222.4 uVrms | 124.3 uVrms | 126.7 uVrms | 184.5 uVrms | 139.6 uVrms | 56.1 dB |
-| tt_cold | 184.8 uVrms | | | | | |
-| tt_hot | 220.8 uVrms | | | | | |
-| ss_cold | 201.7 uVrms | 102.7 uVrms | 104.8 uVrms | 173.6 uVrms | 138.3 uVrms | 56.9 dB |
-| ss_hot | 225.7 uVrms | | | | | |
-| ff_cold | 177.3 uVrms | | | | | |
-| ff_hot | 242.5 uVrms | 144.1 uVrms | 148.1 uVrms | 195.1 uVrms | 150.1 uVrms | 55.3 dB |
+| tt | 228.9 uVrms | 129.2 uVrms | 126.7 uVrms | 189.0 uVrms | 139.6 uVrms | 55.8 dB |
+| tt_cold | 179.2 uVrms | | | | | |
+| tt_hot | 223.7 uVrms | | | | | |
+| ss_cold | 188.9 uVrms | | | | | 57.5 dB |
+| ss_hot | 227.3 uVrms | | | | | |
+| ff_cold | 181.0 uVrms | | | | | |
+| ff_hot | 229.1 uVrms | | | | | 55.8 dB |
 
-The noise row holds at every corner with 2.4 times margin or more. The kT/C part reads 2 to 3% under the hand sum, within the scatter of a 512-sample record. The op-amp part reads 26 to 32% over sqrt(S pi GBW / (2 beta)). That figure counts only the noise that the output samples directly, with beta at the budget's 0.35. The bench also carries the 1/f part (its corner is 11 to 17 kHz over the seven corners), and the op-amp's noise on the summing node moves charge through every capacitor on it, which the integrators keep. The dynamic-range stretch row (60 dB) is unmet at all three corners, by 3.1 to 4.7 dB, as design review R8 expected. The op-amp part alone is over the 141 uVrms that 60 dB allows.
+The noise row holds at every corner with 2.6 times margin or more. At the four corners that ran every source at once before this repair, where the kit's corners/all.spice was left out, the figures moved by -3.1 to +2.1% from those of commit 593c78f (184.8, 220.8, 225.7 and 177.3 uVrms at tt_cold, tt_hot, ss_hot and ff_cold), within the scatter of a 512-sample record.
 
-With 2,048 samples, from `make noise` (doc/noise_corners.csv), both parts apart at every corner and every source at once beside them at tt. The table was made on the tree of the commit that adds it, before noise.same_records was written into the bench.
+With 2,048 samples, from `make noise` on the bench of commit f585049 (doc/noise_corners.csv), the parts apart at tt, ss_cold and ff_hot and every source at once elsewhere. The run took 20.5 minutes on seven cores, the length of the three runs at tt.
 
 | corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | every source at once | dynamic range |
 |---|---|---|---|---|---|---|---|
-| tt | void | 224.2 uVrms | 126.7 uVrms | 224.2 uVrms | 139.6 uVrms | 224.2 uVrms | void |
-| tt_cold | 187.4 uVrms | 112.6 uVrms | 111.7 uVrms | 149.8 uVrms | 123.5 uVrms | | 57.56 dB |
-| tt_hot | 233.8 uVrms | 139.7 uVrms | 138.4 uVrms | 187.5 uVrms | 153.8 uVrms | | 55.63 dB |
-| ss_cold | 197.3 uVrms | 106 uVrms | 104.8 uVrms | 166.4 uVrms | 138.3 uVrms | | 57.11 dB |
-| ss_hot | 237.6 uVrms | 131.5 uVrms | 129.8 uVrms | 197.8 uVrms | 164.3 uVrms | | 55.5 dB |
-| ff_cold | 189.2 uVrms | 120.2 uVrms | 119.5 uVrms | 146.1 uVrms | 119.2 uVrms | | 57.47 dB |
-| ff_hot | 239 uVrms | 148.9 uVrms | 148.1 uVrms | 187 uVrms | 150.1 uVrms | | 55.44 dB |
+| tt | 221.3 uVrms | 129.1 uVrms | 126.7 uVrms | 179.8 uVrms | 139.6 uVrms | 219.9 uVrms | 56.11 dB |
+| tt_cold | 192.9 uVrms | | | | | | 57.30 dB |
+| tt_hot | 240.8 uVrms | | | | | | 55.38 dB |
+| ss_cold | 202.5 uVrms | 105.4 uVrms | 104.8 uVrms | 172.9 uVrms | 138.3 uVrms | | 56.88 dB |
+| ss_hot | 245.5 uVrms | | | | | | 55.21 dB |
+| ff_cold | 194.3 uVrms | | | | | | 57.24 dB |
+| ff_hot | 244.3 uVrms | 147.9 uVrms | 148.1 uVrms | 194.4 uVrms | 150.1 uVrms | | 55.25 dB |
 
-At the six other corners the kT/C part reads 0.5 to 1.3% over the hand sum, which itself reads about 3% low (see the checks above), and the op-amp part 20 to 25% over sqrt(S pi GBW / (2 beta)). The noise row holds everywhere, the worst 239.0 uVrms at ff_hot. The dynamic range is 55.4 to 57.6 dB. The check that the parts add as powers needs the tt row, so it stands unmade.
-
-The tt row is void. In all three runs of `make noise` made so far, the kT/C sources alone, the op-amp's alone and all of them together gave the same record at tt sample for sample, 224.2 uVrms, so the sources had no effect there. The first run had no seed in its header, the second had `.option seed=1` last and the third had it before `.temp`, and the other six corners read within the scatter of signoff's own records in the last two. signoff's run at tt with the same sources reads 124.3 uVrms for the kT/C part, and so does a 512-sample copy of the make noise deck given signoff's header, whose seed line differs only by a trailing space. A copy with the make noise header read 208.5 uVrms, as that run's first quarter does. The cause was not found. The bench now fails a run whose parts give the same record (noise.same_records), and the design record marks such a row void. The tt figures stand from signoff's run above.
+Every source at once reads 0.994 times the parts added as powers at tt, inside the check's 0.90 to 1.10. The kT/C part reads -0.1 to +1.9% against the hand sum, which itself reads about 3% low (see the checks above). The op-amp part reads 25 to 30% over sqrt(S pi GBW / (2 beta)). That figure counts only the noise that the output samples directly, with beta at the budget's 0.35. The bench also carries the 1/f part (its corner is 11 to 17 kHz over the seven corners), and the op-amp's noise on the summing node moves charge through every capacitor on it, which the integrators keep. The noise row holds everywhere, the worst 245.5 uVrms at ss_hot. The dynamic-range stretch row (60 dB for 0.4 Vpp) is unmet at every corner, 55.2 to 57.3 dB, as design review R8 expected. The op-amp part alone is over the 141 uVrms that 60 dB allows.
