@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all record cells test lock clean crossings mc opamp cost nodes noise stimulus
+.PHONY: all record cells test lock clean crossings mc opamp cost nodes noise stimulus fullscale
 
 all: record cells
 
@@ -68,3 +68,9 @@ noise: cells
 stimulus: cells
 	signoff extract signoff/biquad.toml biquad
 	$(PYTHON) -m levsab.analysis.stimulus --table doc/sweep_stimulus.csv --netlist build/extracted/biquad.spice --jobs 7
+
+# THD of the extracted biquad in 0.1 Vpp steps at tt, ss_cold and ff_hot, whose largest step that holds -60 dB is
+# the design's full scale, outside CI
+fullscale: cells
+	signoff extract signoff/biquad.toml biquad
+	$(PYTHON) -m levsab.analysis.thd --table doc/thd_full_scale.csv --netlist build/extracted/biquad.spice --jobs 6

@@ -398,6 +398,7 @@ PHASE_TIME = 229e-9
 JOIN_ADVANCE = 5e-9
 SETTLING_ERROR = 0.002
 FEEDBACK_FACTOR = 0.35
+FULL_SCALE_VPP = 0.8                    # largest output sine in 0.1 Vpp steps whose THD holds -60 dB (doc/thd_full_scale.csv)
 GBW_BUDGET_MHZ = 16
 
 # The loop PCT stores V2 when its join switch opens, so the op-amp has the phase less the advance.

@@ -267,13 +267,19 @@ def test_parts_add_as_powers():
     assert figures["vn_uvrms"] == pytest.approx(200.0)
     assert figures["ktc_uvrms"] == pytest.approx(120.0)
     assert figures["opamp_uvrms"] == pytest.approx(160.0)
-    # 0.4 Vpp is 141.42 mVrms, so 200 uV is 57.0 dB
-    assert figures["dr_db"] == pytest.approx(56.99, abs=0.01)
+    # 0.4 Vpp is 141.42 mVrms, so 200 uV is 57.0 dB, and twice the level is 6.02 dB more
+    assert figures["dr_0p4_db"] == pytest.approx(56.99, abs=0.01)
+    assert figures["dr_db"] == pytest.approx(56.99 + 20 * math.log10(synthesis.FULL_SCALE_VPP / 0.4), abs=0.01)
 
 
 def test_sixty_db_at_141_uv():
-    assert noise.dynamic_range_db(141.42e-6) == pytest.approx(60.0, abs=1e-3)
-    assert noise.dynamic_range_db(142e-6) < 60 < noise.dynamic_range_db(141e-6)
+    assert noise.dynamic_range_db(141.42e-6, 0.4) == pytest.approx(60.0, abs=1e-3)
+    assert noise.dynamic_range_db(142e-6, 0.4) < 60 < noise.dynamic_range_db(141e-6, 0.4)
+
+
+def test_dynamic_range_takes_the_design_s_full_scale(monkeypatch):
+    monkeypatch.setattr(synthesis, "FULL_SCALE_VPP", 0.8)
+    assert noise.dynamic_range_db(282.84e-6) == pytest.approx(60.0, abs=1e-3)
 
 
 def test_missing_part_fails():
@@ -322,7 +328,7 @@ def table(tmp_path, rows, together=None):
     for name, vn in rows.items():
         parts = ",120,125,150,140" if name in noise.TABLE_PART_CORNERS else ",,,,"
         every = (together or vn) if name in noise.ALL_CORNERS else ""
-        body += f"{name},2048,{vn},{noise.dynamic_range_db(vn * 1e-6):.4f}{parts},{every}\n"
+        body += f"{name},2048,{vn},{noise.dynamic_range_db(vn * 1e-6, 0.4):.4f}{parts},{every}\n"
     path.write_text("# generated\n" + TABLE_HEADER + body)
     return path
 
@@ -335,7 +341,7 @@ def test_table_reads_back(tmp_path):
 
 def test_table_leaves_the_parts_blank_outside_their_corners(tmp_path):
     found = noise.read_table(table(tmp_path, {name: 200 for name in CORNER_NAMES}))
-    assert set(found["tt_hot"]) == {"vn_uvrms", "dr_db"}
+    assert set(found["tt_hot"]) == {"vn_uvrms"}
     assert found["tt"]["vn_all_uvrms"] == 200
 
 
@@ -394,11 +400,15 @@ def test_record_just_past_the_noise_row(tmp_path):
     assert "The noise row fails at ss_hot." in "\n".join(noise.record_lines(synthesis.design(), table(tmp_path, rows)))
 
 
-def test_record_with_a_corner_past_60_db(tmp_path):
+@pytest.mark.parametrize("noisiest, words", [(282.0, "holds 60 dB at every corner, the least 60.0 dB at ss_hot."),
+                                             (283.0, "is under 60 dB at ss_hot, the least 60.0 dB at ss_hot.")])
+def test_record_at_the_full_scale_s_60_db(tmp_path, monkeypatch, noisiest, words):
+    monkeypatch.setattr(synthesis, "FULL_SCALE_VPP", 0.8)
     rows = {name: 200 for name in CORNER_NAMES}
-    rows["tt"] = 141
+    rows["ss_hot"] = noisiest
     text = "\n".join(noise.record_lines(synthesis.design(), table(tmp_path, rows)))
-    assert "under 60 dB at tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot." in text
+    assert f"The dynamic range at 0.8 Vpp {words}" in text
+    assert "At 0.4 Vpp it reaches 57.0 dB at best (tt)" in text
 
 
 # SEED

@@ -238,7 +238,6 @@ CI_MINUTES = 60
 SPARE_MINUTES = 10
 # benches still to come: (name, runs, periods of each run), at the counts of the architecture's CI budget
 PLANNED = (
-    ("thd, two levels at tt, ss_cold and ff_hot", 6, 200),
     ("psrr at tt, ss_cold and ff_hot", 3, 500),
     ("startup at tt, ss_cold and ff_hot", 3, 500),
     ("CSA channel bench at tt, ss_cold and ff_hot", 3, 350),

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from levsab import synthesis
-from levsab.analysis import clocks, model_7a, opamp_ac, spice, sweep, table
+from levsab.analysis import clocks, model_7a, opamp_ac, spice, sweep, table, thd
 from levsab.analysis.noise_sources import phase_source, sampled_opamp_sigma, step_delay, ktc_sigma, STEP_NS
 from levsab.analysis.spice import SimulationError
 from levsab.blocks import biquad
@@ -41,7 +41,6 @@ PART_CORNERS = ("tt",)                  # the parts apart in signoff's runs; one
 SAMPLES = 2048
 LEAD_PERIODS = 64                       # the start-up transient is down to about 10 uV
 BAND_HZ = (1e3, 1e6)
-FULL_SCALE_VPP = 0.4
 SAMPLE_FILE = "samples.txt"
 SEED = 1                        # where the header names none, as in make noise
 RUN_TIMEOUT_S = 3600            # a guard against a hung ngspice; the record is set by its count
@@ -305,10 +304,18 @@ def band_power(samples, fs=FS, band=BAND_HZ):
     return float(power[inside].sum())
 
 
-def dynamic_range_db(vn_v, full_scale_vpp=FULL_SCALE_VPP):
+def dynamic_range_db(vn_v, full_scale_vpp=None):
+    """The output sine of full_scale_vpp, the design's full scale by default, over the noise."""
+    full_scale_vpp = synthesis.FULL_SCALE_VPP if full_scale_vpp is None else full_scale_vpp
     if not math.isfinite(vn_v) or vn_v <= 0:
         raise SimulationError(f"the noise must be a positive voltage, got {vn_v!r}")
     return 20 * math.log10(full_scale_vpp / (2 * math.sqrt(2)) / vn_v)
+
+
+def noise_figures(total_v):
+    """The noise with the dynamic range at the design's full scale and at the THD row's level."""
+    return {"vn_uvrms": total_v * 1e6, "dr_db": dynamic_range_db(total_v),
+            "dr_0p4_db": dynamic_range_db(total_v, thd.ROW_VPP)}
 
 
 def same_records(records):
@@ -329,7 +336,7 @@ def part_figures(power):
     if any(not math.isfinite(value) or value <= 0 for value in power.values()):
         raise SimulationError(f"a part has no noise: {power}")
     total = math.sqrt(sum(power[part] for part in PARTS))
-    figures = {"vn_uvrms": total * 1e6, "dr_db": dynamic_range_db(total)}
+    figures = noise_figures(total)
     figures.update({f"{part}_uvrms": math.sqrt(power[part]) * 1e6 for part in PARTS})
     return figures
 
@@ -411,8 +418,7 @@ def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, run
         figures["ktc_hand_uvrms"] = synthesis.ktc_noise_uvrms(synthesis.design(), temperature, entry.passives)
         figures["opamp_hand_uvrms"] = synthesis.sampled_opamp_noise_uvrms(opamp["noise_white_nv"], opamp["gbw_mhz"])
     else:
-        total = math.sqrt(power["all"])
-        figures = {"vn_uvrms": total * 1e6, "dr_db": dynamic_range_db(total)}
+        figures = noise_figures(math.sqrt(power["all"]))
     figures.update({"opamp_white_nv": opamp["noise_white_nv"], "opamp_gbw_mhz": opamp["gbw_mhz"],
                     "opamp_flicker_corner_khz": opamp["flicker_corner_khz"]})
     return figures
@@ -420,7 +426,7 @@ def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, run
 
 # CORNER TABLE
 
-TABLE_COLUMNS = ("corner", "samples", "vn_uvrms", "dr_db", "ktc_uvrms", "ktc_hand_uvrms", "opamp_uvrms",
+TABLE_COLUMNS = ("corner", "samples", "vn_uvrms", "dr_db", "dr_0p4_db", "ktc_uvrms", "ktc_hand_uvrms", "opamp_uvrms",
                  "opamp_hand_uvrms", "vn_all_uvrms", "opamp_white_nv", "opamp_gbw_mhz", "opamp_flicker_corner_khz",
                  "seconds")
 TABLE_PART_CORNERS = ("tt", "ss_cold", "ff_hot")     # the design record's kT/C corners
@@ -484,7 +490,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 NOISE_TABLE = ROOT / "doc" / "noise_corners.csv"
 NOISE_ROW_UV = 600
 DYNAMIC_RANGE_DB = 60
-RECORD_COLUMNS = ("vn_uvrms", "dr_db")
+RECORD_COLUMNS = ("vn_uvrms",)
 PART_COLUMNS = ("ktc_uvrms", "ktc_hand_uvrms", "opamp_uvrms", "opamp_hand_uvrms")
 
 
@@ -515,6 +521,10 @@ def read_table(path=NOISE_TABLE):
 
 def record_lines(result, path=NOISE_TABLE):
     rows = read_table(path)
+    full = synthesis.FULL_SCALE_VPP
+    for row in rows.values():
+        row["dr_db"] = dynamic_range_db(row["vn_uvrms"] * 1e-6, full)
+        row["dr_0p4_db"] = dynamic_range_db(row["vn_uvrms"] * 1e-6, thd.ROW_VPP)
     parts = ", ".join(TABLE_PART_CORNERS[:-1]) + f" and {TABLE_PART_CORNERS[-1]}"
     lines = [
         "## Measured noise and dynamic range",
@@ -524,16 +534,18 @@ def record_lines(result, path=NOISE_TABLE):
         " and at the other corners one run carries every source. The hand kT/C sum is the one above at each"
         " corner's temperature and MiM unit, and the op-amp's is sqrt(S pi GBW / (2 beta)) with the white density"
         " and gain-bandwidth that the bench measured at the corner. The noise row allows 600 uVrms and the"
-        " dynamic-range stretch row asks 60 dB for 0.4 Vpp.",
+        f" dynamic-range stretch row asks 60 dB at the full scale, {full:.1f} Vpp (see below), taken here from"
+        f" the noise column, with the figure at the THD row's {thd.ROW_VPP:g} Vpp beside it.",
         "",
-        "| corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range |",
-        "|---|---|---|---|---|---|---|",
+        f"| corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range at {full:.1f} Vpp |"
+        f" at {thd.ROW_VPP:g} Vpp |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for corner in opamp_ac.corners():
         row = rows[corner.name]
         cells = [f"{row['vn_uvrms']:.0f} uVrms"]
         cells += [f"{row[column]:.0f} uVrms" if column in row else "" for column in PART_COLUMNS]
-        lines.append(f"| {corner.name} | " + " | ".join(cells) + f" | {row['dr_db']:.1f} dB |")
+        lines.append(f"| {corner.name} | " + " | ".join(cells) + f" | {row['dr_db']:.1f} dB | {row['dr_0p4_db']:.1f} dB |")
 
     lines.append("")
     for name in ALL_CORNERS:
@@ -550,10 +562,13 @@ def record_lines(result, path=NOISE_TABLE):
     short = [name for name in rows if rows[name]["dr_db"] < DYNAMIC_RANGE_DB]
     noise_line = (f"The noise row holds at every corner, the worst {rows[worst]['vn_uvrms']:.0f} uVrms at {worst}."
                   if not over else f"The noise row fails at {', '.join(over)}.")
-    range_line = (f" The dynamic range reaches {rows[best]['dr_db']:.1f} dB at best ({best}), under the stretch"
-                  " row's 60 dB at every corner, as design review R8 expected of the 200 fF unit and an op-amp"
-                  " above 10 nV/rtHz." if len(short) == len(rows) else
-                  f" The dynamic range is under 60 dB at {', '.join(short) or 'no corner'}.")
+    least = min(rows, key=lambda name: rows[name]["dr_db"])
+    range_line = (f" The dynamic range at {full:.1f} Vpp holds 60 dB at every corner, the least"
+                  f" {rows[least]['dr_db']:.1f} dB at {least}." if not short else
+                  f" The dynamic range at {full:.1f} Vpp is under 60 dB at {', '.join(short)}, the least"
+                  f" {rows[least]['dr_db']:.1f} dB at {least}.")
+    range_line += (f" At {thd.ROW_VPP:g} Vpp it reaches {rows[best]['dr_0p4_db']:.1f} dB at best ({best}), as design"
+                   " review R8 expected of the 200 fF unit and an op-amp above 10 nV/rtHz.")
     lines += [
         "",
         noise_line + range_line + " The hand kT/C sum counts a white 2kTC a period for each PCT, where its two"

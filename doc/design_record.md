@@ -212,23 +212,35 @@ The fault breaks the row at tt, tt_cold, tt_hot and at ff_cold, ff_hot.
 
 ## Measured noise and dynamic range
 
-The noise bench on the extracted biquad with 2,048 samples at every corner (doc/noise_corners.csv, `make noise`). At tt, ss_cold and ff_hot the kT/C and op-amp parts are run apart and the noise is their sum as powers, and at the other corners one run carries every source. The hand kT/C sum is the one above at each corner's temperature and MiM unit, and the op-amp's is sqrt(S pi GBW / (2 beta)) with the white density and gain-bandwidth that the bench measured at the corner. The noise row allows 600 uVrms and the dynamic-range stretch row asks 60 dB for 0.4 Vpp.
+The noise bench on the extracted biquad with 2,048 samples at every corner (doc/noise_corners.csv, `make noise`). At tt, ss_cold and ff_hot the kT/C and op-amp parts are run apart and the noise is their sum as powers, and at the other corners one run carries every source. The hand kT/C sum is the one above at each corner's temperature and MiM unit, and the op-amp's is sqrt(S pi GBW / (2 beta)) with the white density and gain-bandwidth that the bench measured at the corner. The noise row allows 600 uVrms and the dynamic-range stretch row asks 60 dB at the full scale, 0.8 Vpp (see below), taken here from the noise column, with the figure at the THD row's 0.4 Vpp beside it.
 
-| corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range |
-|---|---|---|---|---|---|---|
-| tt | 221 uVrms | 129 uVrms | 127 uVrms | 180 uVrms | 140 uVrms | 56.1 dB |
-| tt_cold | 193 uVrms |  |  |  |  | 57.3 dB |
-| tt_hot | 241 uVrms |  |  |  |  | 55.4 dB |
-| ss_cold | 202 uVrms | 105 uVrms | 105 uVrms | 173 uVrms | 138 uVrms | 56.9 dB |
-| ss_hot | 246 uVrms |  |  |  |  | 55.2 dB |
-| ff_cold | 194 uVrms |  |  |  |  | 57.2 dB |
-| ff_hot | 244 uVrms | 148 uVrms | 148 uVrms | 194 uVrms | 150 uVrms | 55.2 dB |
+| corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range at 0.8 Vpp | at 0.4 Vpp |
+|---|---|---|---|---|---|---|---|
+| tt | 221 uVrms | 129 uVrms | 127 uVrms | 180 uVrms | 140 uVrms | 62.1 dB | 56.1 dB |
+| tt_cold | 193 uVrms |  |  |  |  | 63.3 dB | 57.3 dB |
+| tt_hot | 241 uVrms |  |  |  |  | 61.4 dB | 55.4 dB |
+| ss_cold | 202 uVrms | 105 uVrms | 105 uVrms | 173 uVrms | 138 uVrms | 62.9 dB | 56.9 dB |
+| ss_hot | 246 uVrms |  |  |  |  | 61.2 dB | 55.2 dB |
+| ff_cold | 194 uVrms |  |  |  |  | 63.3 dB | 57.2 dB |
+| ff_hot | 244 uVrms | 148 uVrms | 148 uVrms | 194 uVrms | 150 uVrms | 61.3 dB | 55.3 dB |
 
 At tt one run of every source read 219.9 uVrms against 221.3 uVrms for the parts added as powers, a ratio of 0.994, inside the bench's 0.90 to 1.10.
 
-The noise row holds at every corner, the worst 246 uVrms at ss_hot. The dynamic range reaches 57.3 dB at best (tt_cold), under the stretch row's 60 dB at every corner, as design review R8 expected of the 200 fF unit and an op-amp above 10 nV/rtHz. The hand kT/C sum counts a white 2kTC a period for each PCT, where its two halves move 2kTC (2 - cos wT), so it reads about 3% low.
+The noise row holds at every corner, the worst 246 uVrms at ss_hot. The dynamic range at 0.8 Vpp holds 60 dB at every corner, the least 61.2 dB at ss_hot. At 0.4 Vpp it reaches 57.3 dB at best (tt_cold), as design review R8 expected of the 200 fF unit and an op-amp above 10 nV/rtHz. The hand kT/C sum counts a white 2kTC a period for each PCT, where its two halves move 2kTC (2 - cos wT), so it reads about 3% low.
 
 Every source steps at one instant in the middle of each dead zone. The kT/C deck at tt, 64 periods of lead and 256 samples on one core with the models loaded, took 227 ms a period with the eleven sources stepping 1.5 ns apart (commit 3b8f146) and 197 ms with one instant (commit f585049), the mean of two runs each, with 165 and 133 accepted time points a period. Those were scratch runs of noise.deck, not kept as a command.
+
+## Full scale
+
+The thd bench on the extracted biquad with one 80 kHz tone, 4 cycles of e-phase output after 3 cycles of settling, harmonics 2 to 7, in 0.1 Vpp steps from the THD row's 0.4 Vpp at tt, ss_cold and ff_hot (doc/thd_full_scale.csv, `make fullscale`). THD in dB, with the output's level where it missed the step by more than 2%:
+
+| corner | 0.4 Vpp | 0.5 Vpp | 0.6 Vpp | 0.7 Vpp | 0.8 Vpp | 0.9 Vpp | 1.0 Vpp |
+|---|---|---|---|---|---|---|---|
+| tt | -77.7 | -77.4 | -76.0 | -74.1 | -73.8 | -67.1 | -41.9 |
+| ss_cold | -71.8 | -70.1 | -65.8 | -64.0 | -63.5 | -62.8 | -44.3 |
+| ff_hot | -74.4 | -77.2 | -78.8 | -80.6 | -76.3 | -57.8 | -35.9 |
+
+The full scale is 0.8 Vpp, the largest step that holds -60 dB at the three corners with every step under it, the worst -63.5 dB at ss_cold. At 0.9 Vpp it does not hold at ff_hot. The noise bench's dynamic range and the thd bench's full-scale figure take this level, and a goal holds the thd bench at it.
 
 ## Area
 
@@ -264,11 +276,11 @@ One sweep deck of 80 periods of the biquad at tt on one thread, the models loade
 | sweep_methods | 1 | 2.1 | 1.1 | measured |
 | parasitic | 7 | 3.9 | 2.0 | measured |
 | mismatch | 40 | 12.6 | 6.3 | measured |
+| thd | 3 | 3.8 | 1.9 | measured |
 | noise | 7 | 14.7 | 7.4 | measured |
-| thd, two levels at tt, ss_cold and ff_hot, 200 periods a run | 6 | 3.9 | 1.9 | planned |
 | psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 4.9 | 2.4 | planned |
 | startup at tt, ss_cold and ff_hot, 500 periods a run | 3 | 4.9 | 2.4 | planned |
 | CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 3.4 | 1.7 | planned |
 | faults, one after another (one process) |  | 5.0 | 5.0 | measured |
 
-CI comes to 34.9 minutes on two cores by this count, 8.5 of them for the benches still to come, against 60 minutes with 10 to spare, which leaves 15.1 minutes. With pytest on one process after signoff it would be 36.5 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit 4bf6f02 took 32.1 minutes on two cores, where this count gives 26.4 minutes for the steps in CI.
+CI comes to 34.8 minutes on two cores by this count, 6.6 of them for the benches still to come, against 60 minutes with 10 to spare, which leaves 15.2 minutes. With pytest on one process after signoff it would be 36.4 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit 4bf6f02 took 32.1 minutes on two cores, where this count gives 28.2 minutes for the steps in CI.
