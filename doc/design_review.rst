@@ -142,7 +142,11 @@ built yet, the row of signoff/pending that stands for it is named instead.
        opamp_noise_white), listed under ``levsab:opamp``. The noise bench
        measures 55.3, 56.1 and 56.9 dB at ff_hot, tt and ss_cold with 512
        samples (stretch row dynamic_range in ``signoff run`` at commit
-       593c78f), unmet as planned.
+       593c78f), unmet as planned. The locked row now takes its full scale
+       from the thd bench, 0.8 Vpp (doc/thd_full_scale.csv), and reads 61.8,
+       61.8 and 63.5 dB at tt, ff_hot and ss_cold in ``signoff run`` at
+       commit 1efa2bf. The figure at 0.4 Vpp, 55.8 to 57.5 dB in the same
+       run, stands beside it as the stretch row dynamic_range_0p4.
    * - R9
      - With a fixed 5 uA reference the hot corners are 24 to 28% slower than
        ss_cold, and a settling error e moves f0 by about -2.2e and Q by about
@@ -221,7 +225,11 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - degrades a stretch row
      - The THD tone moves to 80 kHz (25 periods a cycle, 0.397 Vpp at the
        input).
-     - Pending: ``levsab:biquad`` (thd bench).
+     - The thd bench (``levsab.analysis.thd``) runs its tone at 80 kHz and
+       sets the input from the gain of (7a) there, 1.009 at tt, so 0.4 Vpp
+       out takes 0.397 Vpp in. It reads -77.7, -71.8 and -74.4 dB at tt,
+       ss_cold and ff_hot (stretch row thd in ``signoff run`` at commit
+       1efa2bf).
    * - R16
      - 54 active units do not fit the 9 by 9 grid (49 sites inside the dummy
        ring), and the search ranked candidates without 4G, X and Y.

@@ -278,8 +278,8 @@ def test_sixty_db_at_141_uv():
 
 
 def test_dynamic_range_takes_the_design_s_full_scale(monkeypatch):
-    monkeypatch.setattr(synthesis, "FULL_SCALE_VPP", 0.8)
-    assert noise.dynamic_range_db(282.84e-6) == pytest.approx(60.0, abs=1e-3)
+    monkeypatch.setattr(synthesis, "FULL_SCALE_VPP", 0.6)
+    assert noise.dynamic_range_db(212.13e-6) == pytest.approx(60.0, abs=1e-3)
 
 
 def test_missing_part_fails():
@@ -400,15 +400,23 @@ def test_record_just_past_the_noise_row(tmp_path):
     assert "The noise row fails at ss_hot." in "\n".join(noise.record_lines(synthesis.design(), table(tmp_path, rows)))
 
 
-@pytest.mark.parametrize("noisiest, words", [(282.0, "holds 60 dB at every corner, the least 60.0 dB at ss_hot."),
-                                             (283.0, "is under 60 dB at ss_hot, the least 60.0 dB at ss_hot.")])
+@pytest.mark.parametrize("noisiest, words", [(212.0, "holds 60 dB at every corner, the least 60.0 dB at ss_hot."),
+                                             (212.3, "is under 60 dB at ss_hot, the least 60.0 dB at ss_hot.")])
 def test_record_at_the_full_scale_s_60_db(tmp_path, monkeypatch, noisiest, words):
-    monkeypatch.setattr(synthesis, "FULL_SCALE_VPP", 0.8)
+    monkeypatch.setattr(synthesis, "FULL_SCALE_VPP", 0.6)
     rows = {name: 200 for name in CORNER_NAMES}
     rows["ss_hot"] = noisiest
     text = "\n".join(noise.record_lines(synthesis.design(), table(tmp_path, rows)))
-    assert f"The dynamic range at 0.8 Vpp {words}" in text
+    assert f"The dynamic range at 0.6 Vpp {words}" in text
     assert "At 0.4 Vpp it reaches 57.0 dB at best (tt)" in text
+
+
+@pytest.mark.parametrize("first, second, least", [(205.0, 210.0, "ff_cold"), (210.0, 205.0, "tt_cold")])
+def test_record_names_the_least_dynamic_range_in_either_order(tmp_path, first, second, least):
+    rows = {name: 200 for name in CORNER_NAMES}
+    rows.update({"tt_cold": first, "ff_cold": second})
+    text = "\n".join(noise.record_lines(synthesis.design(), table(tmp_path, rows)))
+    assert f"{noise.dynamic_range_db(210e-6):.1f} dB at {least}." in text
 
 
 # SEED

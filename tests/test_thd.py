@@ -26,7 +26,7 @@ def db(value):
 
 def test_thd_of_known_harmonics():
     figures = thd.thd_figures(tone({1: 0.2, 2: 0.2 * db(-50), 3: 0.2 * db(-70)}), thd.RECORD_CYCLES)
-    assert figures["thd_db"] == pytest.approx(10 * math.log10(10 ** -5 + 10 ** -7), abs=0.1)
+    assert figures["thd_db"] == pytest.approx(10 * math.log10(10 ** -5 + 10 ** -7), abs=0.01)
     assert figures["h2_db"] == pytest.approx(-50, abs=0.01)
     assert figures["h3_db"] == pytest.approx(-70, abs=0.01)
     assert figures["out_vpp"] == pytest.approx(0.4, rel=1e-9)
@@ -35,8 +35,12 @@ def test_thd_of_known_harmonics():
 def test_fundamental_and_harmonic_swapped_give_the_swapped_figure():
     figures = thd.thd_figures(tone({1: 0.2 * db(-50), 2: 0.2, 3: 0.2 * db(-70)}), thd.RECORD_CYCLES)
     assert figures["thd_db"] == pytest.approx(10 * math.log10((1 + 10 ** -7 / 10 ** -5 * 10 ** -5) / 10 ** -5),
-                                              abs=0.1)
+                                              abs=0.01)
     assert figures["thd_db"] > 49
+
+
+def test_seventh_harmonic_is_counted():
+    assert thd.thd_figures(tone({1: 0.2, 7: 0.2 * db(-50)}), thd.RECORD_CYCLES)["thd_db"] == pytest.approx(-50, abs=0.01)
 
 
 def test_harmonics_eight_and_up_are_left_out():
@@ -61,10 +65,16 @@ def test_unsettled_tone_fails():
         thd.thd_figures(record, thd.RECORD_CYCLES)
 
 
-def test_residual_just_under_its_limit_passes():
+@pytest.mark.parametrize("margin", [-0.5, 0.5])
+def test_residual_at_its_limit(margin):
     index = np.arange(COUNT)
-    record = tone({1: 0.2}) + 0.2 * db(thd.RESIDUAL_DB - 0.5) * np.sin(2 * np.pi * 5 * index / COUNT)
-    assert thd.thd_figures(record, thd.RECORD_CYCLES)["residual_db"] == pytest.approx(thd.RESIDUAL_DB - 0.5, abs=0.01)
+    record = tone({1: 0.2}) + 0.2 * db(thd.RESIDUAL_DB + margin) * np.sin(2 * np.pi * 5 * index / COUNT)
+    if margin < 0:
+        assert thd.thd_figures(record, thd.RECORD_CYCLES)["residual_db"] == pytest.approx(thd.RESIDUAL_DB + margin,
+                                                                                          abs=0.01)
+    else:
+        with pytest.raises(SimulationError, match="not coherent"):
+            thd.thd_figures(record, thd.RECORD_CYCLES)
 
 
 @pytest.mark.parametrize("record", [np.full(COUNT, math.nan), np.zeros((2, COUNT)), np.full(COUNT, 0.5),
@@ -94,15 +104,24 @@ def test_record_is_the_last_four_cycles_of_the_tone():
 
 def test_record_past_the_run_fails():
     cycles = thd.SETTLE_CYCLES + thd.RECORD_CYCLES
+    count = sweep.period_count((thd.TONE_PERIODS,), cycles)
+    assert thd.record_window(count - 1, cycles)[1] == count - 2
     with pytest.raises(SimulationError, match="not inside"):
-        thd.record_window(sweep.period_count((thd.TONE_PERIODS,), cycles) - 2, cycles)
+        thd.record_window(count - 2, cycles)
+
+
+def test_record_without_its_settling_cycles_fails():
+    cycles = thd.SETTLE_CYCLES + thd.RECORD_CYCLES - 1
+    with pytest.raises(SimulationError, match="not inside"):
+        thd.record_window(sweep.period_count((thd.TONE_PERIODS,), cycles), cycles)
 
 
 def test_tone_is_80_khz():
     assert sweep.FS / thd.TONE_PERIODS == pytest.approx(80e3)
 
 
-@pytest.mark.parametrize("gain, runs", [(1.0, 1), (0.97, 2), (1.03, 2)])
+@pytest.mark.parametrize("gain, runs", [(1.0, 1), (0.985, 1), (1.015, 1), (0.975, 2), (1.025, 2), (0.97, 2),
+                                        (1.03, 2)])
 def test_level_is_rescaled_once(monkeypatch, tmp_path, gain, runs):
     asked = []
 
@@ -133,7 +152,7 @@ def test_missing_net_fails(tmp_path):
     header.write_text("* no models\n")
     netlist = tmp_path / "biquad.spice"
     netlist.write_text(".subckt biquad vin vout vdd vss\n.ends biquad\n")
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="lacks the port"):
         thd.measure(header, netlist, tmp_path / "run", corner="tt")
 
 
@@ -233,10 +252,12 @@ def test_missing_table_fails(tmp_path):
         thd.read_table(tmp_path / "none.csv")
 
 
-def test_record_gives_the_declared_full_scale(tmp_path):
-    path = write_table(tmp_path, {"tt": levels(), "ss_cold": levels(0.9), "ff_hot": levels()})
-    text = "\n".join(thd.record_lines(path, declared=0.8))
-    assert "The full scale is 0.8 Vpp" in text and "the worst -70.0 dB at tt" in text
+@pytest.mark.parametrize("first, second, worst", [(-65.0, -62.0, "ff_hot"), (-62.0, -65.0, "ss_cold")])
+def test_record_gives_the_declared_full_scale(tmp_path, first, second, worst):
+    found = {"tt": levels(), "ss_cold": levels(0.9), "ff_hot": levels()}
+    found["ss_cold"][0.8], found["ff_hot"][0.8] = first, second
+    text = "\n".join(thd.record_lines(write_table(tmp_path, found), declared=0.8))
+    assert "The full scale is 0.8 Vpp" in text and f"the worst -62.0 dB at {worst}" in text
     assert "At 0.9 Vpp it does not hold at ss_cold." in text
 
 
@@ -265,6 +286,7 @@ def test_the_bench_takes_the_declared_full_scale(monkeypatch, tmp_path):
                          "runs": 1})
     netlist = tmp_path / "biquad.spice"
     netlist.write_text("* stand-in\n")
+    monkeypatch.setattr(synthesis, "FULL_SCALE_VPP", 0.6)
     figures = thd.measure("header.spice", netlist, tmp_path, corner="tt")
-    assert asked == [thd.ROW_VPP, synthesis.FULL_SCALE_VPP]
-    assert figures["full_scale_vpp"] == synthesis.FULL_SCALE_VPP and figures["runs"] == 2
+    assert asked == [thd.ROW_VPP, 0.6]
+    assert figures["full_scale_vpp"] == 0.6 and figures["runs"] == 2

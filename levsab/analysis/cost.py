@@ -242,7 +242,7 @@ PLANNED = (
     ("startup at tt, ss_cold and ff_hot", 3, 500),
     ("CSA channel bench at tt, ss_cold and ff_hot", 3, 350),
 )
-LAST_CI = ("4bf6f02", 32.1)             # commit, minutes of .ci/run on a clean clone on two cores
+LAST_CI = ("f3bfe9f", 27.9)             # commit, minutes of .ci/run on a clean clone on two cores
 
 
 def budget(steps, seconds_per_period, planned=PLANNED):

@@ -13,7 +13,7 @@ from levsab.analysis.spice import SimulationError
 from levsab.blocks import biquad
 
 TONE_PERIODS = 25                       # 80 kHz at the 2 MHz clock (design review R15)
-SETTLE_CYCLES = 3                       # the pole pair's transient, 5.6 periods a time constant, is 110 dB down
+SETTLE_CYCLES = 3                       # the pole pair's transient, 5.6 periods a time constant, is 116 dB down
 RECORD_CYCLES = 4
 HARMONICS = tuple(range(2, 8))
 ROW_VPP = 0.4

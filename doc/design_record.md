@@ -259,28 +259,28 @@ The block takes 39,534 um2 of the 40,000 um2 row. The budget left out the two PC
 
 ## Bench cost and CI budget
 
-One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 200 ms a period for build/spice/biquad.spice; 194 ms a period for build/extracted/biquad.spice (doc/bench_cost.csv, `make cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
+One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 180 ms a period for build/spice/biquad.spice; 171 ms a period for build/extracted/biquad.spice (doc/bench_cost.csv, `make cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
 
-`make cost` also takes the CPU time of the build, of DRC, LVS and extraction, of every bench of signoff/biquad.toml at each corner and mismatch sample where signoff runs it on the extracted netlists, and of pytest on one process, and reads the time of the faults stage, which plants one fault after another on one process, from report.json of a whole `signoff run` (doc/ci_cost.csv). The benches still to come are counted at the architecture's run and period counts at 194 ms a period. On two cores the build and the faults count at full length. DRC, LVS and extraction, the benches and pytest, which runs over both cores beside signoff from the start, share both cores.
+`make cost` also takes the CPU time of the build, of DRC, LVS and extraction, of every bench of signoff/biquad.toml at each corner and mismatch sample where signoff runs it on the extracted netlists, and of pytest on one process, and reads the time of the faults stage, which plants one fault after another on one process, from report.json of a whole `signoff run` (doc/ci_cost.csv). The benches still to come are counted at the architecture's run and period counts at 171 ms a period. On two cores the build and the faults count at full length. DRC, LVS and extraction, the benches and pytest, which runs over both cores beside signoff from the start, share both cores.
 
 | step | runs | core-minutes | minutes on two cores | state |
 |---|---|---|---|---|
 | build of every cell (one process) | 1 | 0.2 | 0.2 | measured |
 | DRC, LVS and extraction, side by side | 1 | 0.6 | 0.3 | measured |
-| pytest over both cores, beside signoff | 1 | 3.3 | 1.7 | measured |
+| pytest over both cores, beside signoff | 1 | 3.4 | 1.7 | measured |
 | pct_cancel | 3 | 0.6 | 0.3 | measured |
 | opamp_ac | 7 | 0.3 | 0.2 | measured |
 | opamp_step | 7 | 1.4 | 0.7 | measured |
 | sweep | 7 | 2.1 | 1.1 | measured |
 | dc_level | 3 | 0.4 | 0.2 | measured |
 | sweep_methods | 1 | 2.1 | 1.1 | measured |
-| parasitic | 7 | 3.9 | 2.0 | measured |
-| mismatch | 40 | 12.6 | 6.3 | measured |
-| thd | 3 | 3.8 | 1.9 | measured |
-| noise | 7 | 14.7 | 7.4 | measured |
-| psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 4.9 | 2.4 | planned |
-| startup at tt, ss_cold and ff_hot, 500 periods a run | 3 | 4.9 | 2.4 | planned |
-| CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 3.4 | 1.7 | planned |
-| faults, one after another (one process) |  | 5.0 | 5.0 | measured |
+| parasitic | 7 | 3.8 | 1.9 | measured |
+| mismatch | 40 | 13.3 | 6.6 | measured |
+| thd | 3 | 4.1 | 2.0 | measured |
+| noise | 7 | 15.2 | 7.6 | measured |
+| psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 4.3 | 2.1 | planned |
+| startup at tt, ss_cold and ff_hot, 500 periods a run | 3 | 4.3 | 2.1 | planned |
+| CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 3.0 | 1.5 | planned |
+| faults, one after another (one process) |  | 4.0 | 4.0 | measured |
 
-CI comes to 34.8 minutes on two cores by this count, 6.6 of them for the benches still to come, against 60 minutes with 10 to spare, which leaves 15.2 minutes. With pytest on one process after signoff it would be 36.4 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit 4bf6f02 took 32.1 minutes on two cores, where this count gives 28.2 minutes for the steps in CI.
+CI comes to 33.6 minutes on two cores by this count, 5.8 of them for the benches still to come, against 60 minutes with 10 to spare, which leaves 16.4 minutes. With pytest on one process after signoff it would be 35.3 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit f3bfe9f took 27.9 minutes on two cores, where this count gives 27.9 minutes for the steps in CI.

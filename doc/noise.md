@@ -65,30 +65,30 @@ The ideal biquad reads above the hand sum because a PCT whose two halves each ca
 
 ## Results
 
-From `signoff run signoff/biquad.toml` at commit 9a4ebb6, 512 samples at each corner, the parts apart at tt (build/signoff/biquad/spec/values.csv). The hand figures are the design record's kT/C sum and sqrt(S pi GBW / (2 beta)) with the op-amp's figures of the same run.
+From `signoff run signoff/biquad.toml` at commit 9a4ebb6, 512 samples at each corner, the parts apart at tt (build/signoff/biquad/spec/values.csv). The hand figures are the design record's kT/C sum and sqrt(S pi GBW / (2 beta)) with the op-amp's figures of the same run. The noise figures of the run at commit 1efa2bf are the same to the last digit, and its dynamic range at the full scale of 0.8 Vpp is in the last column.
 
-| corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range |
-|---|---|---|---|---|---|---|
-| tt | 228.9 uVrms | 129.2 uVrms | 126.7 uVrms | 189.0 uVrms | 139.6 uVrms | 55.8 dB |
-| tt_cold | 179.2 uVrms | | | | | |
-| tt_hot | 223.7 uVrms | | | | | |
-| ss_cold | 188.9 uVrms | | | | | 57.5 dB |
-| ss_hot | 227.3 uVrms | | | | | |
-| ff_cold | 181.0 uVrms | | | | | |
-| ff_hot | 229.1 uVrms | | | | | 55.8 dB |
+| corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range at 0.4 Vpp | at 0.8 Vpp (1efa2bf) |
+|---|---|---|---|---|---|---|---|
+| tt | 228.9 uVrms | 129.2 uVrms | 126.7 uVrms | 189.0 uVrms | 139.6 uVrms | 55.8 dB | 61.8 dB |
+| tt_cold | 179.2 uVrms | | | | | | |
+| tt_hot | 223.7 uVrms | | | | | | |
+| ss_cold | 188.9 uVrms | | | | | 57.5 dB | 63.5 dB |
+| ss_hot | 227.3 uVrms | | | | | | |
+| ff_cold | 181.0 uVrms | | | | | | |
+| ff_hot | 229.1 uVrms | | | | | 55.8 dB | 61.8 dB |
 
 The noise row holds at every corner with 2.6 times margin or more. At the four corners that ran every source at once before this repair, where the kit's corners/all.spice was left out, the figures moved by -3.1 to +2.1% from those of commit 593c78f (184.8, 220.8, 225.7 and 177.3 uVrms at tt_cold, tt_hot, ss_hot and ff_cold), within the scatter of a 512-sample record.
 
-With 2,048 samples, from `make noise` on the bench of commit f585049 (doc/noise_corners.csv), the parts apart at tt, ss_cold and ff_hot and every source at once elsewhere. The run took 20.5 minutes on seven cores, the length of the three runs at tt.
+With 2,048 samples, from `make noise` on the bench of commit f585049 (doc/noise_corners.csv), the parts apart at tt, ss_cold and ff_hot and every source at once elsewhere. The run took 20.5 minutes on seven cores, the length of the three runs at tt. The table was made again on the bench of commit 1efa2bf, which writes the dynamic range at the full scale (dr_db) and at 0.4 Vpp (dr_0p4_db), and every noise figure came out the same to the last digit, in 19.4 minutes.
 
-| corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | every source at once | dynamic range |
-|---|---|---|---|---|---|---|---|
-| tt | 221.3 uVrms | 129.1 uVrms | 126.7 uVrms | 179.8 uVrms | 139.6 uVrms | 219.9 uVrms | 56.11 dB |
-| tt_cold | 192.9 uVrms | | | | | | 57.30 dB |
-| tt_hot | 240.8 uVrms | | | | | | 55.38 dB |
-| ss_cold | 202.5 uVrms | 105.4 uVrms | 104.8 uVrms | 172.9 uVrms | 138.3 uVrms | | 56.88 dB |
-| ss_hot | 245.5 uVrms | | | | | | 55.21 dB |
-| ff_cold | 194.3 uVrms | | | | | | 57.24 dB |
-| ff_hot | 244.3 uVrms | 147.9 uVrms | 148.1 uVrms | 194.4 uVrms | 150.1 uVrms | | 55.25 dB |
+| corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | every source at once | dynamic range at 0.8 Vpp | at 0.4 Vpp |
+|---|---|---|---|---|---|---|---|---|
+| tt | 221.3 uVrms | 129.1 uVrms | 126.7 uVrms | 179.8 uVrms | 139.6 uVrms | 219.9 uVrms | 62.13 dB | 56.11 dB |
+| tt_cold | 192.9 uVrms | | | | | | 63.32 dB | 57.30 dB |
+| tt_hot | 240.8 uVrms | | | | | | 61.40 dB | 55.38 dB |
+| ss_cold | 202.5 uVrms | 105.4 uVrms | 104.8 uVrms | 172.9 uVrms | 138.3 uVrms | | 62.90 dB | 56.88 dB |
+| ss_hot | 245.5 uVrms | | | | | | 61.23 dB | 55.21 dB |
+| ff_cold | 194.3 uVrms | | | | | | 63.26 dB | 57.24 dB |
+| ff_hot | 244.3 uVrms | 147.9 uVrms | 148.1 uVrms | 194.4 uVrms | 150.1 uVrms | | 61.27 dB | 55.25 dB |
 
-Every source at once reads 0.994 times the parts added as powers at tt, inside the check's 0.90 to 1.10. The kT/C part reads -0.1 to +1.9% against the hand sum, which itself reads about 3% low (see the checks above). The op-amp part reads 25 to 30% over sqrt(S pi GBW / (2 beta)). That figure counts only the noise that the output samples directly, with beta at the budget's 0.35. The bench also carries the 1/f part (its corner is 11 to 17 kHz over the seven corners), and the op-amp's noise on the summing node moves charge through every capacitor on it, which the integrators keep. The noise row holds everywhere, the worst 245.5 uVrms at ss_hot. The dynamic-range stretch row (60 dB for 0.4 Vpp) is unmet at every corner, 55.2 to 57.3 dB, as design review R8 expected. The op-amp part alone is over the 141 uVrms that 60 dB allows.
+Every source at once reads 0.994 times the parts added as powers at tt, inside the check's 0.90 to 1.10. The kT/C part reads -0.1 to +1.9% against the hand sum, which itself reads about 3% low (see the checks above). The op-amp part reads 25 to 30% over sqrt(S pi GBW / (2 beta)). That figure counts only the noise that the output samples directly, with beta at the budget's 0.35. The bench also carries the 1/f part (its corner is 11 to 17 kHz over the seven corners), and the op-amp's noise on the summing node moves charge through every capacitor on it, which the integrators keep. The noise row holds everywhere, the worst 245.5 uVrms at ss_hot. The dynamic-range row takes its full scale from the thd bench, 0.8 Vpp (doc/thd.md), where 60 dB allows 283 uVrms. It holds at every corner, 61.2 to 63.3 dB. At 0.4 Vpp, the full scale of the plan before, the figure is 55.2 to 57.3 dB, as design review R8 expected of the 200 fF unit and an op-amp above 10 nV/rtHz. The op-amp part alone is over the 141 uVrms that 60 dB allows there.
