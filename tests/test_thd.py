@@ -159,7 +159,22 @@ def test_missing_net_fails(tmp_path):
 def test_command_without_a_corner_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert thd.main(["--header", "h.spice", "--netlist", "n.spice"]) == 2
-    assert "no header, netlist or corner" in capsys.readouterr().err
+    assert "thd: no corner" in capsys.readouterr().err
+
+
+def test_command_passes_its_corner(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setattr(thd, "measure", lambda header, netlist, workdir, vdd, corner:
+                        {"thd_db": -70.0, "corner_is_ss_cold": float(corner == "ss_cold")})
+    assert thd.main(["--header", "h.spice", "--netlist", "n.spice", "--workdir", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == "thd_db = -70\ncorner_is_ss_cold = 1\n"
+
+
+def test_command_with_a_figure_that_is_not_a_number_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(thd, "measure", lambda *args, **kwargs: {"thd_db": math.nan})
+    assert thd.main(["--header", "h.spice", "--netlist", "n.spice", "--workdir", str(tmp_path)]) == 1
+    assert "thd_db is not a number" in capsys.readouterr().err
 
 
 # FULL-SCALE TABLE

@@ -315,16 +315,22 @@ def arguments(prog, default_workdir, argv):
     return parser, parser.parse_args(argv)
 
 
-def run_command(name, measure_function, default_workdir, argv):
-    """Shared main of the op-amp benches: prints "name = value" lines, exits
-    1 on a failed simulation and 2 on missing inputs."""
+def run_command(name, measure_function, default_workdir, argv, needs_corner=False):
+    """Shared main of the command benches: prints "name = value" lines, exits
+    1 on a failed simulation and 2 on missing inputs. With needs_corner, the
+    corner's name goes to measure_function too."""
     parser, args = arguments(f"python3 -m levsab.analysis.{name}", default_workdir, argv)
     try:
         header = corner_header(args.corner, args.workdir, args.vdd) if args.corner else args.header
         if not header or not args.netlist:
             print(f"{name}: no header or netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST, --corner)", file=sys.stderr)
             return 2
-        figures = measure_function(header, args.netlist, args.workdir, args.vdd)
+        corner = args.corner or os.environ.get("SIGNOFF_CORNER")
+        if needs_corner and not corner:
+            print(f"{name}: no corner (SIGNOFF_CORNER, --corner)", file=sys.stderr)
+            return 2
+        extra = {"corner": corner} if needs_corner else {}
+        figures = measure_function(header, args.netlist, args.workdir, args.vdd, **extra)
         for figure, value in figures.items():
             if not math.isfinite(value):
                 raise SimulationError(f"{figure} is not a number")

@@ -268,24 +268,7 @@ def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     if "--table" in argv:
         return table_main(argv)
-    parser, args = opamp_ac.arguments("python3 -m levsab.analysis.thd", "build/thd", argv)
-    try:
-        corner = args.corner or os.environ.get("SIGNOFF_CORNER")
-        header = opamp_ac.corner_header(args.corner, args.workdir, args.vdd) if args.corner else args.header
-        if not header or not args.netlist or not corner:
-            print("thd: no header, netlist or corner (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, --corner)",
-                  file=sys.stderr)
-            return 2
-        figures = measure(header, args.netlist, args.workdir, args.vdd, corner)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise SimulationError(f"{name} is not a number")
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-    except (SimulationError, model_7a.ModelError, OSError, ValueError) as error:
-        print(f"thd: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return opamp_ac.run_command("thd", measure, "build/thd", argv, needs_corner=True)
 
 
 def table_main(argv):
