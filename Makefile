@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all record cells test lock clean crossings mc opamp cost nodes noise stimulus fullscale
+.PHONY: all record cells test lock clean crossings mc opamp cost nodes noise stimulus fullscale reduction
 
 all: record cells
 
@@ -35,7 +35,8 @@ crossings: cells
 	signoff extract signoff/biquad.toml pct opamp biquad
 	$(PYTHON) -m levsab.analysis.crossings --table doc/crossings.csv --jobs 6
 
-# Mismatch bench at 300 samples at tt, with the MiM units drawn alone and the op-amp alone beside it, outside CI
+# Mismatch bench at 300 samples at tt, with the MiM units drawn alone, the op-amp alone and the bench on the reduced
+# netlist beside it, outside CI
 mc: cells
 	signoff extract signoff/biquad.toml biquad opamp
 	signoff sim signoff/biquad.toml mismatch --samples 300 -j $(JOBS) --out build/mc
@@ -74,3 +75,10 @@ stimulus: cells
 fullscale: cells
 	signoff extract signoff/biquad.toml biquad
 	$(PYTHON) -m levsab.analysis.thd --table doc/thd_full_scale.csv --netlist build/extracted/biquad.spice --jobs 6
+
+# Sweep deck at reltol 1e-3 and 1e-5, the noise bench's tt row and the op-amp's supply current, each on the extracted
+# netlist and on the reduced copy that the benches simulate, outside CI
+reduction: cells
+	signoff extract signoff/biquad.toml biquad opamp
+	$(PYTHON) -m levsab.analysis.reduction_check --table doc/bench_netlists.csv --netlist build/extracted/biquad.spice \
+		--opamp build/extracted/opamp.spice --jobs 4

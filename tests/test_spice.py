@@ -116,3 +116,21 @@ def test_run_fails_before_ngspice_on_a_shadow(tmp_path, monkeypatch):
     with pytest.raises(SimulationError, match="all.spice would be read for the kit's include of all.spice"):
         spice.run(f"* deck\n.include {header}\n.end\n", tmp_path / "run", "deck")
     assert not (tmp_path / "run" / "deck.sp").exists()
+
+
+# SUBCIRCUIT SPAN
+
+@pytest.mark.parametrize("lines", [
+    [".subckt", ".subckt biquad a b", "R1 a b 1k", ".ends biquad"],
+    [".subckt biquad a b", "R1 a b 1k", ".ends biquad", ".SUBCKT"],
+    [".subckt", "R1 a b 1k", ".ends"],
+])
+def test_subckt_span_fails_clearly_on_a_bare_subckt_line(lines):
+    with pytest.raises(SimulationError, match=r"line \d+: .subckt without a name"):
+        spice.subckt_span(lines, "biquad")
+
+
+def test_subckt_span_fails_on_a_second_definition_after_the_first_ends():
+    lines = [".subckt biquad a b", "R1 a b 1k", ".ends biquad", ".subckt biquad a b", ".ends biquad"]
+    with pytest.raises(SimulationError, match="defined twice"):
+        spice.subckt_span(lines, "biquad")

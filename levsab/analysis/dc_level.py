@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from levsab.analysis import clocks, opamp_ac, spice, sweep
+from levsab.analysis import clocks, opamp_ac, reduction, spice, sweep
 from levsab.analysis.spice import SimulationError
 
 CELL = sweep.CELL
@@ -35,7 +35,8 @@ def levels(printed, periods=PERIODS):
     return float(np.mean(v1)) - VCM, float(np.mean(v2)) - VCM
 
 
-def measure(header, netlist, workdir, vdd=1.5, corner=None):
+def measure(header, netlist, workdir, vdd=1.5, corner=None, reduce=True):
+    netlist = reduction.bench_netlist(netlist, CELL, workdir, reduce)
     ports = sweep.checked_ports(header, netlist)
     text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd)
     opamp_ac.kit_init(workdir)

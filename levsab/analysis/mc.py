@@ -15,6 +15,7 @@ from levsab.analysis.spice import SimulationError
 ROWS = ("f0_mismatch", "q_mismatch", "mismatch_offset", "mismatch_vout_dc")
 CORNER = "tt"
 SPREAD_BOUND = 1.5              # measured sigma against its hand or second figure, either way
+REDUCED_BOUND = 1.1             # reduced against unreduced bench, either way, for signoff to move
 MIM_LINE = re.compile(rf"^(X\S*)\s+(\S+)\s+(\S+)\s+{model_7a.MIM}((?:\s+\S+=\S+)*)\s*$", re.IGNORECASE)
 
 
@@ -127,13 +128,60 @@ def capacitor_sample(job):
     return seed, mismatch.measure(header, drawn, folder)
 
 
+def reduced_sample(job):
+    """The mismatch bench at one sample on the reduced netlist."""
+    netlist, seed, workdir = job
+    folder = Path(workdir) / f"sample_{seed}"
+    header = opamp_ac.corner_header(CORNER, folder, seed=seed)
+    return seed, mismatch.measure(header, netlist, folder, reduce=True)
+
+
+def reduced_spreads(samples, signoff_rows):
+    """[(figure, unreduced sigma, reduced sigma, ratio)] of f0 and Q
+    (relative) and of the offset (mV), the reduced bench against signoff's
+    unreduced run of the same seeds."""
+    found = {name: found for name, *_, found in signoff_rows}
+    spreads = []
+    for figure, row, key, relative in (("f0", "f0_mismatch", "f0_khz", True), ("Q", "q_mismatch", "q", True),
+                                       ("offset", "mismatch_offset", "offset_mv", False)):
+        values = np.array([figures[key] for figures in samples.values()])
+        if len(values) < 2 or not np.all(np.isfinite(values)):
+            raise SimulationError(f"the reduced bench gave {len(values)} usable values of {figure}")
+        reduced = float(values.std(ddof=1) / (values.mean() if relative else 1))
+        unreduced = found[row]["sigma"] / (found[row]["mean"] if relative else 1)
+        if not (reduced > 0 and unreduced > 0):
+            raise SimulationError(f"{figure}: sigma {reduced!r} against {unreduced!r} cannot be compared")
+        spreads.append((figure, unreduced, reduced, reduced / unreduced))
+    return spreads
+
+
+def reduced_lines(samples, spreads, bound=REDUCED_BOUND):
+    held = all(1 / bound <= ratio <= bound for *_, ratio in spreads)
+    lines = [
+        "## Reduced bench netlist",
+        "",
+        f"The same bench on the reduced netlist at the same {samples} seeds, each merged instance with m and mult"
+        " equal to its fingers, so that it draws its mismatch as one device of N times the area.",
+        "",
+        "| figure | sigma, every finger | sigma, reduced | ratio |",
+        "|---|---|---|---|",
+    ]
+    for figure, unreduced, reduced, ratio in spreads:
+        scale, unit = (100, "%") if figure != "offset" else (1, " mV")
+        lines.append(f"| {figure} | {scale * unreduced:.4g}{unit} | {scale * reduced:.4g}{unit} | {ratio:.3f} |")
+    lines += ["", f"Every ratio lies within 1/{bound:g} to {bound:g}, so signoff's samples may move to the reduced"
+              " netlist." if held else f"A ratio lies outside 1/{bound:g} to {bound:g}, so signoff's samples stay on"
+              " the netlist with every finger.", ""]
+    return lines
+
+
 def opamp_sample(job):
     """The op-amp alone at one mismatch sample: its main copy sits in unity
     feedback at DC, so its output less vcm is the input offset."""
     netlist, seed, workdir = job
     folder = Path(workdir) / f"sample_{seed}"
     header = opamp_ac.corner_header(CORNER, folder, seed=seed)
-    figures = opamp_ac.measure(header, netlist, folder)
+    figures = opamp_ac.measure(header, netlist, folder, reduce=False)
     return seed, 1e3 * (figures["out_dc_v"] - opamp_ac.VCM)
 
 
@@ -232,6 +280,8 @@ def main(argv=None):
                                   text=True).stdout.strip() or "an unknown revision"
         command = "python3 -m levsab.analysis.mc " + " ".join(argv if argv is not None else sys.argv[1:])
         lines = report_lines(command, revision, signoff_rows, capacitors, hand, (offset_biquad, offset_alone))
+        reduced = run_samples(reduced_sample, args.netlist, args.samples, Path(args.workdir) / "reduced", args.jobs)
+        lines += reduced_lines(args.samples, reduced_spreads(reduced, signoff_rows))
         print("\n".join(lines))
         if args.report:
             args.report.write_text("\n".join(lines))

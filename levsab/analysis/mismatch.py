@@ -1,3 +1,4 @@
+import functools
 import math
 import os
 import re
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from levsab import synthesis
-from levsab.analysis import model_7a, opamp_ac, spice, sweep
+from levsab.analysis import model_7a, opamp_ac, reduction, spice, sweep
 from levsab.analysis.spice import SimulationError
 
 SUMMING_NODE = "sum"            # the op-amp's inverting input; the other input is vcm
@@ -39,7 +40,11 @@ def offset(printed, count, skip=SKIP_PERIODS):
     return float(np.mean(values)) - sweep.VCM
 
 
-def measure(header, netlist, workdir, vdd=1.5, corner=None):
+def measure(header, netlist, workdir, vdd=1.5, corner=None, reduce=False):
+    """With reduce, the bench runs on the reduced netlist whose merged
+    instances draw their mismatch as one device of N times the area."""
+    if reduce:
+        netlist = reduction.reduced_copy(netlist, sweep.CELL, workdir, mismatch=True)
     ports = sweep.checked_ports(header, netlist)
     printed, inputs, outputs = sweep.transient(header, netlist, workdir, ports, vdd, "mismatch",
                                                probes=(SUMMING_NODE,))
@@ -106,7 +111,10 @@ def hand_sigma(units=None, sigma_unit=None):
 
 
 def main(argv=None):
-    return opamp_ac.run_command("mismatch", measure, "build/mismatch", argv)
+    argv = list(sys.argv[1:] if argv is None else argv)
+    reduce = "--reduced" in argv
+    argv = [word for word in argv if word != "--reduced"]
+    return opamp_ac.run_command("mismatch", functools.partial(measure, reduce=reduce), "build/mismatch", argv)
 
 
 if __name__ == "__main__":

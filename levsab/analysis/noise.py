@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from levsab import synthesis
-from levsab.analysis import clocks, model_7a, opamp_ac, spice, sweep, table, thd
+from levsab.analysis import clocks, model_7a, opamp_ac, reduction, spice, sweep, table, thd
 from levsab.analysis.noise_sources import phase_source, sampled_opamp_sigma, step_delay, ktc_sigma, STEP_NS
 from levsab.analysis.spice import SimulationError
 from levsab.blocks import biquad
@@ -348,7 +348,7 @@ def opamp_figures(header, netlist_text, workdir, vdd):
     path = Path(workdir) / "opamp.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(opamp_netlist(netlist_text))
-    return opamp_ac.measure(header, path, Path(workdir) / "opamp_ac", vdd)
+    return opamp_ac.measure(header, path, Path(workdir) / "opamp_ac", vdd, reduce=False)
 
 
 def copies(netlist_text, temperature_c, mim_corner, opamp, start_ns=sweep.START_NS):
@@ -372,7 +372,7 @@ def copy_name(run):
     return f"{run}_sources.spice"
 
 
-def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, runs=None):
+def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, runs=None, reduce=True):
     """runs are names of copies(). With both parts, vn_uvrms is their sum as
     powers, and an "all" run beside them adds vn_all_uvrms. An "all" run
     alone makes vn_uvrms."""
@@ -384,10 +384,10 @@ def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, run
         raise SimulationError(f"the record must be an even count of 16 samples or more, got {samples!r}")
     entry = opamp_ac.corner(corner)
     temperature = float(os.environ.get("SIGNOFF_TEMP", entry.temperature))
-    netlist = Path(netlist)
+    workdir = Path(workdir)
+    netlist = reduction.bench_netlist(netlist, CELL, workdir, reduce)
     text = netlist.read_text()
     ports = sweep.checked_ports(header, netlist)
-    workdir = Path(workdir)
     opamp_ac.kit_init(workdir)
 
     opamp = opamp_figures(header, text, workdir, vdd)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from levsab.analysis import spice
+from levsab.analysis import reduction, spice
 from levsab.analysis.spice import Corner, SimulationError
 
 CELL = "opamp"
@@ -262,7 +262,8 @@ def capacitance(frequency, current, target=CIN_HZ):
 
 # MEASUREMENT
 
-def measure(header, netlist, workdir, vdd=1.5):
+def measure(header, netlist, workdir, vdd=1.5, reduce=True):
+    netlist = reduction.bench_netlist(netlist, CELL, workdir, reduce)
     ports = checked_ports(header, netlist)
     workdir = Path(workdir)
     deck = ac_deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd)

@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 from levsab import synthesis
-from levsab.analysis import opamp_ac, spice
+from levsab.analysis import opamp_ac, reduction, spice
 from levsab.analysis.spice import SimulationError
 
 CELL = opamp_ac.CELL
@@ -177,7 +177,8 @@ def step_figures(results, prefix=""):
     return figures
 
 
-def measure(header, netlist, workdir, vdd=1.5):
+def measure(header, netlist, workdir, vdd=1.5, reduce=True):
+    netlist = reduction.bench_netlist(netlist, CELL, workdir, reduce)
     figures = step_figures(run_steps(header, netlist, Path(workdir) / "budget", vdd))
     figures.update(step_figures(run_steps(header, netlist, Path(workdir) / "large", vdd, LARGE_STEP_V), "large_"))
     return figures

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from levsab.analysis import fit, model_7a, opamp_ac, spice, sweep, table
+from levsab.analysis import fit, model_7a, opamp_ac, reduction, spice, sweep, table
 from levsab.analysis.spice import SimulationError
 from levsab.blocks import biquad
 
@@ -111,11 +111,11 @@ def fault_shift(values, node1, node2, extra, added=ADDED_F):
     return f0_shift(values, after, before)
 
 
-def measure(header, netlist, workdir, vdd=1.5, corner=None):
+def measure(header, netlist, workdir, vdd=1.5, corner=None, reduce=True):
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise SimulationError("no corner named (SIGNOFF_CORNER or --corner)")
-    netlist = Path(netlist)
+    netlist = reduction.bench_netlist(netlist, CELL, workdir, reduce)
     text = netlist.read_text()
     ports = sweep.checked_ports(header, netlist)
     count = sweep.period_count(PLAN, CYCLES)

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from levsab.analysis import clocks, spice
+from levsab.analysis import clocks, reduction, spice
 from levsab.analysis.spice import SimulationError
 
 CELL = "pct"
@@ -181,12 +181,13 @@ def charges_per_period(figures):
     return charges
 
 
-def measure(header, netlist, workdir, vdd=1.5):
+def measure(header, netlist, workdir, vdd=1.5, reduce=True):
     header, netlist = Path(header).resolve(), Path(netlist)
     if not header.is_file():
         raise SimulationError(f"no model header at {header}")
     if not netlist.is_file():
         raise SimulationError(f"no netlist at {netlist}")
+    netlist = reduction.bench_netlist(netlist, CELL, workdir, reduce)
     text = netlist.read_text()
     ports = spice.subckt_ports(text, CELL)
     missing = [net for net in REQUIRED if net not in ports]
@@ -233,7 +234,7 @@ def main(argv=None):
     try:
         for prefix, netlist in runs:
             workdir = Path(args.workdir) / (prefix.rstrip("_") or "extracted")
-            for name, value in measure(args.header, netlist, workdir, args.vdd).items():
+            for name, value in measure(args.header, netlist, workdir, args.vdd, reduce=not prefix).items():
                 if not math.isfinite(value):
                     raise SimulationError(f"{prefix}{name} is not a number")
                 print(f"{prefix}{name} = {value:.6g}")

@@ -210,18 +210,23 @@ def source_paths(workdir):
 
 
 def subckt_span(lines, cell):
-    """Line indices of .subckt cell and of its .ends."""
-    start = None
+    """Line indices of .subckt cell and of its .ends. Every line is read, so a
+    bare .subckt or a second definition of cell after its .ends fails too."""
+    start = end = None
     for index, line in enumerate(lines):
         words = line.lower().split()
         if not words:
             continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell.lower():
+        if words[0] == ".subckt" and len(words) == 1:
+            raise SimulationError(f"line {index + 1}: .subckt without a name")
+        if words[0] == ".subckt" and words[1] == cell.lower():
             if start is not None:
                 raise SimulationError(f".subckt {cell} is defined twice")
             start = index
-        elif words[0] == ".ends" and start is not None and index > start:
-            if len(words) == 1 or words[1] == cell.lower():
-                return start, index
-            raise SimulationError(f".ends {words[1]} closes .subckt {cell}")
-    raise SimulationError(f"no .subckt {cell} with its .ends in the netlist")
+        elif words[0] == ".ends" and start is not None and end is None:
+            if len(words) > 1 and words[1] != cell.lower():
+                raise SimulationError(f".ends {words[1]} closes .subckt {cell}")
+            end = index
+    if start is None or end is None:
+        raise SimulationError(f"no .subckt {cell} with its .ends in the netlist")
+    return start, end

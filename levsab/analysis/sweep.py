@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from levsab import finite_gain, synthesis
-from levsab.analysis import clocks, fit, model_7a, opamp_ac, spice
+from levsab.analysis import clocks, fit, model_7a, opamp_ac, reduction, spice
 from levsab.analysis.spice import SimulationError
 from levsab.blocks import biquad
 
@@ -91,7 +91,7 @@ def input_times_ns(count, start_ns=START_NS):
 
 # DECK
 
-def deck(header, netlist, ports, vdd, count, source_line, start_ns=START_NS, probes=()):
+def deck(header, netlist, ports, vdd, count, source_line, start_ns=START_NS, probes=(), options=OPTIONS):
     """probes are inner nets of the block, read at the end of e in every period."""
     nets = {port: port for port in ports}
     stop_ns = output_times_ns(count, start_ns)[-1] + 10
@@ -101,7 +101,7 @@ def deck(header, netlist, ports, vdd, count, source_line, start_ns=START_NS, pro
     lines += clocks.clock_sources(vdd, start_ns=start_ns, reset_ns=RESET_NS)
     settled = clocks.rise_ns("e", start_ns) + LEAD_PERIODS * clocks.PERIOD_NS
     lines += [
-        OPTIONS,
+        options,
         ".control",
         "set num_threads=1",
         f"tran 0.2n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
@@ -187,12 +187,12 @@ def mim_corner(corner):
     return opamp_ac.corner(corner).passives
 
 
-def transient(header, netlist, workdir, ports, vdd, name, plan=None, cycles=None, probes=()):
+def transient(header, netlist, workdir, ports, vdd, name, plan=None, cycles=None, probes=(), options=OPTIONS):
     """One run of the stepped sine: what ngspice printed, with the input and
     output samples of the fit and the supply current checked present."""
     count = period_count(plan, cycles)
     text = deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, count, input_source(plan, cycles),
-                probes=probes)
+                probes=probes, options=options)
     opamp_ac.kit_init(workdir)
     printed = spice.run(text, workdir, name)
     inputs, outputs = samples(printed, count)
@@ -201,15 +201,16 @@ def transient(header, netlist, workdir, ports, vdd, name, plan=None, cycles=None
     return printed, inputs, outputs
 
 
-def measure(header, netlist, workdir, vdd=1.5, corner=None, plan=None, cycles=None):
+def measure(header, netlist, workdir, vdd=1.5, corner=None, plan=None, cycles=None, reduce=True, options=OPTIONS):
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise SimulationError("no corner named (SIGNOFF_CORNER or --corner)")
+    netlist = reduction.bench_netlist(netlist, CELL, workdir, reduce)
     ports = checked_ports(header, netlist)
     netlist_text = Path(netlist).read_text()
     figures = model_figures(netlist_text, mim_corner(corner))
 
-    printed, inputs, outputs = transient(header, netlist, workdir, ports, vdd, "sweep", plan, cycles)
+    printed, inputs, outputs = transient(header, netlist, workdir, ports, vdd, "sweep", plan, cycles, options=options)
     figures.update(fitted_figures(inputs, outputs))
     figures.update(model_errors(figures))
     figures["idd_ua"] = printed["idd_a"] * 1e6

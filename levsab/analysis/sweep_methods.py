@@ -2,7 +2,7 @@ import math
 import sys
 from pathlib import Path
 
-from levsab.analysis import fit, opamp_ac, spice, sweep
+from levsab.analysis import fit, opamp_ac, reduction, spice, sweep
 from levsab.analysis.spice import SimulationError
 
 PLAN = sweep.LONG_PLAN          # the six tones of the long sweep, each settled for the sine fits
@@ -41,7 +41,8 @@ def both_methods(inputs, outputs, plan=PLAN, counts=None, settle=SETTLE_PERIODS,
     }
 
 
-def measure(header, netlist, workdir, vdd=1.5, corner=None):
+def measure(header, netlist, workdir, vdd=1.5, corner=None, reduce=True):
+    netlist = reduction.bench_netlist(netlist, sweep.CELL, workdir, reduce)
     ports = sweep.checked_ports(header, netlist)
     counts = cycles()
     count = sweep.period_count(PLAN, counts)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from levsab import synthesis
-from levsab.analysis import model_7a, opamp_ac, spice, sweep, table
+from levsab.analysis import model_7a, opamp_ac, reduction, spice, sweep, table
 from levsab.analysis.spice import SimulationError
 from levsab.blocks import biquad
 
@@ -124,10 +124,11 @@ def level_figures(header, netlist, workdir, ports, vdd, gain, vpp, name, strict=
 
 # MEASUREMENT
 
-def measure(header, netlist, workdir, vdd=1.5, corner=None, full_scale=None):
+def measure(header, netlist, workdir, vdd=1.5, corner=None, full_scale=None, reduce=True):
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise SimulationError("no corner named (SIGNOFF_CORNER or --corner)")
+    netlist = reduction.bench_netlist(netlist, biquad.CELL, workdir, reduce)
     full_scale = synthesis.FULL_SCALE_VPP if full_scale is None else full_scale
     ports = sweep.checked_ports(header, netlist)
     gain = tone_gain(Path(netlist).read_text(), corner)
