@@ -194,3 +194,32 @@ def test_ngspice_honours_m_on_a_kit_transistor(tmp_path):
     single = spice.run(current_deck(header, fingers[:1]), tmp_path / "single", "single")["id_a"]
     assert together == pytest.approx(apart, rel=1e-6)
     assert apart == pytest.approx(4 * single, rel=1e-6)
+
+
+# BENCHES
+
+REDUCED_BENCHES = ("sweep", "dc_level", "sweep_methods", "parasitic", "noise", "thd", "opamp_ac", "opamp_step",
+                   "pct_cancel")
+
+
+@pytest.mark.parametrize("name", REDUCED_BENCHES)
+def test_every_bench_but_the_mismatch_bench_simulates_the_reduced_copy(name):
+    import importlib
+    import inspect
+
+    module = importlib.import_module(f"levsab.analysis.{name}")
+    assert inspect.signature(module.measure).parameters["reduce"].default is True
+
+
+def test_mismatch_bench_keeps_every_finger_unless_asked():
+    import inspect
+
+    from levsab.analysis import mismatch
+
+    assert inspect.signature(mismatch.measure).parameters["reduce"].default is False
+
+
+def test_configured_benches_are_the_listed_ones():
+    from levsab.analysis import cost
+
+    assert set(cost.bench_runs()) == set(REDUCED_BENCHES) | {"mismatch"}

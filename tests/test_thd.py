@@ -302,6 +302,6 @@ def test_the_bench_takes_the_declared_full_scale(monkeypatch, tmp_path):
     netlist = tmp_path / "biquad.spice"
     netlist.write_text("* stand-in\n")
     monkeypatch.setattr(synthesis, "FULL_SCALE_VPP", 0.6)
-    figures = thd.measure("header.spice", netlist, tmp_path, corner="tt")
+    figures = thd.measure("header.spice", netlist, tmp_path, corner="tt", reduce=False)
     assert asked == [thd.ROW_VPP, 0.6]
     assert figures["full_scale_vpp"] == 0.6 and figures["runs"] == 2

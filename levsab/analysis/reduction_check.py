@@ -153,6 +153,60 @@ def misses(rows):
     return found
 
 
+def row_of(rows, bench, reltol, netlist):
+    for row in rows:
+        if (row["bench"], row["reltol"], row["netlist"]) == (bench, reltol, netlist):
+            return row
+    raise SimulationError(f"no {netlist} row of {bench} at reltol {reltol}")
+
+
+def record_lines(rows):
+    """The design record's section on the bench netlists, from the table. A
+    table that misses a bound or a row fails."""
+    found = misses(rows)
+    if found:
+        raise SimulationError(f"the bench netlist table does not hold: {found[0]}")
+    cells = (("biquad", "sweep", "1e-3"), ("opamp", "opamp_ac", OPAMP_RELTOL))
+    lines = [
+        "## Bench netlists",
+        "",
+        "Every bench but the mismatch bench simulates a reduced copy of the extracted netlist"
+        " (levsab/analysis/reduction.py). Exactly parallel fingers become one kit instance with m = N and the mean"
+        " of their diffusion areas and perimeters, transistors and MiM units whose terminals are all one net are"
+        " left out, and the wiring capacitance stays as extracted. The counts and figures below come from"
+        " doc/bench_netlists.csv (`make reduction`), at tt on one thread a run.",
+        "",
+        "| cell | transistors as extracted | reduced | MiM units as extracted | reduced |",
+        "|---|---|---|---|---|",
+    ]
+    for cell, bench, reltol in cells:
+        extracted, reduced = (row_of(rows, bench, reltol, kind) for kind in NETLISTS)
+        lines.append(f"| {cell} | {extracted['transistors']} | {reduced['transistors']} | {extracted['mim_units']} |"
+                     f" {reduced['mim_units']} |")
+    lines += ["", "| run | seconds as extracted | reduced | f0 | Q | supply current | noise |",
+              "|---|---|---|---|---|---|---|"]
+    runs = (("sweep", "1e-3", "sweep deck, reltol 1e-3"), ("sweep", "1e-5", "sweep deck, reltol 1e-5"),
+            ("noise", NOISE_RELTOL, "noise bench's tt row"), ("opamp_ac", OPAMP_RELTOL, "opamp_ac"))
+    for bench, reltol, name in runs:
+        extracted, reduced = (row_of(rows, bench, reltol, kind) for kind in NETLISTS)
+        figures = ["" if reduced[column] is None else f"{reduced[column]:+.3f}%"
+                   for column in ("f0_diff_pct", "q_diff_pct", "idd_diff_pct", "vn_diff_pct")]
+        lines.append(f"| {name} | {extracted['seconds']:.1f} | {reduced['seconds']:.1f} | " + " | ".join(figures)
+                     + " |")
+    bounds = ", ".join(f"{f0:g}% on f0 and {q:g}% on Q at reltol {reltol}"
+                       for reltol, (f0, q) in SWEEP_BOUNDS_PCT.items())
+    lines += [
+        "",
+        f"Each figure is the reduced netlist's against the extracted one's. The table must hold {bounds}, the"
+        f" supply current within {CURRENT_BOUND_PCT:g}% and the noise within {NOISE_BOUND_PCT:g}%. The noise"
+        " sources draw from ngspice's one random stream after the kit's mismatch call of every transistor"
+        " instance, so the two netlists carry other realizations of the same noise, and their difference is the"
+        " estimate's own scatter.",
+        "",
+    ]
+    return lines
+
+
 def write(path, rows, command):
     def text(value, digits):
         return "" if value is None else f"{value:.{digits}g}"
