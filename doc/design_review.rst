@@ -10,7 +10,10 @@ same way (R20 and R21). The third change of the plan, for the dynamic range's fu
 scale, the thd, psrr and startup benches, the views, the CSA, phase 2 and the CI
 budget, was reviewed by one reader with only the statement of work and the plan
 (R22 to R26). R24 rested on a wrong premise and stands as rejected, with its
-guard kept. The figures of R12 to R18 and R20 to R21 come from Python charge models of the
+guard kept. The phase-2 plan, with the fully differential biquad, the leapfrog
+shaper, the reduced bench netlists and a CI budget for both phases, was
+reviewed by one reader with only the statement of work, the plan and the new
+locked tables (R28 to R32). The figures of R12 to R18 and R20 to R21 come from Python charge models of the
 phase equations and from ngspice runs of single switches and of the schematic
 PCT cell, made during those reviews and not kept in the repository. Each row gives the failing case, its severity, the fix now in the
 plan or the design, and the test or run that covers it. Where the part is not
@@ -353,9 +356,9 @@ built yet, the row of signoff/pending that stands for it is named instead.
        block's clock pins, and needs no label or .ic.
      - rejected
      - The guard is kept all the same. The fit fails when Vout at the end
-       of e lies outside 0.1 to 0.9 V in any period that it fits
-       (``test_one_rail_sample_in_the_window_fails`` and the cases at and
-       just past each end in tests/test_sweep.py). The d_large fault on the
+       of e lies outside 0.1 to 0.9 V in any period that it fits.
+     - ``test_one_rail_sample_in_the_window_fails`` and the cases at and
+       just past each end in tests/test_sweep.py. The d_large fault on the
        102-period sweep read 73.59 to 73.74 kHz at the seven corners in
        a ``signoff run`` with the benches of commit 9863558, the shift that
        1/sqrt(20/17) predicts.
@@ -395,3 +398,84 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - Rows f0_mismatch and q_mismatch, all 40 samples met in a ``signoff
        run`` at commit bc90801; the dip is described in doc/mismatch.md.
        Pending: ``levsab:startup``.
+   * - R28
+     - At w0 T near 0.65 an LDI ladder mapped from the element values
+       realizes other poles. The Bessel ladder with equal terminations,
+       scaled to peak at the biquad's 2.2 us, has integrator coefficients
+       T/(tau e) of 0.19, 0.40, 0.64 and 1.85 and pole pairs at 196 kHz
+       (Q 0.52) and 220 kHz (Q 0.81). Four LDI integrators with delay-free
+       terminations on those values give 117.5 kHz (Q 0.60) and 276 kHz
+       (Q 1.43), and a delayed termination is unstable. A symbolic check
+       against the ideal LDI ladder would pass that other filter.
+     - blocks the leapfrog's rows
+     - The synthesis works in the z-domain, as the biquad's does. It maps the
+       prototype's poles with z = exp(sT), solves the capacitor ratios of the
+       multiplexed leapfrog for those roots, and checks the circuit's den(z)
+       symbolically. The locked rows take each pole pair against that
+       target.
+     - Pending: ``levsab:phase2:leapfrog``. The leapfrog synthesis tests
+       will cover it, with the sweep's f0 and Q rows for each pole pair.
+   * - R29
+     - The control node of a switched-capacitor common-mode loop connects
+       only to sense capacitors and clocked switches. The opamp_ac bench and
+       the noise bench's op-amp cut run without clocks, so at DC the node
+       floats or the loop is open, and the outputs go to a rail or the
+       operating point fails. The DC-gain row, the choice of topology and
+       the op-amp part of the noise row all rest on those runs.
+     - blocks the op-amp rows and the noise row of fd_biquad
+     - The .op, .ac and .noise benches give the op-amp a DC equivalent of
+       its common-mode feedback in the bench, not in the cell. The control
+       node is tied through a large resistor to the level that a short
+       clocked transient settles to, and the gain-bandwidth from .ac is
+       checked once against a clocked step run.
+     - Pending: ``levsab:phase2:fully_differential``. The fully
+       differential op-amp's benches will cover it, with the comparison of
+       the .ac gain-bandwidth against the clocked step run.
+   * - R30
+     - 84 units inside a dummy ring need at least 9 by 14 sites, 16,170 um2
+       bare at the 11.33 um pitch. The built arrays take 170 to 200 um2 a
+       site with their buses, which gives 21,400 to 26,000 um2. The switch
+       bank also carries the 16 switches that sat in the PCT cells, and the
+       CMFB adds units, so the block comes to 40,000 to 44,500 um2, not
+       33,000.
+     - puts the area row at risk
+     - The plan estimates the array from the built arrays' area per site and
+       carries the area row as at risk. Area is sought first by placing the
+       array over the switch bank and routing, and by a dummy ring shared
+       with the CMFB units.
+     - Pending: ``levsab:phase2:fully_differential``. The block's area row
+       (at most 40,000 um2) will cover it. The row may stand as unmet only
+       after three recorded attempts, with its best figure.
+   * - R31
+     - The biquad's step response reads 1.000, 1.648, 2.015, 2.166, 2.157
+       and 2.037 at successive periods, and the peak sample moves from
+       period 3 to 4 when f0 falls to 78.8 kHz, inside the f0 row. A peak
+       read from samples 500 ns apart is either 0% or about 33% off, and a
+       reference taken from another configuration's extracted run is not in
+       the leapfrog's run.
+     - blocks the peaking-time row
+     - The peaking time is that of the continuous-time step response whose
+       poles are the fitted poles mapped back with s = ln(z)/T and whose
+       zero is at DC. It is compared with the same figure of the biquad's
+       design T(z).
+     - Pending: ``levsab:phase2:leapfrog``. The peaking-time row (within 5%
+       of the biquad's) will cover it, with a hand check of the figure on
+       the biquad's own poles.
+   * - R32
+     - The phase-2 spec stage of 17.5 minutes already counted the reduced
+       mismatch bench, and only the noise and startup cuts were new, about
+       3.3 minutes a block. The total is about 57 minutes on two cores with
+       the biquad's mismatch bench reduced, which waits on ``make mc``, and
+       about 62 without, not 52.
+     - breaks CI
+     - The budget is recounted with the biquad's mismatch bench unreduced,
+       and the plan states that it misses the 50-minute line. Each phase-2
+       issue shortens its benches by count (noise samples, psrr and startup
+       periods, thd levels) until the design record's budget holds 50
+       minutes. No row or corner is dropped for time.
+     - The design record's CI budget from ``make cost`` on the reduced bench
+       netlists, recounted with the phase-2 blocks at the architecture's
+       counts, and a timed run of .ci/run on a clean clone on two cores, to
+       be recorded in the closing note of the bench-netlist issue. Each
+       phase-2 issue measures its block's cost per period before its benches
+       are written.

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from levsab import finite_gain
-from levsab.analysis import cost, gm_id, headroom, noise, parasitic, thd
+from levsab.analysis import cost, gm_id, headroom, noise, parasitic, reduction_check, thd
 from levsab.blocks import biquad, biquad_layout
 from levsab.blocks.opamp import OpAmp
 from levsab.synthesis import (CORNERS, FEEDBACK_FACTOR, JOIN_ADVANCE, PHASE_TIME, SETTLING_ERROR,
@@ -167,6 +167,7 @@ def record(result, headroom_lines=None, opamp_lines=None):
     lines += noise.record_lines(result)
     lines += thd.record_lines()
     lines += biquad_layout.area_lines(biquad_layout.Floorplan(biquad.Biquad.from_result(result)))
+    lines += reduction_check.record_lines(reduction_check.read(reduction_check.TABLE))
     lines += cost.record_lines(cost.read(cost.TABLE), cost.read_steps(cost.STEPS_TABLE))
     return "\n".join(lines)
 

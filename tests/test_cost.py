@@ -65,7 +65,7 @@ def test_budget_uses_the_extracted_row_in_either_order(tmp_path, body):
     # 3 runs of 500 periods at 0.4 s
     assert "| psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 10.0 | 5.0 | planned |" in text
     assert not [line for line in text.splitlines() if line.startswith("| thd") and "planned" in line]
-    assert not [line for line in text.splitlines() if "mismatch" in line and "planned" in line]
+    assert not [line for line in text.splitlines() if line.startswith("| mismatch") and "planned" in line]
 
 
 def test_budget_without_an_extracted_row_uses_the_first(tmp_path):
@@ -401,9 +401,50 @@ def test_record_gives_the_room_left(tmp_path):
     text = "\n".join(cost.record_lines(rows, hand_steps(tmp_path)))
     planned = sum(runs * periods * 0.3 / 60 / 2 for _, runs, periods in cost.PLANNED)
     total = 1 + 1.5 + 5 + 1 + 5 + planned
-    assert f"CI comes to {total:.1f} minutes on two cores by this count, {planned:.1f} of them" in text
-    assert f"which leaves {50 - total:.1f} minutes" in text
+    assert f"The biquad's CI comes to {total:.1f} minutes on two cores by this count, {planned:.1f} of them" in text
+    # each phase-2 spec stage at 300 ms a period against the architecture's 67 ms
+    blocks = sum(spec * 300 / 67 + faults + other for _, spec, faults, other in cost.PHASE_TWO)
+    assert f"| biquad, as above | {total:.1f} | measured and planned |" in text
+    verdict = cost.line_verdict(total + blocks)
+    assert f"Both phases come to {total + blocks:.1f} minutes on two cores, {verdict}." in text
     assert f"With pytest on one process after signoff it would be {total - 5 + 10:.1f} minutes" in text
     assert "| pytest over both cores, beside signoff | 1 | 10.0 | 5.0 | measured |" in text
     assert "| faults, one after another (one process) |  | 5.0 | 5.0 | measured |" in text
     assert f"took {cost.LAST_CI[1]:.1f} minutes on two cores, where this count gives {total - planned:.1f} minutes" in text
+
+
+# READING OF THE REDUCED ROW AND THE PHASE-2 BLOCKS
+
+REDUCED_ROW = "build/extracted/biquad.spice (reduced),tt,80,8.0,100.0\n"
+
+
+@pytest.mark.parametrize("body", [SCHEMATIC_ROW + EXTRACTED_ROW + REDUCED_ROW,
+                                  REDUCED_ROW + EXTRACTED_ROW + SCHEMATIC_ROW])
+def test_budget_uses_the_reduced_row_in_either_order(tmp_path, body):
+    rows = cost.read(write(tmp_path, HEADER + body))
+    assert cost.budget_row(rows)["ms_per_period"] == 100.0
+    text = "\n".join(cost.record_lines(rows, hand_steps(tmp_path)))
+    assert "100 ms a period for build/extracted/biquad.spice (reduced)" in text
+
+
+def test_reduced_row_of_another_folder_is_not_the_budget_row(tmp_path):
+    other = "build/spice/biquad.spice (reduced),tt,80,8.0,100.0\n"
+    rows = cost.read(write(tmp_path, HEADER + EXTRACTED_ROW + other))
+    assert cost.budget_row(rows)["ms_per_period"] == 400.0
+
+
+def test_phase_two_blocks_by_hand():
+    # at 134 ms a period the spec stage doubles: 14.2 * 2 + 5 + 1
+    found = cost.phase_two(0.134, blocks=(("fd", 14.2, 5.0, 1.0), ("csa", 1.0, 1.0, 0.5)))
+    assert found[0][0] == "fd" and found[0][1] == pytest.approx(34.4)
+    assert found[1][1] == pytest.approx(2 + 1 + 0.5)
+
+
+@pytest.mark.parametrize("minutes, words", [
+    (50.0, "holds the 50-minute line with 0.0 minutes to spare"),
+    (50.1, "0.1 minutes over the 50-minute line and 9.9 under the 60-minute limit"),
+    (60.0, "10.0 minutes over the 50-minute line and 0.0 under the 60-minute limit"),
+    (60.1, "0.1 minutes over the 60-minute limit"),
+])
+def test_line_verdict_at_and_just_past_each_line(minutes, words):
+    assert words in cost.line_verdict(minutes)

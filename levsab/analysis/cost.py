@@ -8,11 +8,12 @@ import sys
 import time
 from pathlib import Path
 
-from levsab.analysis import configuration, opamp_ac, spice, sweep, table
+from levsab.analysis import configuration, opamp_ac, reduction, spice, sweep, table
 from levsab.analysis.spice import SimulationError
 
 COLUMNS = ("netlist", "corner", "periods", "seconds", "ms_per_period")
 PERIODS = 80
+REDUCED = " (reduced)"          # after the netlist's path in a row of its reduced copy
 
 
 def timed_run(header, netlist, workdir, periods, vdd=1.5):
@@ -26,13 +27,16 @@ def timed_run(header, netlist, workdir, periods, vdd=1.5):
     return time.perf_counter() - begin
 
 
-def measure(netlist, workdir, corner="tt", periods=PERIODS):
-    """Cost of a sweep deck per clock period, the loading of models and netlist included."""
+def measure(netlist, workdir, corner="tt", periods=PERIODS, reduce=False):
+    """Cost of a sweep deck per clock period, the loading of models and netlist
+    included. With reduce, the deck runs on the reduced copy that the benches
+    simulate, and the row is named after the netlist with REDUCED after it."""
     workdir = Path(workdir)
     header = opamp_ac.corner_header(corner, workdir)
-    seconds = timed_run(header, netlist, workdir, periods)
-    return {"netlist": str(netlist), "corner": corner, "periods": periods, "seconds": round(seconds, 2),
-            "ms_per_period": round(1e3 * seconds / periods, 1)}
+    simulated = reduction.reduced_copy(netlist, sweep.CELL, workdir) if reduce else netlist
+    seconds = timed_run(header, simulated, workdir, periods)
+    return {"netlist": f"{netlist}{REDUCED if reduce else ''}", "corner": corner, "periods": periods,
+            "seconds": round(seconds, 2), "ms_per_period": round(1e3 * seconds / periods, 1)}
 
 
 def read(path):
@@ -236,20 +240,30 @@ def write_steps(path, rows, command):
 
 CI_MINUTES = 60
 SPARE_MINUTES = 10
-# benches still to come: (name, runs, periods of each run), at the counts of the architecture's CI budget
+LINE_MINUTES = CI_MINUTES - SPARE_MINUTES
+# benches of the biquad still to come: (name, runs, periods of each run), at the counts of the architecture's CI budget
 PLANNED = (
     ("psrr at tt, ss_cold and ff_hot", 3, 500),
     ("startup at tt, ss_cold and ff_hot", 3, 500),
     ("CSA channel bench at tt, ss_cold and ff_hot", 3, 350),
+    ("extracted sweep at tt beside the Verilog-A model", 1, 102),
 )
+# phase-2 blocks: (name, spec stage, faults, build with checks and pytest), minutes on two cores in the
+# architecture's CI budget, whose spec stage it counts at PHASE_TWO_MS a period of the single-ended biquad
+PHASE_TWO = (
+    ("fd_biquad, noise at 256 samples, startup at 200 periods, 40 mismatch samples reduced", 14.2, 5.0, 1.0),
+    ("leapfrog, likewise", 14.2, 5.0, 1.0),
+    ("csa", 1.0, 1.0, 0.5),
+)
+PHASE_TWO_MS = 67.0
 LAST_CI = ("f3bfe9f", 27.9)             # commit, minutes of .ci/run on a clean clone on two cores
 
 
 def budget(steps, seconds_per_period, planned=PLANNED):
     """(step, runs, core-minutes, minutes on two cores, state) of every step of
-    CI. The build and the faults run on one process and count at full length.
-    DRC, LVS and extraction, the benches and pytest, which runs beside signoff
-    from the start, share both cores."""
+    the biquad's CI. The build and the faults run on one process and count at
+    full length. DRC, LVS and extraction, the benches and pytest, which runs
+    beside signoff from the start, share both cores."""
     single = {row["step"]: row["seconds"] / 60 for row in steps if row["corner"] == NO_CORNER}
     benches = {}
     for row in steps:
@@ -270,6 +284,23 @@ def budget(steps, seconds_per_period, planned=PLANNED):
     return found
 
 
+def phase_two(seconds_per_period, blocks=PHASE_TWO):
+    """(block, minutes on two cores, state) of each phase-2 block, with its spec
+    stage scaled from the architecture's cost a period to the measured one."""
+    scale = 1e3 * seconds_per_period / PHASE_TWO_MS
+    return [(name, spec * scale + faults + other, "planned") for name, spec, faults, other in blocks]
+
+
+def line_verdict(minutes):
+    """Minutes on two cores against the line that keeps SPARE_MINUTES and against the limit."""
+    if minutes <= LINE_MINUTES:
+        return f"which holds the {LINE_MINUTES}-minute line with {LINE_MINUTES - minutes:.1f} minutes to spare"
+    if minutes <= CI_MINUTES:
+        return (f"{minutes - LINE_MINUTES:.1f} minutes over the {LINE_MINUTES}-minute line and"
+                f" {CI_MINUTES - minutes:.1f} under the {CI_MINUTES}-minute limit")
+    return f"{minutes - CI_MINUTES:.1f} minutes over the {CI_MINUTES}-minute limit"
+
+
 def mosfets(cell=None):
     """MOSFETs of the biquad's schematic, or of one of its subcircuits."""
     from levsab.blocks import biquad
@@ -288,12 +319,11 @@ EXTRACTED = "extracted"          # a folder name in the path of an extracted net
 
 
 def budget_row(rows):
-    """The row that the budget uses: the extracted biquad's, which signoff
-    simulates, where the table has one, or else the first."""
-    for row in rows:
-        if EXTRACTED in Path(row["netlist"]).parts:
-            return row
-    return rows[0]
+    """The row that the budget uses: the reduced copy of the extracted biquad,
+    which the benches simulate, or else the extracted biquad, or else the first."""
+    extracted = [row for row in rows if EXTRACTED in Path(row["netlist"]).parts]
+    reduced = [row for row in extracted if row["netlist"].endswith(REDUCED)]
+    return (reduced or extracted or rows)[0]
 
 
 def record_lines(rows, steps):
@@ -328,12 +358,31 @@ def record_lines(rows, steps):
     commit, minutes = LAST_CI
     lines += [
         "",
-        f"CI comes to {total:.1f} minutes on two cores by this count, {planned:.1f} of them for the benches still"
-        f" to come, against {CI_MINUTES} minutes with {SPARE_MINUTES} to spare, which leaves"
-        f" {CI_MINUTES - SPARE_MINUTES - total:.1f} minutes. With pytest on one process after signoff it would be"
-        f" {alone:.1f} minutes. The count leaves out signoff's own work around the runs of the spec stage and"
-        f" the installation of packages. .ci/run on a clean clone of commit {commit} took {minutes:.1f} minutes"
-        f" on two cores, where this count gives {total - planned:.1f} minutes for the steps in CI.",
+        f"The biquad's CI comes to {total:.1f} minutes on two cores by this count, {planned:.1f} of them for the"
+        f" benches still to come. With pytest on one process after signoff it would be {alone:.1f} minutes. The"
+        " count leaves out signoff's own work around the runs of the spec stage and the installation of packages."
+        f" .ci/run on a clean clone of commit {commit} took {minutes:.1f} minutes on two cores, where this count"
+        f" gives {total - planned:.1f} minutes for the steps in CI.",
+        "",
+    ]
+    blocks = phase_two(row["ms_per_period"] / 1e3)
+    every = total + sum(entry[1] for entry in blocks)
+    lines += [
+        f"The phase-2 blocks are counted at the architecture's CI budget, whose spec stage for each block assumed"
+        f" {PHASE_TWO_MS:.0f} ms a period of the single-ended biquad, scaled here to the"
+        f" {row['ms_per_period']:.0f} ms measured. Their faults and their build, checks and pytest keep the"
+        " architecture's minutes.",
+        "",
+        "| block | minutes on two cores | state |",
+        "|---|---|---|",
+        f"| biquad, as above | {total:.1f} | measured and planned |",
+    ]
+    lines += [f"| {name} | {minutes:.1f} | {state} |" for name, minutes, state in blocks]
+    lines += [
+        "",
+        f"Both phases come to {every:.1f} minutes on two cores, {line_verdict(every)}. Each phase-2 block"
+        " measures its own cost a period before its benches are written and shortens them by count until this"
+        f" budget holds {LINE_MINUTES} minutes.",
         "",
     ]
     return lines
@@ -349,7 +398,11 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     try:
-        rows = [measure(netlist, Path(args.workdir) / str(index)) for index, netlist in enumerate(args.netlist)]
+        rows = []
+        for index, netlist in enumerate(args.netlist):
+            rows.append(measure(netlist, Path(args.workdir) / str(index)))
+            if EXTRACTED in Path(netlist).parts:
+                rows.append(measure(netlist, Path(args.workdir) / f"{index}_reduced", reduce=True))
         steps = measure_steps(Path(args.workdir) / "steps", report=args.report, jobs=args.jobs) if args.steps else None
     except (SimulationError, OSError) as error:
         print(f"cost: {error}", file=sys.stderr)

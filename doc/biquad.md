@@ -82,6 +82,32 @@ A wrong node name would go unnoticed in ngspice, which makes a new, unconnected 
 
 For the node-1 run the bench predicts the f0 shift from eq. (3). The whole capacitance on each node of the loop PCT is summed from the simulated netlist, the change of C is (n1 + n2) / (n1 + n2 + 50 fF), and the model of (7a) turns it into an f0 shift. The measured shift must lie within 20% of it (goal). Node 1 of PCT G moves only the gain, which does not enter (7a).
 
+### Bench netlists
+
+Every bench but the mismatch bench simulates a reduced copy of the netlist that signoff hands it (levsab/analysis/reduction.py), written into the bench's own run folder. Fingers that are exactly parallel (the same four nets once drain and source are put in sorted order, the same model, W, L and other parameters) become the first finger's instance with m = N and the mean of their ad, as, pd and ps, with ad and as, and pd and ps, exchanged for a finger whose drain and source were exchanged. Transistors and MiM units whose terminals are all one net are left out. Every other line stays as extracted, the wiring capacitance included. The m= goes only on instances of the kit's devices, never on our own subcircuits, and an instance that already carries m or mult is kept as it is.
+
+| cell | transistors as extracted | on one net | reduced | MiM units as extracted | shorted | reduced |
+|---|---|---|---|---|---|---|
+| biquad | 188 | 12 | 44 | 140 | 83 | 57 |
+| opamp | 126 | 12 | 12 | 4 | 1 | 3 |
+
+The mismatch bench keeps every finger, because each finger draws its own mismatch (doc/mismatch.md).
+
+`make reduction` runs the sweep deck, the noise bench's tt row and opamp_ac at tt on both netlists (doc/bench_netlists.csv, run at commit 676331c):
+
+| run | extracted | reduced | f0 | Q | supply current | noise |
+|---|---|---|---|---|---|---|
+| sweep deck, reltol 1e-3 | 23.3 s | 6.6 s | +0.015% | +0.022% | 0 | |
+| sweep deck, reltol 1e-5 | 95.8 s | 23.7 s | -0.009% | -0.005% | 0 | |
+| noise bench, tt row, 2,048 samples | 1,676 s | 338 s | | | | +0.57% (221.3 and 222.6 uVrms) |
+| opamp_ac | 4.7 s | 0.5 s | | | 0 | |
+
+The supply current of 105.363 uA (sweep) and 105.389 uA (op-amp alone) is equal to the last printed digit, so ngspice honours the m= on the kit's subcircuit. tests/test_reduction.py also holds four fingers against one instance with m = 4 in a DC run. At reltol 1e-5 the two netlists agree within 0.009% on f0, where the solver's own error at reltol 1e-3 is 0.017% (the two extracted rows), so the reduction is exact within the solver's error. The noise sources draw from ngspice's one random stream after the kit's mismatch call of every transistor instance, so the reduced netlist carries another realization of the same noise. That run shared the machine with `make mc`, so its seconds are those of a loaded core and the speed-ups (3.5 to 5 times) are only approximate. A test holds the table to f0 within 0.05% and Q within 0.1% at reltol 1e-3, within 0.02% and 0.05% at reltol 1e-5, the supply current within 0.01% and the noise within 5%.
+
+A `signoff run` of commit 676331c, with uncommitted changes to `make cost`, the design record and tests beside it that no bench runs, ended SIGNOFF PASS with every bench on the reduced netlist, its spec stage taking 428 s and its faults 96 s on eight loaded cores, against 513 s and 243 s on six cores at commit 1efa2bf. The sweep read f0 79.81 to 79.97 kHz and Q 0.6992 to 0.7011 over the seven corners, against 79.81 to 79.97 kHz and 0.6992 to 0.7011 at commit 9863558. The THD at 0.4 Vpp moved by up to 0.8 dB at tt (-76.9 against -77.7 dB), a harmonic of about 0.1 mV, which is the size of the solver's own error at reltol 1e-3.
+
+A second `signoff run` on the tree of commit 0fbeb65 with the uncommitted budget, design record, notes and tests of the bench-netlist issue, none of which a bench runs, ended SIGNOFF PASS on a quiet machine of eight cores in 3 minutes 18 s, its spec stage taking 140 s and its faults 58 s. Its THD at 0.4 Vpp read -76.90 dB at tt, as in the run at 676331c, and -71.69 dB at ss_cold, the worst of its three corners.
+
 ## Results
 
 From `signoff run signoff/biquad.toml` on the extracted biquad, at commit 38063fd (build/signoff/biquad/spec/values.csv). The model of (7a) reads the extracted capacitance of each group, summed by net name. Node 1's parasitic to vss is taken off Cb and Gb (see Layout).

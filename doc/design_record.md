@@ -257,30 +257,60 @@ Outlines of the biquad's parts as levsab/blocks/biquad_layout.py places them, ag
 
 The block takes 39,534 um2 of the 40,000 um2 row. The budget left out the two PCT cells, whose capacitors it counted in the array; they hold their capacitors beside their own switches, so that nodes 1 and 2 see equal wiring. The op-amp and the switches take less than their lines, and the array stays within its line.
 
+## Bench netlists
+
+Every bench but the mismatch bench simulates a reduced copy of the extracted netlist (levsab/analysis/reduction.py). Exactly parallel fingers become one kit instance with m = N and the mean of their diffusion areas and perimeters, transistors and MiM units whose terminals are all one net are left out, and the wiring capacitance stays as extracted. The counts and figures below come from doc/bench_netlists.csv (`make reduction`), at tt on one thread a run.
+
+| cell | transistors as extracted | reduced | MiM units as extracted | reduced |
+|---|---|---|---|---|
+| biquad | 188 | 44 | 140 | 57 |
+| opamp | 126 | 12 | 4 | 3 |
+
+| run | seconds as extracted | reduced | f0 | Q | supply current | noise |
+|---|---|---|---|---|---|---|
+| sweep deck, reltol 1e-3 | 23.3 | 6.6 | +0.015% | +0.022% | +0.000% |  |
+| sweep deck, reltol 1e-5 | 95.8 | 23.7 | -0.009% | -0.005% | +0.000% |  |
+| noise bench's tt row | 1676.1 | 338.1 |  |  |  | +0.569% |
+| opamp_ac | 4.7 | 0.5 |  |  | +0.000% |  |
+
+Each figure is the reduced netlist's against the extracted one's. The table must hold 0.05% on f0 and 0.1% on Q at reltol 1e-3, 0.02% on f0 and 0.05% on Q at reltol 1e-5, the supply current within 0.01% and the noise within 5%. The noise sources draw from ngspice's one random stream after the kit's mismatch call of every transistor instance, so the two netlists carry other realizations of the same noise, and their difference is the estimate's own scatter.
+
 ## Bench cost and CI budget
 
-One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 180 ms a period for build/spice/biquad.spice; 171 ms a period for build/extracted/biquad.spice (doc/bench_cost.csv, `make cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
+One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 163 ms a period for build/spice/biquad.spice; 147 ms a period for build/extracted/biquad.spice; 38 ms a period for build/extracted/biquad.spice (reduced) (doc/bench_cost.csv, `make cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
 
-`make cost` also takes the CPU time of the build, of DRC, LVS and extraction, of every bench of signoff/biquad.toml at each corner and mismatch sample where signoff runs it on the extracted netlists, and of pytest on one process, and reads the time of the faults stage, which plants one fault after another on one process, from report.json of a whole `signoff run` (doc/ci_cost.csv). The benches still to come are counted at the architecture's run and period counts at 171 ms a period. On two cores the build and the faults count at full length. DRC, LVS and extraction, the benches and pytest, which runs over both cores beside signoff from the start, share both cores.
+`make cost` also takes the CPU time of the build, of DRC, LVS and extraction, of every bench of signoff/biquad.toml at each corner and mismatch sample where signoff runs it on the extracted netlists, and of pytest on one process, and reads the time of the faults stage, which plants one fault after another on one process, from report.json of a whole `signoff run` (doc/ci_cost.csv). The benches still to come are counted at the architecture's run and period counts at 38 ms a period. On two cores the build and the faults count at full length. DRC, LVS and extraction, the benches and pytest, which runs over both cores beside signoff from the start, share both cores.
 
 | step | runs | core-minutes | minutes on two cores | state |
 |---|---|---|---|---|
 | build of every cell (one process) | 1 | 0.2 | 0.2 | measured |
-| DRC, LVS and extraction, side by side | 1 | 0.6 | 0.3 | measured |
-| pytest over both cores, beside signoff | 1 | 3.4 | 1.7 | measured |
-| pct_cancel | 3 | 0.6 | 0.3 | measured |
-| opamp_ac | 7 | 0.3 | 0.2 | measured |
-| opamp_step | 7 | 1.4 | 0.7 | measured |
-| sweep | 7 | 2.1 | 1.1 | measured |
-| dc_level | 3 | 0.4 | 0.2 | measured |
-| sweep_methods | 1 | 2.1 | 1.1 | measured |
-| parasitic | 7 | 3.8 | 1.9 | measured |
-| mismatch | 40 | 13.3 | 6.6 | measured |
-| thd | 3 | 4.1 | 2.0 | measured |
-| noise | 7 | 15.2 | 7.6 | measured |
-| psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 4.3 | 2.1 | planned |
-| startup at tt, ss_cold and ff_hot, 500 periods a run | 3 | 4.3 | 2.1 | planned |
-| CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 3.0 | 1.5 | planned |
-| faults, one after another (one process) |  | 4.0 | 4.0 | measured |
+| DRC, LVS and extraction, side by side | 1 | 0.7 | 0.3 | measured |
+| pytest over both cores, beside signoff | 1 | 2.5 | 1.3 | measured |
+| pct_cancel | 3 | 0.4 | 0.2 | measured |
+| opamp_ac | 7 | 0.1 | 0.1 | measured |
+| opamp_step | 7 | 0.2 | 0.1 | measured |
+| sweep | 7 | 0.5 | 0.3 | measured |
+| dc_level | 3 | 0.1 | 0.1 | measured |
+| sweep_methods | 1 | 0.4 | 0.2 | measured |
+| parasitic | 7 | 0.9 | 0.5 | measured |
+| mismatch | 40 | 10.0 | 5.0 | measured |
+| thd | 3 | 0.7 | 0.3 | measured |
+| noise | 7 | 2.9 | 1.5 | measured |
+| psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 0.9 | 0.5 | planned |
+| startup at tt, ss_cold and ff_hot, 500 periods a run | 3 | 0.9 | 0.5 | planned |
+| CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 0.7 | 0.3 | planned |
+| extracted sweep at tt beside the Verilog-A model, 102 periods a run | 1 | 0.1 | 0.0 | planned |
+| faults, one after another (one process) |  | 1.0 | 1.0 | measured |
 
-CI comes to 33.6 minutes on two cores by this count, 5.8 of them for the benches still to come, against 60 minutes with 10 to spare, which leaves 16.4 minutes. With pytest on one process after signoff it would be 35.3 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit f3bfe9f took 27.9 minutes on two cores, where this count gives 27.9 minutes for the steps in CI.
+The biquad's CI comes to 12.3 minutes on two cores by this count, 1.3 of them for the benches still to come. With pytest on one process after signoff it would be 13.6 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit f3bfe9f took 27.9 minutes on two cores, where this count gives 11.0 minutes for the steps in CI.
+
+The phase-2 blocks are counted at the architecture's CI budget, whose spec stage for each block assumed 67 ms a period of the single-ended biquad, scaled here to the 38 ms measured. Their faults and their build, checks and pytest keep the architecture's minutes.
+
+| block | minutes on two cores | state |
+|---|---|---|
+| biquad, as above | 12.3 | measured and planned |
+| fd_biquad, noise at 256 samples, startup at 200 periods, 40 mismatch samples reduced | 14.0 | planned |
+| leapfrog, likewise | 14.0 | planned |
+| csa | 2.1 | planned |
+
+Both phases come to 42.3 minutes on two cores, which holds the 50-minute line with 7.7 minutes to spare. Each phase-2 block measures its own cost a period before its benches are written and shortens them by count until this budget holds 50 minutes.

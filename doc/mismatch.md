@@ -77,6 +77,20 @@ Its run on the tree of commit 76f7380, with only this note and the comment line 
 
 Its 40 draws of the MiM units alone read 1.01 times the hand figure on f0 and 1.14 times on Q. They replace every MiM instance, the compensation plates too, by its drawn value, where the scratch run above replaced the array's units only. The op-amp alone at 300 seeds spread by 1.15 mV, against 1.00 mV in the biquad (0.87). At 40 seeds both read 1.00 mV. The difference at 300 is about two standard errors, and this note does not explain it.
 
+## Reduced netlist
+
+Every other bench simulates a reduced copy of the extracted netlist, with the exactly parallel fingers of each transistor merged into one instance with m = N (doc/biquad.md, Bench netlists). The mismatch bench keeps every finger, because each finger draws its own threshold and oxide numbers. A merged instance can carry the same spread only through the kit's mult parameter: every mismatch term of the kit's transistor models is divided by sqrt(l w mult), so an instance with mult = N draws as one device of N times the finger's area, which to first order spreads the summed current of N independent fingers by the same amount. `make mc` runs the bench on that copy (`python3 -m levsab.analysis.mismatch --reduced`, m and mult both N) at the same 300 seeds beside signoff's unreduced run, and doc/mismatch_mc.md compares the two.
+
+Its run on the tree of commit 0fbeb65, with uncommitted changes to `make cost`, the design record, the README and the notes that neither bench runs (so the report says 0fbeb65-dirty), on five workers:
+
+| figure | sigma, every finger | sigma, reduced | ratio |
+|---|---|---|---|
+| f0 | 0.0551% | 0.0608% | 1.105 |
+| Q | 0.1033% | 0.1152% | 1.115 |
+| offset | 1.001 mV | 1.072 mV | 1.071 |
+
+The f0 and Q ratios lie outside the bound of 1/1.1 to 1.1 that mc.py sets for a move (REDUCED_BOUND), so signoff's 40 samples stay on the netlist with every finger, and signoff/biquad.toml runs the bench as before. The merged instance draws from ngspice's random stream in another order than its fingers, so the two runs are different realizations, not paired samples. The relative standard error of a sigma from 300 samples is about 4.1%, and that of the ratio of two independent ones about 5.8%, so the f0 and Q ratios lie about two standard errors above one. The three ratios are not independent either: the transistors' draws set the offset and, through the scatter of the solver's error described under Spread against the hand figures, most of the f0 and Q spread, so the three move together. This run does not tell a real difference of about 10% from chance; a larger run of both would, and was not made.
+
 ## Crossings
 
 `make crossings` runs the bench without mismatch, with the op-amp's opamp_ac and the PCT cell's bench, at six crossings: ss at -40 C with low passives, ff at 85 C with high passives, and sf and fs at -40 C and 85 C with typical passives. It judges each figure by the row of signoff/biquad.toml that holds it, and writes doc/crossings.csv.
