@@ -475,7 +475,7 @@ built yet, the row of signoff/pending that stands for it is named instead.
        minutes. No row or corner is dropped for time.
      - The design record's CI budget from ``make cost`` on the reduced bench
        netlists, recounted with the phase-2 blocks at the architecture's
-       counts, and a timed run of .ci/run on a clean clone on two cores, to
-       be recorded in the closing note of the bench-netlist issue. Each
-       phase-2 issue measures its block's cost per period before its benches
-       are written.
+       counts, which comes to 42.3 minutes for both phases. A timed run of
+       .ci/run on a clean clone of commit 67fd07c, held to two cores, took
+       10.3 minutes, against 33.4 at a4b2be2. Each phase-2 issue measures
+       its block's cost per period before its benches are written.

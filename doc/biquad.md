@@ -108,6 +108,8 @@ A `signoff run` of commit 676331c, with uncommitted changes to `make cost`, the 
 
 A second `signoff run` on the tree of commit 0fbeb65 with the uncommitted budget, design record, notes and tests of the bench-netlist issue, none of which a bench runs, ended SIGNOFF PASS on a quiet machine of eight cores in 3 minutes 18 s, its spec stage taking 140 s and its faults 58 s. Its THD at 0.4 Vpp read -76.90 dB at tt, as in the run at 676331c, and -71.69 dB at ss_cold, the worst of its three corners.
 
+.ci/run on a clean clone of commit 67fd07c, held to two cores with taskset, took 10.3 minutes and passed: signoff's spec stage 519 s, its faults 89 s and pytest 150 s beside it. The bench-netlist issue gives 33.4 minutes on two cores for commit a4b2be2, before the reduction; that run was not repeated here.
+
 ## Results
 
 From `signoff run signoff/biquad.toml` on the extracted biquad, at commit 38063fd (build/signoff/biquad/spec/values.csv). The model of (7a) reads the extracted capacitance of each group, summed by net name. Node 1's parasitic to vss is taken off Cb and Gb (see Layout).
