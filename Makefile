@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all record cells test lock clean crossings mc opamp cost nodes noise stimulus fullscale reduction
+.PHONY: all record cells test lock clean crossings mc opamp cost nodes noise stimulus fullscale reduction startup
 
 all: record cells
 
@@ -82,3 +82,10 @@ reduction: cells
 	signoff extract signoff/biquad.toml biquad opamp
 	$(PYTHON) -m levsab.analysis.reduction_check --table doc/bench_netlists.csv --netlist build/extracted/biquad.spice \
 		--opamp build/extracted/opamp.spice --jobs 4
+
+# Start from the operating point with both phases low, and vin at either rail after the reset, at the seven corners,
+# outside CI
+startup: cells
+	signoff extract signoff/biquad.toml biquad
+	$(PYTHON) -m levsab.analysis.startup --table doc/startup_table.csv --netlist build/extracted/biquad.spice \
+		--latched tests/cases/startup_latched.csv --jobs 7

@@ -347,7 +347,10 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - The plan now runs the bench once a corner with no reset. The baseline is the run's own last
        20 periods before the burst, steady within 0.1 mV and within 50 mV
        of vcm, and V1 and V2 must both come back within 1 mV of it.
-     - Pending: ``levsab:startup`` (the startup bench is not built).
+     - The startup goals at tt, ss_cold and ff_hot (start-up and recovery
+       within 200 periods), with the baseline's checks in the bench.
+       Pending: ``levsab:startup`` for the latched state from the operating
+       point at ff_hot (doc/biquad.md, Start-up).
    * - R24
      - Claimed: under a layout fault the reset would not reach the inner
        nets, so the short sweep would fit about 30 periods at a rail.

@@ -448,3 +448,13 @@ def test_phase_two_blocks_by_hand():
 ])
 def test_line_verdict_at_and_just_past_each_line(minutes, words):
     assert words in cost.line_verdict(minutes)
+
+
+def test_tests_left_out_of_the_pytest_step_exist():
+    import ast
+
+    for test in cost.MADE_HERE:
+        path, name = test.split("::")
+        tree = ast.parse((cost.ROOT / path).read_text())
+        assert name in {node.name for node in tree.body if isinstance(node, ast.FunctionDef)}, test
+        assert f"--deselect {test}" in cost.PYTEST_COMMAND

@@ -48,7 +48,46 @@ A and both PCTs follow the same rule as B and D. A samples V1 with a_sum let go 
 
 ## Start-up
 
-The summing node has no DC path. A run that starts with every phase low solves its operating point with the op-amp in open loop, and at tt the output sat at 1.5 V for the 40 periods that were run. Every bench therefore holds e and o high together for the first 40 ns, before the first edge at 50 ns. With both phases high every switch is on, which ties sum and vout to vcm and puts every switched plate on vcm. A system that uses the block must do the same when its clocks start.
+The summing node has no DC path. A run that starts with every phase low solves its operating point with the op-amp in open loop, and at tt the output sat at 1.5 V for the 40 periods that were run. Every bench but the startup bench therefore holds e and o high together for the first 40 ns, before the first edge at 50 ns. With both phases high every switch is on, which ties sum and vout to vcm and puts every switched plate on vcm.
+
+The startup bench (levsab/analysis/startup.py) starts the block without that reset. vdd, vcm and ibias ramp from 0 over 2 us with every node at 0 V, while the clocks run at their full 1.5 V from 50 ns. From period 240 an 80 kHz burst of 0.5 V about vcm runs for 4 cycles. V1 and V2 are read at the end of e in every period. The baseline of each is its mean over the 20 periods before the burst, which must lie within 0.1 mV and within 50 mV of vcm, so a block that sits at a rail fails the bench. It prints the periods from the start until V1 and V2 stay within 1 mV of their baselines, and the periods after the burst until both are back within 1 mV. The run goes on for 220 periods after the burst, so that a count of 200 is seen to hold for 20 periods. Goals hold both counts at 200 periods at tt, ss_cold and ff_hot.
+
+From `signoff run signoff/biquad.toml` on the tree of commit 6892840 with the startup bench added, before any change to the block, and the bench's own command at the same corners on the same extracted netlist for the baselines:
+
+| corner | start-up | after the burst | baseline V1 | baseline V2 | burst swing |
+|---|---|---|---|---|---|
+| tt | 29 periods | 33 periods | -0.1 mV | +3.8 mV | 0.495 V |
+| ss_cold | 37 periods | 33 periods | +1.8 mV | +4.0 mV | 0.496 V |
+| ff_hot | 30 periods | 33 periods | +2.8 mV | +2.2 mV | 0.495 V |
+
+The bench costs 17 to 18 CPU seconds a corner (doc/ci_cost.csv).
+
+tests/test_startup.py runs the bench's deck on the ideal biquad of tests/cases and counts 27 periods from the start and 33 after the burst, the same counts as numpy's recursion of T(z) on the same input and from the same two samples after the ramp. The pole pair decays by exp(-pi f0 T/Q) = 0.836 a period, so the burst's last swing of about 0.46 V needs ln(460)/0.18 = 34 periods to come within 1 mV.
+
+### Latched state
+
+`make startup` starts the block from ngspice's operating point with both phases low (600 periods, no reset, vin at vcm), and after the reset holds vin at 1.5 V or at 0 V for 40 periods (doc/startup_table.csv). Each count runs until V1 and V2 stay within 1 mV of the run's own last 20 periods, which must be steady within 0.1 mV and within 50 mV of vcm. The table of the tree above:
+
+| corner | from the operating point | vin at 1.5 V | vin at 0 V |
+|---|---|---|---|
+| tt | 78 periods | 35 periods after vin's return | 34 |
+| tt_cold | 73 | 41 | 34 |
+| tt_hot | 120 | 42 | 34 |
+| ss_cold | 59 | 42 | 34 |
+| ss_hot | 80 | 42 | 34 |
+| ff_cold | 76 | 42 | 34 |
+| ff_hot | never: V2 1.4961 V, V1 1.4960 V, sum 0.1939 V at the end of e and 0.4140 V at the end of o | 41 | 34 |
+
+At ff_hot the block stays at the positive rail for all 600 periods. With V1 and V2 both at the rail V, each switched capacitor moves a fixed charge into the summing node's island every period. In units of 200 fF times volts, with the table's V1 = 1.4960 V, V2 = 1.4961 V, and sum at s_e = 0.1939 V at the end of e and s_o = 0.4140 V at the end of o:
+
+- A samples V1 against vcm in o and is dumped on sum in e, A (2 vcm - V1 - s_e) = 9 (1 - 1.4960 - 0.1939) = -6.21
+- F, discharged in o and put between Vout and sum in e, F (V2 - s_e) = 3 (1.4961 - 0.1939) = +3.91
+- PCT C, whose node 2 takes half of Cb's charge from Vout, C (V2 - s_o) = 1 (1.4961 - 0.4140) = +1.08
+- PCT G with vin at vcm, G (vcm - s_e) = 3 (0.5 - 0.1939) = +0.92
+
+The four cancel within 0.30 (60 fC a period, left to the switches' charge and the wiring). A's charge from V1 at the rail thus holds sum 0.31 V under vcm in e. In o only PCT C lifts the island, by 1.08 over about 4.9 units (X, the op-amp's input and the wiring of sum, 0.98 pF from the 0.22 V that it rises), so sum reaches 0.414 V, still 86 mV under vcm. The op-amp stays at the positive rail in both phases, and D, which holds V1, sees no charge that would move it. At the other corners sum comes within about 11 mV of vcm in o, the op-amp comes off the rail and the loop pulls the block out, but the margin is small (tt_hot takes 120 periods).
+
+A clock that stops with both phases low, or a supply glitch, could leave a channel in this state. Until the block is changed, the start-up requirement of the block is the one its benches keep: both phases high together for at least 40 ns after the supply is up, or a supply ramp with the clocks running.
 
 ## Clocks
 
