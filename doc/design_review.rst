@@ -350,7 +350,8 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - The startup goals at tt, ss_cold and ff_hot (start-up and recovery
        within 200 periods), with the baseline's checks in the bench.
        Pending: ``levsab:startup`` for the latched state from the operating
-       point at ff_hot (doc/biquad.md, Start-up).
+       point at ff_hot, which three recorded clamps did not remove
+       (doc/biquad.md, Start-up).
    * - R24
      - Claimed: under a layout fault the reset would not reach the inner
        nets, so the short sweep would fit about 30 periods at a rail.

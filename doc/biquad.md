@@ -85,9 +85,19 @@ At ff_hot the block stays at the positive rail for all 600 periods. With V1 and 
 - PCT C, whose node 2 takes half of Cb's charge from Vout, C (V2 - s_o) = 1 (1.4961 - 0.4140) = +1.08
 - PCT G with vin at vcm, G (vcm - s_e) = 3 (0.5 - 0.1939) = +0.92
 
-The four cancel within 0.30 (60 fC a period, left to the switches' charge and the wiring). A's charge from V1 at the rail thus holds sum 0.31 V under vcm in e. In o only PCT C lifts the island, by 1.08 over about 4.9 units (X, the op-amp's input and the wiring of sum, 0.98 pF from the 0.22 V that it rises), so sum reaches 0.414 V, still 86 mV under vcm. The op-amp stays at the positive rail in both phases, and D, which holds V1, sees no charge that would move it. At the other corners sum comes within about 11 mV of vcm in o, the op-amp comes off the rail and the loop pulls the block out, but the margin is small (tt_hot takes 120 periods).
+The four cancel within 0.30 (60 fC a period, left to the switches' charge and the wiring). A's charge from V1 at the rail thus holds sum 0.31 V under vcm in e. In o only PCT C lifts the island, by 1.08 over about 4.9 units (X, the op-amp's input and the wiring of sum, 0.98 pF from the 0.22 V that it rises), so sum reaches 0.414 V, still 86 mV under vcm. The op-amp stays at the positive rail in both phases, and D, which holds V1, sees no charge that would move it. At the other corners sum reaches, in o, the level at which the op-amp holds it in normal operation (9 to 14 mV under vcm at the end of o, the table's last column), the op-amp comes off the rail and the loop pulls the block out. The margin is small, and tt_hot takes 120 periods.
 
-A clock that stops with both phases low, or a supply glitch, could leave a channel in this state. Until the block is changed, the start-up requirement of the block is the one its benches keep: both phases high together for at least 40 ns after the supply is up, or a supply ramp with the clocks running.
+A clock that stops with both phases low, or a supply glitch, could leave a channel in this state.
+
+### Attempts to remove it
+
+Three changes were tried. The figures of the first two and of the first form of the third come from probe runs of the project's benches (sweep, thd and the table's operating-point case) on the extracted netlist of the tree above with the new devices added as lines, which were not committed. Without a change the same probes read f0 79.822 kHz, Q 0.6999, V2's DC level +3.8 mV and a fit residual of 9.1 uV at tt, and the signoff run above read THD at 0.4 Vpp and at full scale of -76.9 and -74.0 dB at tt, -71.7 and -63.5 dB at ss_cold and -74.5 and -76.2 dB at ff_hot.
+
+1. A dead-zone switch from sum to vcm, two NMOS in series on e_b and o_b, so that it conducts only while both phases are low. With switch devices of 2/0.35 um the ff_hot start no longer reached the rail, but the block settled with V2 58 mV under vcm, outside the startup bench's 50 mV. At tt the sweep read V2's DC level at -41.6 mV and a fit residual of 38.7 uV, with f0 and Q unchanged. Devices of 0.42/0.35 and 0.42/0.15 um gave -36.8 and -45.2 mV, so the shift does not come from the clamp's own channel charge. We take it that the switch takes off the summing node whatever charge the loop leaves there in the dead zone, which the loop then makes up every period at its outputs.
+2. A diode-connected NMOS of 2/0.35 um from vcm to sum (gate and drain on vcm), which conducts only when sum falls well under vcm. The sweep and THD at tt were unchanged (V2 +3.8 mV, THD -78.3 and -73.8 dB), but ff_hot stayed at the rail with sum at 0.1959 V in e. By the balance above, the 2 mV that it moved sum is about 6 fC a period (13 nA at 0.31 V of gate drive), where lifting sum in o from 0.414 V to the 0.49 V at which the op-amp leaves the rail takes about 290 fC.
+3. An NMOS from sum to vcm switched on by an output at the rail. With its gate on Vout, an LVT device of 0.42/1 um started ff_hot in 43 periods but took the THD at full scale at ff_hot to -69.9 dB. An SVT device of 0.42/1 um left the sweep and THD as they were, but the kit primitives draw W from 1.2 um, and two SVT fingers of 1.2/2 um moved f0 by -0.22% and Q by -0.35% at tt and the THD at full scale at ff_hot to -58.8 dB. We take it to be their gate overlap, which carries the step between V1 and V2 into the summing node every half period. With the gate on V1, which moves only in o, the same two fingers read f0 79.807 kHz and Q 0.6997 at tt and THD within 1.6 dB of the block without them at the three corners. That form was laid out under the switch bank in a ring of its own, with DRC, LVS and extraction clean and the area unchanged (`signoff run --only drc,lvs,pex`), and `make startup` on it started ff_hot in 53 periods. It left ff_cold at V2 1.4999 V with V1 at 1.1882 V and sum at 0.4575 V in e, where the clamp conducts just enough to cancel A's charge, took 317 and 137 periods from the operating point at tt_cold and ss_cold, and at tt let V1 wander by 0.10 to 0.11 mV over the last 20 periods, where the startup bench without it reads 2 uV.
+
+A clamp on the summing node can only pull it towards vcm. Gated by a level it settles at its own threshold, and run every dead zone it moves the DC level, so none of the three keeps every row and the block is left as it was. The latched state stays listed in signoff/pending (`levsab:startup`). The block's start-up requirement is the one its benches keep, and the datasheet must state it: both phases high together for at least 40 ns after the supply is up, or a supply ramp with the clocks running.
 
 ## Clocks
 
