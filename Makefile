@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all record cells test lock clean crossings mc opamp cost nodes noise stimulus fullscale reduction startup
+.PHONY: all record cells test lock clean crossings mc opamp cost nodes noise stimulus fullscale reduction startup psrr
 
 all: record cells
 
@@ -89,3 +89,7 @@ startup: cells
 	signoff extract signoff/biquad.toml biquad
 	$(PYTHON) -m levsab.analysis.startup --table doc/startup_table.csv --netlist build/extracted/biquad.spice \
 		--latched tests/cases/startup_latched.csv --jobs 7
+
+# Supply ripple at 10 kHz on one part of the biquad's schematic at a time, at tt, ss_cold and ff_hot, outside CI
+psrr: cells
+	$(PYTHON) -m levsab.analysis.psrr --table doc/psrr_paths.csv --netlist build/spice/biquad.spice --jobs 7

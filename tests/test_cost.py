@@ -62,9 +62,10 @@ def test_budget_uses_the_extracted_row_in_either_order(tmp_path, body):
     text = "\n".join(cost.record_lines(rows, hand_steps(tmp_path)))
     assert "300 ms a period for build/spice/biquad.spice" in text
     assert "400 ms a period for build/extracted/biquad.spice" in text
-    # 3 runs of 500 periods at 0.4 s
-    assert "| psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 10.0 | 5.0 | planned |" in text
+    # 3 runs of 350 periods at 0.4 s
+    assert "| CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 7.0 | 3.5 | planned |" in text
     assert not [line for line in text.splitlines() if line.startswith("| thd") and "planned" in line]
+    assert not [line for line in text.splitlines() if line.startswith("| psrr") and "planned" in line]
     assert not [line for line in text.splitlines() if line.startswith("| mismatch") and "planned" in line]
 
 

@@ -199,7 +199,7 @@ def test_ngspice_honours_m_on_a_kit_transistor(tmp_path):
 # BENCHES
 
 REDUCED_BENCHES = ("sweep", "dc_level", "sweep_methods", "parasitic", "noise", "thd", "opamp_ac", "opamp_step",
-                   "pct_cancel", "startup")
+                   "pct_cancel", "startup", "psrr")
 
 
 @pytest.mark.parametrize("name", REDUCED_BENCHES)

@@ -249,7 +249,6 @@ SPARE_MINUTES = 10
 LINE_MINUTES = CI_MINUTES - SPARE_MINUTES
 # benches of the biquad still to come: (name, runs, periods of each run), at the counts of the architecture's CI budget
 PLANNED = (
-    ("psrr at tt, ss_cold and ff_hot", 3, 500),
     ("CSA channel bench at tt, ss_cold and ff_hot", 3, 350),
     ("extracted sweep at tt beside the Verilog-A model", 1, 102),
 )

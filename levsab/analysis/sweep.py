@@ -187,6 +187,13 @@ def mim_corner(corner):
     return opamp_ac.corner(corner).passives
 
 
+def band_gain(netlist_text, corner, frequency):
+    """|T| of (7a) at frequency from the netlist's capacitors at the corner's MiM value."""
+    values = model_7a.biquad_values(netlist_text, CELL, biquad.MODEL_GROUPS, mim_corner(corner),
+                                    biquad.NODE_PARASITICS)
+    return float(model_7a.bandpass_gain(values, frequency, FS))
+
+
 def transient(header, netlist, workdir, ports, vdd, name, plan=None, cycles=None, probes=(), options=OPTIONS):
     """One run of the stepped sine: what ngspice printed, with the input and
     output samples of the fit and the supply current checked present."""

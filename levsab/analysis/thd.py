@@ -72,9 +72,7 @@ def thd_figures(record, cycles):
 
 def tone_gain(netlist_text, corner):
     """|T| of (7a) at the tone from the netlist's capacitors at the corner's MiM value."""
-    values = model_7a.biquad_values(netlist_text, biquad.CELL, biquad.MODEL_GROUPS, sweep.mim_corner(corner),
-                                    biquad.NODE_PARASITICS)
-    return float(model_7a.bandpass_gain(values, sweep.FS / TONE_PERIODS, sweep.FS))
+    return sweep.band_gain(netlist_text, corner, sweep.FS / TONE_PERIODS)
 
 
 def record_window(count, cycles):

@@ -216,6 +216,40 @@ Two faults of the statement of work's acceptance list are planted by `signoff ru
 
 The record predicts breaks at the tt and ff corners and a near miss at ss. The run breaks the row at six corners, the two ss corners by less than 0.01%, and holds it at tt_cold. At tt_cold and ff_hot the measurement falls 16 to 18% under the record, more than the design's own shifts at those corners explain (-0.017 and -0.030%). The 9.3 fF of wiring would raise the record's figures by about 0.05%, not lower them.
 
+## Supply rejection
+
+The psrr bench (levsab/analysis/psrr.py) puts 10 mV of 10 kHz ripple on vdd with the input at vcm, after the benches' reset, and reads Vout at the end of e. After 120 periods, by which the reset's transient of up to 0.25 V has died away, it takes two whole cycles of the ripple (400 samples) and reads the ripple's bin of their DFT. The record must hold the ripple 10 dB over the rms of every bin that is neither DC nor a harmonic of the ripple, or the bench fails. psrr_db refers the ripple to the input: |T| at 10 kHz from the model of (7a) on the same netlist's capacitors (0.178), times the ripple, over the output. The bench also prints the plain attenuation from vdd to Vout, and both figures again with the clocks' high level riding on the ripple, as it would from clock drivers on the same supply. It runs at reltol 1e-5, because with the clocks on the ripple each edge's charge moves by about 0.7%, which reltol 1e-3 and 1e-4 read 60% and 7% high at tt. With ideal clocks the three tolerances agree within 2% at tt (probe runs of the bench at each tolerance, not committed).
+
+From `signoff run signoff/biquad.toml` on the tree of commit 6e82b2e with the psrr bench added (psrr_db), and the bench's own command at the same corners on the same extracted netlist for the other figures, which reads the same psrr_db to the last digit:
+
+| corner | psrr_db | ripple at Vout | attenuation | clocks on the supply: psrr_db, ripple at Vout |
+|---|---|---|---|---|
+| tt | 33.5 dB | 37.5 uV | 48.5 dB | 23.9 dB, 113 uV |
+| ss_cold | 30.2 dB | 54.9 uV | 45.2 dB | 23.1 dB, 125 uV |
+| ff_hot | 33.9 dB | 35.8 uV | 48.9 dB | 23.2 dB, 123 uV |
+
+The stretch row (at least 50 dB) is missed by 16 to 20 dB, as the run at 39560b4 found (33.6, 31.3 and 34.9 dB). Signoff prints the miss and gates nothing on it. The bench costs 117 to 120 CPU seconds a corner at reltol 1e-5 (doc/ci_cost.csv), 3.0 of the biquad's 14.9 minutes on two cores in the design record's budget. A phase-2 block that runs it the same way adds about as much.
+
+tests/test_psrr.py runs the bench on the ideal biquad of tests/cases with one unswitched capacitor of 200 fF from vdd to sum. Charge conservation on the summing node gives its supply gain as that of an input that enters in both phases, Cx [-A z^-1 (e^(jwT/2) - 1) - D (1 - z^-1)(1 - e^(-jwT/2))] / den(z^-1), 0.0157 at 10 kHz, so 157 uV out and 21.07 dB. The bench reads 155 uV and 21.19 dB. The op-amp's rejection from the AC run of the paths table (below) is checked against a DC step of its supply in a follower, 241 and 240 uV/V at tt.
+
+### Where the ripple enters
+
+`make psrr` puts the same ripple on one part of the schematic at a time (doc/psrr_paths.csv). The op-amp's supply and non-inverting input are brought out as ports of their own. The bench's ibias source is ideal, so the bias reaches the block only through the op-amp's own mirrors, which hang from its supply. A separate run puts 1% of the 5 uA reference at 10 kHz on ibias.
+
+| path at 10 kHz | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| the whole schematic | 31.3 uV, 35.1 dB | 32.9 uV, 34.7 dB | 38.2 uV, 33.4 dB |
+| the op-amp's supply alone | 27.0 uV, 36.4 dB | 31.9 uV, 34.9 dB | 27.2 uV, 36.3 dB |
+| every other device's supply alone (PMOS switch wells) | under the 6.6 uV floor | under the 6.9 uV floor | 13.0 uV, 42.8 dB |
+| the clocks' high level alone | 80.8 uV, 26.9 dB | 77.9 uV, 27.2 dB | 88.9 uV, 26.0 dB |
+| 1% of the bias current (50 nA) | 31.1 uV | 29.0 uV (9.9 dB over its floor) | 58.1 uV |
+| the op-amp's own rejection, open loop (AC run) | 72.4 dB | 65.4 dB | 69.0 dB |
+| 1 mV at the op-amp's non-inverting input | 1.78 mV | 1.78 mV | 1.80 mV |
+
+With ideal clocks the op-amp's supply carries 71 to 97% of the ripple. Its static rejection, carried through the block's gain from its input (1.78), would give only 4.3, 9.6 and 6.4 uV, three to six times less than it does. Most of the op-amp's path therefore enters through the switched operation rather than as a static offset, and the bias-current run shows the block to be as sensitive to the op-amp's currents: 1% of the reference moves Vout by 29 to 58 uV. We did not resolve the op-amp's path further. The wells of the switches' PMOS devices add little, and the clocks' high level is the largest single path: clock drivers on the block's own supply would take the figure to 23 to 24 dB (the bench's _follow figures).
+
+No change within the current and area rows was found that would gain the 16 to 20 dB that the row needs on the extracted block with ideal clocks, let alone the 26 to 27 dB with the clocks on the supply, so no attempt was made. Both paths are common to every switch and to the op-amp, so the fully differential variant of phase 2 is the structural answer. Its two halves see the same ripple, and the differential output keeps only the difference between their supply gains and what the common-mode feedback lets through. To hold 50 dB the halves' supply gains must match within about 10% with clean clocks, and within about 5% with the clocks on the supply. The variant must then be measured on the same bench with the clocks' high level on the ripple.
+
 ## Layout
 
 levsab/blocks/biquad_layout.py places the five signed-off parts and wires them in the top cell, in one Magic run (`python3 -m levsab.build biquad`). The figures are from `signoff run signoff/biquad.toml` at commit 38063fd.

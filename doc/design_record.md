@@ -277,40 +277,40 @@ Each figure is the reduced netlist's against the extracted one's. The table must
 
 ## Bench cost and CI budget
 
-One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 117 ms a period for build/spice/biquad.spice; 115 ms a period for build/extracted/biquad.spice; 26 ms a period for build/extracted/biquad.spice (reduced) (doc/bench_cost.csv, `make cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
+One sweep deck of 80 periods of the biquad at tt on one thread, the models loaded, cost 125 ms a period for build/spice/biquad.spice; 119 ms a period for build/extracted/biquad.spice; 35 ms a period for build/extracted/biquad.spice (reduced) (doc/bench_cost.csv, `make cost`). The stand-in deck that the architecture's CI budget assumed cost 25 ms a period with 47 MOSFETs and 58 ms with 94. The biquad's schematic holds 188 MOSFETs, of which 126 are the op-amp's, one a finger.
 
-`make cost` also takes the CPU time of the build, of DRC, LVS and extraction, of every bench of signoff/biquad.toml at each corner and mismatch sample where signoff runs it on the extracted netlists, and of pytest on one process, and reads the time of the faults stage, which plants one fault after another on one process, from report.json of a whole `signoff run` (doc/ci_cost.csv). The benches still to come are counted at the architecture's run and period counts at 26 ms a period. On two cores the build and the faults count at full length. DRC, LVS and extraction, the benches and pytest, which runs over both cores beside signoff from the start, share both cores.
+`make cost` also takes the CPU time of the build, of DRC, LVS and extraction, of every bench of signoff/biquad.toml at each corner and mismatch sample where signoff runs it on the extracted netlists, and of pytest on one process, and reads the time of the faults stage, which plants one fault after another on one process, from report.json of a whole `signoff run` (doc/ci_cost.csv). The benches still to come are counted at the architecture's run and period counts at 35 ms a period. On two cores the build and the faults count at full length. DRC, LVS and extraction, the benches and pytest, which runs over both cores beside signoff from the start, share both cores.
 
 | step | runs | core-minutes | minutes on two cores | state |
 |---|---|---|---|---|
 | build of every cell (one process) | 1 | 0.2 | 0.2 | measured |
-| DRC, LVS and extraction, side by side | 1 | 0.6 | 0.3 | measured |
-| pytest over both cores, beside signoff | 1 | 2.4 | 1.2 | measured |
+| DRC, LVS and extraction, side by side | 1 | 0.7 | 0.4 | measured |
+| pytest over both cores, beside signoff | 1 | 2.8 | 1.4 | measured |
 | pct_cancel | 3 | 0.4 | 0.2 | measured |
-| opamp_ac | 7 | 0.1 | 0.0 | measured |
+| opamp_ac | 7 | 0.1 | 0.1 | measured |
 | opamp_step | 7 | 0.2 | 0.1 | measured |
-| sweep | 7 | 0.5 | 0.2 | measured |
+| sweep | 7 | 0.6 | 0.3 | measured |
 | dc_level | 3 | 0.1 | 0.1 | measured |
-| sweep_methods | 1 | 0.4 | 0.2 | measured |
-| parasitic | 7 | 0.8 | 0.4 | measured |
-| mismatch | 40 | 9.1 | 4.6 | measured |
-| thd | 3 | 0.7 | 0.3 | measured |
-| startup | 3 | 0.9 | 0.4 | measured |
-| noise | 7 | 2.4 | 1.2 | measured |
-| psrr at tt, ss_cold and ff_hot, 500 periods a run | 3 | 0.7 | 0.3 | planned |
-| CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 0.5 | 0.2 | planned |
-| extracted sweep at tt beside the Verilog-A model, 102 periods a run | 1 | 0.0 | 0.0 | planned |
+| sweep_methods | 1 | 0.5 | 0.2 | measured |
+| parasitic | 7 | 0.9 | 0.5 | measured |
+| mismatch | 40 | 10.2 | 5.1 | measured |
+| thd | 3 | 0.8 | 0.4 | measured |
+| psrr | 3 | 5.9 | 3.0 | measured |
+| startup | 3 | 1.0 | 0.5 | measured |
+| noise | 7 | 2.7 | 1.3 | measured |
+| CSA channel bench at tt, ss_cold and ff_hot, 350 periods a run | 3 | 0.6 | 0.3 | planned |
+| extracted sweep at tt beside the Verilog-A model, 102 periods a run | 1 | 0.1 | 0.0 | planned |
 | faults, one after another (one process) |  | 0.9 | 0.9 | measured |
 
-The biquad's CI comes to 11.0 minutes on two cores by this count, 0.6 of them for the benches still to come. With pytest on one process after signoff it would be 12.2 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit 67fd07c took 10.3 minutes on two cores, where this count gives 10.4 minutes for the steps in CI.
+The biquad's CI comes to 14.9 minutes on two cores by this count, 0.3 of them for the benches still to come. With pytest on one process after signoff it would be 16.3 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit 67fd07c took 10.3 minutes on two cores, where this count gives 14.6 minutes for the steps in CI.
 
-The phase-2 blocks are counted at the architecture's CI budget, whose spec stage for each block assumed 67 ms a period of the single-ended biquad, scaled here to the 26 ms measured. Their faults and their build, checks and pytest keep the architecture's minutes.
+The phase-2 blocks are counted at the architecture's CI budget, whose spec stage for each block assumed 67 ms a period of the single-ended biquad, scaled here to the 35 ms measured. Their faults and their build, checks and pytest keep the architecture's minutes.
 
 | block | minutes on two cores | state |
 |---|---|---|
-| biquad, as above | 11.0 | measured and planned |
-| fd_biquad, noise at 256 samples, startup at 200 periods, 40 mismatch samples reduced | 11.6 | planned |
-| leapfrog, likewise | 11.6 | planned |
-| csa | 1.9 | planned |
+| biquad, as above | 14.9 | measured and planned |
+| fd_biquad, noise at 256 samples, startup at 200 periods, 40 mismatch samples reduced | 13.3 | planned |
+| leapfrog, likewise | 13.3 | planned |
+| csa | 2.0 | planned |
 
-Both phases come to 36.0 minutes on two cores, which holds the 50-minute line with 14.0 minutes to spare. Each phase-2 block measures its own cost a period before its benches are written and shortens them by count until this budget holds 50 minutes.
+Both phases come to 43.6 minutes on two cores, which holds the 50-minute line with 6.4 minutes to spare. Each phase-2 block measures its own cost a period before its benches are written and shortens them by count until this budget holds 50 minutes.
