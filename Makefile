@@ -1,9 +1,9 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all record cells test lock clean crossings mc opamp cost nodes noise stimulus fullscale reduction startup psrr
+.PHONY: all record cells test lock clean crossings mc opamp cost nodes noise stimulus fullscale reduction startup psrr views handover datasheet
 
-all: record cells
+all: record cells views
 
 record:
 	$(PYTHON) -m levsab.record --record doc/design_record.md
@@ -11,17 +11,32 @@ record:
 cells:
 	$(PYTHON) -m levsab.build
 
+# Symbol, its one-instance schematic and the LEF of the biquad, into build/views. signoff's rebuilt check holds
+# the copies in views/ against them.
+views: cells
+	$(PYTHON) -m levsab.views --out build/views
+
+# The datasheet of the last whole signoff run into doc/, which must have run on a clean commit. CI writes the same
+# into build/datasheet after its own run, and never runs this.
+datasheet:
+	$(PYTHON) -m levsab.datasheet --out doc
+
+# Copies the views just built into views/, after a change to the layout or the ports. CI never runs it.
+handover: views
+	cp build/views/biquad.sym build/views/biquad_instance.sch build/views/biquad.lef views/
+
 # The committed design record is compared with a fresh synthesis, so test does not rewrite it.
 # pytest runs beside signoff, whose DRC, LVS, extraction and faults each run on one process. It writes no
 # bytecode, because signoff copies the tree for its faults while the tests run.
-test: cells
+test: cells views
 	@mkdir -p build
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider -n $(JOBS) --dist loadscope tests \
 		> build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/biquad.toml; signoff=$$?; \
+	$(PYTHON) -m levsab.datasheet --out build/datasheet; datasheet=$$?; \
 	wait $$tests; pytest=$$?; \
 	echo; echo "== pytest"; cat build/pytest.log; \
-	test $$pytest -eq 0 && test $$signoff -eq 0
+	test $$pytest -eq 0 && test $$signoff -eq 0 && test $$datasheet -eq 0
 
 # Copies the locked specification after the lock changes. CI never runs it.
 lock:

@@ -260,7 +260,7 @@ PHASE_TWO = (
     ("csa", 1.0, 1.0, 0.5),
 )
 PHASE_TWO_MS = 67.0
-LAST_CI = ("67fd07c", 10.3)             # commit, minutes of .ci/run on a clean clone on two cores
+LAST_CI = ("e5797f4", 12.8)             # commit, minutes of .ci/run on a clean clone on two cores
 
 
 def budget(steps, seconds_per_period, planned=PLANNED):

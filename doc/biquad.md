@@ -21,6 +21,15 @@ at the e-phase output. The unit counts come from the design record (A 9, B 7, C 
 
 The nets of the capacitor groups (a_sum, a_out, b_sum, b_out, d_sum, f_sum, f_out, xy) and the PCT nodes (c_n1, c_n2, c_plate, g_n1, g_n2, g_plate) are top-level nets of the block under these names, as the parasitic bench and the model of (7a) need them.
 
+## Views
+
+The block is handed over with an xschem symbol, a LEF abstract, a datasheet and its SPICE netlist (build/spice/biquad.spice). levsab/views.py writes the symbol and the LEF into build/views (`make views`, part of `make` and `make test`), and `make handover` copies them into views/, where signoff's rebuilt check holds the committed copies equal to the ones just built.
+
+- views/biquad.sym has one pin for each port, in the order of the .subckt line: the inputs (vin, vcm, ibias and the eight clocks) down the left side, vout and v1 on the right, vdd on top and vss below. It is a primitive symbol whose netlist line is `@name @pinlist biquad`, so a schematic that uses it must include the block's netlist.
+- views/biquad_instance.sch is one instance of the symbol with a schematic pin on each of its pins, named after that pin. tests/test_views.py has xschem netlist it in batch and holds the instance's nets against the .subckt ports of build/spice/biquad.spice, name for name and in order. A symbol with a renamed or a missing pin fails that test.
+- doc/datasheet.md, with its figure doc/datasheet_response.svg, is written by levsab/datasheet.py (`make datasheet`) from report.json, spec/values.csv and spec/table.md of one whole `signoff run` on a clean commit, which it names. It gives the pins from the symbol, the clocking, the start-up requirement, every locked row with its limit, worst place, margin and signoff's verdict, the stretch and Monte Carlo rows, and every unmet figure and open item of signoff/pending. `make test` writes the same into build/datasheet after its own run, and fails when a locked row or corner, a file or a section of the run is missing. A test holds the committed datasheet to a commit after which the layout's sources have not changed.
+- views/biquad.lef is Magic's `lef write -hide` of build/gds/biquad.gds: a CLASS BLOCK macro of 242.620 by 162.945 um, each port a pin on the metal of its label (the left-edge ports on metal3, vout, v1 and ibias on metal4, vss on metal1), and the rest of each metal layer one obstruction. signoff's lef check reads it through the cell's lef key.
+
 ## Switches
 
 Switches on the summing node and on vcm are NMOS, and switches on vout are transmission gates. Every device is 2/0.35 um. The switches are built as ten switch_pair primitives (`PAIRS`), each two switches of one size on one gate. Two halves on the same nets are one switch of twice the fingers.

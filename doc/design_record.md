@@ -302,7 +302,7 @@ One sweep deck of 80 periods of the biquad at tt on one thread, the models loade
 | extracted sweep at tt beside the Verilog-A model, 102 periods a run | 1 | 0.1 | 0.0 | planned |
 | faults, one after another (one process) |  | 0.9 | 0.9 | measured |
 
-The biquad's CI comes to 14.9 minutes on two cores by this count, 0.3 of them for the benches still to come. With pytest on one process after signoff it would be 16.3 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit 67fd07c took 10.3 minutes on two cores, where this count gives 14.6 minutes for the steps in CI.
+The biquad's CI comes to 14.9 minutes on two cores by this count, 0.3 of them for the benches still to come. With pytest on one process after signoff it would be 16.3 minutes. The count leaves out signoff's own work around the runs of the spec stage and the installation of packages. .ci/run on a clean clone of commit e5797f4 took 12.8 minutes on two cores, where this count gives 14.6 minutes for the steps in CI.
 
 The phase-2 blocks are counted at the architecture's CI budget, whose spec stage for each block assumed 67 ms a period of the single-ended biquad, scaled here to the 35 ms measured. Their faults and their build, checks and pytest keep the architecture's minutes.
 
