@@ -374,7 +374,11 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - The plan now writes the datasheet after ``signoff run`` from that run's
        report.json and spec/values.csv, and fails when a locked row or
        corner is missing.
-     - Pending: ``levsab:view:datasheet``.
+     - levsab/datasheet.py runs in ``make test`` after ``signoff run`` on
+       that run's files into build/datasheet, and tests/test_datasheet.py
+       fails it on a missing locked row, corner, sample, file or check. The
+       committed doc/datasheet.md names its run's commit, and a test holds
+       the layout's sources unchanged since that commit.
    * - R26
      - The plan's area section counted 46 units in a 9 by 9 grid with both
        PCTs in the array, while the built block keeps C and G in their own
