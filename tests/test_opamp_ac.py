@@ -463,3 +463,21 @@ def test_corner_by_name(name, process, temperature, passives):
 def test_unknown_corner_by_name_fails():
     with pytest.raises(SimulationError, match="no corner nokit_corner"):
         opamp_ac.corner("nokit_corner", LIMITS)
+
+
+# TABLE COMMANDS
+
+def test_table_flag_runs_the_table_command_and_nothing_else():
+    called = []
+    assert opamp_ac.bench_or_table("thd", lambda *args: called.append("bench"), "build/thd",
+                                   ["--table", "t.csv", "--netlist", "n.spice"],
+                                   lambda argv: called.append(argv) or 0) == 0
+    assert called == [["--table", "t.csv", "--netlist", "n.spice"]]
+
+
+def test_table_arguments_need_a_table_and_a_netlist():
+    parser = opamp_ac.table_arguments("thd", "full-scale table", "build/thd_full_scale")
+    args = parser.parse_args(["--table", "t.csv", "--netlist", "n.spice"])
+    assert (args.workdir, args.jobs) == ("build/thd_full_scale", 1)
+    with pytest.raises(SystemExit):
+        parser.parse_args(["--table", "t.csv"])

@@ -316,6 +316,24 @@ def arguments(prog, default_workdir, argv):
     return parser, parser.parse_args(argv)
 
 
+def table_arguments(name, what, default_workdir):
+    """Arguments of a bench's table command, which runs outside CI."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m levsab.analysis.{name}")
+    parser.add_argument("--table", required=True, help=f"write the {what} to this CSV file")
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--workdir", default=default_workdir)
+    parser.add_argument("--jobs", type=int, default=1)
+    return parser
+
+
+def bench_or_table(name, measure_function, default_workdir, argv, table_main, needs_corner=False):
+    """A bench's command, or its table command when --table is given."""
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if "--table" in argv:
+        return table_main(argv)
+    return run_command(name, measure_function, default_workdir, argv, needs_corner)
+
+
 def run_command(name, measure_function, default_workdir, argv, needs_corner=False):
     """Shared main of the command benches: prints "name = value" lines, exits
     1 on a failed simulation and 2 on missing inputs. With needs_corner, the

@@ -1,4 +1,3 @@
-import argparse
 import math
 import numbers
 import os
@@ -281,12 +280,7 @@ def read_paths(path):
 
 
 def table_main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m levsab.analysis.psrr")
-    parser.add_argument("--table", required=True, help="write the table of the ripple's paths to this CSV file")
-    parser.add_argument("--netlist", required=True, help="the biquad's schematic netlist")
-    parser.add_argument("--workdir", default="build/psrr_paths")
-    parser.add_argument("--jobs", type=int, default=1)
-    args = parser.parse_args(argv)
+    args = opamp_ac.table_arguments("psrr", "table of the ripple's paths", "build/psrr_paths").parse_args(argv)
     command = f"python3 -m levsab.analysis.psrr --table {args.table} --netlist {args.netlist}"
     try:
         rows = path_table(args.netlist, args.workdir, args.jobs)
@@ -307,10 +301,7 @@ def table_main(argv):
 
 
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    if "--table" in argv:
-        return table_main(argv)
-    return opamp_ac.run_command("psrr", measure, "build/psrr", argv, needs_corner=True)
+    return opamp_ac.bench_or_table("psrr", measure, "build/psrr", argv, table_main, needs_corner=True)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import argparse
 import sys
 import time
 from pathlib import Path
@@ -266,12 +265,8 @@ def write_record(path, outputs, corner, command):
 
 
 def table_main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m levsab.analysis.startup")
-    parser.add_argument("--table", required=True, help="write the start-up table to this CSV file")
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--workdir", default="build/startup_table")
+    parser = opamp_ac.table_arguments("startup", "start-up table", "build/startup_table")
     parser.add_argument("--latched", help="write the samples of the first operating_point run that does not settle")
-    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     command = f"python3 -m levsab.analysis.startup --table {args.table} --netlist {args.netlist}" + (
         f" --latched {args.latched}" if args.latched else "")
@@ -298,10 +293,7 @@ def table_main(argv):
 # COMMAND
 
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    if "--table" in argv:
-        return table_main(argv)
-    return opamp_ac.run_command("startup", measure, "build/startup", argv)
+    return opamp_ac.bench_or_table("startup", measure, "build/startup", argv, table_main)
 
 
 if __name__ == "__main__":

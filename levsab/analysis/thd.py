@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import sys
@@ -264,19 +263,11 @@ def cell(entry, vpp):
 # COMMAND
 
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    if "--table" in argv:
-        return table_main(argv)
-    return opamp_ac.run_command("thd", measure, "build/thd", argv, needs_corner=True)
+    return opamp_ac.bench_or_table("thd", measure, "build/thd", argv, table_main, needs_corner=True)
 
 
 def table_main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m levsab.analysis.thd")
-    parser.add_argument("--table", required=True, help="write the full-scale table to this CSV file")
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--workdir", default="build/thd_full_scale")
-    parser.add_argument("--jobs", type=int, default=1)
-    args = parser.parse_args(argv)
+    args = opamp_ac.table_arguments("thd", "full-scale table", "build/thd_full_scale").parse_args(argv)
     command = f"python3 -m levsab.analysis.thd --table {args.table} --netlist {args.netlist}"
     try:
         rows = full_scale_table(args.netlist, args.workdir, args.jobs)
