@@ -237,7 +237,7 @@ From `signoff run signoff/biquad.toml` on the tree of commit 6e82b2e with the ps
 | ss_cold | 30.2 dB | 54.9 uV | 45.2 dB | 23.1 dB, 125 uV |
 | ff_hot | 33.9 dB | 35.8 uV | 48.9 dB | 23.2 dB, 123 uV |
 
-The stretch row (at least 50 dB) is missed by 16 to 20 dB, as the run at 39560b4 found (33.6, 31.3 and 34.9 dB). Signoff prints the miss and gates nothing on it. The bench costs 117 to 120 CPU seconds a corner at reltol 1e-5 (doc/ci_cost.csv), 3.0 of the biquad's 14.9 minutes on two cores in the design record's budget. A phase-2 block that runs it the same way adds about as much.
+The stretch row (at least 50 dB) is missed by 16 to 20 dB, as the run at 39560b4 found (33.6, 31.3 and 34.9 dB). Signoff prints the miss and gates nothing on it, and signoff/pending lists it under `levsab:biquad`. The bench costs 117 to 120 CPU seconds a corner at reltol 1e-5 (doc/ci_cost.csv), 3.0 of the biquad's 14.9 minutes on two cores in the design record's budget. A phase-2 block that runs it the same way adds about as much.
 
 tests/test_psrr.py runs the bench on the ideal biquad of tests/cases with one unswitched capacitor of 200 fF from vdd to sum. Charge conservation on the summing node gives its supply gain as that of an input that enters in both phases, Cx [-A z^-1 (e^(jwT/2) - 1) - D (1 - z^-1)(1 - e^(-jwT/2))] / den(z^-1), 0.0157 at 10 kHz, so 157 uV out and 21.07 dB. The bench reads 155 uV and 21.19 dB. The op-amp's rejection from the AC run of the paths table (below) is checked against a DC step of its supply in a follower, 241 and 240 uV/V at tt.
 
