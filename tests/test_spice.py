@@ -134,3 +134,15 @@ def test_subckt_span_fails_on_a_second_definition_after_the_first_ends():
     lines = [".subckt biquad a b", "R1 a b 1k", ".ends biquad", ".subckt biquad a b", ".ends biquad"]
     with pytest.raises(SimulationError, match="defined twice"):
         spice.subckt_span(lines, "biquad")
+
+
+# RECORDS OF SAMPLES
+
+@pytest.mark.parametrize("values", [[], [0.5, float("nan")], [0.5, float("inf")], [0.5, "rail"], None, [[0.5, 0.6]]])
+def test_record_that_is_not_finite_numbers_fails(values):
+    with pytest.raises(spice.SimulationError, match="^vout is not a sequence of numbers"):
+        spice.finite_sequence(values, "vout")
+
+
+def test_record_of_numbers_reads_as_floats():
+    assert spice.finite_sequence([1, 0.5], "vout").tolist() == [1.0, 0.5]

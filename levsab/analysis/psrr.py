@@ -28,12 +28,7 @@ def ripple_spectrum(record, cycles=RECORD_CYCLES, tone=RIPPLE_TONE):
     of every bin that is neither DC nor a harmonic of the ripple, both in V."""
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 2:
         raise SimulationError(f"the record needs two or more whole ripple cycles, got {cycles!r}")
-    try:
-        record = np.asarray(record, dtype=float)
-    except (TypeError, ValueError):
-        raise SimulationError("the record is not a sequence of numbers") from None
-    if record.ndim != 1 or not np.all(np.isfinite(record)):
-        raise SimulationError("the record is not a sequence of numbers")
+    record = spice.finite_sequence(record, "the record")
     if len(record) != cycles * tone:
         raise SimulationError(f"the record holds {len(record)} samples, not {cycles} cycles of {tone}")
     amplitude = 2 * np.abs(np.fft.rfft(record - record.mean())) / len(record)

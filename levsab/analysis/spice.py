@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
 INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]+\"|'[^']+'|\S+)([ \t]+\S+)?", re.IGNORECASE | re.MULTILINE)
@@ -94,6 +96,17 @@ def subckt_ports(netlist_text, cell):
                 raise SimulationError(f".subckt {cell} has no ports")
             return ports
     raise SimulationError(f"no .subckt {cell} in the netlist")
+
+
+def finite_sequence(values, what):
+    """values as a one-dimensional float array of one or more finite numbers."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise SimulationError(f"{what} is not a sequence of numbers") from None
+    if array.ndim != 1 or not array.size or not np.all(np.isfinite(array)):
+        raise SimulationError(f"{what} is not a sequence of numbers")
+    return array
 
 
 def instance(name, cell, ports, nets):

@@ -26,20 +26,10 @@ PROBES = ("vout", "v1")
 
 # COUNTS
 
-def _samples(values, what):
-    try:
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise SimulationError(f"{what} is not a sequence of numbers") from None
-    if values.ndim != 1 or not values.size or not np.all(np.isfinite(values)):
-        raise SimulationError(f"{what} is not a sequence of numbers")
-    return values
-
-
 def baseline(values, what, periods=BASELINE_PERIODS, steady=STEADY_V, band=BASELINE_BAND_V):
     """Mean of the last periods samples, which must lie within steady of each
     other and within band of vcm."""
-    values = _samples(values, what)
+    values = spice.finite_sequence(values, what)
     if len(values) < periods:
         raise SimulationError(f"{what}: {len(values)} samples, fewer than the {periods} of the baseline")
     last = values[-periods:]
@@ -56,7 +46,7 @@ def baseline(values, what, periods=BASELINE_PERIODS, steady=STEADY_V, band=BASEL
 def settle_count(values, level, what, band=BAND_V):
     """Samples before the first one from which every sample stays within band
     of level. A last sample outside the band has not settled, and fails."""
-    values = _samples(values, what)
+    values = spice.finite_sequence(values, what)
     outside = np.flatnonzero(np.abs(values - level) > band)
     if not outside.size:
         return 0
@@ -82,7 +72,7 @@ def figures(outputs, burst=BURST_PERIOD, tone=BURST_TONE, cycles=BURST_CYCLES):
     for probe in PROBES:
         if probe not in outputs:
             raise SimulationError(f"the run holds no samples of {probe}")
-        values = _samples(outputs[probe], probe)
+        values = spice.finite_sequence(outputs[probe], probe)
         if len(values) <= end:
             raise SimulationError(f"{probe}: {len(values)} samples end before the burst's end at period {end}")
         level, spread = baseline(values[:burst], f"{probe} before the burst")
@@ -194,7 +184,7 @@ def case_run(case, vdd=1.5):
 def case_figures(outputs, first):
     """Whether the run ends steady near vcm, and the periods from first until
     V1 and V2 stay within the band of its own last periods."""
-    last = {probe: float(_samples(outputs[probe], probe)[-1]) for probe in TABLE_PROBES}
+    last = {probe: float(spice.finite_sequence(outputs[probe], probe)[-1]) for probe in TABLE_PROBES}
     try:
         levels = {probe: baseline(outputs[probe], probe)[0] for probe in PROBES}
     except SimulationError:

@@ -27,12 +27,7 @@ def tone_spectrum(record, cycles):
     """Amplitude of the fundamental of a tone of cycles whole cycles in the
     record, of each of HARMONICS and of the rest of the spectrum (every bin
     that is not DC or a harmonic), all in V."""
-    try:
-        record = np.asarray(record, dtype=float)
-    except (TypeError, ValueError):
-        raise SimulationError("the record is not a sequence of numbers") from None
-    if record.ndim != 1 or not np.all(np.isfinite(record)):
-        raise SimulationError("the record is not a sequence of numbers")
+    record = spice.finite_sequence(record, "the record")
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
         raise SimulationError(f"the tone needs a whole number of cycles, got {cycles!r}")
     count = len(record)
