@@ -29,6 +29,14 @@ USES = {
     "vdd": "1.5 V supply",
     "vss": "ground and substrate",
 }
+# What the datasheet says of a stretch row where the locked row's words alone claim more than its figure holds
+WHAT = {
+    "thd": "total harmonic distortion at 0.4 Vpp output, 80 kHz",
+    "dynamic_range": "full-scale output sine against the integrated noise; full scale is the largest output sine, in"
+                     " 0.1 Vpp steps, whose THD holds -60 dB at tt, ss_cold and ff_hot. The figure rests on the noise"
+                     " figure, whose op-amp part reads low, and on ideal clock sources, and the row fails with"
+                     " buffered clock phases",
+}
 CLOCK_USES = {
     "e": "phase e", "e_b": "phase e, complement", "ea": "advanced phase e", "ea_b": "advanced phase e, complement",
     "o": "phase o", "o_b": "phase o, complement", "oa": "advanced phase o", "oa_b": "advanced phase o, complement",
@@ -257,12 +265,16 @@ def row_line(name, row, places, statuses):
         raise DatasheetError(f"spec/table.md has no line for the row {name} ({row.get('about')})")
     unit = row.get("unit", "")
     cells = [f"{limit_text(row)} {unit}", f"{value:.5g} {unit}", where, f"{margin:.3g} {unit}"]
-    return f"| {name} | {row.get('about', '')} | " + " | ".join(cell.strip() for cell in cells) + f" | {status} |"
+    what = WHAT.get(name, row.get("about", ""))
+    return f"| {name} | {what} | " + " | ".join(cell.strip() for cell in cells) + f" | {status} |"
 
 
 def datasheet(run, commit, limits_path=None, pending_path=PENDING, symbol_path=SYMBOL):
     _, limits = configuration.load() if limits_path is None else ({}, configuration.read_toml(limits_path, "limits"))
     rows = locked_rows(limits)
+    unknown = sorted(set(WHAT) - set(rows))
+    if unknown:
+        raise DatasheetError(f"the datasheet's words for {', '.join(unknown)} name no locked row")
     verdict, checks, values, statuses = read_run(run)
     found = measured(values, rows)
     design = synthesis.design()
@@ -302,6 +314,11 @@ def datasheet(run, commit, limits_path=None, pending_path=PENDING, symbol_path=S
         f" phases ea and oa rise with e and o and fall {clocks.ADVANCE_NS:g} ns earlier. Every phase comes with its"
         " complement for the transmission gates.",
         "",
+        "The THD and full-scale figures below were measured with every phase from an ideal pulse source with its"
+        " complement exactly aligned, vin from an ideal source and nothing on vout. With each phase driven by a"
+        " standard-cell buffer the THD at 0.4 Vpp fails the -60 dB row at ss_cold and the full scale is lower; that"
+        " fault is filed apart.",
+        "",
         "## Start-up",
         "",
         "Hold e and o high together for at least 40 ns after the supply is up, or ramp the supply with the clocks"
@@ -315,6 +332,10 @@ def datasheet(run, commit, limits_path=None, pending_path=PENDING, symbol_path=S
         "Binding rows, at every corner they name:",
         "",
         *header, *binding,
+        "",
+        "The noise figure puts the op-amp's noise in as held sources sized for a one-pole loop at beta 0.35. Against a"
+        " continuous source of the op-amp's density through the extracted loop that sizing reads the op-amp part low,"
+        " so the integrated noise above and the dynamic range below are optimistic; that fault is filed apart.",
         "",
         "Monte Carlo rows, 40 fixed-seed samples of capacitor and pair mismatch:",
         "",

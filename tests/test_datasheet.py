@@ -47,8 +47,18 @@ def test_datasheet_of_a_whole_run(run):
     assert "| psrr | supply rejection at 10 kHz | at least 50 dB | 30.217 dB | ss_cold | -19.8 dB | missed (stretch) |" in text
     assert "- stretch row psrr: at least 50 dB, worst 30.22 at ss_cold" in text
     assert "| vin | in | input, sampled by PCT G in o |" in text
+    assert "| thd | total harmonic distortion at 0.4 Vpp output, 80 kHz | at most -60 dB |" in text
+    assert "| dynamic_range | full-scale output sine" in text and "fails with buffered clock phases |" in text
+    assert "vin from an ideal source and nothing on vout" in text
+    assert "reads the op-amp part low" in text
     assert ElementTree.fromstring(svg).tag.endswith("svg")
     assert svg.count("<polyline") == 14
+
+
+def test_words_for_a_row_that_is_not_locked_fail(run, monkeypatch):
+    monkeypatch.setitem(datasheet.WHAT, "nokey", "a row of no table")
+    with pytest.raises(datasheet.DatasheetError, match="nokey name no locked row"):
+        make(run)
 
 
 # MISSING AND GARBLED RUNS

@@ -9,7 +9,7 @@ The noise row (at most 600 uVrms from 1 kHz to 1 MHz at the e-phase output) is m
 | source | where | rms of each draw |
 |---|---|---|
 | kT/C of A, F, Ca, Cb, Ga and Gb | in series with every capacitor between the branch's two nets, MiM and wiring alike | sqrt(kT/C) with C the branch's whole capacitance at the corner's MiM value |
-| op-amp white noise | in series with the gates of the non-inverting pair (vcm) | sqrt(S (pi/2) beta GBW) |
+| op-amp white noise | in series with the gates of the non-inverting pair (vcm) | sqrt(S (pi/2) beta GBW), sized for a one-pole loop at beta 0.35 in every configuration. Against a continuous source of the op-amp's density through the extracted loop this sizing reads the op-amp part low, so the integrated noise and the dynamic range are optimistic; the fault is filed apart |
 | op-amp 1/f noise | four held sources through RC sections with poles at 100 Hz, 1 kHz, 10 kHz and 100 kHz, added in series with the white one | set so that the sections sum to S fc / f |
 
 - Every source is a trrandom source, which repeats under signoff's fixed seed. trnoise does not.

@@ -39,7 +39,7 @@ From `make fullscale` on the bench of commit 1efa2bf, about 5 minutes on six cor
 | ss_cold | -71.8 | -70.1 | -65.8 | -64.0 | -63.5 | -62.8 | -44.3 |
 | ff_hot | -74.4 | -77.2 | -78.8 | -80.6 | -76.3 | -57.8 | -35.9 |
 
-The full scale is 0.8 Vpp, the output from 0.1 to 0.9 V, set by ff_hot, which reads -57.8 dB at 0.9 Vpp. ss_cold is the worst at 0.8 Vpp, at -63.5 dB. The second harmonic dominates, except at ss_cold from 0.5 to 0.7 Vpp, where the third is as large. At 1.0 Vpp the output swings to 0 V, the lower rail, and THD rises past -45 dB at every corner. The design declares the full scale once (synthesis.FULL_SCALE_VPP), and the design record fails to build when it is not the table's. The op-amp's gain rows hold only from 0.3 to 0.7 V (opamp_gain_low and opamp_gain_high), so 0.8 Vpp rests on this table and not on those rows.
+The full scale is 0.8 Vpp, the output from 0.1 to 0.9 V, set by ff_hot, which reads -57.8 dB at 0.9 Vpp, with ideal clock sources, an ideal source at vin, no load on vout and an ideal vcm, as the bench runs. With vin driven through a resistance, a load on vout and vcm behind a resistance, 0.8 Vpp fails -60 dB at ss_cold even with ideal clocks, and with the phases driven by standard-cell buffers the full scale is lower; both faults are filed apart. ss_cold is the worst at 0.8 Vpp, at -63.5 dB. The second harmonic dominates, except at ss_cold from 0.5 to 0.7 Vpp, where the third is as large. At 1.0 Vpp the output swings to 0 V, the lower rail, and THD rises past -45 dB at every corner. The design declares the full scale once (synthesis.FULL_SCALE_VPP), and the design record fails to build when it is not the table's. The op-amp's gain rows hold only from 0.3 to 0.7 V (opamp_gain_low and opamp_gain_high), so 0.8 Vpp rests on this table and not on those rows.
 
 ## Results
 
@@ -51,4 +51,4 @@ From `signoff run signoff/biquad.toml` at commit 1efa2bf (build/signoff/biquad/s
 | ss_cold | -71.8 dB | -63.5 dB | 63.5 dB | 57.5 dB |
 | ff_hot | -74.4 dB | -76.3 dB | 61.8 dB | 55.8 dB |
 
-The THD row holds at the three corners with 11.8 dB of margin or more, and the goal on the full scale holds with 3.5 dB at ss_cold. The output read 0.3955 to 0.3967 Vpp at 0.4 Vpp and 0.791 to 0.793 Vpp at 0.8 Vpp, each from one run. The dynamic-range row holds at the full scale with 1.8 dB of margin at tt and ff_hot. That margin is 23% of the noise, well over the few percent by which a 512-sample record scatters (doc/noise.md). The stretch row dynamic_range_0p4 is unmet by 2.5 to 4.2 dB, as design review R8 expected.
+The THD row holds at the three corners with 11.8 dB of margin or more, and the goal on the full scale holds with 3.5 dB at ss_cold. The output read 0.3955 to 0.3967 Vpp at 0.4 Vpp and 0.791 to 0.793 Vpp at 0.8 Vpp, each from one run. The dynamic-range row holds at the full scale with 1.8 dB of margin at tt and ff_hot, on the noise bench's figure, whose op-amp part reads low (noise note, Sources), and on the bench's ideal sources. That margin is 23% of the noise, well over the few percent by which a 512-sample record scatters (doc/noise.md). The stretch row dynamic_range_0p4 is unmet by 2.5 to 4.2 dB, as design review R8 expected.
