@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all record cells test lock clean crossings mc opamp cost nodes noise stimulus fullscale reduction startup psrr views handover datasheet
+.PHONY: all record cells test lock clean crossings mc opamp cost nodes noise stimulus fullscale reduction startup psrr opamp_sources views handover datasheet
 
 all: record cells views
 
@@ -108,3 +108,9 @@ startup: cells
 # Supply ripple at 10 kHz on one part of the biquad's schematic at a time, at tt, ss_cold and ff_hot, outside CI
 psrr: cells
 	$(PYTHON) -m levsab.analysis.psrr --table doc/psrr_paths.csv --netlist build/spice/biquad.spice --jobs 7
+
+# The op-amp part of the noise bench with each white source at tt and ff_hot, two seeds each, outside CI
+opamp_sources: cells
+	signoff extract signoff/biquad.toml biquad
+	$(PYTHON) -m levsab.analysis.noise_opamp --table doc/noise_opamp_sources.csv \
+		--netlist build/extracted/biquad.spice --jobs 6

@@ -9,7 +9,8 @@ import numpy as np
 
 from levsab import synthesis
 from levsab.analysis import clocks, model_7a, opamp_ac, reduction, spice, sweep, table, thd
-from levsab.analysis.noise_sources import phase_source, sampled_opamp_sigma, step_delay, ktc_sigma, STEP_NS
+from levsab.analysis.noise_sources import (phase_source, sampled_opamp_sigma, step_delay, ktc_sigma, white_source,
+                                           STEP_NS)
 from levsab.analysis.spice import SimulationError
 from levsab.blocks import biquad
 
@@ -34,6 +35,13 @@ OPAMP_PORTS = {"inp": "vcm", "inn": "sum", "out": "vout", "ibias": "ibias", "vdd
 FEEDBACK = synthesis.FEEDBACK_FACTOR
 FLICKER_POLES_HZ = (1e2, 1e3, 1e4, 1e5)  # one RC section a decade
 FLICKER_WEIGHT = 2 * math.log(10) / math.pi   # a Lorentzian a decade sums to 1/f with this weight
+# The op-amp's white source. "held" takes one draw a phase, of the rms that a one-pole loop at FEEDBACK would
+# sample at the end of the phase. The stepped sources carry the op-amp's density itself, a fresh draw every
+# step, and assume nothing of the loop: "fine" at the bench's step, "continuous" at a step ten times shorter,
+# against which doc/noise_opamp_sources.csv checks the bench's source.
+WHITE_STEPS_NS = {"fine": 5.0, "continuous": 0.5}
+WHITE_SOURCES = ("held",) + tuple(WHITE_STEPS_NS)
+BENCH_WHITE = "held"
 PARTS = ("ktc", "opamp")
 PART_CORNERS = ("tt",)                  # the parts apart in signoff's runs; one run of every source elsewhere
 
@@ -126,9 +134,12 @@ def noise_net(name):
 
 
 def opamp_input_source(netlist_text, white_v, gbw_hz, flicker_corner_hz, delay_ns, cell=CELL,
-                       feedback=FEEDBACK, ground=GROUND):
+                       feedback=FEEDBACK, ground=GROUND, white=BENCH_WHITE):
     """The netlist with the gates of the op-amp's pair on OPAMP_INPUT moved
-    behind a held white source and one RC section of flicker noise a decade."""
+    behind a white source of the kind named by white (WHITE_SOURCES) and one
+    RC section of held flicker noise a decade."""
+    if white not in WHITE_SOURCES:
+        raise SimulationError(f"no white source {white!r}; the sources are {', '.join(WHITE_SOURCES)}")
     lines, start, end = cell_lines(netlist_text, cell)
     gates = 0
     for index in range(start + 1, end):
@@ -143,8 +154,11 @@ def opamp_input_source(netlist_text, white_v, gbw_hz, flicker_corner_hz, delay_n
     if not gates:
         raise SimulationError(f"no transistor of {cell} has its gate on {OPAMP_INPUT}")
 
-    white = sampled_opamp_sigma(white_v, gbw_hz, feedback)
-    sources = [phase_source("opamp_white", "noise_w0", OPAMP_INPUT, white, delay_ns)]
+    if white == "held":
+        sources = [phase_source("opamp_white", "noise_w0", OPAMP_INPUT, sampled_opamp_sigma(white_v, gbw_hz, feedback),
+                                delay_ns)]
+    else:
+        sources = [white_source("opamp_white", "noise_w0", OPAMP_INPUT, white_v, WHITE_STEPS_NS[white])]
     previous = "noise_w0"
     for index, pole in enumerate(FLICKER_POLES_HZ):
         sigma = flicker_sigma(white_v, flicker_corner_hz, pole)
@@ -351,13 +365,13 @@ def opamp_figures(header, netlist_text, workdir, vdd):
     return opamp_ac.measure(header, path, Path(workdir) / "opamp_ac", vdd, reduce=False)
 
 
-def copies(netlist_text, temperature_c, mim_corner, opamp, start_ns=sweep.START_NS):
+def copies(netlist_text, temperature_c, mim_corner, opamp, start_ns=sweep.START_NS, white=BENCH_WHITE):
     """The netlist of each run: the kT/C sources alone, the op-amp's alone, and both."""
     delay = step_delay(start_ns)
     moved, ktc, totals = series_sources(netlist_text, temperature_c, mim_corner, delay)
     arguments = (opamp["noise_white_nv"] * 1e-9, opamp["gbw_mhz"] * 1e6, opamp["flicker_corner_khz"] * 1e3, delay)
-    gated, amplifier, _ = opamp_input_source(netlist_text, *arguments)
-    both, _, _ = opamp_input_source(moved, *arguments)
+    gated, amplifier, _ = opamp_input_source(netlist_text, *arguments, white=white)
+    both, _, _ = opamp_input_source(moved, *arguments, white=white)
     return {"ktc": with_sources(moved, ktc), "opamp": with_sources(gated, amplifier),
             "all": with_sources(both, ktc + amplifier)}, totals
 
@@ -372,14 +386,9 @@ def copy_name(run):
     return f"{run}_sources.spice"
 
 
-def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, runs=None, reduce=True):
-    """runs are names of copies(). With both parts, vn_uvrms is their sum as
-    powers, and an "all" run beside them adds vn_all_uvrms. An "all" run
-    alone makes vn_uvrms."""
-    corner = corner or os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise SimulationError("no corner named (SIGNOFF_CORNER or --corner)")
-    runs = default_runs(corner) if runs is None else tuple(runs)
+def run_powers(header, netlist, workdir, vdd, corner, samples, runs, reduce=True, white=BENCH_WHITE):
+    """Band power of each named run of copies() in V^2, with the op-amp's
+    figures and the corner's temperature and entry."""
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 16 or samples % 2:
         raise SimulationError(f"the record must be an even count of 16 samples or more, got {samples!r}")
     entry = opamp_ac.corner(corner)
@@ -391,7 +400,7 @@ def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, run
     opamp_ac.kit_init(workdir)
 
     opamp = opamp_figures(header, text, workdir, vdd)
-    written, _ = copies(text, temperature, entry.passives, opamp)
+    written, _ = copies(text, temperature, entry.passives, opamp, white=white)
     header = seeded_header(header, workdir)
     unknown = [name for name in runs if name not in written]
     if unknown:
@@ -410,6 +419,18 @@ def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, run
         records[name] = read_samples(folder / SAMPLE_FILE, count=samples)
         power[name] = band_power(records[name])
     same_records(records)
+    return power, opamp, temperature, entry
+
+
+def measure(header, netlist, workdir, vdd=1.5, corner=None, samples=SAMPLES, runs=None, reduce=True):
+    """runs are names of copies(). With both parts, vn_uvrms is their sum as
+    powers, and an "all" run beside them adds vn_all_uvrms. An "all" run
+    alone makes vn_uvrms."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise SimulationError("no corner named (SIGNOFF_CORNER or --corner)")
+    runs = default_runs(corner) if runs is None else tuple(runs)
+    power, opamp, temperature, entry = run_powers(header, netlist, workdir, vdd, corner, samples, runs, reduce)
 
     if any(part in power for part in PARTS):
         figures = part_figures({part: power[part] for part in PARTS if part in power})

@@ -55,3 +55,16 @@ def sampled_opamp_sigma(white_v, gbw_hz, feedback):
     if feedback > 1:
         raise SimulationError(f"feedback factor {feedback} is above 1")
     return math.sqrt(white_v ** 2 * math.pi / 2 * feedback * gbw_hz)
+
+
+def white_source(name, plus, minus, density_v, step_ns):
+    """Gaussian source of one-sided density density_v^2 (V^2/Hz) up to far
+    above the loop's bandwidth: a fresh draw every step_ns, of rms
+    density / sqrt(2 step), since a held draw of rms s and step T has a density
+    2 s^2 T below 1/T."""
+    if not math.isfinite(density_v) or density_v <= 0:
+        raise SimulationError(f"source {name}: the density must be a positive voltage, got {density_v!r}")
+    if not math.isfinite(step_ns) or step_ns <= 0:
+        raise SimulationError(f"source {name}: the step must be a positive time, got {step_ns!r}")
+    sigma = density_v / math.sqrt(2 * step_ns * 1e-9)
+    return f"V{name} {plus} {minus} dc 0 trrandom(2 {step_ns:g}n 0 {sigma:.6e} 0)"

@@ -18,6 +18,17 @@ The noise row (at most 600 uVrms from 1 kHz to 1 MHz at the e-phase output) is m
 - B and D take no source. Their switches open while both plates float, so their charge is held, not sampled. The X-Y junction is left out. Its sampled charge, about kT X/2 a phase, is under 2% of the power that A, F and G put into B.
 - S, GBW and the 1/f corner fc come from the op-amp cut out of the same extracted netlist (every transistor whose gate is not a clock, and the capacitors among their inner nets and the op-amp's pins), through the opamp_ac bench at the same corner. beta is the design record's 0.35. Couplings from the op-amp's nets to the rest of the block are left out of that cut.
 
+### Op-amp source
+
+`make opamp_sources` runs the op-amp part alone (the op-amp's sources, no kT/C) on the extracted biquad at tt and ff_hot, seeds 1 and 2, 512 samples, with three white sources in turn, into doc/noise_opamp_sources.csv: the held source above; a fine source, a fresh draw every 5 ns of rms S / sqrt(2 x 5 ns); and a continuous one, a fresh draw every 0.5 ns of rms S / sqrt(2 x 0.5 ns). The stepped sources carry the op-amp's density S itself, flat to far above the loop's bandwidth, and assume nothing of the loop. The continuous source is the reference (levsab/analysis/noise_opamp.py). The flicker sections are the same in every run. From the table of the tree of this note, the mean of the two seeds:
+
+| corner | held | fine, 5 ns | continuous, 0.5 ns | held over continuous | seconds of one run, held, fine and continuous, six runs at once |
+|---|---|---|---|---|---|
+| tt | 185.1 uVrms | 185.0 uVrms | 226.7 uVrms | 0.816 | 28, 110 and 876 |
+| ff_hot | 198.9 uVrms | 204.9 uVrms | 276.4 uVrms | 0.720 | 27, 126 and 830 |
+
+The held source reads the op-amp part 0.72 to 0.82 times the continuous one, so the noise figures below and the dynamic range taken from them are optimistic. The 5 ns source reads about the same as the held one, so the part that both leave out lies mostly above 50 MHz, where the 5 ns source's density falls away; the path by which it reaches the samples was not traced. tests/test_noise_opamp.py holds the bench's source within 15% of the continuous one at both corners; it fails and is listed in signoff/pending.
+
 The deck starts from the sweep's reset and records Vout at the end of e in every period after a lead of 64 periods. The start-up transient of the block is down to about 10 uV by then. The one-sided power of the record, mean removed, is summed over the bins from 1 kHz to 1 MHz. The bins are fs/N apart, 977 Hz for N = 2,048 and 3.9 kHz for N = 512.
 
 ## Runs
