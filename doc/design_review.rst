@@ -487,3 +487,9 @@ built yet, the row of signoff/pending that stands for it is named instead.
        .ci/run on a clean clone of commit 67fd07c, held to two cores, took
        10.3 minutes, against 33.4 at a4b2be2. Each phase-2 issue measures
        its block's cost per period before its benches are written.
+   * - R33
+     - The held op-amp source, sized for a one-pole loop at beta 0.35, read
+       the op-amp part 0.72 to 0.92 times a continuous source.
+     - understates noise
+     - A held draw over a fitted 14 MHz bandwidth.
+     - tests/test_noise_opamp.py, ``make opamp_sources``.

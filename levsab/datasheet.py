@@ -33,9 +33,8 @@ USES = {
 WHAT = {
     "thd": "total harmonic distortion at 0.4 Vpp output, 80 kHz",
     "dynamic_range": "full-scale output sine against the integrated noise; full scale is the largest output sine, in"
-                     " 0.1 Vpp steps, whose THD holds -60 dB at tt, ss_cold and ff_hot. The figure rests on the noise"
-                     " figure, whose op-amp part reads low, and on ideal clock sources, and the row fails with"
-                     " buffered clock phases",
+                     " 0.1 Vpp steps, whose THD holds -60 dB at tt, ss_cold and ff_hot. The figure rests on ideal"
+                     " clock sources, and the row fails with buffered clock phases",
 }
 CLOCK_USES = {
     "e": "phase e", "e_b": "phase e, complement", "ea": "advanced phase e", "ea_b": "advanced phase e, complement",
@@ -333,9 +332,8 @@ def datasheet(run, commit, limits_path=None, pending_path=PENDING, symbol_path=S
         "",
         *header, *binding,
         "",
-        "The noise figure puts the op-amp's noise in as held sources sized for a one-pole loop at beta 0.35. Against a"
-        " continuous source of the op-amp's density through the extracted loop that sizing reads the op-amp part low,"
-        " so the integrated noise above and the dynamic range below are optimistic; that fault is filed apart.",
+        "The noise figure puts the op-amp's white noise in as a held draw each phase, scaled to read as a source of"
+        " the op-amp's density stepping every 0.5 ns through the extracted loop (noise note, Op-amp source).",
         "",
         "Monte Carlo rows, 40 fixed-seed samples of capacitor and pair mismatch:",
         "",

@@ -50,7 +50,7 @@ def test_datasheet_of_a_whole_run(run):
     assert "| thd | total harmonic distortion at 0.4 Vpp output, 80 kHz | at most -60 dB |" in text
     assert "| dynamic_range | full-scale output sine" in text and "fails with buffered clock phases |" in text
     assert "vin from an ideal source and nothing on vout" in text
-    assert "reads the op-amp part low" in text
+    assert "scaled to read as a source of the op-amp's density" in text
     assert ElementTree.fromstring(svg).tag.endswith("svg")
     assert svg.count("<polyline") == 14
 

@@ -36,12 +36,16 @@ FEEDBACK = synthesis.FEEDBACK_FACTOR
 FLICKER_POLES_HZ = (1e2, 1e3, 1e4, 1e5)  # one RC section a decade
 FLICKER_WEIGHT = 2 * math.log(10) / math.pi   # a Lorentzian a decade sums to 1/f with this weight
 # The op-amp's white source. "held" takes one draw a phase, of the rms that a one-pole loop at FEEDBACK would
-# sample at the end of the phase. The stepped sources carry the op-amp's density itself, a fresh draw every
-# step, and assume nothing of the loop: "fine" at the bench's step, "continuous" at a step ten times shorter,
-# against which doc/noise_opamp_sources.csv checks the bench's source.
-WHITE_STEPS_NS = {"fine": 5.0, "continuous": 0.5}
-WHITE_SOURCES = ("held",) + tuple(WHITE_STEPS_NS)
-BENCH_WHITE = "held"
+# sample at the end of the phase, sqrt(S^2 pi/2 beta GBW). That reads the op-amp part low against a source that
+# carries the op-amp's density itself, a fresh draw every 0.5 ns ("continuous"), which assumes nothing of the loop
+# but takes 30 times as long. The continuous source's op-amp part goes as S alone, not as S sqrt(GBW), over
+# tt, ss_cold and ff_hot, where GBW spans 22 to 35 MHz. The bench's source ("sized") is a held draw of rms
+# sqrt(S^2 pi/2 OPAMP_BANDWIDTH_HZ), with the bandwidth fitted to the continuous source in
+# doc/noise_opamp_sources.csv (noise_opamp.bandwidth_fit), which tests/test_noise_opamp.py holds against the table.
+WHITE_STEPS_NS = {"continuous": 0.5}
+OPAMP_BANDWIDTH_HZ = 14.0e6
+WHITE_SOURCES = ("held", "sized") + tuple(WHITE_STEPS_NS)
+BENCH_WHITE = "sized"
 PARTS = ("ktc", "opamp")
 PART_CORNERS = ("tt",)                  # the parts apart in signoff's runs; one run of every source elsewhere
 
@@ -155,8 +159,11 @@ def opamp_input_source(netlist_text, white_v, gbw_hz, flicker_corner_hz, delay_n
         raise SimulationError(f"no transistor of {cell} has its gate on {OPAMP_INPUT}")
 
     if white == "held":
-        sources = [phase_source("opamp_white", "noise_w0", OPAMP_INPUT, sampled_opamp_sigma(white_v, gbw_hz, feedback),
-                                delay_ns)]
+        sigma = sampled_opamp_sigma(white_v, gbw_hz, feedback)
+        sources = [phase_source("opamp_white", "noise_w0", OPAMP_INPUT, sigma, delay_ns)]
+    elif white == "sized":
+        sigma = sampled_opamp_sigma(white_v, OPAMP_BANDWIDTH_HZ, 1.0)
+        sources = [phase_source("opamp_white", "noise_w0", OPAMP_INPUT, sigma, delay_ns)]
     else:
         sources = [white_source("opamp_white", "noise_w0", OPAMP_INPUT, white_v, WHITE_STEPS_NS[white])]
     previous = "noise_w0"
@@ -554,7 +561,10 @@ def record_lines(result, path=NOISE_TABLE):
         f" `make noise`). At {parts} the kT/C and op-amp parts are run apart and the noise is their sum as powers,"
         " and at the other corners one run carries every source. The hand kT/C sum is the one above at each"
         " corner's temperature and MiM unit, and the op-amp's is sqrt(S pi GBW / (2 beta)) with the white density"
-        " and gain-bandwidth that the bench measured at the corner. The noise row allows 600 uVrms and the"
+        " and gain-bandwidth that the bench measured at the corner. The bench's op-amp source is a held draw of rms"
+        f" sqrt(S^2 pi/2 B) with B {OPAMP_BANDWIDTH_HZ / 1e6:g} MHz, fitted to a source of the op-amp's density"
+        f" stepping every {WHITE_STEPS_NS['continuous']:g} ns (doc/noise_opamp_sources.csv), so the op-amp part reads"
+        " above the hand figure. The noise row allows 600 uVrms and the"
         f" dynamic-range stretch row asks 60 dB at the full scale, {full:.1f} Vpp (see below), taken here from"
         f" the noise column, with the figure at the THD row's {thd.ROW_VPP:g} Vpp beside it.",
         "",

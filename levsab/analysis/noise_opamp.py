@@ -1,6 +1,6 @@
 """Check of the noise bench's op-amp source: the op-amp part on the extracted
-biquad with each white source of noise.WHITE_SOURCES, at tt and ff_hot and
-two seeds each, into doc/noise_opamp_sources.csv (make opamp_sources).
+biquad with each white source of noise.WHITE_SOURCES, at tt, ss_cold and
+ff_hot and two seeds each, into doc/noise_opamp_sources.csv (make opamp_sources).
 
 The continuous source, a fresh draw of the op-amp's density every 0.5 ns,
 assumes nothing of the loop, so it is the reference: the bench's source must
@@ -17,7 +17,7 @@ from levsab.analysis.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 SOURCE_TABLE = ROOT / "doc" / "noise_opamp_sources.csv"
-CORNERS = ("tt", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot")            # the design record's kT/C corners
 SEEDS = (1, 2)
 SAMPLES = 512
 REFERENCE = "continuous"
@@ -76,6 +76,11 @@ def read_sources(path=SOURCE_TABLE):
         if row["source"] not in noise.WHITE_SOURCES:
             raise SimulationError(f"{path}: unknown source {row['source']!r}")
         found.setdefault(row["corner"], {}).setdefault(row["source"], []).append(value)
+        try:
+            gbw = float(row["opamp_gbw_mhz"])
+        except (TypeError, ValueError):
+            raise SimulationError(f"{path}: garbled row {row}") from None
+        found[row["corner"]]["gbw"] = [gbw]
     for corner in CORNERS:
         absent = [source for source in noise.WHITE_SOURCES if source not in found.get(corner, {})]
         if absent:
@@ -88,11 +93,33 @@ def ratios(found, source=None, reference=REFERENCE):
     source = noise.BENCH_WHITE if source is None else source
     result = {}
     for corner, sources in found.items():
+        sources = {name: values for name, values in sources.items() if name != "gbw"}
         if source not in sources or reference not in sources:
             raise SimulationError(f"no {source} or {reference} rows at {corner}")
         result[corner] = (sum(sources[source]) / len(sources[source])) / (
             sum(sources[reference]) / len(sources[reference]))
     return result
+
+
+def bandwidth_fit(found, reference=REFERENCE):
+    """The bandwidth B in Hz at which a held draw of rms sqrt(S^2 pi/2 B)
+    reads as the reference: at each corner beta GBW (C/H)^2, with C and H the
+    reference's and the held source's op-amp parts, the mean of the seeds, and
+    the geometric mean over the corners. found holds the op-amp's GBW in MHz of
+    each corner under "gbw"."""
+    result = ratios(found, "held", reference)
+    if not result:
+        raise SimulationError("no corner to fit")
+    logs = []
+    for corner, ratio in result.items():
+        gbw = found[corner].get("gbw")
+        if not gbw or not math.isfinite(gbw[0]) or gbw[0] <= 0:
+            raise SimulationError(f"no gain-bandwidth at {corner}")
+        logs.append(math.log(noise.FEEDBACK * gbw[0] * 1e6 / ratio ** 2))
+    return math.exp(sum(logs) / len(logs))
+
+
+FIT_TOLERANCE = 0.05            # the bench's bandwidth within 5% of the table's fit
 
 
 def farthest(result, tolerance=TOLERANCE):
@@ -124,11 +151,15 @@ def main(argv=None):
             print(f"{source}: farthest from the {REFERENCE} source at {corner}, {ratio:.3f} times"
                   f" ({'within' if within else 'outside'} {TOLERANCE:.0%})")
         corner, ratio, within = farthest(ratios(found))
+        fit = bandwidth_fit(found)
     except (SimulationError, OSError, ValueError) as error:
         print(f"noise_opamp: {error}", file=sys.stderr)
         return 1
     print(f"the bench's source ({noise.BENCH_WHITE}) reads {ratio:.3f} times the {REFERENCE} source at {corner}")
-    return 0 if within else 1
+    fitted = abs(fit / noise.OPAMP_BANDWIDTH_HZ - 1) <= FIT_TOLERANCE
+    print(f"the table fits a bandwidth of {fit / 1e6:.2f} MHz, against the bench's {noise.OPAMP_BANDWIDTH_HZ / 1e6:g}"
+          f" MHz ({'within' if fitted else 'outside'} {FIT_TOLERANCE:.0%})")
+    return 0 if within and fitted else 1
 
 
 if __name__ == "__main__":

@@ -212,21 +212,21 @@ The fault breaks the row at tt, tt_cold, tt_hot and at ff_cold, ff_hot.
 
 ## Measured noise and dynamic range
 
-The noise bench on the extracted biquad with 2,048 samples at every corner (doc/noise_corners.csv, `make noise`). At tt, ss_cold and ff_hot the kT/C and op-amp parts are run apart and the noise is their sum as powers, and at the other corners one run carries every source. The hand kT/C sum is the one above at each corner's temperature and MiM unit, and the op-amp's is sqrt(S pi GBW / (2 beta)) with the white density and gain-bandwidth that the bench measured at the corner. The noise row allows 600 uVrms and the dynamic-range stretch row asks 60 dB at the full scale, 0.8 Vpp (see below), taken here from the noise column, with the figure at the THD row's 0.4 Vpp beside it.
+The noise bench on the extracted biquad with 2,048 samples at every corner (doc/noise_corners.csv, `make noise`). At tt, ss_cold and ff_hot the kT/C and op-amp parts are run apart and the noise is their sum as powers, and at the other corners one run carries every source. The hand kT/C sum is the one above at each corner's temperature and MiM unit, and the op-amp's is sqrt(S pi GBW / (2 beta)) with the white density and gain-bandwidth that the bench measured at the corner. The bench's op-amp source is a held draw of rms sqrt(S^2 pi/2 B) with B 14 MHz, fitted to a source of the op-amp's density stepping every 0.5 ns (doc/noise_opamp_sources.csv), so the op-amp part reads above the hand figure. The noise row allows 600 uVrms and the dynamic-range stretch row asks 60 dB at the full scale, 0.8 Vpp (see below), taken here from the noise column, with the figure at the THD row's 0.4 Vpp beside it.
 
 | corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range at 0.8 Vpp | at 0.4 Vpp |
 |---|---|---|---|---|---|---|---|
-| tt | 221 uVrms | 129 uVrms | 127 uVrms | 180 uVrms | 140 uVrms | 62.1 dB | 56.1 dB |
-| tt_cold | 193 uVrms |  |  |  |  | 63.3 dB | 57.3 dB |
-| tt_hot | 241 uVrms |  |  |  |  | 61.4 dB | 55.4 dB |
-| ss_cold | 202 uVrms | 105 uVrms | 105 uVrms | 173 uVrms | 138 uVrms | 62.9 dB | 56.9 dB |
-| ss_hot | 246 uVrms |  |  |  |  | 61.2 dB | 55.2 dB |
-| ff_cold | 194 uVrms |  |  |  |  | 63.3 dB | 57.2 dB |
-| ff_hot | 244 uVrms | 148 uVrms | 148 uVrms | 194 uVrms | 150 uVrms | 61.3 dB | 55.3 dB |
+| tt | 263 uVrms | 132 uVrms | 127 uVrms | 228 uVrms | 140 uVrms | 60.6 dB | 54.6 dB |
+| tt_cold | 213 uVrms |  |  |  |  | 62.5 dB | 56.4 dB |
+| tt_hot | 290 uVrms |  |  |  |  | 59.8 dB | 53.8 dB |
+| ss_cold | 213 uVrms | 108 uVrms | 105 uVrms | 184 uVrms | 138 uVrms | 62.5 dB | 56.4 dB |
+| ss_hot | 284 uVrms |  |  |  |  | 60.0 dB | 53.9 dB |
+| ff_cold | 218 uVrms |  |  |  |  | 62.2 dB | 56.2 dB |
+| ff_hot | 304 uVrms | 152 uVrms | 148 uVrms | 263 uVrms | 150 uVrms | 59.4 dB | 53.4 dB |
 
-At tt one run of every source read 219.9 uVrms against 221.3 uVrms for the parts added as powers, a ratio of 0.994, inside the bench's 0.90 to 1.10.
+At tt one run of every source read 258.4 uVrms against 263.3 uVrms for the parts added as powers, a ratio of 0.981, inside the bench's 0.90 to 1.10.
 
-The noise row holds at every corner, the worst 246 uVrms at ss_hot. The dynamic range at 0.8 Vpp holds 60 dB at every corner, the least 61.2 dB at ss_hot. At 0.4 Vpp it reaches 57.3 dB at best (tt_cold), as design review R8 expected of the 200 fF unit and an op-amp above 10 nV/rtHz. The hand kT/C sum counts a white 2kTC a period for each PCT, where its two halves move 2kTC (2 - cos wT), so it reads about 3% low.
+The noise row holds at every corner, the worst 304 uVrms at ff_hot. The dynamic range at 0.8 Vpp is under 60 dB at tt_hot, ss_hot, ff_hot, the least 59.4 dB at ff_hot. At 0.4 Vpp it reaches 56.4 dB at best (tt_cold), as design review R8 expected of the 200 fF unit and an op-amp above 10 nV/rtHz. The hand kT/C sum counts a white 2kTC a period for each PCT, where its two halves move 2kTC (2 - cos wT), so it reads about 3% low.
 
 Every source steps at one instant in the middle of each dead zone. The kT/C deck at tt, 64 periods of lead and 256 samples on one core with the models loaded, took 227 ms a period with the eleven sources stepping 1.5 ns apart (commit 3b8f146) and 197 ms with one instant (commit f585049), the mean of two runs each, with 165 and 133 accepted time points a period. Those were scratch runs of noise.deck, not kept as a command.
 

@@ -9,7 +9,7 @@ The noise row (at most 600 uVrms from 1 kHz to 1 MHz at the e-phase output) is m
 | source | where | rms of each draw |
 |---|---|---|
 | kT/C of A, F, Ca, Cb, Ga and Gb | in series with every capacitor between the branch's two nets, MiM and wiring alike | sqrt(kT/C) with C the branch's whole capacitance at the corner's MiM value |
-| op-amp white noise | in series with the gates of the non-inverting pair (vcm) | sqrt(S (pi/2) beta GBW), sized for a one-pole loop at beta 0.35 in every configuration. Against a continuous source of the op-amp's density through the extracted loop this sizing reads the op-amp part low, so the integrated noise and the dynamic range are optimistic; the fault is filed apart |
+| op-amp white noise | in series with the gates of the non-inverting pair (vcm) | sqrt(S^2 (pi/2) B) with B 14 MHz, fitted so that the held draw reads as a source of the op-amp's density stepping every 0.5 ns (Op-amp source below) |
 | op-amp 1/f noise | four held sources through RC sections with poles at 100 Hz, 1 kHz, 10 kHz and 100 kHz, added in series with the white one | set so that the sections sum to S fc / f |
 
 - Every source is a trrandom source, which repeats under signoff's fixed seed. trnoise does not.
@@ -20,14 +20,21 @@ The noise row (at most 600 uVrms from 1 kHz to 1 MHz at the e-phase output) is m
 
 ### Op-amp source
 
-`make opamp_sources` runs the op-amp part alone (the op-amp's sources, no kT/C) on the extracted biquad at tt and ff_hot, seeds 1 and 2, 512 samples, with three white sources in turn, into doc/noise_opamp_sources.csv: the held source above; a fine source, a fresh draw every 5 ns of rms S / sqrt(2 x 5 ns); and a continuous one, a fresh draw every 0.5 ns of rms S / sqrt(2 x 0.5 ns). The stepped sources carry the op-amp's density S itself, flat to far above the loop's bandwidth, and assume nothing of the loop. The continuous source is the reference (levsab/analysis/noise_opamp.py). The flicker sections are the same in every run. From the table of the tree of this note, the mean of the two seeds:
+The op-amp's white noise reaches the samples through a loop whose configuration changes at each advanced-phase edge, and the output samples it at several instants, so no one-pole formula sizes it. `make opamp_sources` runs the op-amp part alone (the op-amp's sources, no kT/C) on the extracted biquad at tt, ss_cold and ff_hot, seeds 1 and 2, 512 samples, with three white sources in turn, into doc/noise_opamp_sources.csv (levsab/analysis/noise_opamp.py):
 
-| corner | held | fine, 5 ns | continuous, 0.5 ns | held over continuous | seconds of one run, held, fine and continuous, six runs at once |
-|---|---|---|---|---|---|
-| tt | 185.1 uVrms | 185.0 uVrms | 226.7 uVrms | 0.816 | 28, 110 and 876 |
-| ff_hot | 198.9 uVrms | 204.9 uVrms | 276.4 uVrms | 0.720 | 27, 126 and 830 |
+- held: a draw each phase of rms sqrt(S^2 (pi/2) beta GBW), beta 0.35, what a one-pole loop at beta GBW would sample;
+- sized: the bench's source, a draw each phase of rms sqrt(S^2 (pi/2) B), B 14 MHz;
+- continuous: a fresh draw every 0.5 ns of rms S / sqrt(2 x 0.5 ns), which carries the density S itself, within 1% up to 100 MHz, and assumes nothing of the loop. It is the reference.
 
-The held source reads the op-amp part 0.72 to 0.82 times the continuous one, so the noise figures below and the dynamic range taken from them are optimistic. The 5 ns source reads about the same as the held one, so the part that both leave out lies mostly above 50 MHz, where the 5 ns source's density falls away; the path by which it reaches the samples was not traced. tests/test_noise_opamp.py holds the bench's source within 15% of the continuous one at both corners; it fails and is listed in signoff/pending.
+The flicker sections are the same in every run. From the table at the tree of this note (six workers beside the seven of `make noise`, 18 runs, 20 minutes), the mean of the two seeds:
+
+| corner | S | GBW | held | sized | continuous | continuous over S | held over continuous | sized over continuous |
+|---|---|---|---|---|---|---|---|---|
+| tt | 13.35 nV/rtHz | 24.38 MHz | 185.1 uVrms | 236.7 uVrms | 226.7 uVrms | 16.98 | 0.816 | 1.044 |
+| ss_cold | 11.00 nV/rtHz | 35.21 MHz | 177.1 uVrms | 188.7 uVrms | 193.3 uVrms | 17.57 | 0.916 | 0.976 |
+| ff_hot | 15.22 nV/rtHz | 21.66 MHz | 198.9 uVrms | 270.1 uVrms | 276.4 uVrms | 18.16 | 0.720 | 0.977 |
+
+The continuous source's part goes as S alone, within 3.4% of its mean over S, while the held source's goes as S sqrt(GBW). The held sizing therefore reads low wherever GBW is low, 0.72 times at ff_hot. B is fitted as the geometric mean over the corners of beta GBW (C/H)^2, with C and H the continuous and held parts (noise_opamp.bandwidth_fit), which the table gives as 14.01 MHz. The bench's source then reads 0.976 to 1.044 times the continuous one. tests/test_noise_opamp.py holds it within 15% at each corner and B within 5% of the table's fit, with a case a factor of 1.5 low that fails. The continuous run takes about 30 times as long as a held one, 931 to 1,017 s against 26 to 34 s in that table, so the bench keeps the held draw. At ff_hot, seed 1, the continuous run at reltol 1e-4 read 277.1 uVrms against 279.8 at 1e-3, a scratch run of the table's deck not kept as a command. At the tree of commit 90e1a1d the table carried a draw every 5 ns as well, which read 185.0 and 204.9 uVrms at tt and ff_hot, as the held source did, so the part that the held sizing leaves out lies mostly above 50 MHz. The path by which it reaches the samples was not traced.
 
 The deck starts from the sweep's reset and records Vout at the end of e in every period after a lead of 64 periods. The start-up transient of the block is down to about 10 uV by then. The one-sided power of the record, mean removed, is summed over the bins from 1 kHz to 1 MHz. The bins are fs/N apart, 977 Hz for N = 2,048 and 3.9 kHz for N = 512.
 
@@ -76,30 +83,16 @@ The ideal biquad reads above the hand sum because a PCT whose two halves each ca
 
 ## Results
 
-From `signoff run signoff/biquad.toml` at commit 9a4ebb6, 512 samples at each corner, the parts apart at tt (build/signoff/biquad/spec/values.csv). The hand figures are the design record's kT/C sum and sqrt(S pi GBW / (2 beta)) with the op-amp's figures of the same run. The noise figures of the run at commit 1efa2bf are the same to the last digit, and its dynamic range at the full scale of 0.8 Vpp is in the last column.
-
-| corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range at 0.4 Vpp | at 0.8 Vpp (1efa2bf) |
-|---|---|---|---|---|---|---|---|
-| tt | 228.9 uVrms | 129.2 uVrms | 126.7 uVrms | 189.0 uVrms | 139.6 uVrms | 55.8 dB | 61.8 dB |
-| tt_cold | 179.2 uVrms | | | | | | |
-| tt_hot | 223.7 uVrms | | | | | | |
-| ss_cold | 188.9 uVrms | | | | | 57.5 dB | 63.5 dB |
-| ss_hot | 227.3 uVrms | | | | | | |
-| ff_cold | 181.0 uVrms | | | | | | |
-| ff_hot | 229.1 uVrms | | | | | 55.8 dB | 61.8 dB |
-
-The noise row holds at every corner with 2.6 times margin or more. At the four corners that ran every source at once before this repair, where the kit's corners/all.spice was left out, the figures moved by -3.1 to +2.1% from those of commit 593c78f (184.8, 220.8, 225.7 and 177.3 uVrms at tt_cold, tt_hot, ss_hot and ff_cold), within the scatter of a 512-sample record.
-
-With 2,048 samples, from `make noise` on the bench of commit f585049 (doc/noise_corners.csv), the parts apart at tt, ss_cold and ff_hot and every source at once elsewhere. The run took 20.5 minutes on seven cores, the length of the three runs at tt. The table was made again on the bench of commit 1efa2bf, which writes the dynamic range at the full scale (dr_db) and at 0.4 Vpp (dr_0p4_db), and every noise figure came out the same to the last digit, in 19.4 minutes.
+With 2,048 samples, from `make noise` at the tree of this note (doc/noise_corners.csv), the parts apart at tt, ss_cold and ff_hot and every source at once elsewhere. The longest worker, the three runs at tt, took 417 s, beside the op-amp source table. The hand figures are the design record's kT/C sum and sqrt(S pi GBW / (2 beta)) with the op-amp's figures of the same run. The figures of signoff's run, 512 samples, are in the datasheet.
 
 | corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | every source at once | dynamic range at 0.8 Vpp | at 0.4 Vpp |
 |---|---|---|---|---|---|---|---|---|
-| tt | 221.3 uVrms | 129.1 uVrms | 126.7 uVrms | 179.8 uVrms | 139.6 uVrms | 219.9 uVrms | 62.13 dB | 56.11 dB |
-| tt_cold | 192.9 uVrms | | | | | | 63.32 dB | 57.30 dB |
-| tt_hot | 240.8 uVrms | | | | | | 61.40 dB | 55.38 dB |
-| ss_cold | 202.5 uVrms | 105.4 uVrms | 104.8 uVrms | 172.9 uVrms | 138.3 uVrms | | 62.90 dB | 56.88 dB |
-| ss_hot | 245.5 uVrms | | | | | | 61.23 dB | 55.21 dB |
-| ff_cold | 194.3 uVrms | | | | | | 63.26 dB | 57.24 dB |
-| ff_hot | 244.3 uVrms | 147.9 uVrms | 148.1 uVrms | 194.4 uVrms | 150.1 uVrms | | 61.27 dB | 55.25 dB |
+| tt | 263.3 uVrms | 132.5 uVrms | 126.7 uVrms | 227.5 uVrms | 139.6 uVrms | 258.4 uVrms | 60.62 dB | 54.60 dB |
+| tt_cold | 213.0 uVrms | | | | | | 62.46 dB | 56.44 dB |
+| tt_hot | 290.2 uVrms | | | | | | 59.78 dB | 53.76 dB |
+| ss_cold | 213.1 uVrms | 108.0 uVrms | 104.8 uVrms | 183.6 uVrms | 138.3 uVrms | | 62.46 dB | 56.44 dB |
+| ss_hot | 284.0 uVrms | | | | | | 59.96 dB | 53.94 dB |
+| ff_cold | 218.5 uVrms | | | | | | 62.24 dB | 56.22 dB |
+| ff_hot | 303.7 uVrms | 151.7 uVrms | 148.1 uVrms | 263.1 uVrms | 150.1 uVrms | | 59.38 dB | 53.36 dB |
 
-Every source at once reads 0.994 times the parts added as powers at tt, inside the check's 0.90 to 1.10. The kT/C part reads -0.1 to +1.9% against the hand sum, which itself reads about 3% low (see the checks above). The op-amp part reads 25 to 30% over sqrt(S pi GBW / (2 beta)). That figure counts only the noise that the output samples directly, with beta at the budget's 0.35. The bench also carries the 1/f part (its corner is 11 to 17 kHz over the seven corners), and the op-amp's noise on the summing node moves charge through every capacitor on it, which the integrators keep. The noise row holds everywhere, the worst 245.5 uVrms at ss_hot. The dynamic-range row takes its full scale from the thd bench, 0.8 Vpp (doc/thd.md), where 60 dB allows 283 uVrms. It holds at every corner, 61.2 to 63.3 dB. At 0.4 Vpp, the full scale of the plan before, the figure is 55.2 to 57.3 dB, as design review R8 expected of the 200 fF unit and an op-amp above 10 nV/rtHz. The op-amp part alone is over the 141 uVrms that 60 dB allows there.
+Every source at once reads 0.981 times the parts added as powers at tt, inside the check's 0.90 to 1.10. The kT/C part reads +2.4 to +4.6% against the hand sum, which itself reads about 3% low (see the checks above). The op-amp part reads 1.33 to 1.75 times sqrt(S pi GBW / (2 beta)), the one-pole figure that the held sizing assumed (Op-amp source above). The noise row holds everywhere, the worst 303.7 uVrms at ff_hot, under half the 600 uVrms allowed. The dynamic-range row takes its full scale from the thd bench, 0.8 Vpp (doc/thd.md), where 60 dB allows 283 uVrms. It holds at tt and the cold corners, 60.6 to 62.5 dB, and misses at the hot ones: 59.78 dB at tt_hot, 59.96 dB at ss_hot and 59.38 dB at ff_hot, where the op-amp part alone is 263.1 uVrms. The op-amp's white density is 15.2 nV/rtHz at the hot corners against the budget's 10 (levsab:opamp in signoff/pending), and the op-amp part goes as that density. At 0.4 Vpp the figure is 53.4 to 56.4 dB.

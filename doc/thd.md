@@ -43,12 +43,12 @@ The full scale is 0.8 Vpp, the output from 0.1 to 0.9 V, set by ff_hot, which re
 
 ## Results
 
-From `signoff run signoff/biquad.toml` at commit 1efa2bf (build/signoff/biquad/spec/values.csv), with the noise bench's dynamic range of the same run. Each THD figure is the table's at the same level to the last digit, because the runs are the same.
+From `signoff run signoff/biquad.toml` at commit 1efa2bf (build/signoff/biquad/spec/values.csv). Each THD figure is the table's at the same level to the last digit, because the runs are the same.
 
-| corner | THD at 0.4 Vpp | THD at 0.8 Vpp | dynamic range at 0.8 Vpp | at 0.4 Vpp |
-|---|---|---|---|---|
-| tt | -77.7 dB | -73.8 dB | 61.8 dB | 55.8 dB |
-| ss_cold | -71.8 dB | -63.5 dB | 63.5 dB | 57.5 dB |
-| ff_hot | -74.4 dB | -76.3 dB | 61.8 dB | 55.8 dB |
+| corner | THD at 0.4 Vpp | THD at 0.8 Vpp |
+|---|---|---|
+| tt | -77.7 dB | -73.8 dB |
+| ss_cold | -71.8 dB | -63.5 dB |
+| ff_hot | -74.4 dB | -76.3 dB |
 
-The THD row holds at the three corners with 11.8 dB of margin or more, and the goal on the full scale holds with 3.5 dB at ss_cold. The output read 0.3955 to 0.3967 Vpp at 0.4 Vpp and 0.791 to 0.793 Vpp at 0.8 Vpp, each from one run. The dynamic-range row holds at the full scale with 1.8 dB of margin at tt and ff_hot, on the noise bench's figure, whose op-amp part reads low (noise note, Sources), and on the bench's ideal sources. That margin is 23% of the noise, well over the few percent by which a 512-sample record scatters (doc/noise.md). The stretch row dynamic_range_0p4 is unmet by 2.5 to 4.2 dB, as design review R8 expected.
+The THD row holds at the three corners with 11.8 dB of margin or more, and the goal on the full scale holds with 3.5 dB at ss_cold. The output read 0.3955 to 0.3967 Vpp at 0.4 Vpp and 0.791 to 0.793 Vpp at 0.8 Vpp, each from one run. The dynamic-range row, the noise bench's figure at this full scale, misses at the hot corners by up to 0.6 dB (noise note, Results), and rests on the bench's ideal sources.
