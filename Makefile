@@ -114,3 +114,9 @@ opamp_sources: cells
 	signoff extract signoff/biquad.toml biquad
 	$(PYTHON) -m levsab.analysis.noise_opamp --table doc/noise_opamp_sources.csv \
 		--netlist build/extracted/biquad.spice --jobs 6
+
+# THD of the extracted biquad in 0.1 Vpp steps at tt, ss_cold and ff_hot with each clock net driven by one
+# standard-cell buffer, buf_4 and buf_16 in turn, outside CI
+thd_drive: cells
+	signoff extract signoff/biquad.toml biquad
+	$(PYTHON) -m levsab.analysis.thd_drive --table doc/thd_drive.csv --netlist build/extracted/biquad.spice --jobs 7

@@ -493,3 +493,9 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - understates noise
      - A held draw over a fitted 14 MHz bandwidth.
      - tests/test_noise_opamp.py, ``make opamp_sources``.
+   * - R34
+     - With each clock phase from a standard-cell buffer, the advanced
+       phase ea's edges cut the THD margin at 0.4 Vpp from 11.7 to 4.1 dB.
+     - margin
+     - Open: a series resistance in ea and ea_b, not laid out.
+     - ``make thd_drive``.

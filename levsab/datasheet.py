@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from levsab import synthesis, views
-from levsab.analysis import clocks, configuration
+from levsab.analysis import clocks, configuration, thd, thd_drive
 from levsab.analysis.spice import SimulationError
 from levsab.blocks import biquad
 
@@ -33,8 +33,8 @@ USES = {
 WHAT = {
     "thd": "total harmonic distortion at 0.4 Vpp output, 80 kHz",
     "dynamic_range": "full-scale output sine against the integrated noise; full scale is the largest output sine, in"
-                     " 0.1 Vpp steps, whose THD holds -60 dB at tt, ss_cold and ff_hot. The figure rests on ideal"
-                     " clock sources, and the row fails with buffered clock phases",
+                     " 0.1 Vpp steps, whose THD holds -60 dB at tt, ss_cold and ff_hot, with the sources and load of"
+                     " the Clocking section",
 }
 CLOCK_USES = {
     "e": "phase e", "e_b": "phase e, complement", "ea": "advanced phase e", "ea_b": "advanced phase e, complement",
@@ -268,7 +268,25 @@ def row_line(name, row, places, statuses):
     return f"| {name} | {what} | " + " | ".join(cell.strip() for cell in cells) + f" | {status} |"
 
 
-def datasheet(run, commit, limits_path=None, pending_path=PENDING, symbol_path=SYMBOL):
+def drive_text(path):
+    """What the clock drive table gives with each phase and complement from one standard-cell buffer."""
+    try:
+        found = thd_drive.read_drives(path)
+    except SimulationError as error:
+        raise DatasheetError(f"the clock drive table: {error}") from None
+    parts = []
+    for drive in thd_drive.DRIVES:
+        corner, value = thd_drive.row_thd(found, drive)
+        largest = thd_drive.drive_full_scale(found, drive)
+        scale = f"a full scale of {largest:.1f} Vpp" if largest else f"no full scale from {thd.ROW_VPP:g} Vpp"
+        parts.append(f"{drive}, {value:.1f} dB at {corner} and {scale}")
+    return ("With each phase and its complement driven by one sky130_fd_sc_hd buffer from this timing, the thd bench"
+            f" reads THD at {thd.ROW_VPP:g} Vpp of " + "; ".join(parts)
+            + f" (doc/thd_drive.csv, `make thd_drive`), against the -60 dB row.")
+
+
+def datasheet(run, commit, limits_path=None, pending_path=PENDING, symbol_path=SYMBOL,
+              drive_path=thd_drive.DRIVE_TABLE):
     _, limits = configuration.load() if limits_path is None else ({}, configuration.read_toml(limits_path, "limits"))
     rows = locked_rows(limits)
     unknown = sorted(set(WHAT) - set(rows))
@@ -313,10 +331,8 @@ def datasheet(run, commit, limits_path=None, pending_path=PENDING, symbol_path=S
         f" phases ea and oa rise with e and o and fall {clocks.ADVANCE_NS:g} ns earlier. Every phase comes with its"
         " complement for the transmission gates.",
         "",
-        "The THD and full-scale figures below were measured with every phase from an ideal pulse source with its"
-        " complement exactly aligned, vin from an ideal source and nothing on vout. With each phase driven by a"
-        " standard-cell buffer the THD at 0.4 Vpp fails the -60 dB row at ss_cold and the full scale is lower; that"
-        " fault is filed apart.",
+        "The THD and full-scale figures below hold with every phase from a pulse source of this timing with its"
+        " complement exactly aligned, vin and vcm from ideal sources and nothing on vout. " + drive_text(drive_path),
         "",
         "## Start-up",
         "",

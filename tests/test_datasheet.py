@@ -48,8 +48,9 @@ def test_datasheet_of_a_whole_run(run):
     assert "- stretch row psrr: at least 50 dB, worst 30.22 at ss_cold" in text
     assert "| vin | in | input, sampled by PCT G in o |" in text
     assert "| thd | total harmonic distortion at 0.4 Vpp output, 80 kHz | at most -60 dB |" in text
-    assert "| dynamic_range | full-scale output sine" in text and "fails with buffered clock phases |" in text
-    assert "vin from an ideal source and nothing on vout" in text
+    assert "| dynamic_range | full-scale output sine" in text and "the sources and load of the Clocking section |" in text
+    assert "vin and vcm from ideal sources and nothing on vout" in text
+    assert "driven by one sky130_fd_sc_hd buffer from this timing" in text and "(doc/thd_drive.csv" in text
     assert "scaled to read as a source of the op-amp's density" in text
     assert ElementTree.fromstring(svg).tag.endswith("svg")
     assert svg.count("<polyline") == 14
@@ -116,6 +117,11 @@ def test_garbled_report_fails(run):
     (run / "report.json").write_text("{ not json")
     with pytest.raises(datasheet.DatasheetError, match="no verdict or checks"):
         make(run)
+
+
+def test_missing_drive_table_fails(run, tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="the clock drive table: no clock drive table"):
+        datasheet.datasheet(run, "e5797f4", limits_path=LIMITS, drive_path=tmp_path / "absent.csv")
 
 
 def test_missing_pending_list_fails(run, tmp_path):

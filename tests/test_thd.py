@@ -125,8 +125,9 @@ def test_tone_is_80_khz():
 def test_level_is_rescaled_once(monkeypatch, tmp_path, gain, runs):
     asked = []
 
-    def record(header, netlist, workdir, ports, vdd, amplitude, name):
+    def record(header, netlist, workdir, ports, vdd, amplitude, name, drive):
         asked.append(amplitude)
+        assert drive == "ideal"
         return tone({1: amplitude * gain})
 
     monkeypatch.setattr(thd, "tone_record", record)

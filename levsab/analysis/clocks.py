@@ -1,3 +1,6 @@
+import os
+from pathlib import Path
+
 from levsab import synthesis
 
 PERIOD_NS = 500.0
@@ -75,3 +78,41 @@ def clock_sources(vdd, nets=None, start_ns=0.0, reset_ns=None):
     if not nets:
         raise ClockError("no clock nets asked for")
     return [line for net, signal in nets.items() for line in source(net, signal, vdd, start_ns, reset_ns)]
+
+
+# STANDARD-CELL DRIVE: each clock net from one buffer of the kit's sky130_fd_sc_hd library on its own supply,
+# whose input is the net's ideal source above, as logic on the chip would drive the block
+DRIVERS = {"buf_4": "sky130_fd_sc_hd__buf_4", "buf_16": "sky130_fd_sc_hd__buf_16"}
+CELL_LIBRARY = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+
+
+def cell_library():
+    """The kit's SPICE netlist of the sky130_fd_sc_hd cells under $PDK_ROOT."""
+    path = Path(os.environ.get("PDK_ROOT", "")).joinpath(*CELL_LIBRARY)
+    if not os.environ.get("PDK_ROOT") or not path.is_file():
+        raise ClockError(f"no netlist of the kit's standard cells at {path}")
+    return path
+
+
+def buffered_sources(vdd, driver, nets=None, start_ns=0.0, reset_ns=None):
+    """Clock lines in which each net is the output X of one standard-cell
+    buffer (DRIVERS) with its own supply at vdd and its body ties on that
+    supply and on ground, whose input A is the net's ideal source."""
+    if driver not in DRIVERS:
+        raise ClockError(f"unknown clock driver {driver!r}; the drivers are {', '.join(DRIVERS)}")
+    nets = dict(nets) if nets is not None else {name: name for name in SIGNALS}
+    if not nets:
+        raise ClockError("no clock nets asked for")
+    lines = [f".include {cell_library()}"]
+    for net, signal in nets.items():
+        lines += source(f"{net}_drive", signal, vdd, start_ns, reset_ns)
+        lines += [f"Vbuf_{net} {net}_vpwr 0 {vdd:g}",
+                  f"Xbuf_{net} {net}_drive 0 0 {net}_vpwr {net}_vpwr {net} {DRIVERS[driver]}"]
+    return lines
+
+
+def drive_sources(vdd, drive="ideal", nets=None, start_ns=0.0, reset_ns=None):
+    """The ideal sources, or each net through the named buffer."""
+    if drive == "ideal":
+        return clock_sources(vdd, nets, start_ns, reset_ns)
+    return buffered_sources(vdd, drive, nets, start_ns, reset_ns)

@@ -91,14 +91,16 @@ def input_times_ns(count, start_ns=START_NS):
 
 # DECK
 
-def deck(header, netlist, ports, vdd, count, source_line, start_ns=START_NS, probes=(), options=OPTIONS):
-    """probes are inner nets of the block, read at the end of e in every period."""
+def deck(header, netlist, ports, vdd, count, source_line, start_ns=START_NS, probes=(), options=OPTIONS,
+         drive="ideal"):
+    """probes are inner nets of the block, read at the end of e in every period.
+    drive names the clock drive of clocks.drive_sources."""
     nets = {port: port for port in ports}
     stop_ns = output_times_ns(count, start_ns)[-1] + 10
     lines = [f"* {CELL} sweep, {count} clock periods", f".include {header}", f".include {netlist}",
              f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vcm vcm 0 {VCM}", f"Ibias vdd ibias {IBIAS_A:g}", source_line,
              spice.instance(INSTANCE, CELL, ports, nets)]
-    lines += clocks.clock_sources(vdd, start_ns=start_ns, reset_ns=RESET_NS)
+    lines += clocks.drive_sources(vdd, drive, start_ns=start_ns, reset_ns=RESET_NS)
     settled = clocks.rise_ns("e", start_ns) + LEAD_PERIODS * clocks.PERIOD_NS
     lines += [
         options,

@@ -80,12 +80,13 @@ def record_window(count, cycles):
     return start - 1, end - 1
 
 
-def tone_record(header, netlist, workdir, ports, vdd, amplitude, name):
-    """Vout against vcm at the end of e over the record, for a tone of amplitude V at vin."""
+def tone_record(header, netlist, workdir, ports, vdd, amplitude, name, drive="ideal"):
+    """Vout against vcm at the end of e over the record, for a tone of amplitude V at vin, with the clock
+    drive of clocks.drive_sources."""
     cycles = SETTLE_CYCLES + RECORD_CYCLES
     count = sweep.period_count((TONE_PERIODS,), cycles)
     source = sweep.input_source((TONE_PERIODS,), cycles, amplitude)
-    text = sweep.deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, count, source)
+    text = sweep.deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, count, source, drive=drive)
     opamp_ac.kit_init(workdir)
     printed = spice.run(text, workdir, name)
     _, outputs = sweep.samples(printed, count)
@@ -97,14 +98,14 @@ def level_held(out_vpp, vpp):
     return abs(out_vpp / vpp - 1) <= LEVEL_TOLERANCE
 
 
-def level_figures(header, netlist, workdir, ports, vdd, gain, vpp, name, strict=True):
+def level_figures(header, netlist, workdir, ports, vdd, gain, vpp, name, strict=True, drive="ideal"):
     """THD at vpp out. A first run whose output misses vpp by more than
     LEVEL_TOLERANCE is run once more with the input scaled by the miss. A
     second miss fails, or with strict false is returned as it read."""
     amplitude = vpp / 2 / gain
     for attempt in range(2):
         figures = thd_figures(tone_record(header, netlist, Path(workdir) / f"{name}_{attempt + 1}", ports, vdd,
-                                          amplitude, name), RECORD_CYCLES)
+                                          amplitude, name, drive), RECORD_CYCLES)
         figures["runs"] = attempt + 1
         if level_held(figures["out_vpp"], vpp):
             return figures
@@ -176,8 +177,14 @@ def full_scale_table(netlist, workdir, jobs=1):
 def read_table(path=FULL_SCALE_TABLE):
     """{corner: {vpp: {"thd_db": dB, "out_vpp": V}}} of the full-scale table,
     which must hold every step at every one of TABLE_CORNERS."""
+    return parse_rows(table.rows(path, TABLE_COLUMNS, "full-scale table"), path)
+
+
+def parse_rows(rows, path):
+    """{corner: {vpp: {"thd_db": dB, "out_vpp": V}}} of rows of a full-scale
+    table, which must hold every step at every one of TABLE_CORNERS."""
     found = {corner: {} for corner in TABLE_CORNERS}
-    for row in table.rows(path, TABLE_COLUMNS, "full-scale table"):
+    for row in rows:
         if row["corner"] not in found:
             raise SimulationError(f"{path}: row of corner {row['corner']}, not one of {', '.join(TABLE_CORNERS)}")
         try:
