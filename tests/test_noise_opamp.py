@@ -204,3 +204,9 @@ def test_the_continuous_source_steps_at_half_a_nanosecond():
 def test_unknown_white_source_fails():
     with pytest.raises(SimulationError, match="no white source 'nokit'"):
         noise.opamp_input_source("", 15e-9, 20e6, 10e3, 140, white="nokit")
+
+
+def test_command_without_table_or_netlist_fails():
+    with pytest.raises(SystemExit) as raised:
+        noise_opamp.main(["--netlist", "n.spice"])
+    assert raised.value.code == 2

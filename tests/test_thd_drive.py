@@ -138,3 +138,9 @@ def test_sweep_deck_takes_the_drive():
     assert "\nVclk_ea ea " not in text
     ideal = sweep.deck("h.spice", "n.spice", ports, 1.5, 4, "Vin vin 0 0.5")
     assert "\nVclk_ea ea " in ideal and "Xbuf_" not in ideal
+
+
+def test_command_without_table_or_netlist_fails():
+    with pytest.raises(SystemExit) as raised:
+        thd_drive.main(["--table", "t.csv"])
+    assert raised.value.code == 2

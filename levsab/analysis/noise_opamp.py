@@ -6,7 +6,6 @@ The continuous source, a fresh draw of the op-amp's density every 0.5 ns,
 assumes nothing of the loop, so it is the reference: the bench's source must
 read within TOLERANCE of it at each corner, the mean of the seeds against
 the mean of the seeds."""
-import argparse
 import math
 import sys
 import time
@@ -132,12 +131,8 @@ def farthest(result, tolerance=TOLERANCE):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m levsab.analysis.noise_opamp")
-    parser.add_argument("--table", required=True, help="write the source table to this CSV file")
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--workdir", default="build/noise_opamp")
+    parser = opamp_ac.table_arguments("noise_opamp", "source table", "build/noise_opamp")
     parser.add_argument("--samples", type=int, default=SAMPLES)
-    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     command = (f"python3 -m levsab.analysis.noise_opamp --table {args.table} --netlist {args.netlist}"
                f" --samples {args.samples}")
