@@ -35,7 +35,7 @@ def test_bench_source_agrees_with_the_continuous_one():
 
 
 def test_bench_bandwidth_is_the_table_s_fit():
-    fit = noise_opamp.bandwidth_fit(noise_opamp.read_sources())
+    fit = noise_opamp.bandwidth_fit(noise_opamp.read_sources(), noise_opamp.read_gbw())
     assert abs(fit / noise.OPAMP_BANDWIDTH_HZ - 1) <= noise_opamp.FIT_TOLERANCE, fit
 
 
@@ -110,11 +110,13 @@ def test_garbled_value_fails(tmp_path, value):
         noise_opamp.read_sources(path)
 
 
-def test_garbled_gain_bandwidth_fails(tmp_path):
+@pytest.mark.parametrize("value, message", [("abc", "garbled row"), ("0", "gain-bandwidth of 0"),
+                                            ("22", "gain-bandwidths of 22 and 21 MHz")])
+def test_garbled_gain_bandwidth_fails(tmp_path, value, message):
     path = table(tmp_path / "t.csv")
-    path.write_text(path.read_text().replace(",15,21,", ",15,abc,", 1))
-    with pytest.raises(SimulationError, match="garbled row"):
-        noise_opamp.read_sources(path)
+    path.write_text(path.read_text().replace(",15,21,", f",15,{value},", 1))
+    with pytest.raises(SimulationError, match=message):
+        noise_opamp.read_gbw(path)
 
 
 def test_unknown_source_fails(tmp_path):
@@ -138,26 +140,28 @@ def test_bandwidth_fit_by_hand(tmp_path):
     parts[("tt", "continuous")] = (250, 250)
     parts[("ss_cold", "continuous")] = (200, 200)
     parts[("ff_hot", "continuous")] = (320, 320)
-    found = noise_opamp.read_sources(write(tmp_path / "t.csv", parts))
+    path = write(tmp_path / "t.csv", parts)
+    found, gbw = noise_opamp.read_sources(path), noise_opamp.read_gbw(path)
+    assert gbw == {corner: 21.0 for corner in noise_opamp.CORNERS}
     each = [0.35 * 21e6 * value ** 2 for value in (1.25, 1.0, 1.6)]
     assert each[0] == pytest.approx(11.484e6, rel=1e-3)
-    assert noise_opamp.bandwidth_fit(found) == pytest.approx((each[0] * each[1] * each[2]) ** (1 / 3), rel=1e-9)
+    assert noise_opamp.bandwidth_fit(found, gbw) == pytest.approx((each[0] * each[1] * each[2]) ** (1 / 3), rel=1e-9)
 
 
 def test_bandwidth_fit_rises_with_the_reference():
-    low = {"tt": {"held": [200.0], "continuous": [220.0], "gbw": [21.0]}}
-    high = {"tt": {"held": [200.0], "continuous": [260.0], "gbw": [21.0]}}
-    assert noise_opamp.bandwidth_fit(high) > noise_opamp.bandwidth_fit(low)
+    low = {"tt": {"held": [200.0], "continuous": [220.0]}}
+    high = {"tt": {"held": [200.0], "continuous": [260.0]}}
+    assert noise_opamp.bandwidth_fit(high, {"tt": 21.0}) > noise_opamp.bandwidth_fit(low, {"tt": 21.0})
 
 
 def test_no_corner_to_fit_fails():
     with pytest.raises(SimulationError, match="no corner to fit"):
-        noise_opamp.bandwidth_fit({})
+        noise_opamp.bandwidth_fit({}, {})
 
 
 def test_fit_without_a_gain_bandwidth_fails():
     with pytest.raises(SimulationError, match="no gain-bandwidth at tt"):
-        noise_opamp.bandwidth_fit({"tt": {"held": [200.0], "continuous": [250.0], "gbw": [0.0]}})
+        noise_opamp.bandwidth_fit({"tt": {"held": [200.0], "continuous": [250.0]}}, {"ff_hot": 21.0})
 
 
 def test_sized_source_is_a_held_draw_over_the_fitted_bandwidth():

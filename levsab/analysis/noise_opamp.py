@@ -75,15 +75,27 @@ def read_sources(path=SOURCE_TABLE):
         if row["source"] not in noise.WHITE_SOURCES:
             raise SimulationError(f"{path}: unknown source {row['source']!r}")
         found.setdefault(row["corner"], {}).setdefault(row["source"], []).append(value)
-        try:
-            gbw = float(row["opamp_gbw_mhz"])
-        except (TypeError, ValueError):
-            raise SimulationError(f"{path}: garbled row {row}") from None
-        found[row["corner"]]["gbw"] = [gbw]
     for corner in CORNERS:
         absent = [source for source in noise.WHITE_SOURCES if source not in found.get(corner, {})]
         if absent:
             raise SimulationError(f"{path}: no {', '.join(absent)} row at {corner}")
+    return found
+
+
+def read_gbw(path=SOURCE_TABLE):
+    """{corner: the op-amp's gain-bandwidth in MHz}, which every row of a
+    corner must give alike, since every run at a corner cuts the same op-amp."""
+    found = {}
+    for row in table.rows(path, COLUMNS, "op-amp source table"):
+        try:
+            gbw = float(row["opamp_gbw_mhz"])
+        except (TypeError, ValueError):
+            raise SimulationError(f"{path}: garbled row {row}") from None
+        if not math.isfinite(gbw) or gbw <= 0:
+            raise SimulationError(f"{path}: row {row['corner']} {row['source']} holds a gain-bandwidth of {gbw!r}")
+        if found.setdefault(row["corner"], gbw) != gbw:
+            raise SimulationError(f"{path}: the rows at {row['corner']} give gain-bandwidths of"
+                                  f" {found[row['corner']]:g} and {gbw:g} MHz")
     return found
 
 
@@ -92,7 +104,6 @@ def ratios(found, source=None, reference=REFERENCE):
     source = noise.BENCH_WHITE if source is None else source
     result = {}
     for corner, sources in found.items():
-        sources = {name: values for name, values in sources.items() if name != "gbw"}
         if source not in sources or reference not in sources:
             raise SimulationError(f"no {source} or {reference} rows at {corner}")
         result[corner] = (sum(sources[source]) / len(sources[source])) / (
@@ -100,21 +111,19 @@ def ratios(found, source=None, reference=REFERENCE):
     return result
 
 
-def bandwidth_fit(found, reference=REFERENCE):
+def bandwidth_fit(found, gbw, reference=REFERENCE):
     """The bandwidth B in Hz at which a held draw of rms sqrt(S^2 pi/2 B)
     reads as the reference: at each corner beta GBW (C/H)^2, with C and H the
     reference's and the held source's op-amp parts, the mean of the seeds, and
-    the geometric mean over the corners. found holds the op-amp's GBW in MHz of
-    each corner under "gbw"."""
+    the geometric mean over the corners. gbw is {corner: GBW in MHz}."""
     result = ratios(found, "held", reference)
     if not result:
         raise SimulationError("no corner to fit")
     logs = []
     for corner, ratio in result.items():
-        gbw = found[corner].get("gbw")
-        if not gbw or not math.isfinite(gbw[0]) or gbw[0] <= 0:
+        if not gbw.get(corner, 0) > 0:
             raise SimulationError(f"no gain-bandwidth at {corner}")
-        logs.append(math.log(noise.FEEDBACK * gbw[0] * 1e6 / ratio ** 2))
+        logs.append(math.log(noise.FEEDBACK * gbw[corner] * 1e6 / ratio ** 2))
     return math.exp(sum(logs) / len(logs))
 
 
@@ -146,7 +155,7 @@ def main(argv=None):
             print(f"{source}: farthest from the {REFERENCE} source at {corner}, {ratio:.3f} times"
                   f" ({'within' if within else 'outside'} {TOLERANCE:.0%})")
         corner, ratio, within = farthest(ratios(found))
-        fit = bandwidth_fit(found)
+        fit = bandwidth_fit(found, read_gbw(args.table))
     except (SimulationError, OSError, ValueError) as error:
         print(f"noise_opamp: {error}", file=sys.stderr)
         return 1
