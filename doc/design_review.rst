@@ -499,3 +499,10 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - margin
      - Open: a series resistance in ea and ea_b, not laid out.
      - ``make thd_drive``.
+   * - R35
+     - Buffered phases, 5 kohm at vin, 1 pF on vout: 0.8 Vpp read -58.5 dB
+       at ss_cold.
+     - full scale
+     - PCT G's switches widened (-69.7 dB with ideal clocks). Open with
+       buf_4: -58.9 dB, full scale 0.5 Vpp.
+     - ``make thd_drive``.

@@ -269,20 +269,28 @@ def row_line(name, row, places, statuses):
 
 
 def drive_text(path):
-    """What the clock drive table gives with each phase and complement from one standard-cell buffer."""
+    """What the clock drive table gives with each phase and complement from one standard-cell buffer, with each of
+    its loads."""
+    words = {"vin5k_vout1p": "vin through 5 kohm, 1 pF on vout and vcm from an ideal source"}
+    unknown = sorted(set(thd_drive.LOADS) - set(words))
+    if unknown:
+        raise DatasheetError(f"no words for the clock drive table's loads {', '.join(unknown)}")
     try:
         found = thd_drive.read_drives(path)
     except SimulationError as error:
         raise DatasheetError(f"the clock drive table: {error}") from None
-    parts = []
-    for drive in thd_drive.DRIVES:
-        corner, value = thd_drive.row_thd(found, drive)
-        largest = thd_drive.drive_full_scale(found, drive)
-        scale = f"a full scale of {largest:.1f} Vpp" if largest else f"no full scale from {thd.ROW_VPP:g} Vpp"
-        parts.append(f"{drive}, {value:.1f} dB at {corner} and {scale}")
-    return ("With each phase and its complement driven by one sky130_fd_sc_hd buffer from this timing, the thd bench"
-            f" reads THD at {thd.ROW_VPP:g} Vpp of " + "; ".join(parts)
-            + f" (doc/thd_drive.csv, `make thd_drive`), against the -60 dB row.")
+    sentences = []
+    for load in thd_drive.LOADS:
+        parts = []
+        for drive in thd_drive.DRIVES:
+            corner, value = thd_drive.row_thd(found, drive, load)
+            largest = thd_drive.drive_full_scale(found, drive, load)
+            scale = f"a full scale of {largest:.1f} Vpp" if largest else f"no full scale from {thd.ROW_VPP:g} Vpp"
+            parts.append(f"{drive}, {value:.1f} dB at {corner} and {scale}")
+        sentences.append("With each phase and its complement driven by one sky130_fd_sc_hd buffer from this timing,"
+                         f" {words[load]}, the thd bench reads THD at {thd.ROW_VPP:g} Vpp of "
+                         + "; ".join(parts) + " (doc/thd_drive.csv, `make thd_drive`), against the -60 dB row.")
+    return " ".join(sentences)
 
 
 def datasheet(run, commit, limits_path=None, pending_path=PENDING, symbol_path=SYMBOL,

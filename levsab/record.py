@@ -19,7 +19,8 @@ def record(result, headroom_lines=None, opamp_lines=None):
         opamp = OpAmp()
         opamp_lines = gm_id.record_lines(opamp, gm_id.table(opamp), gm_id.read_measured(gm_id.MEASURED_CSV))
     if headroom_lines is None:
-        headroom_lines = headroom.table({"C": result.counts["C"], "G": result.counts["G"]}, target.unit_ff)
+        block = biquad.Biquad.from_design()
+        headroom_lines = headroom.table({"C": block.loop_pct, "G": block.input_pct}, target.unit_ff)
     counts, units = result.counts, result.units
     budget = opamp_budget()
     factors = feedback_factors(counts)
@@ -153,7 +154,10 @@ def record(result, headroom_lines=None, opamp_lines=None):
         " signal range it sees, from ngspice DC sweeps of the combined models"
         " (levsab/analysis/headroom.py). The input range is 0.1 to 1.0 V, and the join switch sees"
         " vcm plus half the input swing. vcm is 0.5 V. The join switch runs on its own phase, which opens"
-        " 5 ns before the input switch, so that the input switch's charge never reaches node 2.",
+        " 5 ns before the input switch, so that the input switch's charge never reaches node 2. PCT G samples"
+        " vin while it moves, and the tracking current through the signal-dependent on-resistance of its"
+        " input switch and join distorts the sample, so both are wider in PCT G than in PCT C (PCT note,"
+        " Switches).",
         "",
         *headroom_lines,
         "",

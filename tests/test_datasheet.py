@@ -51,6 +51,7 @@ def test_datasheet_of_a_whole_run(run):
     assert "| dynamic_range | full-scale output sine" in text and "the sources and load of the Clocking section |" in text
     assert "vin and vcm from ideal sources and nothing on vout" in text
     assert "driven by one sky130_fd_sc_hd buffer from this timing" in text and "(doc/thd_drive.csv" in text
+    assert "from this timing, vin through 5 kohm, 1 pF on vout and vcm from an ideal source, the thd bench" in text
     assert "scaled to read as a source of the op-amp's density" in text
     assert ElementTree.fromstring(svg).tag.endswith("svg")
     assert svg.count("<polyline") == 14
@@ -117,6 +118,12 @@ def test_garbled_report_fails(run):
     (run / "report.json").write_text("{ not json")
     with pytest.raises(datasheet.DatasheetError, match="no verdict or checks"):
         make(run)
+
+
+def test_drive_table_load_without_words_fails(run, monkeypatch):
+    monkeypatch.setitem(datasheet.thd_drive.LOADS, "vin1k_vout3p", None)
+    with pytest.raises(datasheet.DatasheetError, match="no words for the clock drive table's loads vin1k_vout3p"):
+        datasheet.datasheet(run, "e5797f4", limits_path=LIMITS)
 
 
 def test_missing_drive_table_fails(run, tmp_path):

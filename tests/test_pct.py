@@ -135,6 +135,29 @@ def test_join_width_keeps_the_crossings(join_w):
     assert len({well.y2 for well in plan.wells}) == 1
 
 
+def apart(first, second):
+    return first[2] <= second[0] or second[2] <= first[0] or first[3] <= second[1] or second[3] <= first[1]
+
+
+@pytest.mark.parametrize("input_w, join_w", [(None, 0.8), (2.5, 0.8), (8.0, 1.6), (20.0, 0.8), (8.0, 8.0)])
+def test_input_width_keeps_the_pairs_apart(input_w, join_w):
+    plan = Floorplan(Pct(join_w=join_w, input_w=input_w))
+    boxes = {}
+    for name, (x, y) in plan.positions.items():
+        x1, y1, x2, y2 = plan.pairs[name].extent()
+        boxes[name] = (x + x1, y + y1, x + x2, y + y2)
+    for first, second in [("INPUT", "RETURN"), ("RETURN", "DUMP"), ("DUMP", "JOIN"), ("INPUT", "JOIN")]:
+        assert apart(boxes[first], boxes[second]), (first, second)
+    assert plan.positions["INPUT"][1] >= plan.join_y
+    assert (plan.return_x == plan.plate_x) == (plan.pct.sample_w <= max(plan.pct.w, join_w))
+
+
+def test_loop_pct_keeps_the_return_pair_under_the_input_pair(floorplan):
+    assert floorplan.positions["RETURN"][0] == floorplan.positions["INPUT"][0] == floorplan.plate_x
+    assert floorplan.positions["INPUT"][1] == floorplan.join_y
+    assert not floorplan.tap_fingers
+
+
 # PARAMETERS
 
 @pytest.mark.parametrize("values, message", [
@@ -146,6 +169,7 @@ def test_join_width_keeps_the_crossings(join_w):
     (dict(join_w=0.5), r"pct: join_w = 0.5 um is outside 0.8 to 20.0 um"),
     (dict(join_w=1.005), r"pct: join_w = 1.005 um is off the 0.01 um grid"),
     (dict(join_w="1"), r"pct: join_w must be a number in um"),
+    (dict(input_w=0.5), r"pct: input_w = 0.5 um is outside 0.8 to 20.0 um"),
     (dict(side=5.0), r"pct: mim_array: a 5.0 um unit gives .* below the 200 fF unit"),
 ])
 def test_bad_parameters(values, message):

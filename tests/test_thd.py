@@ -125,9 +125,9 @@ def test_tone_is_80_khz():
 def test_level_is_rescaled_once(monkeypatch, tmp_path, gain, runs):
     asked = []
 
-    def record(header, netlist, workdir, ports, vdd, amplitude, name, drive):
+    def record(header, netlist, workdir, ports, vdd, amplitude, name, drive, load, max_step_ns, timeout_s, lean):
         asked.append(amplitude)
-        assert drive == "ideal"
+        assert drive == "ideal" and load is None and max_step_ns == sweep.MAX_STEP_NS and not lean
         return tone({1: amplitude * gain})
 
     monkeypatch.setattr(thd, "tone_record", record)

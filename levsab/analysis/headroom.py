@@ -44,7 +44,7 @@ def pct_switches(pct):
     """The switches of a PCT cell, sized as it draws them: the input, join and
     plate-return switches are two halves of a switch pair in parallel."""
     return (
-        Switch("input", "tgate", *INPUT_RANGE, w=pct.w, l=pct.l, parallel=2),
+        Switch("input", "tgate", *INPUT_RANGE, w=pct.sample_w, l=pct.l, parallel=2),
         Switch("join", "tgate", *JOIN_RANGE, w=pct.join_w, l=pct.l, parallel=2),
         Switch("plate_return", "nmos", VCM, VCM, w=pct.w, l=pct.l, parallel=2),
         Switch("node1_return", "nmos", VCM, VCM, w=pct.w, l=pct.l),
@@ -158,33 +158,36 @@ def pct_time_constants(resistance, unit_f, units):
     return {"sample": sample * 1e9, "plate": plate * 1e9, "dump": dump * 1e9}
 
 
-def table(pct_units, unit_ff, workdir="build/headroom"):
-    """Markdown lines of the headroom table for the design record."""
-    from levsab.blocks.pct import Pct
+def table(pcts, unit_ff, workdir="build/headroom"):
+    """Markdown lines of the headroom table for the design record, for each
+    {name: Pct} of the block."""
     from levsab.synthesis import SETTLING_TIME, mim_side_um, mim_unit_ff
 
-    switches = pct_switches(Pct.from_design())
     lines = [
-        "| switch | form | devices, W/L (um) | signal range | Ron ss_cold | at | Ron ff_hot | at |",
-        "|---|---|---|---|---|---|---|---|",
+        "| PCT | switch | form | devices, W/L (um) | signal range | Ron ss_cold | at | Ron ff_hot | at |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
-    resistance = {corner: on_resistance(switches, corner, workdir) for corner in ("ss_cold", "ff_hot")}
-    for switch in switches:
-        slow, slow_at = resistance["ss_cold"][switch.name]
-        fast, fast_at = resistance["ff_hot"][switch.name]
-        lines.append(f"| {switch.name.replace('_', ' ')} | {switch.form} | {switch.parallel} x {switch.w:g}/{switch.l:g} |"
-                     f" {switch.low:.2f} to {switch.high:.2f} V | {slow / 1e3:.2f} kOhm | {slow_at:.2f} V |"
-                     f" {fast / 1e3:.2f} kOhm | {fast_at:.2f} V |")
+    resistance = {}
+    for name, pct in pcts.items():
+        switches = pct_switches(pct)
+        resistance[name] = {corner: on_resistance(switches, corner, Path(workdir) / name)
+                            for corner in ("ss_cold", "ff_hot")}
+        for switch in switches:
+            slow, slow_at = resistance[name]["ss_cold"][switch.name]
+            fast, fast_at = resistance[name]["ff_hot"][switch.name]
+            lines.append(f"| {name} | {switch.name.replace('_', ' ')} | {switch.form} |"
+                         f" {switch.parallel} x {switch.w:g}/{switch.l:g} | {switch.low:.2f} to {switch.high:.2f} V |"
+                         f" {slow / 1e3:.2f} kOhm | {slow_at:.2f} V | {fast / 1e3:.2f} kOhm | {fast_at:.2f} V |")
     lines += ["", f"| PCT | corner | unit | sample | plate return | dump | settling error of the slowest in"
               f" {SETTLING_TIME * 1e9:.0f} ns |",
               "|---|---|---|---|---|---|---|"]
     side = mim_side_um(unit_ff)
-    for name, units in pct_units.items():
+    for name, pct in pcts.items():
         for corner, mim in (("ss_cold", "high"), ("ff_hot", "low")):
             unit = mim_unit_ff(side, mim) * 1e-15
-            taus = pct_time_constants(resistance[corner], unit, units)
+            taus = pct_time_constants(resistance[name][corner], unit, pct.c)
             slowest = max(taus.values())
-            lines.append(f"| {name} ({units} unit{'s' if units > 1 else ''}) | {corner} | {unit * 1e15:.0f} fF |"
+            lines.append(f"| {name} ({pct.c} unit{'s' if pct.c > 1 else ''}) | {corner} | {unit * 1e15:.0f} fF |"
                          f" {taus['sample']:.1f} ns | {taus['plate']:.1f} ns | {taus['dump']:.1f} ns |"
                          f" {math.exp(-SETTLING_TIME * 1e9 / slowest):.1e} |")
     return lines

@@ -19,6 +19,7 @@ class SimulationError(RuntimeError):
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typical", "low", "high")
+TIMEOUT_S = 900
 
 
 @dataclass(frozen=True)
@@ -121,7 +122,7 @@ def instance(name, cell, ports, nets):
     return f"X{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
 
 
-def run(deck_text, workdir, name, timeout=900):
+def run(deck_text, workdir, name, timeout=TIMEOUT_S):
     """Runs ngspice in batch on one thread and returns the "name = value"
     figures that it printed. Any error line or a non-zero exit fails."""
     if shutil.which("ngspice") is None:

@@ -1,5 +1,6 @@
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -64,8 +65,8 @@ def period_count(plan=None, cycles=None, lead=LEAD_PERIODS):
     return first + length + 1
 
 
-def input_source(plan=None, cycles=None, amplitude=AMPLITUDE_V, lead=LEAD_PERIODS, start_ns=START_NS):
-    """Stepped sine on vin, each tone a whole number of cycles from a period
+def input_source(plan=None, cycles=None, amplitude=AMPLITUDE_V, lead=LEAD_PERIODS, start_ns=START_NS, net="vin"):
+    """Stepped sine on net, each tone a whole number of cycles from a period
     boundary, so the input is continuous across the steps."""
     terms = []
     for first, periods, length in tones(plan, cycles, lead):
@@ -74,7 +75,7 @@ def input_source(plan=None, cycles=None, amplitude=AMPLITUDE_V, lead=LEAD_PERIOD
         frequency = FS / periods
         terms.append(f"(time >= {begin:.9e} && time < {end:.9e}) ? {amplitude:g} * sin({2 * np.pi * frequency:.12e}"
                      f" * (time - {begin:.9e})) : 0")
-    return f"Bvin vin 0 V = {VCM} + " + " + ".join(f"({term})" for term in terms)
+    return f"Bvin {net} 0 V = {VCM} + " + " + ".join(f"({term})" for term in terms)
 
 
 def output_times_ns(count, start_ns=START_NS):
@@ -89,25 +90,58 @@ def input_times_ns(count, start_ns=START_NS):
             for period in range(1, count)]
 
 
+# SURROUNDINGS
+
+@dataclass(frozen=True)
+class Load:
+    """The source resistance in series with vin and the capacitance on vout."""
+
+    vin_ohm: float = 0.0
+    vout_f: float = 0.0
+
+    def __post_init__(self):
+        for name in ("vin_ohm", "vout_f"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
+                raise SimulationError(f"a load needs {name} of 0 or more, got {value!r}")
+
+    @property
+    def source_net(self):
+        """The net that the vin source drives."""
+        return "vin_source" if self.vin_ohm else "vin"
+
+    def lines(self):
+        found = [f"Rvin vin_source vin {self.vin_ohm:g}"] if self.vin_ohm else []
+        return found + ([f"Cload vout 0 {self.vout_f:g}"] if self.vout_f else [])
+
+
 # DECK
 
 def deck(header, netlist, ports, vdd, count, source_line, start_ns=START_NS, probes=(), options=OPTIONS,
-         drive="ideal"):
+         drive="ideal", load=None, max_step_ns=MAX_STEP_NS, lean=False):
     """probes are inner nets of the block, read at the end of e in every period.
-    drive names the clock drive of clocks.drive_sources."""
+    drive names the clock drive of clocks.drive_sources. With a load, the
+    source line must drive load.source_net. lean keeps only the vectors that
+    the measures read."""
     nets = {port: port for port in ports}
     stop_ns = output_times_ns(count, start_ns)[-1] + 10
     lines = [f"* {CELL} sweep, {count} clock periods", f".include {header}", f".include {netlist}",
              f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vcm vcm 0 {VCM}", f"Ibias vdd ibias {IBIAS_A:g}", source_line,
              spice.instance(INSTANCE, CELL, ports, nets)]
     lines += clocks.drive_sources(vdd, drive, start_ns=start_ns, reset_ns=RESET_NS)
+    if load is not None:
+        if f"Bvin {load.source_net} " not in source_line:
+            raise SimulationError(f"the vin source must drive {load.source_net} for a load of {load}")
+        lines += load.lines()
     settled = clocks.rise_ns("e", start_ns) + LEAD_PERIODS * clocks.PERIOD_NS
     lines += [
         options,
         ".control",
         "set num_threads=1",
-        f"tran 0.2n {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
     ]
+    if lean:
+        lines.append("save v(vout) v(vin) vdd#branch" + "".join(f" v(x{INSTANCE}.{net})" for net in probes))
+    lines += [f"tran 0.2n {stop_ns:g}n 0 {max_step_ns:g}n"]
     for index, time in enumerate(output_times_ns(count, start_ns)):
         lines.append(f"meas tran y_{index} find v(vout) at={time * 1e-9:.9e}")
     for index, time in enumerate(input_times_ns(count, start_ns), start=1):

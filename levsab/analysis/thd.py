@@ -80,15 +80,17 @@ def record_window(count, cycles):
     return start - 1, end - 1
 
 
-def tone_record(header, netlist, workdir, ports, vdd, amplitude, name, drive="ideal"):
+def tone_record(header, netlist, workdir, ports, vdd, amplitude, name, drive="ideal", load=None,
+                max_step_ns=sweep.MAX_STEP_NS, timeout_s=spice.TIMEOUT_S, lean=False):
     """Vout against vcm at the end of e over the record, for a tone of amplitude V at vin, with the clock
-    drive of clocks.drive_sources."""
+    drive of clocks.drive_sources and the sweep.Load around the block."""
     cycles = SETTLE_CYCLES + RECORD_CYCLES
     count = sweep.period_count((TONE_PERIODS,), cycles)
-    source = sweep.input_source((TONE_PERIODS,), cycles, amplitude)
-    text = sweep.deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, count, source, drive=drive)
+    source = sweep.input_source((TONE_PERIODS,), cycles, amplitude, net=load.source_net if load else "vin")
+    text = sweep.deck(Path(header).resolve(), Path(netlist).resolve(), ports, vdd, count, source, drive=drive,
+                      load=load, max_step_ns=max_step_ns, lean=lean)
     opamp_ac.kit_init(workdir)
-    printed = spice.run(text, workdir, name)
+    printed = spice.run(text, workdir, name, timeout=timeout_s)
     _, outputs = sweep.samples(printed, count)
     start, end = record_window(count, cycles)
     return outputs[start:end]
@@ -98,14 +100,16 @@ def level_held(out_vpp, vpp):
     return abs(out_vpp / vpp - 1) <= LEVEL_TOLERANCE
 
 
-def level_figures(header, netlist, workdir, ports, vdd, gain, vpp, name, strict=True, drive="ideal"):
+def level_figures(header, netlist, workdir, ports, vdd, gain, vpp, name, strict=True, drive="ideal", load=None,
+                  max_step_ns=sweep.MAX_STEP_NS, timeout_s=spice.TIMEOUT_S, lean=False):
     """THD at vpp out. A first run whose output misses vpp by more than
     LEVEL_TOLERANCE is run once more with the input scaled by the miss. A
     second miss fails, or with strict false is returned as it read."""
     amplitude = vpp / 2 / gain
     for attempt in range(2):
         figures = thd_figures(tone_record(header, netlist, Path(workdir) / f"{name}_{attempt + 1}", ports, vdd,
-                                          amplitude, name, drive), RECORD_CYCLES)
+                                          amplitude, name, drive, load, max_step_ns, timeout_s, lean),
+                             RECORD_CYCLES)
         figures["runs"] = attempt + 1
         if level_held(figures["out_vpp"], vpp):
             return figures
@@ -180,9 +184,11 @@ def read_table(path=FULL_SCALE_TABLE):
     return parse_rows(table.rows(path, TABLE_COLUMNS, "full-scale table"), path)
 
 
-def parse_rows(rows, path):
+def parse_rows(rows, path, levels=None):
     """{corner: {vpp: {"thd_db": dB, "out_vpp": V}}} of rows of a full-scale
-    table, which must hold every step at every one of TABLE_CORNERS."""
+    table, which must hold every step of levels (steps() by default) at every
+    one of TABLE_CORNERS."""
+    levels = steps() if levels is None else levels
     found = {corner: {} for corner in TABLE_CORNERS}
     for row in rows:
         if row["corner"] not in found:
@@ -195,8 +201,8 @@ def parse_rows(rows, path):
         if not all(math.isfinite(value) for value in values.values()) or vpp in found[row["corner"]]:
             raise SimulationError(f"{path}: row {row['corner']} {row['vpp']} Vpp is not a number or is there twice")
         found[row["corner"]][vpp] = values
-    for corner, levels in found.items():
-        absent = [vpp for vpp in steps() if vpp not in levels]
+    for corner, entries in found.items():
+        absent = [vpp for vpp in levels if vpp not in entries]
         if absent:
             raise SimulationError(f"{path}: no row for {corner} at {', '.join(f'{vpp:g}' for vpp in absent)} Vpp")
     return found
@@ -207,11 +213,11 @@ def holds(entry, vpp, limit=LIMIT_DB):
     return entry["thd_db"] <= limit and level_held(entry["out_vpp"], vpp)
 
 
-def full_scale(found, limit=LIMIT_DB):
-    """The largest step whose THD, and that of every step under it, holds
-    limit at every corner."""
+def full_scale(found, limit=LIMIT_DB, levels=None):
+    """The largest step of levels (steps() by default) whose THD, and that of
+    every step under it, holds limit at every corner."""
     largest = None
-    for vpp in steps():
+    for vpp in steps() if levels is None else levels:
         if not all(holds(found[corner][vpp], vpp, limit) for corner in found):
             break
         largest = vpp

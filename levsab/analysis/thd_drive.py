@@ -1,7 +1,8 @@
 """THD and full scale of the extracted biquad with each clock phase and its
 complement driven by one standard-cell buffer (clocks.DRIVERS) from the
-datasheet's timing, at tt, ss_cold and ff_hot in the full-scale table's
-0.1 Vpp steps, into doc/thd_drive.csv (make thd_drive).
+datasheet's timing, with vin through 5 kohm and 1 pF on vout as a next stage
+loads it (LOADS), at tt, ss_cold and ff_hot in the full-scale table's 0.1 Vpp
+steps, into doc/thd_drive.csv (make thd_drive).
 
 The thd bench and the full-scale table drive every phase from an ideal pulse
 source with its complement exactly aligned. On a chip each phase and its
@@ -18,18 +19,28 @@ from levsab.analysis.spice import SimulationError
 ROOT = Path(__file__).resolve().parent.parent.parent
 DRIVE_TABLE = ROOT / "doc" / "thd_drive.csv"
 DRIVES = tuple(clocks.DRIVERS)
-COLUMNS = ("drive",) + thd.TABLE_COLUMNS
+LOADS = {"vin5k_vout1p": sweep.Load(vin_ohm=5e3, vout_f=1e-12)}
+# Buffered phases need short steps. At ss_cold and 0.8 Vpp, steps of up to 20 ns read THD 0.9 dB better than 0.25 ns,
+# which agrees with reltol 1e-4 (doc/thd.md, Clock drive, source and load). A buf_16 run then takes longer than the
+# 900 s that other benches allow.
+MAX_STEP_NS = 0.25
+TIMEOUT_S = 7200
+# 0.9 Vpp already fails at ff_hot with ideal sources (doc/thd_full_scale.csv), so the table stops there.
+STEPS = thd.steps(largest=0.9)
+COLUMNS = ("drive", "load") + thd.TABLE_COLUMNS
 
 
-def drive_row(drive, corner, vpp, netlist, workdir, vdd=1.5):
-    folder = Path(workdir) / drive / corner / f"{vpp:.1f}vpp"
+def drive_row(drive, load, corner, vpp, netlist, workdir, vdd=1.5):
+    folder = Path(workdir) / drive / load / corner / f"{vpp:.1f}vpp"
     header = opamp_ac.corner_header(corner, folder, vdd)
     started = time.perf_counter()
     ports = sweep.checked_ports(header, netlist)
     figures = thd.level_figures(header, netlist, folder, ports, vdd,
                                 thd.tone_gain(Path(netlist).read_text(), corner), vpp, "thd", strict=False,
-                                drive=drive)
-    row = {"drive": drive, "corner": corner, "vpp": f"{vpp:.1f}", "seconds": f"{time.perf_counter() - started:.1f}"}
+                                drive=drive, load=LOADS[load], max_step_ns=MAX_STEP_NS, timeout_s=TIMEOUT_S,
+                                lean=True)
+    row = {"drive": drive, "load": load, "corner": corner, "vpp": f"{vpp:.1f}",
+           "seconds": f"{time.perf_counter() - started:.1f}"}
     row.update({column: f"{figures[column]:.4g}" for column in thd.TABLE_COLUMNS[2:-1]})
     return row
 
@@ -37,40 +48,44 @@ def drive_row(drive, corner, vpp, netlist, workdir, vdd=1.5):
 def drive_table(netlist, workdir, jobs=1):
     from concurrent.futures import ProcessPoolExecutor
 
-    runs = [(drive, corner, vpp) for drive in DRIVES for vpp in reversed(thd.steps()) for corner in thd.TABLE_CORNERS]
+    runs = [(drive, load, corner, vpp) for vpp in reversed(STEPS) for drive in reversed(DRIVES)
+            for load in LOADS for corner in thd.TABLE_CORNERS]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         found = list(pool.map(drive_row, *zip(*runs), [netlist] * len(runs), [workdir] * len(runs)))
-    return sorted(found, key=lambda row: (DRIVES.index(row["drive"]), thd.TABLE_CORNERS.index(row["corner"]),
-                                          float(row["vpp"])))
+    return sorted(found, key=lambda row: (DRIVES.index(row["drive"]), list(LOADS).index(row["load"]),
+                                          thd.TABLE_CORNERS.index(row["corner"]), float(row["vpp"])))
 
 
 def read_drives(path=DRIVE_TABLE):
-    """{drive: {corner: {vpp: {"thd_db": dB, "out_vpp": V}}}}, which must hold
-    every step at every corner of the full-scale table for each of DRIVES."""
+    """{(drive, load): {corner: {vpp: {"thd_db": dB, "out_vpp": V}}}}, which
+    must hold every step at every corner of the full-scale table for each of
+    DRIVES with each of LOADS."""
     rows = table.rows(path, COLUMNS, "clock drive table")
-    unknown = sorted({row["drive"] for row in rows} - set(DRIVES))
-    if unknown:
-        raise SimulationError(f"{path}: rows of unknown drive {', '.join(map(repr, unknown))}")
+    for column, known in (("drive", DRIVES), ("load", tuple(LOADS))):
+        unknown = sorted({row[column] for row in rows} - set(known))
+        if unknown:
+            raise SimulationError(f"{path}: rows of unknown {column} {', '.join(map(repr, unknown))}")
     found = {}
     for drive in DRIVES:
-        mine = [row for row in rows if row["drive"] == drive]
-        if not mine:
-            raise SimulationError(f"{path}: no rows of the drive {drive}")
-        found[drive] = thd.parse_rows(mine, path)
+        for load in LOADS:
+            mine = [row for row in rows if row["drive"] == drive and row["load"] == load]
+            if not mine:
+                raise SimulationError(f"{path}: no rows of the drive {drive} with the load {load}")
+            found[drive, load] = thd.parse_rows(mine, path, STEPS)
     return found
 
 
-def row_thd(found, drive):
+def row_thd(found, drive, load):
     """(corner, THD in dB) of the worst corner at the THD row's level."""
-    levels = found[drive]
+    levels = found[drive, load]
     corner = max(levels, key=lambda name: (levels[name][thd.ROW_VPP]["thd_db"], name))
     return corner, levels[corner][thd.ROW_VPP]["thd_db"]
 
 
-def drive_full_scale(found, drive):
-    """The full scale with the drive, or 0 when not even the THD row's level holds."""
+def drive_full_scale(found, drive, load):
+    """The full scale with the drive and load, or 0 when not even the THD row's level holds."""
     try:
-        return thd.full_scale(found[drive])
+        return thd.full_scale(found[drive, load], levels=STEPS)
     except SimulationError:
         return 0.0
 
@@ -81,20 +96,21 @@ def main(argv=None):
     try:
         rows = drive_table(args.netlist, args.workdir, args.jobs)
         table.write(args.table, f"Generated by levsab/analysis/thd_drive.py ({command}); the thd bench on"
-                    f" {args.netlist} with each clock net driven by one standard-cell buffer, in {thd.STEP_VPP:g} Vpp"
-                    " steps of the output, seconds of one worker", COLUMNS, rows)
+                    f" {args.netlist} with each clock net driven by one standard-cell buffer, vin and vout as the load"
+                    f" names them, steps of at most {MAX_STEP_NS:g} ns, in {thd.STEP_VPP:g} Vpp steps of the output,"
+                    " seconds of one worker", COLUMNS, rows)
         found = read_drives(args.table)
     except (SimulationError, clocks.ClockError, model_7a.ModelError, OSError, ValueError) as error:
         print(f"thd_drive: {error}", file=sys.stderr)
         return 1
     print(Path(args.table).read_text(), end="")
     held = True
-    for drive in DRIVES:
-        corner, value = row_thd(found, drive)
-        largest = drive_full_scale(found, drive)
+    for drive, load in found:
+        corner, value = row_thd(found, drive, load)
+        largest = drive_full_scale(found, drive, load)
         held = held and value <= thd.LIMIT_DB and largest >= synthesis.FULL_SCALE_VPP
-        print(f"{drive}: THD at {thd.ROW_VPP:g} Vpp {value:.1f} dB at {corner}, full scale {largest:.1f} Vpp against"
-              f" the declared {synthesis.FULL_SCALE_VPP:.1f} Vpp")
+        print(f"{drive}, load {load}: THD at {thd.ROW_VPP:g} Vpp {value:.1f} dB at {corner}, full scale"
+              f" {largest:.1f} Vpp against the declared {synthesis.FULL_SCALE_VPP:.1f} Vpp")
     return 0 if held else 1
 
 

@@ -14,6 +14,10 @@ CLOCKS = ("e", "e_b", "ea", "ea_b", "o", "o_b", "oa", "oa_b")
 PORTS = ("vin", "vout", "v1", "vcm", "ibias") + CLOCKS + ("vdd", "vss")
 LOOP_PCT = "pct_c"
 INPUT_PCT = "pct_g"
+# PCT G tracks a moving vin through its input switch and join, whose signal-dependent on-resistance delays the
+# sample. Wider devices than the loop PCT's keep that delay's distortion down (PCT note, Switches).
+INPUT_SAMPLE_W = 8.0
+INPUT_JOIN_W = 1.6
 
 # NETS OF THE CAPACITOR GROUPS: top plate first
 CAPACITOR_NETS = {
@@ -147,7 +151,8 @@ class Biquad:
 
     @property
     def input_pct(self):
-        return pct_block.Pct(c=self.counts["G"], w=self.w, l=self.l, side=self.side)
+        return pct_block.Pct(c=self.counts["G"], w=self.w, l=self.l, side=self.side, join_w=INPUT_JOIN_W,
+                             input_w=INPUT_SAMPLE_W)
 
     @property
     def pairs(self):

@@ -56,8 +56,9 @@ PADS = {"metal1": 0.32, "metal2": 0.37, "metal3": 0.5, "metal4": 0.5}
 VIAS = {"metal1": ("via1", 0.26), "metal2": ("via2", 0.28), "metal3": ("via3", 0.32)}
 
 # PCT PINS: (layer, x, offset from the label's centre in y) of each via stack,
-# in the PCT's own coordinates.  x is a column of its own for every pin, so
-# that the metal4 runs out of the switch rows never meet; the points were
+# in the PCT's own coordinates; vdd's is met on the bridge between the wells,
+# whose height follows the input pair.  x is a column of its own for every pin,
+# so that the metal4 runs out of the switch rows never meet; the points were
 # chosen where the stack's pads clear the cell's metal.
 PCT_ACCESS = {
     "vin": ("metal2", -10.4, 0.0),
@@ -65,7 +66,7 @@ PCT_ACCESS = {
     "sample": ("metal1", -8.2, -0.05),
     "vcm": ("metal2", -6.0, 0.0),
     "dump": ("metal1", -4.5, 0.0),
-    "vdd": ("metal1", -3.0, 4.55),   # top band of the join's well
+    "vdd": ("metal1", -3.0, 0.0),    # bridge between the wells' top bands
     "join": ("metal1", 0.0, 0.0),
     "join_b": ("metal1", 1.0, 0.0),
     "sum": ("metal2", 6.0, 0.0),
@@ -256,8 +257,8 @@ class Floorplan:
 
     def _pct_pins(self, part, plan, nets):
         for port, (layer, x, dy) in PCT_ACCESS.items():
-            _, label_y = _centre(plan.labels[port][1])
-            px, py = part.at(x, label_y + dy)
+            y = plan.bridge_y if port == "vdd" else _centre(plan.labels[port][1])[1]
+            px, py = part.at(x, y + dy)
             net = nets[port]
             self.stack(net, px, py, layer)
             self.vrun(net, "metal4", px, py, self.track_y[net])

@@ -2,6 +2,7 @@ import numbers
 from dataclasses import dataclass
 
 from levsab import magic
+from levsab.blocks.opamp import TAP_REACH
 from levsab.primitives import guard_ring, length, mim_array, render, switch_pair, write_test_cell
 from levsab.primitives.guard_ring import GuardRing
 from levsab.primitives.kit import DEVICE_OVERHANG, DEVICES, PAD_HALF, PAD_OFFSET
@@ -68,13 +69,15 @@ class Switch:
 @dataclass(frozen=True)
 class Pct:
     """One PCT of C units: Ca = Cb = 2C MiM units.  Every switch device is
-    w by l, but the join's, which are join_w by l."""
+    w by l, but the join's, which are join_w by l, and the input switch's,
+    which are input_w by l when input_w is given."""
 
     c: int = 1
     w: float = 2.0
     l: float = 0.35
     side: float = 9.85
     join_w: float = 0.8     # the join injects into n2, so it is kept at the narrowest the pair allows
+    input_w: float = None
 
     def __post_init__(self):
         if isinstance(self.c, bool) or not isinstance(self.c, numbers.Integral):
@@ -82,6 +85,8 @@ class Pct:
         if self.c < 1:
             raise ValueError(f"pct: C = {self.c} units, but a PCT needs at least 1 unit")
         length("pct", "join_w", self.join_w, *switch_pair.W_RANGE, grid=switch_pair.DIMENSION_GRID)
+        if self.input_w is not None:
+            length("pct", "input_w", self.input_w, *switch_pair.W_RANGE, grid=switch_pair.DIMENSION_GRID)
         try:
             for form in switch_pair.FORMS:
                 SwitchPair(form, self.w, self.l)
@@ -99,6 +104,10 @@ class Pct:
         values = {"c": design.counts["C"], "side": synthesis.mim_side_um(design.target.unit_ff)}
         values.update(overrides)
         return cls(**values)
+
+    @property
+    def sample_w(self):
+        return self.w if self.input_w is None else self.input_w
 
     @property
     def units(self):
@@ -120,7 +129,8 @@ class Pct:
     def switches(self):
         w = self.w
         return (
-            Switch("INPUT", "tgate", "sample", "sample_b", (("plate", "vin"), ("plate", "vin")), "plate", w),
+            Switch("INPUT", "tgate", "sample", "sample_b", (("plate", "vin"), ("plate", "vin")), "plate",
+                   self.sample_w),
             Switch("JOIN", "tgate", "join", "join_b", (("n1", "n2"), ("n2", "n1")), "axis", self.join_w),
             Switch("RETURN", "nmos", "dump", None, (("plate", "vcm"), ("plate", "vcm")), "plate", w),
             Switch("DUMP", "nmos", "dump", None, (("n1", "vcm"), ("n2", "sum")), "axis", w),
@@ -146,7 +156,8 @@ class _Recorder:
 class Floorplan:
     """Ca's array is the mirror image of Cb's about x = 0, the join and dump
     pairs sit on that axis above the arrays, and the plate switches stand in
-    a column to the left of them.  Routing is kept as (net, layer, rect)."""
+    a column to the left of them, but for the return pair beside an input
+    pair wider than the join's rows.  Routing is kept as (net, layer, rect)."""
 
     def __init__(self, pct):
         self.pct = pct
@@ -194,15 +205,26 @@ class Floorplan:
         def depth(w):
             return w / 2 + DEVICE_OVERHANG["nmos"]
 
-        w = self.pct.w
+        w, join_w, sample_w = self.pct.w, self.pct.join_w, self.pct.sample_w
         self.dump_y = magic.snap(self.array_top + ARRAY_SPACE + depth(w))
-        self.join_y = magic.snap(self.dump_y + depth(w) + ROW_SPACE + depth(max(w, self.pct.join_w)))
-        self.pmos_y = magic.snap(self.join_y + self.input.rows[1][1])
+        self.join_y = magic.snap(self.dump_y + depth(w) + ROW_SPACE + depth(max(w, join_w)))
+        self.input_y = max(self.join_y, magic.snap(self.array_top + ARRAY_SPACE + depth(sample_w)))
+        self.pmos_y = magic.snap(self.input_y + self.input.rows[1][1])
         self.join_pmos_y = magic.snap(self.join_y + self.join.rows[1][1])
         self.plate_x = -magic.snap(2 * self.input.outer_x() + COLUMN_GAP)
-        self.positions = {switch.name: (0.0 if switch.column == "axis" else self.plate_x,
-                                        self.join_y if switch.form == "tgate" else self.dump_y)
-                          for switch in self.pct.switches}
+
+        # The return pair moves out from under an input pair wider than the
+        # join's rows, whose NMOS row reaches down into it, to the dump row
+        # midway between the plate column and the axis.  Raising the input pair
+        # instead would grow the cell by half the extra width, more than the
+        # biquad's channel leaves.
+        self.return_x = self.plate_x
+        if sample_w > max(w, join_w):
+            self.return_x = magic.snap(self.plate_x / 2)
+            if self.return_x + self.pairs["RETURN"].outer_x() > -self.pairs["DUMP"].outer_x():
+                raise RuntimeError("pct: the return pair does not fit beside the dump pair")
+        self.positions = {"INPUT": (self.plate_x, self.input_y), "JOIN": (0.0, self.join_y),
+                          "RETURN": (self.return_x, self.dump_y), "DUMP": (0.0, self.dump_y)}
 
         # strip and trunk x on the right-hand switch of a pair, fingers = 1;
         # they follow l alone, so every pair shares them
@@ -211,8 +233,11 @@ class Floorplan:
         self.outer_x = abs(pair.strip_x(1, 0))
         self.node_trunk = self.inner_x - TRUNK_OFFSET
         self.terminal_trunk = self.outer_x + TRUNK_OFFSET
-        self.strap = pair.strap_offset
         self.reach = pair.gate_bars()[0][1][2]
+
+        # strap offsets, which follow w
+        self.strap = self.pairs["DUMP"].strap_offset
+        self.input_strap = self.input.strap_offset
 
     def pair_of(self, switch):
         return self.pairs[switch.name]
@@ -264,25 +289,26 @@ class Floorplan:
         # vcm from the dump pair's left terminal to the return pair, sum mirrored
         low, high = self.dump_y - so - VIA_HALF, self.dump_y - so + VIA_HALF
         self.add_mirrored("sum", "metal2", (self.outer_x - VIA_HALF - STRAP_END, low,
-                                            -x + self.outer_x + VIA_HALF + STRAP_END, high))
+                                            -self.return_x + self.outer_x + VIA_HALF + STRAP_END, high))
 
-        # dump's gate bar out to the plate column, with a mirrored stub on the right
+        # dump's gate bar out to the return pair, with a mirrored stub on the right
         y = self.gate_level(self.pairs["DUMP"], self.dump_y, "nmos", -1)
-        self.add_mirrored("dump", "metal1", (self.reach, y - PAD_HALF, -x - self.reach, y + PAD_HALF))
+        self.add_mirrored("dump", "metal1", (self.reach, y - PAD_HALF, -self.return_x - self.reach, y + PAD_HALF))
 
         # plate: return pair's node straps, input pair's node straps and trunks
-        self.add("plate", "metal2", (x - tie, self.dump_y + so - VIA_HALF, x + tie, self.dump_y + so + VIA_HALF))
-        self.add("plate", "metal2", (x - self.node_trunk, self.join_y + so - VIA_HALF,
-                                     x + self.node_trunk, self.join_y + so + VIA_HALF))
+        node_y = self.input_y + self.input_strap
+        self.add("plate", "metal2", (min(x - PLATE_STRAP / 2, self.return_x - tie), self.dump_y + so - VIA_HALF,
+                                     self.return_x + tie, self.dump_y + so + VIA_HALF))
+        self.add("plate", "metal2", (x - self.node_trunk, node_y - VIA_HALF, x + self.node_trunk, node_y + VIA_HALF))
         self.add("plate", "metal2", (x - PLATE_STRAP / 2, self.dump_y + so - VIA_HALF,
-                                     x + PLATE_STRAP / 2, self.join_y + so + VIA_HALF))
+                                     x + PLATE_STRAP / 2, node_y + VIA_HALF))
         self.plate_run_y = magic.snap((self.dump_y + self.join_y) / 2)
         self.add("plate", "metal2", magic.square(x, self.plate_run_y, WIRE))
         self.add("plate", "via2", magic.square(x, self.plate_run_y, VIA2))
 
         # vin: the input pair's PMOS terminal straps
         reach = self.terminal_trunk + TRUNK_HALF
-        y = self.pmos_y + so
+        y = self.pmos_y + self.input_strap
         self.add("vin", "metal2", (x - reach, y - VIA_HALF, x + reach, y + VIA_HALF))
 
     # BOTTOM PLATES
@@ -317,10 +343,11 @@ class Floorplan:
         # NMOS row (LU.2).  Both wells rise to the taller one's top, so that
         # one bridge meets both top bands.
         boxes = []
-        for pair, x in ((self.join, 0.0), (self.input, self.plate_x)):
-            x1, y1, x2, y2 = pair.pmos_extent()
-            boxes.append((x + x1 - RING_CLEARANCE, self.join_y + y1 - RING_CLEARANCE,
-                          x + x2 + RING_CLEARANCE, self.join_y + y2 + RING_CLEARANCE))
+        for name in ("JOIN", "INPUT"):
+            x, y = self.positions[name]
+            x1, y1, x2, y2 = self.pairs[name].pmos_extent()
+            boxes.append((x + x1 - RING_CLEARANCE, y + y1 - RING_CLEARANCE,
+                          x + x2 + RING_CLEARANCE, y + y2 + RING_CLEARANCE))
         top = max(box[3] for box in boxes)
         self.wells = [GuardRing("ntap", "vdd", *magic.rect(x1, y1, x2, top)) for x1, y1, x2, _ in boxes]
         join_well, input_well = self.wells
@@ -329,11 +356,23 @@ class Floorplan:
         inset = magic.snap((join_well.width - guard_ring.METAL_WIDTH) / 2)
         _, low, _, high = join_well.band(inset, guard_ring.METAL_WIDTH)[1]
         self.add_mirrored("vdd", "metal1", (join_well.x2 + inset, low, -input_well.x1 - inset, high))
+        self.bridge_y = magic.snap((low + high) / 2)
 
         side = magic.snap(-self.plate_left_x + WIRE / 2 + RING_SPACE)
         bottom = magic.snap(self.bottom_run_y - WIRE / 2 - RING_SPACE)
         top = magic.snap(max(well.extent[3] for well in self.wells) + RING_CLEARANCE)
         self.substrate = GuardRing("ptap", "vss", -side, bottom, side, top)
+
+        # Tall PMOS rows can lift the top band beyond the p-tap reach (LU.2) of
+        # the dump row.  A tap finger then hangs from the band down to the dump
+        # row on either side of the wells, where nothing else is drawn.
+        self.tap_fingers = []
+        row_bottom = magic.snap(self.dump_y - self.pct.w / 2)
+        if self.substrate.outer[3] - row_bottom > TAP_REACH:
+            right = magic.snap(input_well.extent[0] - RING_CLEARANCE - guard_ring.TAP_WIDTH)
+            left = magic.snap(right - guard_ring.INNER_MIN)
+            self.tap_fingers = [GuardRing("ptap", "vss", left, row_bottom, right, top),
+                                GuardRing("ptap", "vss", -right, row_bottom, -left, top)]
 
         # The arrays' vss buses end on their spine vias, so they are joined
         # across the axis to give the vias their metal2 overlap.
@@ -353,8 +392,8 @@ class Floorplan:
         so = self.strap
         gate_x = self.plate_x / 2
         bottom_x = self.bottom_pin[0] + PIN_WIRE / 2
-        end = -self.plate_x + self.outer_x + VIA_HALF + STRAP_END - 0.2
-        input_gate = (self.gate_level(self.input, self.join_y, "nmos", -1),
+        end = -self.return_x + self.outer_x + VIA_HALF + STRAP_END - 0.2
+        input_gate = (self.gate_level(self.input, self.input_y, "nmos", -1),
                       self.gate_level(self.input, self.pmos_y, "pmos", 1))
 
         # The join's gates are labelled on its own bars at the axis and get no
@@ -362,7 +401,7 @@ class Floorplan:
         join_gate = (self.gate_level(self.join, self.join_y, "nmos", -1),
                      self.gate_level(self.join, self.join_pmos_y, "pmos", 1))
         self.labels = {
-            "vin": ("metal2", box(self.plate_x, self.pmos_y + so)),
+            "vin": ("metal2", box(self.plate_x, self.pmos_y + self.input_strap)),
             "plate": ("metal2", box(self.plate_x, (self.dump_y + so + self.plate_run_y) / 2)),
             "n1": ("metal2", box(-riser_x, riser_y)),
             "n2": ("metal2", box(riser_x, riser_y)),
@@ -411,7 +450,7 @@ def draw(script, plan):
         switch_pair.draw(script, plan.pair_of(switch), x, y, prefix=f"{switch.name.lower()}_",
                          nets=unlabelled)
 
-    for ring in (*plan.wells, plan.substrate):
+    for ring in (*plan.wells, plan.substrate, *plan.tap_fingers):
         guard_ring.draw(script, ring, label=False)
 
     for net in PORTS:

@@ -1,6 +1,6 @@
 {% set l = "%g" | format(pct.l) %}
 {% set side = "%.2f" | format(pct.side) %}
-* {{ cell }}: parasitic-compensated toggle, Ca = Cb = {{ pct.units }} MiM units of {{ side }} um, switch devices W/L {{ "%g" | format(pct.w) }}/{{ l }} um, join devices {{ "%g" | format(pct.join_w) }}/{{ l }} um
+* {{ cell }}: parasitic-compensated toggle, Ca = Cb = {{ pct.units }} MiM units of {{ side }} um, switch devices W/L {{ "%g" | format(pct.w) }}/{{ l }} um, input devices {{ "%g" | format(pct.sample_w) }}/{{ l }} um, join devices {{ "%g" | format(pct.join_w) }}/{{ l }} um
 .subckt {{ cell }} {{ pct.ports | join(" ") }}
 {% for capacitor in pct.capacitors %}
 {% for index in range(1, capacitor.units + 1) %}

@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up:
     make          # design record, every netlist, layout and hand-over view, from source
     make test     # cells and views, then pytest over the cores beside signoff run signoff/biquad.toml, then the datasheet
 
-`make opamp` extracts the op-amp and writes its figures at the seven corners into doc/opamp_corners.csv. `make cost` times the biquad's sweep deck on the schematic and on the extracted netlist into doc/bench_cost.csv, and the CPU time of every step of CI into doc/ci_cost.csv: the build, DRC, LVS and extraction (`signoff run --only drc,lvs,pex`), each bench at each corner where signoff runs it, and pytest on one process. The faults stage is read from build/signoff/biquad/report.json, so a whole `signoff run` must come first, and build/signoff/biquad then holds the partial run of the checks. The design record reads both for its CI budget. `make nodes` writes the capacitance on the PCT nodes of the extracted biquad into doc/pct_nodes.csv. `make noise` runs the noise bench with 2,048 samples at the seven corners side by side into doc/noise_corners.csv (21 minutes on seven cores), with the kT/C and op-amp parts apart at tt, ss_cold and ff_hot and the check at tt that they add as powers, where CI runs it with 512 samples and the parts apart at tt only. The design record reads the op-amp, node and noise tables too. `make crossings` runs the shortest bench of the PCT cell, the op-amp and the biquad at six crossings of process, temperature and passives into doc/crossings.csv, judged by the rows of signoff/biquad.toml. `make mc` runs the mismatch bench at 300 samples through `signoff sim`, beside 40 draws of the MiM units alone, the op-amp alone at 300 samples and the mismatch bench on the reduced netlist at the same 300 seeds, into doc/mismatch_mc.md. `make stimulus` runs the sweep deck of the extracted biquad with the long and the short stimuli side by side at tt, ss_cold and ff_hot into doc/sweep_stimulus.csv, from which the sweep takes the shortest stimulus that reads f0 within 0.05% and Q within 0.2% of the long sweep. `make fullscale` runs the thd bench in 0.1 Vpp steps from 0.4 to 1.0 Vpp at tt, ss_cold and ff_hot into doc/thd_full_scale.csv (about 5 minutes on six cores), whose largest step that holds -60 dB is the full scale that the design declares. `make reduction` runs the sweep deck at reltol 1e-3 and 1e-5, the noise bench's tt row at 2,048 samples and the op-amp's opamp_ac bench, each on the extracted netlist and on its reduced copy, into doc/bench_netlists.csv. `make startup` starts the extracted biquad from ngspice's operating point with both phases low, and holds vin at either rail for 40 periods after the reset, at the seven corners into doc/startup_table.csv (under two minutes on seven cores), with the samples of a run that does not settle written into tests/cases/startup_latched.csv. `make psrr` puts the psrr bench's 10 kHz ripple on one part of the biquad's schematic at a time (the op-amp's supply, every other device's supply, the clocks' high level, the bias current) at tt, ss_cold and ff_hot, with the op-amp's own rejection from an AC run, into doc/psrr_paths.csv. `make opamp_sources` runs the op-amp part of the noise bench with the white source sized for a one-pole loop, the bench's source and a source of the op-amp's density stepping every 0.5 ns, at tt, ss_cold and ff_hot, two seeds each, into doc/noise_opamp_sources.csv (about 20 minutes on six cores), against which tests/test_noise_opamp.py holds the bench's source and its fitted bandwidth. `make thd_drive` runs the thd bench in the same 0.1 Vpp steps at tt, ss_cold and ff_hot with every clock net driven by one sky130_fd_sc_hd buffer of the kit, buf_4 and buf_16 in turn, from the datasheet's timing, into doc/thd_drive.csv. None of the thirteen runs in CI.
+`make opamp` extracts the op-amp and writes its figures at the seven corners into doc/opamp_corners.csv. `make cost` times the biquad's sweep deck on the schematic and on the extracted netlist into doc/bench_cost.csv, and the CPU time of every step of CI into doc/ci_cost.csv: the build, DRC, LVS and extraction (`signoff run --only drc,lvs,pex`), each bench at each corner where signoff runs it, and pytest on one process. The faults stage is read from build/signoff/biquad/report.json, so a whole `signoff run` must come first, and build/signoff/biquad then holds the partial run of the checks. The design record reads both for its CI budget. `make nodes` writes the capacitance on the PCT nodes of the extracted biquad into doc/pct_nodes.csv. `make noise` runs the noise bench with 2,048 samples at the seven corners side by side into doc/noise_corners.csv (21 minutes on seven cores), with the kT/C and op-amp parts apart at tt, ss_cold and ff_hot and the check at tt that they add as powers, where CI runs it with 512 samples and the parts apart at tt only. The design record reads the op-amp, node and noise tables too. `make crossings` runs the shortest bench of the PCT cell, the op-amp and the biquad at six crossings of process, temperature and passives into doc/crossings.csv, judged by the rows of signoff/biquad.toml. `make mc` runs the mismatch bench at 300 samples through `signoff sim`, beside 40 draws of the MiM units alone, the op-amp alone at 300 samples and the mismatch bench on the reduced netlist at the same 300 seeds, into doc/mismatch_mc.md. `make stimulus` runs the sweep deck of the extracted biquad with the long and the short stimuli side by side at tt, ss_cold and ff_hot into doc/sweep_stimulus.csv, from which the sweep takes the shortest stimulus that reads f0 within 0.05% and Q within 0.2% of the long sweep. `make fullscale` runs the thd bench in 0.1 Vpp steps from 0.4 to 1.0 Vpp at tt, ss_cold and ff_hot into doc/thd_full_scale.csv (about 5 minutes on six cores), whose largest step that holds -60 dB is the full scale that the design declares. `make reduction` runs the sweep deck at reltol 1e-3 and 1e-5, the noise bench's tt row at 2,048 samples and the op-amp's opamp_ac bench, each on the extracted netlist and on its reduced copy, into doc/bench_netlists.csv. `make startup` starts the extracted biquad from ngspice's operating point with both phases low, and holds vin at either rail for 40 periods after the reset, at the seven corners into doc/startup_table.csv (under two minutes on seven cores), with the samples of a run that does not settle written into tests/cases/startup_latched.csv. `make psrr` puts the psrr bench's 10 kHz ripple on one part of the biquad's schematic at a time (the op-amp's supply, every other device's supply, the clocks' high level, the bias current) at tt, ss_cold and ff_hot, with the op-amp's own rejection from an AC run, into doc/psrr_paths.csv. `make opamp_sources` runs the op-amp part of the noise bench with the white source sized for a one-pole loop, the bench's source and a source of the op-amp's density stepping every 0.5 ns, at tt, ss_cold and ff_hot, two seeds each, into doc/noise_opamp_sources.csv (about 20 minutes on six cores), against which tests/test_noise_opamp.py holds the bench's source and its fitted bandwidth. `make thd_drive` runs the thd bench in the same 0.1 Vpp steps at tt, ss_cold and ff_hot with every clock net driven by one sky130_fd_sc_hd buffer of the kit, buf_4 and buf_16 in turn, from the datasheet's timing, vin through 5 kohm and 1 pF on vout, with steps of at most 0.25 ns, into doc/thd_drive.csv (85 minutes on eight cores). None of the thirteen runs in CI.
 
 Every bench but the mismatch bench simulates a reduced copy of the netlist that signoff hands it, written into the bench's run folder. Exactly parallel fingers of the extracted cell become one kit instance with m = N, and transistors and MiM units with every terminal on one net are left out. The mismatch bench keeps every finger, because each finger draws its own mismatch.
 

@@ -211,19 +211,19 @@ At tt, 50 fF on node 1 of each PCT alone moves f0 by -2.835%. Eq. (3) on the nod
 Two faults of the statement of work's acceptance list are planted by `signoff run` on copies of the project, and both are caught (the faults check passes 5 of 5).
 
 - d_large (tests/faults/d_large.patch) sizes D at 20 units instead of 17 in the synthesis, so the schematic, the layout and the extraction follow. f0 falls to 73.55 to 73.65 kHz and Q to 0.645 to 0.646 at all seven corners, against the f0 row of 78.4 to 81.6 kHz. Rounded to whole units, D is 17.6% large, and f0 in proportion to 1/sqrt(D) predicts a fall of 7.80%. At tt the fit falls 7.82%, from 79.83 to 73.60 kHz.
-- pct_unequal (tests/faults/pct_unequal.patch) adds a MiM of 6.93 by 6.93 um (100.3 fF at the typical corner) from c_n1 to vss, with 9.3 fF of its own wiring in the extraction. f0 falls to 75.1 to 75.3 kHz, and the parasitic bench reads the shifts below against the design record's prediction for a 100 fF MiM.
+- pct_unequal (tests/faults/pct_unequal.patch) adds a MiM of 6.93 by 6.93 um (100.3 fF at the typical corner) from c_n1 to vss, placed under the switch bank, with 13.8 fF of its own wiring in the extraction. f0 falls to 74.96 to 75.14 kHz, and the parasitic bench reads the shifts below against the design record's prediction for a 100 fF MiM (`signoff run signoff/biquad.toml --only faults` on the tree of this note).
 
 | corner | measured shift | design record | measured / record | row |
 |---|---|---|---|---|
-| tt | +0.536% | +0.548% | 0.98 | breaks |
-| tt_cold | +0.449% | +0.548% | 0.82 | holds |
-| tt_hot | +0.542% | +0.548% | 0.99 | breaks |
-| ss_cold | +0.509% | +0.499% | 1.02 | breaks |
-| ss_hot | +0.502% | +0.499% | 1.01 | breaks |
-| ff_cold | +0.624% | +0.604% | 1.03 | breaks |
-| ff_hot | +0.508% | +0.604% | 0.84 | breaks |
+| tt | +0.635% | +0.548% | 1.16 | breaks |
+| tt_cold | +0.593% | +0.548% | 1.08 | breaks |
+| tt_hot | +0.616% | +0.548% | 1.12 | breaks |
+| ss_cold | +0.596% | +0.499% | 1.19 | breaks |
+| ss_hot | +0.580% | +0.499% | 1.16 | breaks |
+| ff_cold | +0.656% | +0.604% | 1.09 | breaks |
+| ff_hot | +0.633% | +0.604% | 1.05 | breaks |
 
-The record predicts breaks at the tt and ff corners and a near miss at ss. The run breaks the row at six corners, the two ss corners by less than 0.01%, and holds it at tt_cold. At tt_cold and ff_hot the measurement falls 16 to 18% under the record, more than the design's own shifts at those corners explain (-0.017 and -0.030%). The 9.3 fF of wiring would raise the record's figures by about 0.05%, not lower them.
+The record predicts breaks at the tt and ff corners and a near miss at ss. The run breaks the row at all seven corners, the least by 0.08% at ss_hot. The fault's 13.8 fF of wiring raises the record's figures by about 0.08% (0.076% at tt), which accounts for most of the excess, and leaves the measurement 1.02 times the record at tt.
 
 ## Supply rejection
 

@@ -135,22 +135,27 @@ White noise runs from 10.9 nV/rtHz at ff_cold to 15.2 nV/rtHz at ss_hot, against
 
 ## Switch headroom
 
-On-resistance of each PCT switch, fully on with a 1.5 V gate drive, at its worst point over the signal range it sees, from ngspice DC sweeps of the combined models (levsab/analysis/headroom.py). The input range is 0.1 to 1.0 V, and the join switch sees vcm plus half the input swing. vcm is 0.5 V. The join switch runs on its own phase, which opens 5 ns before the input switch, so that the input switch's charge never reaches node 2.
+On-resistance of each PCT switch, fully on with a 1.5 V gate drive, at its worst point over the signal range it sees, from ngspice DC sweeps of the combined models (levsab/analysis/headroom.py). The input range is 0.1 to 1.0 V, and the join switch sees vcm plus half the input swing. vcm is 0.5 V. The join switch runs on its own phase, which opens 5 ns before the input switch, so that the input switch's charge never reaches node 2. PCT G samples vin while it moves, and the tracking current through the signal-dependent on-resistance of its input switch and join distorts the sample, so both are wider in PCT G than in PCT C (PCT note, Switches).
 
-| switch | form | devices, W/L (um) | signal range | Ron ss_cold | at | Ron ff_hot | at |
-|---|---|---|---|---|---|---|---|
-| input | tgate | 2 x 2/0.35 | 0.10 to 1.00 V | 8.71 kOhm | 0.81 V | 2.55 kOhm | 0.92 V |
-| join | tgate | 2 x 0.8/0.35 | 0.30 to 0.75 V | 18.47 kOhm | 0.75 V | 4.22 kOhm | 0.75 V |
-| plate return | nmos | 2 x 2/0.35 | 0.50 to 0.50 V | 0.89 kOhm | 0.50 V | 0.99 kOhm | 0.50 V |
-| node1 return | nmos | 1 x 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
-| node2 dump | nmos | 1 x 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
+| PCT | switch | form | devices, W/L (um) | signal range | Ron ss_cold | at | Ron ff_hot | at |
+|---|---|---|---|---|---|---|---|---|
+| C | input | tgate | 2 x 2/0.35 | 0.10 to 1.00 V | 8.71 kOhm | 0.81 V | 2.55 kOhm | 0.92 V |
+| C | join | tgate | 2 x 0.8/0.35 | 0.30 to 0.75 V | 18.47 kOhm | 0.75 V | 4.22 kOhm | 0.75 V |
+| C | plate return | nmos | 2 x 2/0.35 | 0.50 to 0.50 V | 0.89 kOhm | 0.50 V | 0.99 kOhm | 0.50 V |
+| C | node1 return | nmos | 1 x 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
+| C | node2 dump | nmos | 1 x 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
+| G | input | tgate | 2 x 8/0.35 | 0.10 to 1.00 V | 2.06 kOhm | 0.82 V | 0.59 kOhm | 0.92 V |
+| G | join | tgate | 2 x 1.6/0.35 | 0.30 to 0.75 V | 8.13 kOhm | 0.75 V | 2.14 kOhm | 0.75 V |
+| G | plate return | nmos | 2 x 2/0.35 | 0.50 to 0.50 V | 0.89 kOhm | 0.50 V | 0.99 kOhm | 0.50 V |
+| G | node1 return | nmos | 1 x 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
+| G | node2 dump | nmos | 1 x 2/0.35 | 0.50 to 0.50 V | 1.77 kOhm | 0.50 V | 1.98 kOhm | 0.50 V |
 
 | PCT | corner | unit | sample | plate return | dump | settling error of the slowest in 224 ns |
 |---|---|---|---|---|---|---|
 | C (1 unit) | ss_cold | 227 fF | 6.2 ns | 1.2 ns | 0.8 ns | 1.8e-16 |
 | C (1 unit) | ff_hot | 175 fF | 1.2 ns | 1.0 ns | 0.7 ns | 4.6e-83 |
-| G (3 units) | ss_cold | 227 fF | 18.5 ns | 3.6 ns | 2.4 ns | 5.6e-06 |
-| G (3 units) | ff_hot | 175 fF | 3.5 ns | 3.1 ns | 2.1 ns | 3.6e-28 |
+| G (3 units) | ss_cold | 227 fF | 6.9 ns | 3.6 ns | 2.4 ns | 9.7e-15 |
+| G (3 units) | ff_hot | 175 fF | 1.4 ns | 3.1 ns | 2.1 ns | 5.9e-32 |
 
 Time constants come from the worst on-resistances and the PCT capacitors at the MiM corner. The dump column leaves out the op-amp, whose settling is budgeted above. The slowest case, the input PCT sampling at ss_cold, still settles well before its join switch opens.
 
@@ -216,15 +221,15 @@ The noise bench on the extracted biquad with 2,048 samples at every corner (doc/
 
 | corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | dynamic range at 0.8 Vpp | at 0.4 Vpp |
 |---|---|---|---|---|---|---|---|
-| tt | 263 uVrms | 132 uVrms | 127 uVrms | 228 uVrms | 140 uVrms | 60.6 dB | 54.6 dB |
+| tt | 260 uVrms | 130 uVrms | 127 uVrms | 225 uVrms | 140 uVrms | 60.7 dB | 54.7 dB |
 | tt_cold | 213 uVrms |  |  |  |  | 62.5 dB | 56.4 dB |
 | tt_hot | 290 uVrms |  |  |  |  | 59.8 dB | 53.8 dB |
 | ss_cold | 213 uVrms | 108 uVrms | 105 uVrms | 184 uVrms | 138 uVrms | 62.5 dB | 56.4 dB |
 | ss_hot | 284 uVrms |  |  |  |  | 60.0 dB | 53.9 dB |
-| ff_cold | 218 uVrms |  |  |  |  | 62.2 dB | 56.2 dB |
+| ff_cold | 218 uVrms |  |  |  |  | 62.3 dB | 56.2 dB |
 | ff_hot | 304 uVrms | 152 uVrms | 148 uVrms | 263 uVrms | 150 uVrms | 59.4 dB | 53.4 dB |
 
-At tt one run of every source read 258.4 uVrms against 263.3 uVrms for the parts added as powers, a ratio of 0.981, inside the bench's 0.90 to 1.10.
+At tt one run of every source read 257.9 uVrms against 260.3 uVrms for the parts added as powers, a ratio of 0.991, inside the bench's 0.90 to 1.10.
 
 The noise row holds at every corner, the worst 304 uVrms at ff_hot. The dynamic range at 0.8 Vpp is under 60 dB at tt_hot, ss_hot, ff_hot, the least 59.4 dB at ff_hot. At 0.4 Vpp it reaches 56.4 dB at best (tt_cold), as design review R8 expected of the 200 fF unit and an op-amp above 10 nV/rtHz. The hand kT/C sum counts a white 2kTC a period for each PCT, where its two halves move 2kTC (2 - cos wT), so it reads about 3% low.
 
@@ -236,11 +241,11 @@ The thd bench on the extracted biquad with one 80 kHz tone, 4 cycles of e-phase 
 
 | corner | 0.4 Vpp | 0.5 Vpp | 0.6 Vpp | 0.7 Vpp | 0.8 Vpp | 0.9 Vpp | 1.0 Vpp |
 |---|---|---|---|---|---|---|---|
-| tt | -77.7 | -77.4 | -76.0 | -74.1 | -73.8 | -67.1 | -41.9 |
-| ss_cold | -71.8 | -70.1 | -65.8 | -64.0 | -63.5 | -62.8 | -44.3 |
-| ff_hot | -74.4 | -77.2 | -78.8 | -80.6 | -76.3 | -57.8 | -35.9 |
+| tt | -81.9 | -81.0 | -89.6 | -81.7 | -76.1 | -69.8 | -41.8 |
+| ss_cold | -77.1 | -75.4 | -69.0 | -68.7 | -70.5 | -72.8 | -44.5 |
+| ff_hot | -75.5 | -75.8 | -75.6 | -78.9 | -74.6 | -58.0 | -35.7 |
 
-The full scale is 0.8 Vpp, the largest step that holds -60 dB at the three corners with every step under it, the worst -63.5 dB at ss_cold. At 0.9 Vpp it does not hold at ff_hot. The noise bench's dynamic range and the thd bench's full-scale figure take this level, and a goal holds the thd bench at it.
+The full scale is 0.8 Vpp, the largest step that holds -60 dB at the three corners with every step under it, the worst -70.5 dB at ss_cold. At 0.9 Vpp it does not hold at ff_hot. The noise bench's dynamic range and the thd bench's full-scale figure take this level, and a goal holds the thd bench at it.
 
 ## Area
 
@@ -251,8 +256,8 @@ Outlines of the biquad's parts as levsab/blocks/biquad_layout.py places them, ag
 | capacitor array | 14,400 um2 | 13,679 um2 |
 | op-amp with Cc | 8,000 um2 | 5,537 um2 |
 | switches | 3,000 um2 | 704 um2 |
-| PCT cells | not listed | 13,735 um2 |
-| routing and rings | 6,000 um2 | 5,878 um2 |
+| PCT cells | not listed | 14,730 um2 |
+| routing and rings | 6,000 um2 | 4,883 um2 |
 | the block | 31,400 um2 | 39,534 um2 |
 
 The block takes 39,534 um2 of the 40,000 um2 row. The budget left out the two PCT cells, whose capacitors it counted in the array; they hold their capacitors beside their own switches, so that nodes 1 and 2 see equal wiring. The op-amp and the switches take less than their lines, and the array stays within its line.

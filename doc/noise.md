@@ -83,16 +83,16 @@ The ideal biquad reads above the hand sum because a PCT whose two halves each ca
 
 ## Results
 
-With 2,048 samples, from `make noise` at the tree of this note (doc/noise_corners.csv), the parts apart at tt, ss_cold and ff_hot and every source at once elsewhere. The longest worker, the three runs at tt, took 417 s, beside the op-amp source table. The hand figures are the design record's kT/C sum and sqrt(S pi GBW / (2 beta)) with the op-amp's figures of the same run. The figures of signoff's run, 512 samples, are in the datasheet.
+With 2,048 samples, from `make noise` at the tree of this note (doc/noise_corners.csv), the parts apart at tt, ss_cold and ff_hot and every source at once elsewhere. The longest worker, the three runs at tt, took 198 s on one of two workers, beside the clock drive table. The hand figures are the design record's kT/C sum and sqrt(S pi GBW / (2 beta)) with the op-amp's figures of the same run. The figures of signoff's run, 512 samples, are in the datasheet.
 
 | corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | every source at once | dynamic range at 0.8 Vpp | at 0.4 Vpp |
 |---|---|---|---|---|---|---|---|---|
-| tt | 263.3 uVrms | 132.5 uVrms | 126.7 uVrms | 227.5 uVrms | 139.6 uVrms | 258.4 uVrms | 60.62 dB | 54.60 dB |
-| tt_cold | 213.0 uVrms | | | | | | 62.46 dB | 56.44 dB |
-| tt_hot | 290.2 uVrms | | | | | | 59.78 dB | 53.76 dB |
-| ss_cold | 213.1 uVrms | 108.0 uVrms | 104.8 uVrms | 183.6 uVrms | 138.3 uVrms | | 62.46 dB | 56.44 dB |
+| tt | 260.3 uVrms | 130.3 uVrms | 126.7 uVrms | 225.3 uVrms | 139.6 uVrms | 257.9 uVrms | 60.72 dB | 54.70 dB |
+| tt_cold | 213.2 uVrms | | | | | | 62.46 dB | 56.44 dB |
+| tt_hot | 290.3 uVrms | | | | | | 59.77 dB | 53.75 dB |
+| ss_cold | 213.2 uVrms | 108.0 uVrms | 104.8 uVrms | 183.8 uVrms | 138.3 uVrms | | 62.45 dB | 56.43 dB |
 | ss_hot | 284.0 uVrms | | | | | | 59.96 dB | 53.94 dB |
-| ff_cold | 218.5 uVrms | | | | | | 62.24 dB | 56.22 dB |
-| ff_hot | 303.7 uVrms | 151.7 uVrms | 148.1 uVrms | 263.1 uVrms | 150.1 uVrms | | 59.38 dB | 53.36 dB |
+| ff_cold | 218.2 uVrms | | | | | | 62.25 dB | 56.23 dB |
+| ff_hot | 303.5 uVrms | 151.7 uVrms | 148.1 uVrms | 262.9 uVrms | 150.1 uVrms | | 59.39 dB | 53.37 dB |
 
-Every source at once reads 0.981 times the parts added as powers at tt, inside the check's 0.90 to 1.10. The kT/C part reads +2.4 to +4.6% against the hand sum, which itself reads about 3% low (see the checks above). The op-amp part reads 1.33 to 1.75 times sqrt(S pi GBW / (2 beta)), the one-pole figure that the held sizing assumed (Op-amp source above). The noise row holds everywhere, the worst 303.7 uVrms at ff_hot, under half the 600 uVrms allowed. The dynamic-range row takes its full scale from the thd bench, 0.8 Vpp (doc/thd.md), where 60 dB allows 283 uVrms. It holds at tt and the cold corners, 60.6 to 62.5 dB, and misses at the hot ones: 59.78 dB at tt_hot, 59.96 dB at ss_hot and 59.38 dB at ff_hot, where the op-amp part alone is 263.1 uVrms. The op-amp's white density is 15.2 nV/rtHz at the hot corners against the budget's 10 (levsab:opamp in signoff/pending), and the op-amp part goes as that density. At 0.4 Vpp the figure is 53.4 to 56.4 dB.
+Every source at once reads 0.991 times the parts added as powers at tt, inside the check's 0.90 to 1.10. The kT/C part reads +2.4 to +3.1% against the hand sum, which itself reads about 3% low (see the checks above). The op-amp part reads 1.33 to 1.75 times sqrt(S pi GBW / (2 beta)), the one-pole figure that the held sizing assumed (Op-amp source above). The noise row holds everywhere, the worst 303.5 uVrms at ff_hot, under half the 600 uVrms allowed. The dynamic-range row takes its full scale from the thd bench, 0.8 Vpp (doc/thd.md), where 60 dB allows 283 uVrms. It holds at tt and the cold corners, 60.7 to 62.5 dB, and misses at the hot ones: 59.77 dB at tt_hot, 59.96 dB at ss_hot and 59.39 dB at ff_hot, where the op-amp part alone is 262.9 uVrms. The op-amp's white density is 15.2 nV/rtHz at the hot corners against the budget's 10 (levsab:opamp in signoff/pending), and the op-amp part goes as that density. At 0.4 Vpp the figure is 53.4 to 56.4 dB.
