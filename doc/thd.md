@@ -62,12 +62,12 @@ With ideal clocks the load cost the most through PCT G, which samples vin while 
 
 ## Results
 
-From `signoff run signoff/biquad.toml` at commit 1efa2bf (build/signoff/biquad/spec/values.csv). Each THD figure is the table's at the same level to the last digit, because the runs are the same.
+From `signoff run signoff/biquad.toml` in `make test` at commit 6b6df7d (build/signoff/biquad/spec/values.csv), which runs the bench on the reduced netlist, where the full-scale table runs the extracted one.
 
 | corner | THD at 0.4 Vpp | THD at 0.8 Vpp |
 |---|---|---|
-| tt | -77.7 dB | -73.8 dB |
-| ss_cold | -71.8 dB | -63.5 dB |
-| ff_hot | -74.4 dB | -76.3 dB |
+| tt | -77.6 dB | -76.1 dB |
+| ss_cold | -76.9 dB | -70.6 dB |
+| ff_hot | -75.2 dB | -74.6 dB |
 
-The THD row holds at the three corners with 11.8 dB of margin or more, and the goal on the full scale holds with 3.5 dB at ss_cold. The output read 0.3955 to 0.3967 Vpp at 0.4 Vpp and 0.791 to 0.793 Vpp at 0.8 Vpp, each from one run. The dynamic-range row, the noise bench's figure at this full scale, misses at the hot corners by up to 0.6 dB (noise note, Results), and rests on the bench's ideal sources.
+The THD row holds at the three corners with 15.2 dB of margin or more, and the goal on the full scale holds with 10.6 dB at ss_cold. At 0.8 Vpp the figures agree with the table's within 0.1 dB. At 0.4 Vpp they differ by up to 4.4 dB (tt), where the distortion at -77 to -82 dB is a few times the record's residual. The dynamic-range row, the noise bench's figure at this full scale, misses at the hot corners by up to 0.6 dB (noise note, Results), and rests on the bench's ideal sources. With buf_4 phases, 5 kohm at vin and 1 pF on vout the full scale in use is 0.5 Vpp (Clock drive, source and load above).
