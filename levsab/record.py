@@ -18,8 +18,8 @@ def record(result, headroom_lines=None, opamp_lines=None):
     if opamp_lines is None:
         opamp = OpAmp()
         opamp_lines = gm_id.record_lines(opamp, gm_id.table(opamp), gm_id.read_measured(gm_id.MEASURED_CSV))
+    block = biquad.Biquad.from_result(result)
     if headroom_lines is None:
-        block = biquad.Biquad.from_design()
         headroom_lines = headroom.table({"C": block.loop_pct, "G": block.input_pct}, target.unit_ff)
     counts, units = result.counts, result.units
     budget = opamp_budget()
@@ -170,7 +170,7 @@ def record(result, headroom_lines=None, opamp_lines=None):
     lines += parasitic.record_lines(result)
     lines += noise.record_lines(result)
     lines += thd.record_lines()
-    lines += biquad_layout.area_lines(biquad_layout.Floorplan(biquad.Biquad.from_result(result)))
+    lines += biquad_layout.area_lines(biquad_layout.Floorplan(block))
     lines += reduction_check.record_lines(reduction_check.read(reduction_check.TABLE))
     lines += cost.record_lines(cost.read(cost.TABLE), cost.read_steps(cost.STEPS_TABLE))
     return "\n".join(lines)
