@@ -76,6 +76,20 @@ def test_taker_beside_a_moving_or_taking_net_fails(order, message):
         biquad_layout.check_neighbours(order)
 
 
+@pytest.mark.parametrize("order, message", [
+    (("oa_b", "vin"), "vin runs beside oa_b"),
+    (("vin", "oa"), "vin runs beside oa"),
+    (("vcm", "vin", "o_b"), "vin runs beside o_b"),
+])
+def test_sampled_net_beside_a_clock_that_ends_its_sample_fails(order, message):
+    with pytest.raises(ValueError, match=message):
+        biquad_layout.check_neighbours(order)
+
+
+def test_sampled_net_beside_a_clock_still_while_it_samples_passes():
+    biquad_layout.check_neighbours(("vcm", "vin", "e_b"))
+
+
 def test_taker_between_shields_passes():
     biquad_layout.check_neighbours(("vss", "d_sum", "shield_ab", "sum", "vcm"))
 

@@ -97,16 +97,26 @@ TAKERS = ("sum", "a_sum", "b_sum", "d_sum", "f_sum")
 QUIET = ("vdd", "vcm", "xy", "vss") + SHIELDS
 
 
+# The input PCT samples vin until its join opens on oa. A clock edge near that moment kicks vin, which a source of a
+# few kohm holds back only slowly, and the join, still on, passes part of the kick to node 2 through a resistance
+# that goes with the level (doc/thd.md, Clock drive, source and load).
+SAMPLE_ENDS = {"vin": ("o", "o_b", "oa", "oa_b")}
+
+
 def check_neighbours(trunks):
-    """Fails where a net that takes charge runs beside anything but a quiet net."""
+    """Fails where a net that takes charge runs beside anything but a quiet
+    net, or a sampled net beside a clock whose edges end its sample."""
     for left, right in zip(trunks, trunks[1:]):
         for net, other in ((left, right), (right, left)):
             if net in TAKERS and other not in QUIET:
                 raise ValueError(f"biquad: trunk {net} runs beside {other}, which is not quiet")
+            if other in SAMPLE_ENDS.get(net, ()):
+                raise ValueError(f"biquad: {net} runs beside {other}, whose edges end its sample")
 
 
-# Channel tracks from the bottom up; sum lies between vdd and vcm
-TRACKS = ("vout", "vdd", "sum", "vcm", "e_b", "e", "ea", "ea_b", "o", "o_b", "oa", "oa_b", "vin")
+# Channel tracks from the bottom up; sum lies between vdd and vcm, and vin between vcm and e_b, which is still
+# while the input PCT samples
+TRACKS = ("vout", "vdd", "sum", "vcm", "vin", "e_b", "e", "ea", "ea_b", "o", "o_b", "oa", "oa_b")
 LEFT_PORTS = ("vin", "vcm", "vdd", "e", "e_b", "ea", "ea_b", "o", "o_b", "oa", "oa_b")
 
 

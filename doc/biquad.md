@@ -302,22 +302,26 @@ The architecture places the switches between the op-amp and the array. Here the 
 - Metal3 runs across and metal4 runs up and down, so any two routes may cross. Over a cell only metal4 is used, and never over a MiM capacitor.
 - Each route meets a pin through a via stack. The PCT and op-amp pins are met at points where the stack's pads clear the cell's own metal (PCT_ACCESS and OPAMP_ACCESS).
 - The vss rings of neighbouring cells are bridged on metal1, and each PCT's fixed plate is tied to its own ring.
-- A net that takes charge is sum or a top plate (a_sum, b_sum, d_sum, f_sum). Its trunk runs beside a quiet net (vdd, vcm, xy) or a vss shield, never beside another top plate or a moving net. `check_neighbours` fails a floorplan that breaks this rule, for the trunks and for the channel's tracks.
+- A net that takes charge is sum or a top plate (a_sum, b_sum, d_sum, f_sum). Its trunk runs beside a quiet net (vdd, vcm, xy) or a vss shield, never beside another top plate or a moving net.
+- vin, which PCT G samples in o until its join opens on oa, never runs beside o, o_b, oa or oa_b. An edge of one of them near the end of the sample kicks vin, which a source of a few kohm holds back only slowly, and the join passes part of the kick to node 2 through a resistance that goes with the level.
 
-Two couplings from the first extraction were mended.
+`check_neighbours` fails a floorplan that breaks either rule, for the trunks and for the channel's tracks.
+
+Two couplings from the first extraction were mended, and a third that buffered clock phases brought out (distortion note, Clock drive, source and load).
 
 | coupling | first extraction | mend | now |
 |---|---|---|---|
 | top-plate trunks side by side (a_sum to b_sum, b_sum to d_sum, d_sum to f_sum, a_sum to sum) | 6 to 10 fF each, about 50 um of metal4 | three vss shields and a new order of the trunks | 2.3 to 5.1 fF, mostly inside the array |
 | sum track beside the vout track in the channel | 6.4 fF from vout to sum | sum between the vdd and vcm tracks | 1.2 fF, of which 0.8 fF inside the switch bank |
 | bottom-plate tracks 0.14 um apart under the array's columns (b_out to v1, a_out to b_out) | 49 and 42 fF in the block, 39 and 30 fF of them inside the array | bottom tracks 1 um apart, and vss lines between the bottom buses | 22 and 18 fF in the block |
+| vin track beside the oa_b track at the top of the channel | 3.7 fF from oa_b to vin | vin between the vcm and e_b tracks | 0.12 fF from oa_b; e_b, still while PCT G samples, 3.9 fF |
 
 The figures of each coupling come from build/extracted/biquad.spice and build/extracted/biquad_array.spice. Runs at tt on copies of the extracted netlist show which couplings move the response:
 - The first extraction gave f0 79.14 kHz and Q 0.6866.
 - With the couplings among the top plates, sum and vout taken out of the netlist, it gave 80.00 kHz and Q 0.7035.
 - With the bottom-plate couplings taken out, the response did not move (79.17 kHz).
 
-The mends give 79.83 kHz and Q 0.7000 at tt.
+The mends of the first three rows give 79.83 kHz and Q 0.7000 at tt.
 
 ### The model on extracted capacitors
 
