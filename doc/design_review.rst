@@ -497,12 +497,12 @@ built yet, the row of signoff/pending that stands for it is named instead.
      - With each clock phase from a standard-cell buffer, the advanced
        phase ea's edges cut the THD margin at 0.4 Vpp from 11.7 to 4.1 dB.
      - margin
-     - Open: a series resistance in ea and ea_b, not laid out.
+     - Closed with R35, whose trace found another cause.
      - ``make thd_drive``.
    * - R35
-     - Buffered phases, 5 kohm at vin, 1 pF on vout: 0.8 Vpp read -58.5 dB
-       at ss_cold.
-     - full scale
-     - PCT G's switches widened (-69.7 dB with ideal clocks). Open with
-       buf_4: -58.9 dB, full scale 0.5 Vpp.
+     - Buffered phases, 5 kohm at vin, 1 pF on vout, reltol 1e-4: buf_4 read
+       -59.1 dB at ff_cold, 0.4 Vpp.
+     - THD row, full scale
+     - oa_b's track beside vin kicked it 0.26 ns before PCT G's join opened;
+       vin moved beside vcm and e_b; scratch: -66.6 dB. Table rerun open.
      - ``make thd_drive``.

@@ -268,6 +268,15 @@ def row_line(name, row, places, statuses):
     return f"| {name} | {what} | " + " | ".join(cell.strip() for cell in cells) + f" | {status} |"
 
 
+# What the committed clock drive table's figures stand for, until the table is run again on the block as it is
+DRIVE_STANDING = ("These figures come from runs at reltol 1e-3 on the block before vin's channel track moved, and claim"
+                  " more than holds. At reltol 1e-4 that block read -59.1 dB with buf_4 at ff_cold and 0.4 Vpp, failing"
+                  " the row, and -58.7 dB with buf_16 at ss_cold and 0.6 Vpp, under the full scale given for buf_16."
+                  " On the block now, scratch runs with buf_4 at reltol 1e-4 read -66.6 dB at ff_cold and 0.4 Vpp and"
+                  " -66.2 dB at ss_cold and 0.8 Vpp; the table has not been run again, so no full scale with buffered"
+                  " phases is held by it (distortion note, Clock drive, source and load).")
+
+
 def drive_text(path):
     """What the clock drive table gives with each phase and complement from one standard-cell buffer, with each of
     its loads."""
@@ -290,7 +299,7 @@ def drive_text(path):
         sentences.append("With each phase and its complement driven by one sky130_fd_sc_hd buffer from this timing,"
                          f" {words[load]}, the thd bench reads THD at {thd.ROW_VPP:g} Vpp of "
                          + "; ".join(parts) + " (doc/thd_drive.csv, `make thd_drive`), against the -60 dB row.")
-    return " ".join(sentences)
+    return " ".join(sentences + [DRIVE_STANDING])
 
 
 def datasheet(run, commit, limits_path=None, pending_path=PENDING, symbol_path=SYMBOL,

@@ -52,6 +52,7 @@ def test_datasheet_of_a_whole_run(run):
     assert "vin and vcm from ideal sources and nothing on vout" in text
     assert "driven by one sky130_fd_sc_hd buffer from this timing" in text and "(doc/thd_drive.csv" in text
     assert "from this timing, vin through 5 kohm, 1 pF on vout and vcm from an ideal source, the thd bench" in text
+    assert datasheet.DRIVE_STANDING in text and "runs at reltol 1e-3" in datasheet.DRIVE_STANDING
     assert "scaled to read as a source of the op-amp's density" in text
     assert ElementTree.fromstring(svg).tag.endswith("svg")
     assert svg.count("<polyline") == 14

@@ -38,7 +38,8 @@ def test_buffered_thd_holds_the_row(drive, load):
 
 
 FULL_SCALE_MISSES = {("buf_4", "vin5k_vout1p"): "with buf_4 phases, 5 kohm at vin and 1 pF on vout, ss_cold reads -58.9 dB"
-                                                  " at 0.6 and 0.8 Vpp, so the full scale is 0.5 Vpp"}
+                                                  " at 0.6 and 0.8 Vpp in the table at reltol 1e-3, which gives a full"
+                                                  " scale of 0.5 Vpp"}
 
 
 @pytest.mark.parametrize("drive, load", [

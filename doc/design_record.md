@@ -241,11 +241,11 @@ The thd bench on the extracted biquad with one 80 kHz tone, 4 cycles of e-phase 
 
 | corner | 0.4 Vpp | 0.5 Vpp | 0.6 Vpp | 0.7 Vpp | 0.8 Vpp | 0.9 Vpp | 1.0 Vpp |
 |---|---|---|---|---|---|---|---|
-| tt | -81.9 | -81.0 | -89.6 | -81.7 | -76.1 | -69.8 | -41.8 |
-| ss_cold | -77.1 | -75.4 | -69.0 | -68.7 | -70.5 | -72.8 | -44.5 |
-| ff_hot | -75.5 | -75.8 | -75.6 | -78.9 | -74.6 | -58.0 | -35.7 |
+| tt | -88.1 | -81.8 | -89.2 | -82.3 | -75.5 | -69.5 | -41.7 |
+| ss_cold | -75.6 | -74.1 | -69.1 | -68.7 | -70.3 | -72.1 | -44.4 |
+| ff_hot | -75.0 | -76.9 | -77.2 | -80.0 | -74.6 | -57.8 | -35.6 |
 
-The full scale is 0.8 Vpp, the largest step that holds -60 dB at the three corners with every step under it, the worst -70.5 dB at ss_cold. At 0.9 Vpp it does not hold at ff_hot. The noise bench's dynamic range and the thd bench's full-scale figure take this level, and a goal holds the thd bench at it.
+The full scale is 0.8 Vpp, the largest step that holds -60 dB at the three corners with every step under it, the worst -70.3 dB at ss_cold. At 0.9 Vpp it does not hold at ff_hot. The noise bench's dynamic range and the thd bench's full-scale figure take this level, and a goal holds the thd bench at it.
 
 ## Area
 

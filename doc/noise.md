@@ -83,7 +83,7 @@ The ideal biquad reads above the hand sum because a PCT whose two halves each ca
 
 ## Results
 
-With 2,048 samples, from `make noise` at the tree of this note (doc/noise_corners.csv), the parts apart at tt, ss_cold and ff_hot and every source at once elsewhere. The longest worker, the three runs at tt, took 198 s on one of two workers, beside the clock drive table. The hand figures are the design record's kT/C sum and sqrt(S pi GBW / (2 beta)) with the op-amp's figures of the same run. The figures of signoff's run, 512 samples, are in the datasheet.
+With 2,048 samples, from `make noise` at commit 6b6df7d, before vin's channel track moved (doc/noise_corners.csv), the parts apart at tt, ss_cold and ff_hot and every source at once elsewhere. The longest worker, the three runs at tt, took 198 s on one of two workers, beside the clock drive table. The hand figures are the design record's kT/C sum and sqrt(S pi GBW / (2 beta)) with the op-amp's figures of the same run. The figures of signoff's run, 512 samples, are in the datasheet.
 
 | corner | noise | kT/C part | hand kT/C | op-amp part | hand op-amp | every source at once | dynamic range at 0.8 Vpp | at 0.4 Vpp |
 |---|---|---|---|---|---|---|---|---|

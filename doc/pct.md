@@ -32,7 +32,7 @@ which is C (Vin - vcm) for Ca = Cb = 2C and Cp1 = Cp2, whatever the node parasit
 
 The join switch opens 5 ns before the input switch. With both on one edge, the input switch's signal-dependent channel charge reached node 2 through Ca before node 2 was isolated, and the cell moved 0.55% (schematic) to 1.0% (extracted) too much charge at tt. The join devices of PCT C are the narrowest that the switch pair allows, because half of the join's own channel charge stays on node 2. The on-resistances and time constants at ss_cold and ff_hot are in the design record.
 
-PCT C samples the output when it has settled, but PCT G samples vin while it moves. Its sample lags vin by the on-resistance of the input switch and the join times the series capacitance, and that on-resistance depends on the level, so the lag distorts. In PCT G the input devices are therefore 8 um and the join's 1.6 um wide. Scratch runs of the thd deck on the extracted biquad at ss_cold and 0.8 Vpp with 1 pF on vout and ideal clocks read -60.5 dB with PCT G's switches as PCT C's. With PCT G's switches ideal it read -70.0 dB, with its input switch alone ideal -68.1 dB, and with its join alone ideal -64.7 dB. With four times the input width it read -65.6 dB, with twice the join width as well -68.7 dB, and on the block as laid out -69.7 dB. The wider join puts more charge on node 2, but the lag's distortion outweighs it. The input switch opens after the join, so its own charge never reaches node 2 whatever its width. With each phase from a buf_4 buffer of the kit the widening did not recover the loaded step (distortion note, Clock drive, source and load).
+PCT C samples the output when it has settled, but PCT G samples vin while it moves. Its sample lags vin by the on-resistance of the input switch and the join times the series capacitance, and that on-resistance depends on the level, so the lag distorts. In PCT G the input devices are therefore 8 um and the join's 1.6 um wide. Scratch runs of the thd deck on the extracted biquad at ss_cold and 0.8 Vpp with 1 pF on vout and ideal clocks read -60.5 dB with PCT G's switches as PCT C's. With PCT G's switches ideal it read -70.0 dB, with its input switch alone ideal -68.1 dB, and with its join alone ideal -64.7 dB. With four times the input width it read -65.6 dB, with twice the join width as well -68.7 dB, and on the block as laid out -69.7 dB. The wider join puts more charge on node 2, but the lag's distortion outweighs it. The input switch opens after the join, so its own charge never reaches node 2 whatever its width. With each phase from a buffer of the kit a further loss came from the channel's wiring, not from the cell: oa_b's track ran beside vin (biquad note, Wiring rules; distortion note, Clock drive, source and load).
 
 ## Cancellation study
 
