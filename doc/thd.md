@@ -54,7 +54,7 @@ The full scale is 0.8 Vpp, the output from 0.1 to 0.9 V, set by ff_hot, which re
 | buf_16, ss_cold | -64.4 | -62.1 | -61.1 | -62.4 | -62.2 | -59.0 |
 | buf_16, ff_hot | -71.1 | -69.3 | -66.9 | -65.9 | -63.8 | -53.0 |
 
-These figures claim more than holds. Reltol 1e-3 is not converged with buffered edges and reads ss_cold 2 to 3 dB better (Solver below), and the table runs no corner but tt, ss_cold and ff_hot. At reltol 1e-4 the same block failed the THD row with buf_4 at ff_cold, -59.1 dB at 0.4 Vpp, and with buf_16 read -58.7 dB at ss_cold and 0.6 Vpp, so neither buffer held the full scale that the table gives, 0.5 Vpp with buf_4 and 0.8 Vpp with buf_16 (scratch runs of the table's deck). The loss was traced to the channel's wiring and mended (The loss with buffered phases, below). On the block now, scratch runs with buf_4 phases at reltol 1e-4 and steps of at most 0.5 ns read -66.6 dB at ff_cold and 0.4 Vpp and -66.2 dB at ss_cold and 0.8 Vpp. The table has not been run again on this block at reltol 1e-4, with the THD row's level at all seven corners, so no full scale with buffered phases is held by a table now. tests/test_thd_drive.py holds both rows to the table as committed, and the full scale with buf_4 there is a listed miss in signoff/pending.
+These figures claim more than holds. Reltol 1e-3 is not converged with buffered edges and reads ss_cold 2 to 3 dB better (Solver below), and the table runs no corner but tt, ss_cold and ff_hot. At reltol 1e-4 the same block failed the THD row itself with buf_4 at ff_cold, -59.1 dB at 0.4 Vpp, and with buf_16 read -58.7 dB at ss_cold and 0.6 Vpp, under the 0.8 Vpp full scale that the table gives buf_16 (scratch runs of the table's deck). No run at reltol 1e-4 was made of buf_4 at ss_cold and 0.5 Vpp, the step of the full scale that the table gives buf_4. The loss was traced to the channel's wiring and mended (The loss with buffered phases, below). On the block now, scratch runs with buf_4 phases at reltol 1e-4 and steps of at most 0.5 ns read -66.6 dB at ff_cold and 0.4 Vpp and -66.2 dB at ss_cold and 0.8 Vpp. The table has not been run again on this block at reltol 1e-4, with the THD row's level at all seven corners, so no full scale with buffered phases is held by a table now. tests/test_thd_drive.py holds both rows to the table as committed, and the full scale with buf_4 there is a listed miss in signoff/pending.
 
 ### Solver
 
@@ -88,7 +88,7 @@ At reltol 1e-4 and before vin's track moved, buf_4 phases read -59.1 dB at ff_co
 | every phase buffered, the 3.7 fF from oa_b to vin taken out of the netlist | -66.7 dB |
 | every phase buffered, on the block with vin's track moved, steps of at most 0.5 ns | -66.6 dB |
 
-oa carries the summing-node switches of D and A and the NMOS of PCT G's join, and oa_b only that join's PMOS, so from one buffer each, oa_b's edge comes first. The extraction gave 3.7 fF from oa_b to vin, whose tracks lay side by side at the top of the channel. oa_b's edge kicked vin 0.26 ns before the join opened. Through 5 kohm the plate and node 1 carry the kick, and the join, still on, passes a part of it to node 2 that goes with its level-dependent resistance. With ideal clocks the kick comes as the join opens, and an ideal source at vin takes it. vin now runs between the vcm and e_b tracks, and e_b is still while PCT G samples (biquad note, Wiring rules); the extraction gives 0.12 fF from oa_b to vin.
+oa carries the summing-node switches of D and A and the NMOS of PCT G's join, and oa_b only that join's PMOS, so from one buffer each, oa_b's edge comes first. The extraction gave 3.7 fF from oa_b to vin, whose tracks lay side by side at the top of the channel. oa_b's edge kicked vin 0.26 ns before the join opened. We take it that through 5 kohm the plate and node 1 carry the kick, and that the join, still on, passes to node 2 a part of it that goes with its level-dependent resistance. With ideal clocks the kick comes as the join opens, and an ideal source at vin takes it. vin now runs between the vcm and e_b tracks, and e_b is still while PCT G samples (biquad note, Wiring rules); the extraction gives 0.12 fF from oa_b to vin.
 
 Changes to the join itself did not move the loss, as the trace predicts: PCT G's join as an NMOS alone read -58.8 dB, 20 kohm in both its gates -58.7 dB, and 20 or 60 kohm in its PMOS gate alone -59.3 and -59.2 dB (ideal resistors in copies of the extracted netlist). Advances of 7 and 10 ns read -58.8 and -58.9 dB, and e or ea rising 2 ns late -59.2 dB. The earlier trace of the loss to ea (design review R34) ran with steps of up to 20 ns at reltol 1e-3.
 
